@@ -1,0 +1,44 @@
+* Phase sequencer in d_cosim
+.subckt sequencer CLK RSTN VDD VSS RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+
+* Read the clock and reset
+* Both thresholds sit at half supply. A band between them would pass each
+* edge as 0, X, 1, which Icarus counts as two rising edges.
+Ainputs [CLK RSTN] [clock_digital reset_digital] sequencer_input
+.model sequencer_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=10p fall_delay=10p)
+
+* Run the sequencer in Icarus
+* Icarus hands d_cosim the ports in their declaration order, so the output
+* list follows the port list of measrail_sequencer one for one. RSTN must fall
+* after time zero, or the clock must run while RSTN is low, because a reset
+* that is low from the start gives Icarus no edge and every output stays
+* unknown.
+Alogic [clock_digital reset_digital]
++ [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital]
++ sequencer_logic
+.model sequencer_logic d_cosim(simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/measrail_sequencer.vvp"])
+
+* Convert the outputs
+Aoutputs [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital]
++ [rst_ref_bridge en_ref_bridge rst_meas_bridge en_meas_bridge sel_meas_bridge sc_bridge]
++ sequencer_output
+.model sequencer_output dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ t_rise=100p t_fall=100p)
+
+* Drive each output through two kit inverters
+* The including deck must load the kit's standard cells.
+Xrst_ref_1 rst_ref_b rst_ref_bridge VDD VSS sg13g2_inv_1
+Xrst_ref_2 RST_REF rst_ref_b VDD VSS sg13g2_inv_2
+Xen_ref_1 en_ref_b en_ref_bridge VDD VSS sg13g2_inv_1
+Xen_ref_2 EN_REF en_ref_b VDD VSS sg13g2_inv_2
+Xrst_meas_1 rst_meas_b rst_meas_bridge VDD VSS sg13g2_inv_1
+Xrst_meas_2 RST_MEAS rst_meas_b VDD VSS sg13g2_inv_2
+Xen_meas_1 en_meas_b en_meas_bridge VDD VSS sg13g2_inv_1
+Xen_meas_2 EN_MEAS en_meas_b VDD VSS sg13g2_inv_2
+Xsel_meas_1 sel_meas_b sel_meas_bridge VDD VSS sg13g2_inv_1
+Xsel_meas_2 SEL_MEAS sel_meas_b VDD VSS sg13g2_inv_2
+Xsc_1 sc_b sc_bridge VDD VSS sg13g2_inv_1
+Xsc_2 SC sc_b VDD VSS sg13g2_inv_2
+.ends sequencer

@@ -1,0 +1,76 @@
+step bench
+* Whole macro at code 4 under load steps of 0.5 to 9.5 mA with 1 ns edges.
+* Three steps land late in an EN_REF window, 20, 60 and 100 ns before it
+* closes, where the mirror gate's recharge reaches the reference hold with the
+* least time to recover. The fourth lands in the middle of an EN_MEAS window.
+*
+* Frame  current          role
+* 1      0.5 mA           settled reference and measurement
+* 2      step up at -20   held V_REF under the step
+* 3, 4   9.5 mA           first full sample, then settled
+* 5      step down at -60
+* 6, 7   0.5 mA           first full sample, then settled; step up at -100
+* 8, 9   9.5 mA           first full sample, then settled
+* 10     step down in the EN_MEAS window
+* 11, 12 0.5 mA           first full sample, then settled
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/cells/measrail.spice"
+.include "$ROOT/cells/shunt.spice"
+.include "$ROOT/benches/rail.spice"
+.include "$ROOT/benches/sequencer.spice"
+.include "$ROOT/benches/fixture.spice"
+
+* Load current
+Iload load 0 pwl(0 0.5m 7.4175u 0.5m 7.4185u 9.5m 13.3775u 9.5m 13.3785u 0.5m
++ 17.3375u 0.5m 17.3385u 9.5m 22.0775u 9.5m 22.0785u 0.5m)
+
+* Code 4
+Vk2 k2 0 {vdd}
+Vk1 k1 0 0
+Vk0 k0 0 0
+
+Xfixture load vout sc k2 k1 k0 fixture
+
+.control
+set num_threads=1
+save v(vout) v(sc)
+tran 0.5n 27.7u
+
+* Read V_MEAS of frame f at edge 2f and V_REF at edge 2f+1
+meas tran vmeas_1 find v(vout) when v(sc)=0.5 rise=2
+meas tran vref_1 find v(vout) when v(sc)=0.5 rise=3
+meas tran vref_2 find v(vout) when v(sc)=0.5 rise=5
+meas tran vmeas_3 find v(vout) when v(sc)=0.5 rise=6
+meas tran vref_3 find v(vout) when v(sc)=0.5 rise=7
+meas tran vmeas_4 find v(vout) when v(sc)=0.5 rise=8
+meas tran vref_4 find v(vout) when v(sc)=0.5 rise=9
+meas tran vref_5 find v(vout) when v(sc)=0.5 rise=11
+meas tran vmeas_6 find v(vout) when v(sc)=0.5 rise=12
+meas tran vref_6 find v(vout) when v(sc)=0.5 rise=13
+meas tran vmeas_7 find v(vout) when v(sc)=0.5 rise=14
+meas tran vref_7 find v(vout) when v(sc)=0.5 rise=15
+meas tran vmeas_8 find v(vout) when v(sc)=0.5 rise=16
+meas tran vref_8 find v(vout) when v(sc)=0.5 rise=17
+meas tran vmeas_9 find v(vout) when v(sc)=0.5 rise=18
+meas tran vref_9 find v(vout) when v(sc)=0.5 rise=19
+meas tran vref_10 find v(vout) when v(sc)=0.5 rise=21
+meas tran vmeas_11 find v(vout) when v(sc)=0.5 rise=22
+meas tran vref_11 find v(vout) when v(sc)=0.5 rise=23
+meas tran vmeas_12 find v(vout) when v(sc)=0.5 rise=24
+meas tran vref_12 find v(vout) when v(sc)=0.5 rise=25
+
+* Take the largest move of held V_REF from its settled value at 0.5 mA
+compose held values $&vref_2 $&vref_3 $&vref_4 $&vref_5 $&vref_6 $&vref_7 $&vref_8 $&vref_9 $&vref_10 $&vref_11 $&vref_12
+let ref_shift_mv = 1000 * vecmax(abs(held - vref_1))
+
+* Take the largest error of a first full sample against the settled one
+compose first values $&vmeas_3 $&vmeas_6 $&vmeas_8 $&vmeas_11
+compose settled values $&vmeas_4 $&vmeas_7 $&vmeas_9 $&vmeas_12
+let span = vmeas_4 - vmeas_1
+let first_error_pct = 100 * vecmax(abs(first - settled)) / span
+let span_mv = 1000 * span
+echo "span_mv = $&span_mv"
+echo "ref_shift_mv = $&ref_shift_mv"
+echo "first_error_pct = $&first_error_pct"
+.endc
+.end

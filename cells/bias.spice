@@ -1,0 +1,69 @@
+* Constant-gm bias with flat mirror output
+.subckt bias VDDA VSSA IMIR IBUF
+
+* Core PMOS mirror
+* 4u/2u units sit in moderate inversion near 1 uA, for matching and a flat output curve
+Xmp1 cascode pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+Xmp2 pgate pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+
+* Core NMOS pair, ratio K = 8
+* W/L = 10 at 1 uA keeps the pair in weak inversion. L = 0.5u gives a higher threshold
+* than a long device, so the diode keeps V_DS above 3 U_T at 125 C.
+Xmn1 ngate ngate VSSA VSSA sg13_lv_nmos w=5u l=0.5u ng=1
+Xmn2 m2drain ngate rbtop VSSA sg13_lv_nmos w=40u l=0.5u ng=8
+
+* Core cascodes
+* The weak-inversion NMOS has a strong drain-induced barrier lowering (about +50 percent
+* of current from 0.16 to 0.7 V drain), so MN2 is cascoded. MC2 is K times MC1, so its
+* V_GS is smaller by the same n U_T ln K that R_B carries, and MN2 gets the V_DS of MN1.
+Xmc1 cascode cascode ngate VSSA sg13_lv_nmos w=10u l=1u ng=1
+Xmc2 pgate cascode m2drain VSSA sg13_lv_nmos w=80u l=1u ng=8
+
+* R_B, about 64 kohm
+* Sets I0 = n U_T ln(K) / R_B, about 1 uA at 27 C
+Xrb rbtop VSSA VSSA rppd w=0.5u l=126u b=0
+
+* IBUF copy
+* A diode in moderate inversion (1u/4u) copies far better than the weak-inversion core,
+* so IBUF is taken from MN4 rather than from MN1. MP4 is 3.75/4 of a unit for 4 uA.
+Xmp4 ibufgate pgate VDDA VDDA sg13_lv_pmos w=3.75u l=2u ng=1
+Xmn4 ibufgate ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
+* Four units of MN4
+Xmnbuf IBUF ibufgate VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4
+
+* V_GS over R_2 loop
+* MN5 carries one PTAT unit and sets V_CTAT = V_GS5 across R_2. The follower MQ feeds
+* R_2 from the diode MD, so the CTAT current ends in a PMOS diode that the output copies.
+Xmp5 drive pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+* 2u/1u in weak inversion gives a V_GS near 0.26 V that falls about 0.5 mV/K
+Xmn5 drive ctat VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
+* Wide follower keeps V_GS small, for headroom at 1.08 V
+Xmq ctatgate drive ctat VSSA sg13_lv_nmos w=10u l=1u ng=1
+* R_2, about 90 kohm, sets the CTAT share
+Xr2 ctat VSSA VSSA rppd w=0.5u l=176u b=0
+* Two units at about 2.9 uA
+Xmd ctatgate ctatgate VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
+* Compensate the loop at its high-impedance node. About 150 fF gives close to 90
+* degrees of phase margin at 15 to 23 MHz, against about 55 degrees without it.
+Xcdrive drive VSSA cap_cmim w=10u l=10u
+
+* IMIR output
+* Four PTAT units and twice the CTAT diode sum to a current flat over temperature
+Xmpptat IMIR pgate VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
+Xmpctat IMIR ctatgate VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
+
+* Start-up
+* MPU holds STARTUP high while IBUFGATE is low and MS then pulls PGATE down and CASCODE
+* up. Once the core runs, MNX pulls STARTUP low, MS turns off with a negative V_GS, and
+* the 60 um pull-up draws under 0.1 uA.
+Xmpu startup ibufgate VDDA VDDA sg13_lv_pmos w=0.15u l=60u ng=1
+* Same as MN4, so it sinks up to 1 uA once the core runs
+Xmnx startup ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
+* Short device for a high threshold and low leakage when off
+Xms pgate startup cascode VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* Wire loads (estimate)
+Cwire_pgate pgate VSSA 5f
+Cwire_ctatgate ctatgate VSSA 3f
+Cwire_ibufgate ibufgate VSSA 3f
+.ends bias

@@ -1,0 +1,97 @@
+measrail design review
+======================
+
+The plan was reviewed before design work by reviewers who had taken no part in it and who read only the specification and the plan. A second review of the plan added four cases. Each finding below was worked from the plan's numbers, and the table gives the fix that the design carries and the bench or test that covers it. Figures quoted here come from schematic runs of ``signoff sim signoff/measrail.toml BENCH --corner CORNER``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a bias current that follows the constant-gm core, the mirror gain is flat and the span follows the shunt metal, 0.63 to 1.59 times nominal at the crossings. No position trim corrects that.
+     - fatal at the crossings
+     - The mirror runs on a current that is flat over temperature, so gm/I of MP3 falls as the metal's resistance rises.
+     - ``trim.span_mv`` at every corner, ``trim_dc.span_mv`` with mismatch. The crossing runs are not built yet and stand in the pending list.
+   * - 2
+     - V_REF and the code levels scale with the constant-gm current and leave the 0.1 to 0.3 V window at slow_cold and fast_hot.
+     - serious
+     - Levels are set by the flat current times rppd. V_REF is R_L times 0.17 I1, where 0.17 is a ratio of mirror units.
+     - ``trim.low_v``, ``trim.high_v`` at every corner, ``trim_dc.low_v``, ``trim_dc.high_v`` with mismatch.
+   * - 3
+     - The sink MN2 sits on V_S and leaves saturation at the bottom of the window, a bow of 2.8 to 6 percent of span.
+     - fatal as planned
+     - MN2 sinks at a fold node near 0.5 V, and a PMOS common-gate device passes only the difference into R_L.
+     - ``trim.error_pct`` at every corner, ``chain.mid_error_pct``.
+   * - 4
+     - No K code fits the window at fast_hot, and one code step is 27.6 mV.
+     - serious
+     - Gain near 17, levels fixed over temperature, binary fingers of about 10 mV a step, and the trim reports the span at the code it picks.
+     - Span and window rows. Trim tests with known answers at both ends of the code range (``tests/test_trim.py``).
+   * - 5
+     - MP3's curvature at gm/I of 15 to 23 takes most of the 2 percent residual.
+     - serious
+     - MP3 runs at gm/I near 11, and the shared n-well on TAP_HI puts the body factor into the gain.
+     - ``trim.error_pct`` at every corner.
+   * - 6
+     - Hold leakage at 125 C is several times the 1 nA that 1 mV in 2 us allows.
+     - serious
+     - T-switches for sampling and reset with their middle nodes parked near 0.2 V. V_S rests at the reference level between windows.
+     - ``hold.droop_mv`` at every corner.
+   * - 7
+     - TAP_LO falls 12 mV under the load step and moves V_REF by 2.1 to 4.2 mV through uncascoded devices.
+     - serious
+     - MN1, MN2, MP1, MP2 and MP3 are cascoded.
+     - ``step.ref_shift_mv`` at every corner.
+   * - 8
+     - A transient trim for every mismatch sample takes 255 CPU-minutes or more.
+     - serious
+     - Mismatch rows use operating points in ``trim_dc``. The transient trim runs at the three corners only.
+     - CI time, recorded in the README for each landing.
+   * - 9
+     - At a fixed code the chain leaves the window at the hard corners.
+     - serious
+     - Fixed levels and the fold keep code 4 inside the window.
+     - ``chain.span_mv`` and ``chain.mid_error_pct``.
+   * - 10
+     - The first conversion after reset reads a hold that was never sampled.
+     - minor
+     - The sequencer gives no SC until both holds have been sampled once.
+     - The reset case of the sequencer bench, which is not built yet and stands in the pending list. The chain, step and trim benches count SC edges from the first one.
+   * - 11
+     - Only the leaf blocks of the core would carry layouts. A swap or short between blocks in the assembled core, and the coupling of EN and SEL wires onto the hold nodes, would escape every row.
+     - serious
+     - The assembled core from mirror to buffer becomes a drawn block with its own DRC, LVS and extraction, and the chain, trim and step decks use its extracted netlist.
+     - Not built yet. The layout stands in the pending list with this rule.
+   * - 12
+     - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical).
+     - serious
+     - The fold sink MN2 copies MPX, a 0.83 replica of MP2 on TAP_LO, so the shortfall is subtracted at the fold. The same step now gives under 1 mV.
+     - ``step.ref_shift_mv`` and ``step.first_error_pct``, with steps 20, 60 and 100 ns before EN_REF falls and one inside an EN_MEAS window.
+   * - 13
+     - With the gain's own tolerance, the span reaches about 199 mV with high sheet resistance at 125 C and 114 mV with low sheet resistance at -40 C.
+     - serious
+     - Open. The shunt crossings are to be run as trim rows before the corners close. A trim bit on R_L is the fix in reserve.
+     - Not built yet. The crossing runs stand in the pending list.
+   * - 14
+     - The Kelvin taps carry the mirror's current, and 25 ohm of thin tap wire adds 1.5 mV to the sensed drop.
+     - serious
+     - Each tap connection may have at most 5 ohm, as the pin table states, and every bench puts 5 ohm in series with each tap.
+     - Every bench that uses ``benches/rail.spice``.
+
+Changes since the review
+------------------------
+
+The design departs from the reviewed plan in four places. These changes have not had a review of their own.
+
+- Reference mode is the idle state of the mirror. MP2 feeds the fold unless EN_MEAS is high, so EN_REF only closes the reference hold and does not reach the mirror.
+- The fold sink copies a replica of MP2 rather than the bias (case 12).
+- The buffer's Miller capacitor is 0.49 pF and its input pair 8 um by 1 um, for an input capacitance near 6 fF.
+- In the hold bench, each hold is sampled while the mux already selects it, so that the droop figure shows leakage and not the charge shared when the mux connects a held value. That sharing is a linear error which the chain and trim benches include.
