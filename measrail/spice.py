@@ -9,9 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILURE = re.compile(r"\b(error|aborted|timestep too small|singular matrix|failed|not available)\b", re.I)
 
-# ngspice tries gmin and source stepping first and says so when it moves on to
-# the transient operating point, which is only a failure if that fails too.
-STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|gmin|source) stepping failed$", re.I)
+# ngspice tries gmin and source stepping first, warns as each gives up, and
+# moves on to the transient operating point, which is only a failure if that
+# fails too. A singular matrix inside gmin stepping is one of those warnings.
+STEPPING = re.compile(r"^Warning: ((dynamic gmin|true gmin|gmin|source) stepping failed"
+                      r"|singular matrix: +check node \S+)$", re.I)
 
 
 class SimulationError(RuntimeError):

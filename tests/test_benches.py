@@ -74,3 +74,15 @@ def test_deck_needs_the_signoff_header(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError, match="SIGNOFF_HEADER is not set"):
         spice.deck("title", "body")
+
+
+@pytest.mark.parametrize("line, benign", [
+    ("Warning: Dynamic gmin stepping failed", True),
+    ("Warning: source stepping failed", True),
+    ("Warning: singular matrix:  check node xdut.xbuffer.zero", True),
+    ("Error: singular matrix", False),
+    ("Transient op failed", False),
+])
+def test_only_stepping_warnings_are_benign(line, benign):
+    assert bool(spice.STEPPING.match(line)) == benign
+    assert spice.FAILURE.search(line)

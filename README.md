@@ -1,0 +1,108 @@
+# measrail
+
+measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA that a 1.2 V digital domain draws, from the voltage across a 1 ohm segment of that domain's own supply rail. An unbalanced PMOS mirror reads the segment through Kelvin taps and turns the drop into a voltage V_S near ground. Two sample-and-holds keep a reference value and a measurement value, a transmission-gate mux picks one, and a PMOS-input Miller buffer drives a shared ADC, which converts both values once every 2 us. The reading is V_MEAS - V_REF, and a production trim picks the position code K and fits slope and intercept.
+
+```
+ VDD pad --R_pkg--+-------- shunt 1 ohm (TopMetal1) --------+-- digital domain (0.5..9.5 mA)
+                  | TAP_HI                           TAP_LO |
+              +---+----------------------------------------+---+
+              | sense_mirror   MP3 array (K<2:0>)   MP1  MP2   |
+ bias ------->| MN1, MPX/MN2 fold, R_L    MS1..MS4 steering    |
+              +----------------------+-------------------------+
+                                     | V_S
+                         +-----------+-----------+
+                  sample_hold (REF)       sample_hold (MEAS)
+                         +------- tg_mux --------+
+                                     |
+                               buffer --> VOUT -- ADC (2 pF)
+ sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+```
+
+## How it works
+
+MP1 is a diode on TAP_LO fed by the cascoded sink MN1 (I1 = 30 uA). MP2 equals MP1 and also sits on TAP_LO, so its current is I1 whatever the load draws. MP3 sits on TAP_HI and is smaller than MP1 by K, so its current grows with the shunt drop. All three share an n-well tied to TAP_HI. Between sampling windows and while EN_REF is high, MP2 feeds the fold node and V_S rests at V_REF. While EN_MEAS is high, MP3 feeds it instead. The copy that is not in use goes to a dump node near 0.2 V, which is also the park level of the hold switches, so the tap currents never change.
+
+The fold sink MN2 copies MPX, a replica of MP2 with 0.83 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L. V_REF is therefore R_L times 0.17 I1. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17.
+
+The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The buffer passes the reference in ticks 0 to 15 and the measurement in ticks 16 to 31, and SC asks the ADC to convert 125 ns after each select change.
+
+| Ticks | SEL_MEAS | Mirror and hold | SC |
+|---|---|---|---|
+| 0 to 15 | 0 | RST_MEAS 1 to 2, EN_MEAS 4 to 14 | tick 2 |
+| 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
+
+After reset the sequencer gives no SC until both holds have been sampled once.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V analog supply and ground |
+| TAP_HI, TAP_LO | analog in | Kelvin taps at the supply end and the load end of the shunt, each connected through at most 5 ohm |
+| K[2:0] | digital in | trim code of the MP3 array, static during operation |
+| RST_REF, RST_MEAS | digital in | discharge one hold capacitor before it samples |
+| EN_REF, EN_MEAS | digital in | close that hold's sampling switch; EN_MEAS also puts the mirror in measurement mode |
+| SEL_MEAS | digital in | mux select (0 passes the reference hold) |
+| VOUT | analog out | buffer output to the ADC input |
+
+TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. Every bench puts 5 ohm in series with each tap.
+
+## Results
+
+Every figure below comes from the schematic, with junction areas from the kit's pre-layout defaults and estimated wire loads. Nothing is drawn or extracted yet. Each was printed by `signoff sim signoff/measrail.toml BENCH --corner CORNER` on the design as committed here, and the CI run repeats them all.
+
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Span at code 4 | 120 to 190 mV | 148.6 | 156.5 | 133.0 | chain |
+| 5 mA reading against the end-point line | at most 5 % | 0.98 | 0.75 | 1.92 | chain |
+| Supply current, taps included | at most 400 uA at typical | 200.2 | 191.0 | 279.8 | chain |
+| Held V_REF move over a load step | at most 2 mV | 0.97 | 0.64 | 1.06 | step |
+| First full sample after a step | at most 2 % of span | 0.005 | 0.002 | 0.008 | step |
+| Trimmed span | 120 to 190 mV | 149.7 (code 4) | 155.7 (code 3) | 136.8 (code 6) | trim |
+| Lowest held value | at least 0.1 V | 0.128 | 0.124 | 0.133 | trim |
+| Highest held value | at most 0.3 V | 0.277 | 0.280 | 0.269 | trim |
+| Residual error after trim | at most 2 % of span | 0.96 | 0.76 | 1.70 | trim |
+| Trimmed span, 8 mismatch samples | 120 to 190 mV | 147.7 to 155.7 | 153.9 to 162.0 | 134.9 to 141.4 | trim_dc |
+| Lowest held value, 8 samples | at least 0.1 V | 0.122 | 0.118 | 0.128 | trim_dc |
+| Highest held value, 8 samples | at most 0.3 V | 0.282 | 0.285 | 0.271 | trim_dc |
+| Hold droop over 2 us | at most 1 mV | 0.012 | 0.002 | 0.333 | hold |
+| Mirror offset, sigma of 30 samples | at most 1 mV | 0.475 | 0.474 | 0.479 | mirror_offset |
+| Buffer settling to 0.1 % into 2 pF | at most 100 ns | 35.3 | 44.3 | 31.3 | buffer_step |
+| Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.7 | 76.3 | 74.6 | buffer_loop |
+| Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.37 | startup |
+
+The rows that are not met yet, and every part of the specification that is not built yet (the layout, the real-number model, the sequencer's own bench and flow, the datasheet and the planted faults), are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools of the `chip` machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 and make. You also need `signoff`, the project's sign-off command. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list.
+
+To run the whole chain at the typical corner and print the held readings at 0.5, 5 and 9.5 mA, run this in a fresh clone:
+
+```
+bash scripts/setup && make chain
+```
+
+To run the tests of the trim and of the bench readers:
+
+```
+bash scripts/setup && make test
+```
+
+`make chain CORNER=slow_cold` runs another corner. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block, the top level `measrail.spice` and the shunt model |
+| `rtl/` | the sequencer in SystemVerilog |
+| `benches/` | ngspice decks, the bench environment (rail network, sequencer in d_cosim, fixture) |
+| `measrail/` | the trim and the command benches `trim` and `trim_dc` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and notes on design failures |
+
+## Continuous integration
+
+`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else.
