@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIG := signoff/measrail.toml
 SEQUENCER := build/rtl/measrail_sequencer.vvp
 
-.PHONY: all rtl test chain signoff clean
+.PHONY: all rtl test chain signoff crossings clean
 
 all: rtl
 
@@ -27,6 +27,18 @@ chain: rtl
 # Run the whole sign-off
 signoff: rtl
 	signoff run $(CONFIG)
+
+# Run each block's shortest bench at the crossing corners, outside CI
+CROSSINGS := slow_hot fast_cold_low shunt_low_cold shunt_high_hot
+CROSSING_BENCHES := trim_dc hold buffer_step buffer_loop startup
+
+crossings: rtl
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0; \
+	  done; \
+	done 2>&1 | tee build/crossings.log
 
 clean:
 	rm -rf build

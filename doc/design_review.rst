@@ -78,8 +78,8 @@ Findings
    * - 13
      - With the gain's own tolerance, the span reaches about 199 mV with high sheet resistance at 125 C and 114 mV with low sheet resistance at -40 C.
      - serious
-     - Open. The shunt crossings are to be run as trim rows before the corners close. A trim bit on R_L is the fix in reserve.
-     - Not built yet. The crossing runs stand in the pending list.
+     - Open. ``make crossings`` showed it on the schematic: 107.7 mV with low sheet resistance at -40 C and 201.4 mV with high sheet resistance at 125 C, where the window is missed too. A gain trim on R_L is the fix in reserve.
+     - ``trim_dc`` at the crossing corners of ``runs/crossings.toml``, outside CI. The miss stands in the pending list.
    * - 14
      - The Kelvin taps carry the mirror's current, and 25 ohm of thin tap wire adds 1.5 mV to the sensed drop.
      - serious

@@ -71,6 +71,8 @@ Every figure below comes from the schematic, with junction areas from the kit's 
 | Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.7 | 76.3 | 74.6 | buffer_loop |
 | Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.37 | startup |
 
+The shortest bench of each block was also run at four crossing corners by `make crossings`, outside CI. The results are in `runs/crossings.md`. The trimmed span misses its row at three of them.
+
 The rows that are not met yet, and every part of the specification that is not built yet (the layout, the real-number model, the sequencer's own bench and flow, the datasheet and the planted faults), are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
@@ -102,7 +104,8 @@ bash scripts/setup && make test
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and notes on design failures |
+| `runs/` | the crossing corners and the record of their runs |
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else.
+`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run took 290 s on 8 cores, most of it the transient trim at three corners.
