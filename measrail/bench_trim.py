@@ -3,6 +3,7 @@
 import sys
 
 from measrail import spice
+from measrail.bench_trim_dc import report
 from measrail.trim import CODES, HIGH_MA, LOW_MA, Reading, TrimError, fit, residual_pct, trim
 
 FILES = ("cells/measrail.spice", "cells/shunt.spice", "benches/rail.spice",
@@ -91,10 +92,7 @@ def main():
     error = residual_pct(line, linearity, chosen.code)
     held = [value for reading in linearity for value in (reading.vref_v, reading.vmeas_v)]
 
-    print(f"code = {chosen.code}")
-    print(f"span_mv = {chosen.span_mv:.3f}")
-    print(f"low_v = {min(chosen.low_v, min(held)):.5f}")
-    print(f"high_v = {max(chosen.high_v, max(held)):.5f}")
+    report(chosen, min(chosen.low_v, min(held)), max(chosen.high_v, max(held)))
     print(f"error_pct = {error:.4f}")
     return 0
 

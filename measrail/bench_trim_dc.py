@@ -61,6 +61,14 @@ def readings(lines):
     return result
 
 
+def report(result, low_v, high_v):
+    """Print the trim's figures for signoff."""
+    print(f"code = {result.code}")
+    print(f"span_mv = {result.span_mv:.3f}")
+    print(f"low_v = {low_v:.5f}")
+    print(f"high_v = {high_v:.5f}")
+
+
 def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     spice.say(f"operating points at {spice.environment('SIGNOFF_CORNER')}")
@@ -70,10 +78,7 @@ def main():
         raise TrimError(f"expected {2 * len(CODES)} readings, found {len(found)}")
     result = trim(found)
     spice.say(f"chose code {result.code}")
-    print(f"code = {result.code}")
-    print(f"span_mv = {result.span_mv:.3f}")
-    print(f"low_v = {result.low_v:.5f}")
-    print(f"high_v = {result.high_v:.5f}")
+    report(result, result.low_v, result.high_v)
     return 0
 
 
