@@ -53,9 +53,9 @@ Every figure below comes from the schematic, with junction areas from the kit's 
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Span at code 4 | 120 to 190 mV | 148.6 | 156.5 | 133.0 | chain |
-| 5 mA reading against the end-point line | at most 5 % | 0.98 | 0.75 | 1.92 | chain |
-| Supply current, taps included | at most 400 uA at typical | 200.2 | 191.0 | 279.8 | chain |
+| Span at code 4 | 120 to 190 mV | 149.7 | 156.5 | 133.0 | chain |
+| 5 mA reading against the end-point line | at most 5 % | 0.97 | 0.75 | 1.92 | chain |
+| Supply current, taps included | at most 400 uA at typical | 225.1 | 191.0 | 279.8 | chain |
 | Held V_REF move over a load step | at most 2 mV | 0.97 | 0.64 | 1.06 | step |
 | First full sample after a step | at most 2 % of span | 0.005 | 0.002 | 0.008 | step |
 | Trimmed span | 120 to 190 mV | 149.7 (code 4) | 155.7 (code 3) | 136.8 (code 6) | trim |
@@ -108,4 +108,4 @@ bash scripts/setup && make test
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run took 290 s on 8 cores, most of it the transient trim at three corners.
+`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run took 264 s on 8 cores, most of it the transient trim at three corners.
