@@ -1,5 +1,7 @@
 # measrail builds
 
+SHELL := /bin/bash
+
 PYTHON ?= python3
 CORNER ?= typical
 CONFIG := signoff/measrail.toml
@@ -33,7 +35,7 @@ CROSSINGS := slow_hot fast_cold_low shunt_low_cold shunt_high_hot
 CROSSING_BENCHES := trim_dc hold buffer_step buffer_loop startup
 
 crossings: rtl
-	for corner in $(CROSSINGS); do \
+	set -o pipefail; for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
 	    signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0; \

@@ -49,9 +49,9 @@ TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be shor
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas from the kit's pre-layout defaults and estimated wire loads. Nothing is drawn or extracted yet. Each was printed by `signoff sim signoff/measrail.toml BENCH --corner CORNER` on the design as committed here, and the CI run repeats them all.
+Every figure below comes from the schematic, with junction areas from the kit's pre-layout defaults and estimated wire loads. Nothing is drawn or extracted yet. Each was printed by `signoff sim signoff/measrail.toml BENCH --corner CORNER` on the design as committed here. The CI run's `signoff run` repeats them, except the mirror offset, which it runs at typical only, so the slow_cold and fast_hot offsets come from `signoff sim` alone.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
+| Row | Limit | typical | slow_cold | fast_hot | Run: `signoff sim` of bench |
 |---|---|---|---|---|---|
 | Span at code 4 | 120 to 190 mV | 149.7 | 156.5 | 133.0 | chain |
 | 5 mA reading against the end-point line | at most 5 % | 0.97 | 0.75 | 1.92 | chain |
