@@ -9,7 +9,7 @@ SEQUENCER := build/rtl/measrail_sequencer.vvp
 
 .PHONY: all rtl test chain signoff crossings clean
 
-all: rtl
+all: rtl layout
 
 # Compile the sequencer for d_cosim
 rtl: $(SEQUENCER)
@@ -31,16 +31,40 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # Run each block's shortest bench at the crossing corners, outside CI
-CROSSINGS := slow_hot fast_cold_low shunt_low_cold shunt_high_hot
-CROSSING_BENCHES := trim_dc hold buffer_step buffer_loop startup
+# Every bench runs even after one fails, and the target fails if any did.
+CROSSINGS := slow_hot_low_supply fast_hot_high_supply fast_cold_low_supply
+CROSSING_BENCHES := trim_dc hold buffer_step buffer_loop startup bias_loop
 
 crossings: rtl
-	set -o pipefail; for corner in $(CROSSINGS); do \
+	set -o pipefail; ( failed=0; for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0; \
+	    signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 \
+	      || { echo "crossings: $$bench failed at $$corner"; failed=1; }; \
 	  done; \
-	done 2>&1 | tee build/crossings.log
+	done; exit $$failed ) 2>&1 | tee build/crossings.log
+
+# Run the whole chain with the monitored rail off and ramping, outside CI
+.PHONY: rail
+rail: rtl
+	signoff sim runs/crossings.toml rail --corner $(CORNER)
+
+# Draw the layouts in Magic, then add the rppd layer that Magic leaves out
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/buffer.gds
+
+.PHONY: layout pictures
+layout:
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
+
+# Render the layout pictures for the documentation
+pictures: layout
+	for gds in $(LAYOUTS); do \
+	  $(PYTHON_EXE) layout/picture.py $$gds doc/layout/$$(basename $$gds .gds).png || exit 1; \
+	done
 
 clean:
 	rm -rf build

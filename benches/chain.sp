@@ -11,12 +11,14 @@ chain bench
 * Load current, stepped 15 ns into frames 3 and 4, clear of the clock edges
 Iload load 0 pwl(0 0.5m 7.515u 0.5m 7.525u 5m 9.515u 5m 9.525u 9.5m)
 
-* Code 4
+* Position code 4 and gain code 1
 Vk2 k2 0 {vdd}
 Vk1 k1 0 0
 Vk0 k0 0 0
+Vg1 g1 0 0
+Vg0 g0 0 {vdd}
 
-Xfixture load vout sc k2 k1 k0 fixture
+Xfixture load vout sc k2 k1 k0 g1 g0 fixture
 
 .control
 set num_threads=1

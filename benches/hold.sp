@@ -80,8 +80,12 @@ XNmirror_diode IMIR IMIR 0 0 sg13_lv_nmos w=10u l=1u ng=1
 Xbuffer VDDA_BUFFER 0 MUX_OUT VOUT VOUT IBIAS buffer
 XCadc VOUT 0 cap_cmim w=36.5u l=36.5u
 
-* Start the unsampled holds near the park level
-.nodeset v(HOLD_REF)=0.2 v(HOLD_MEAS)=0.2
+* Start the holds at the park level
+* With every switch open at time zero both held nodes float, and the
+* operating point does not converge. The initial condition pins them at 0.2 V
+* while the operating point is solved and releases them for the transient.
+* Each hold is reset before it samples, so the droop does not depend on it.
+.ic v(HOLD_REF)=0.2 v(HOLD_MEAS)=0.2
 
 .control
 set num_threads=1

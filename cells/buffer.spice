@@ -31,11 +31,4 @@ XMdrive VOUT stage VSSA VSSA sg13_lv_nmos w=120u l=0.5u ng=15
 XRzero stage zero VSSA rppd w=1u l=10u
 * cap_cmim 18 um square, 0.49 pF, bottom plate on the driven output
 XCmiller zero VOUT cap_cmim w=18u l=18u
-
-* Estimated parasitics
-* pair n-well to substrate, about 14 um x 10 um at 0.07 fF/um2 and 0.47 fF/um
-Cwell tail VSSA 35f
-* wiring of the stage node and of the bias gate line across the sources
-Cstage stage VSSA 3f
-Cbias_line IBIAS VSSA 5f
 .ends buffer

@@ -4,7 +4,8 @@ import sys
 
 from measrail import spice
 from measrail.bench_trim_dc import report
-from measrail.trim import CODES, HIGH_MA, LOW_MA, Reading, TrimError, fit, residual_pct, trim
+from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, Reading, TrimError,
+                           choose_gain, gain_spans, residual_pct, trim_at_gain)
 
 FILES = ("cells/measrail.spice", "cells/shunt.spice", "benches/rail.spice",
          "benches/sequencer.spice", "benches/fixture.spice")
@@ -35,13 +36,16 @@ def pwl(levels):
 
 
 def transient(points, vdd):
-    """Deck body for frames 1 to N at the (code, current) pairs given."""
-    codes = [code for code, _ in points]
-    currents = [current * 1e-3 for _, current in points]
+    """Deck body for frames 1 to N at the (gain, code, current) points given."""
+    gains = [gain for gain, _, _ in points]
+    codes = [code for _, code, _ in points]
+    currents = [current * 1e-3 for _, _, current in points]
     lines = [f"Iload load 0 {pwl(currents)}"]
     for bit in range(3):
         lines.append(f"Vk{bit} k{bit} 0 {pwl([vdd if code >> bit & 1 else 0 for code in codes])}")
-    lines.append("Xfixture load vout sc k2 k1 k0 fixture")
+    for bit in range(2):
+        lines.append(f"Vg{bit} g{bit} 0 {pwl([vdd if gain >> bit & 1 else 0 for gain in gains])}")
+    lines.append("Xfixture load vout sc k2 k1 k0 g1 g0 fixture")
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2
@@ -60,9 +64,11 @@ def readings(points, lines, name):
     if len(rows) != len(points):
         raise TrimError(f"{name}: expected {len(points)} readings, found {len(rows)}")
     found = []
-    for (code, current), row in zip(points, rows):
+    for frame, ((gain, code, current), row) in enumerate(zip(points, rows), start=1):
         try:
-            found.append(Reading(code, current, float(row[1]), float(row[2])))
+            if int(row[0]) != frame or len(row) != 3:
+                raise ValueError
+            found.append(Reading(gain, code, current, float(row[1]), float(row[2])))
         except (ValueError, IndexError):
             raise TrimError(f"{name}: garbled reading {' '.join(row)}") from None
     return found
@@ -77,19 +83,26 @@ def main():
     vdd = float(spice.environment("SIGNOFF_VDD"))
     corner = spice.environment("SIGNOFF_CORNER")
 
-    # Search every code at both ends of the range
-    spice.say(f"code search at {corner}, 16 frames")
-    search_points = [(code, current) for code in CODES for current in (LOW_MA, HIGH_MA)]
-    search = simulate(search_points, vdd, "trim_search")
-    chosen = trim(search)
-    spice.say(f"chose code {chosen.code}, span {chosen.span_mv:.1f} mV")
+    # Search every gain at the middle code
+    points = [(gain, MIDDLE_CODE, current) for gain in GAINS for current in (LOW_MA, HIGH_MA)]
+    spice.say(f"gain search at {corner}, code {MIDDLE_CODE}, {len(points)} frames")
+    search = simulate(points, vdd, "trim_gain")
+    spans = gain_spans(search)
+    gain = choose_gain(search)
+    spice.say("spans " + ", ".join(f"{spans[g]:.1f}" for g in GAINS) + f" mV, chose gain {gain}")
 
-    # Read ten evenly spaced currents at the chosen code
-    spice.say(f"linearity at code {chosen.code}, 10 frames")
-    linearity = simulate([(chosen.code, current) for current in LINEARITY_MA], vdd,
-                         "trim_linearity")
-    line = fit(search, chosen.code)
-    error = residual_pct(line, linearity, chosen.code)
+    # Search every code at the chosen gain
+    points = [(gain, code, current) for code in CODES for current in (LOW_MA, HIGH_MA)]
+    spice.say(f"code search at gain {gain}, {len(points)} frames")
+    chosen = trim_at_gain(simulate(points, vdd, "trim_code"), gain)
+    spice.say(f"chose code {chosen.code}, span {chosen.span_mv:.1f} mV, "
+              f"V_REF {chosen.vref_v:.4f} V")
+
+    # Read ten evenly spaced currents at the chosen codes
+    points = [(gain, chosen.code, current) for current in LINEARITY_MA]
+    spice.say(f"linearity at gain {gain} and code {chosen.code}, {len(points)} frames")
+    linearity = simulate(points, vdd, "trim_linearity")
+    error = residual_pct(chosen.line, linearity, gain, chosen.code)
     held = [value for reading in linearity for value in (reading.vref_v, reading.vmeas_v)]
 
     report(chosen, min(chosen.low_v, min(held)), max(chosen.high_v, max(held)))
@@ -97,5 +110,14 @@ def main():
     return 0
 
 
+def command():
+    """Exit status for signoff: 1 when a simulation fails or a reading is missing."""
+    try:
+        return main()
+    except (spice.SimulationError, TrimError) as failure:
+        print(f"[measrail] trim failed: {failure}", file=sys.stderr, flush=True)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command())

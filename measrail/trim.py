@@ -3,11 +3,20 @@
 import math
 from dataclasses import dataclass
 
+GAINS = range(4)
 CODES = range(8)
+MIDDLE_CODE = 4
 LOW_MA = 0.5
 HIGH_MA = 9.5
+TARGET_SPAN_MV = 155.0
 WINDOW_LOW_V = 0.1
 WINDOW_HIGH_V = 0.3
+VALID_WINDOW_V = 0.020
+
+# Spans whose distances to the target differ by less than 0.1 mV tie. That is
+# far below the reading's noise of about 0.65 mV rms and above the few uV that a
+# transient's first frame leaves, so numerical noise cannot pick G.
+TIE_MV = 0.1
 
 
 class TrimError(ValueError):
@@ -16,6 +25,7 @@ class TrimError(ValueError):
 
 @dataclass(frozen=True)
 class Reading:
+    gain: int
     code: int
     current_ma: float
     vref_v: float
@@ -39,14 +49,42 @@ class Line:
 
 
 @dataclass(frozen=True)
+class Conversion:
+    """A converted reading, whose current_ma is None when the reading is invalid."""
+    valid: bool
+    current_ma: float | None
+
+
+def reading_valid(vref_v, stored_vref_v):
+    """True when a reading's V_REF lies within VALID_WINDOW_V of the stored V_REF."""
+    return (math.isfinite(vref_v) and math.isfinite(stored_vref_v)
+            and abs(vref_v - stored_vref_v) <= VALID_WINDOW_V)
+
+
+@dataclass(frozen=True)
 class Trim:
+    gain: int
     code: int
     line: Line
+    vref_v: float
     span_mv: float
     low_v: float
     high_v: float
     room_v: float
 
+    def convert(self, vref_v, vmeas_v):
+        """Current of one reading, or an invalid result that carries no current.
+
+        A monitored rail that is off or ramping holds both values near 0 V, and
+        their zero difference would convert to a plausible current, so such a
+        reading is flagged and never converted.
+        """
+        if not reading_valid(vref_v, self.vref_v) or not math.isfinite(vmeas_v):
+            return Conversion(valid=False, current_ma=None)
+        return Conversion(valid=True, current_ma=self.line.current(vmeas_v - vref_v))
+
+
+# Reading records
 
 def _number(text, what, line_number):
     try:
@@ -58,33 +96,29 @@ def _number(text, what, line_number):
     return value
 
 
+def _whole(text, what, allowed, line_number):
+    value = _number(text, what, line_number)
+    if value != int(value) or int(value) not in allowed:
+        raise TrimError(f"line {line_number}: {what} '{text}' is not {allowed[0]} to {allowed[-1]}")
+    return int(value)
+
+
 def parse_readings(text):
-    """Read lines of 'code current_ma vref_v vmeas_v'; '#' starts a comment."""
+    """Read lines of 'gain code current_ma vref_v vmeas_v', where '#' starts a comment."""
     readings = []
     for line_number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
         fields = line.split()
-        if len(fields) != 4:
-            raise TrimError(f"line {line_number}: expected 4 fields, found {len(fields)}: '{raw}'")
-        code = _number(fields[0], "code", line_number)
-        if code != int(code) or int(code) not in CODES:
-            raise TrimError(f"line {line_number}: code '{fields[0]}' is not 0 to 7")
-        readings.append(Reading(int(code),
-                                _number(fields[1], "current", line_number),
-                                _number(fields[2], "V_REF", line_number),
-                                _number(fields[3], "V_MEAS", line_number)))
+        if len(fields) != 5:
+            raise TrimError(f"line {line_number}: expected 5 fields, found {len(fields)}: '{raw}'")
+        readings.append(Reading(_whole(fields[0], "gain", GAINS, line_number),
+                                _whole(fields[1], "code", CODES, line_number),
+                                _number(fields[2], "current", line_number),
+                                _number(fields[3], "V_REF", line_number),
+                                _number(fields[4], "V_MEAS", line_number)))
     return readings
-
-
-def _at(readings, code, current_ma):
-    found = [r for r in readings if r.code == code and math.isclose(r.current_ma, current_ma)]
-    if not found:
-        raise TrimError(f"no reading at code {code} and {current_ma} mA")
-    if len(found) > 1:
-        raise TrimError(f"{len(found)} readings at code {code} and {current_ma} mA")
-    return found[0]
 
 
 def _check(reading):
@@ -93,63 +127,120 @@ def _check(reading):
             raise TrimError(f"reading {reading} holds a value that is not a number")
 
 
-def fit(readings, code):
-    """Two-point line of V_MEAS - V_REF against current at one code."""
-    low = _at(readings, code, LOW_MA)
-    high = _at(readings, code, HIGH_MA)
-    _check(low)
-    _check(high)
+def _at(readings, gain, code, current_ma):
+    found = [r for r in readings
+             if r.gain == gain and r.code == code and math.isclose(r.current_ma, current_ma)]
+    if not found:
+        raise TrimError(f"no reading at gain {gain}, code {code} and {current_ma} mA")
+    if len(found) > 1:
+        raise TrimError(f"{len(found)} readings at gain {gain}, code {code} and {current_ma} mA")
+    _check(found[0])
+    return found[0]
+
+
+def _ends(readings):
+    """The readings at 0.5 and 9.5 mA, which the searches use."""
+    return [r for r in readings
+            if math.isclose(r.current_ma, LOW_MA) or math.isclose(r.current_ma, HIGH_MA)]
+
+
+# Line and span at one pair of codes
+
+def fit(readings, gain, code):
+    """Two-point line of V_MEAS - V_REF against current at one pair of codes."""
+    low = _at(readings, gain, code, LOW_MA)
+    high = _at(readings, gain, code, HIGH_MA)
     slope = (high.difference_v - low.difference_v) / (HIGH_MA - LOW_MA)
     if slope <= 0:
-        raise TrimError(f"code {code}: reading falls with current (slope {slope:.4g} V/mA)")
+        raise TrimError(f"gain {gain}, code {code}: reading falls with current "
+                        f"(slope {slope:.4g} V/mA)")
     return Line(slope, low.difference_v - slope * LOW_MA)
 
 
-def held_values(readings, code):
+def span_mv(readings, gain, code):
+    """V_MEAS at 9.5 mA less V_MEAS at 0.5 mA."""
+    return 1e3 * (_at(readings, gain, code, HIGH_MA).vmeas_v
+                  - _at(readings, gain, code, LOW_MA).vmeas_v)
+
+
+def held_values(readings, gain, code):
     values = []
     for reading in readings:
-        if reading.code == code:
+        if reading.gain == gain and reading.code == code:
             _check(reading)
             values += [reading.vref_v, reading.vmeas_v]
+    if not values:
+        raise TrimError(f"no readings at gain {gain}, code {code}")
     return values
 
 
-def room(readings, code):
-    """Least distance of the held values at a code to the edges of the window."""
-    values = held_values(readings, code)
+def room(readings, gain, code):
+    """Least distance of the held values at one pair of codes to the edges of the window."""
+    values = held_values(readings, gain, code)
     return min(min(values) - WINDOW_LOW_V, WINDOW_HIGH_V - max(values))
 
 
-def choose_code(readings):
-    """The code whose readings at 0.5 and 9.5 mA leave the most room in the window."""
-    search = [r for r in readings
-              if math.isclose(r.current_ma, LOW_MA) or math.isclose(r.current_ma, HIGH_MA)]
+# Gain search at the middle code
+
+def gain_spans(readings):
+    """Span at every G with K at the middle code, in mV."""
+    search = _ends(readings)
+    spans = {}
+    for gain in GAINS:
+        fit(search, gain, MIDDLE_CODE)
+        spans[gain] = span_mv(search, gain, MIDDLE_CODE)
+    return spans
+
+
+def choose_gain(readings):
+    """The G whose span at the middle code lies nearest TARGET_SPAN_MV.
+
+    Both spans of a tie serve the rule equally well, so the side only has to be
+    fixed. A tie goes to the lower G, which keeps the choice independent of the
+    order of the readings.
+    """
+    distances = {gain: abs(span - TARGET_SPAN_MV) for gain, span in gain_spans(readings).items()}
+    nearest = min(distances.values())
+    return min(gain for gain in GAINS if distances[gain] - nearest < TIE_MV)
+
+
+# Code search at the chosen gain
+
+def choose_code(readings, gain):
+    """The K whose readings at 0.5 and 9.5 mA leave the most room in the window."""
+    search = _ends(readings)
     rooms = {}
     for code in CODES:
-        fit(search, code)
-        rooms[code] = room(search, code)
+        fit(search, gain, code)
+        rooms[code] = room(search, gain, code)
 
     # Take the lower code on a tie, so that the choice does not hang on reading order
     return max(CODES, key=lambda code: (rooms[code], -code))
 
 
-def trim(readings):
-    code = choose_code(readings)
-    line = fit(readings, code)
-    low = _at(readings, code, LOW_MA)
-    high = _at(readings, code, HIGH_MA)
-    values = held_values(readings, code)
-    return Trim(code=code, line=line,
-                span_mv=1e3 * (high.vmeas_v - low.vmeas_v),
+def trim_at_gain(readings, gain):
+    """K search, line and stored V_REF at a G that the gain search chose."""
+    code = choose_code(readings, gain)
+    low = _at(readings, gain, code, LOW_MA)
+    high = _at(readings, gain, code, HIGH_MA)
+    values = held_values(readings, gain, code)
+    return Trim(gain=gain, code=code, line=fit(readings, gain, code),
+                vref_v=(low.vref_v + high.vref_v) / 2,
+                span_mv=span_mv(readings, gain, code),
                 low_v=min(values), high_v=max(values),
-                room_v=room(readings, code))
+                room_v=room(readings, gain, code))
 
 
-def residual_pct(line, readings, code):
-    """Largest error of the fitted line at one code, as a share of its span."""
+def trim(readings):
+    """Whole trim on one record that holds both searches."""
+    return trim_at_gain(readings, choose_gain(readings))
+
+
+def residual_pct(line, readings, gain, code):
+    """Largest error of the fitted line at one pair of codes, as a share of its span."""
     span_v = line.slope_v_per_ma * (HIGH_MA - LOW_MA)
     errors = [abs(r.difference_v - line.value(r.current_ma)) / span_v * 100
-              for r in readings if r.code == code]
+              for r in readings if r.gain == gain and r.code == code]
     if not errors:
-        raise TrimError(f"no readings at code {code}")
+        raise TrimError(f"no readings at gain {gain}, code {code}")
     return max(errors)

@@ -1,0 +1,102 @@
+# Layout helpers
+
+# Every coordinate is in um on the 5 nm grid.
+namespace eval layout {
+    namespace export device strip gate rect track tap via vias stack pin
+    variable via_size 0.2
+    variable track_width 0.3
+}
+
+# Round to the 5 nm grid
+proc layout::grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+# Paint a rectangle from its centre and size
+proc layout::rect {layer x y width height} {
+    set x1 [grid [expr {$x - $width / 2.0}]]
+    set y1 [grid [expr {$y - $height / 2.0}]]
+    set x2 [grid [expr {$x + $width / 2.0}]]
+    set y2 [grid [expr {$y + $height / 2.0}]]
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Place a generated device centred at (x, y)
+# The kit's generator puts the lower left corner at the box, so the device moves once it exists.
+proc layout::device {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [grid [expr {$x - ($x2 - $x1) / 2.0}]] [grid [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# Give the x of a finger's source or drain strip
+# Strip 0 is the leftmost of nf + 1 strips. The generator puts each contact 0.19 um from its
+# gate, so the finger pitch is l + 0.38 um.
+proc layout::strip {x l nf index} {
+    return [grid [expr {$x + ($index - $nf / 2.0) * ($l + 0.38)}]]
+}
+
+# Give the x of a finger's gate
+proc layout::gate {x l nf index} {
+    return [grid [expr {[strip $x $l $nf $index] + ($l + 0.38) / 2.0}]]
+}
+
+# Draw a straight wire between two points
+# The ends run on by half the width, so a via at an end keeps its enclosure.
+proc layout::track {layer x1 y1 x2 y2 {width ""}} {
+    variable track_width
+    if {$width eq ""} {set width $track_width}
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [grid [expr {$x1 - $half}]] [grid [expr {$y1 - $half}]] \
+        [grid [expr {$x2 + $half}]] [grid [expr {$y2 + $half}]]
+    paint $layer
+}
+
+# Draw a substrate or well tap along a row
+# The diffusion runs on past the contact strip, which keeps the contacts' enclosure at its ends.
+proc layout::tap {contact diffusion x1 x2 y} {
+    track $diffusion [expr {$x1 - 0.1}] $y [expr {$x2 + 0.1}] $y 0.44
+    track $contact $x1 $y $x2 $y
+}
+
+# Drop one via or contact at a point
+proc layout::via {type x y} {
+    variable via_size
+    rect $type $x $y $via_size $via_size
+}
+
+# Drop vias at every x of a list
+proc layout::vias {type xs y} {
+    foreach x $xs {via $type $x $y}
+}
+
+# Stack vias from one metal up to another
+# Each metal gets a 0.4 um square pad, which meets its minimum area. TopVia1 is larger and
+# needs a TopMetal1 pad of the metal's minimum width.
+proc layout::stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        rect metal$level $x $y 0.4 0.4
+        if {$level == 5} {
+            rect via5 $x $y 0.62 0.62
+            rect metal6 $x $y 1.64 1.64
+        } else {
+            via via$level $x $y
+        }
+    }
+}
+
+# Label a port on metal
+proc layout::pin {name layer x y} {
+    box values [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] \
+        [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
