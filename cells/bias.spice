@@ -43,8 +43,9 @@ Xmq ctatgate drive ctat VSSA sg13_lv_nmos w=10u l=1u ng=1
 Xr2 ctat VSSA VSSA rppd w=0.5u l=176u b=0
 * Two units at about 2.9 uA
 Xmd ctatgate ctatgate VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
-* Compensate the loop at its high-impedance node. About 150 fF gives close to 90
-* degrees of phase margin at 15 to 23 MHz, against about 55 degrees without it.
+* Compensate the loop at its high-impedance node. About 150 fF puts the crossover
+* near 14 MHz with about 91 degrees of margin. Without it the crossover moves to
+* about 90 MHz, within a factor of four of the loop's second pole.
 Xcdrive drive VSSA cap_cmim w=10u l=10u
 
 * IMIR output

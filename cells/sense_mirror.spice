@@ -18,7 +18,9 @@ XMPE VCN npd VDDA VDDA sg13_lv_pmos w=2u l=2u
 * long diode puts VCN a saturation voltage above the cascodes' V_GS
 XMNCB VCN VCN VCG VSSA sg13_lv_nmos w=1u l=8u
 * VCG near 0.06 V keeps the fold node low enough for the PMOS stack at 1.08 V
-XRCG VCG VSSA VSSA rppd w=0.5u l=22u b=1
+* Drawn straight, because Magic extracts its folded rppd with a wrong length and width. The
+* 44.73 um equal the model's effective length of two 22 um segments with one bend.
+XRCG VCG VSSA VSSA rppd w=0.5u l=44.73u b=0
 
 * Cascode gate of the PMOS mirror
 * two fingers, about 5 uA drawn from TAP_LO
@@ -47,13 +49,13 @@ XMP2d x2 G TAP_LO TAP_HI sg13_lv_pmos w=10u l=1u
 XMPC2 y2 VCP x2 TAP_HI sg13_lv_pmos w=20u l=0.5u
 
 * MP3 measurement array
-* Source on TAP_HI. 3.56 units fixed, 1/K = 0.89 at code 0.
+* Source on TAP_HI. 3.38 units fixed, 1/K = 0.84 at G code 0 and K code 0.
 XMP3a x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 XMP3b x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 XMP3c x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 * fractional unit sets the level of code 0
 XMP3d x3 G TAP_HI TAP_HI sg13_lv_pmos w=3.76u l=1u
-* binary fingers, about 10 mV of V_MEAS per LSB
+* binary fingers, 8 mV of V_MEAS per LSB at G code 0 to 17 mV at G code 3
 XMP3k0 xk0 G TAP_HI TAP_HI sg13_lv_pmos w=0.33u l=1u
 XMP3k1 xk1 G TAP_HI TAP_HI sg13_lv_pmos w=0.66u l=1u
 XMP3k2 xk2 G TAP_HI TAP_HI sg13_lv_pmos w=1.32u l=1u
@@ -61,8 +63,8 @@ XMP3k2 xk2 G TAP_HI TAP_HI sg13_lv_pmos w=1.32u l=1u
 XMSK0 x3 SBK0 xk0 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK1 x3 SBK1 xk1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK2 x3 SBK2 xk2 TAP_HI sg13_lv_pmos w=1u l=0.13u
-* G fingers, one per step of the gain code, each about two K steps, so that
-* the code that centres V_MEAS stays near the middle of K at every G
+* G fingers, one per step of the gain code, of about one to three K steps. Each is
+* sized so that the corner which picks its G centres V_MEAS near K code 3.5.
 XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=1.08u l=1u
 XMP3g2 xg2 G TAP_HI TAP_HI sg13_lv_pmos w=0.91u l=1u
 XMP3g3 xg3 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
@@ -85,15 +87,15 @@ XMS3 VPARK EN_MEAS y3 TAP_HI sg13_lv_pmos w=10u l=0.13u ng=2
 XRDUMP VPARK VSSA VSSA rppd w=1u l=25u
 
 * Fold into R_L
-* MN2 sinks 0.83 I1 at the fold node, so only 2 to 7 uA reaches R_L. It copies
-* MPX, a 0.83 replica of MP2 on TAP_LO, rather than the bias, so that the charge
+* MN2 sinks 0.77 to 0.89 I1 at the fold node, so only 2 to 7 uA reaches R_L. It
+* copies MPX, a replica of MP2 on TAP_LO, rather than the bias, so that the charge
 * which the mirror gate needs after a load step is subtracted again at the fold
 * instead of reaching the reference hold.
 XMPXa xs G TAP_LO TAP_HI sg13_lv_pmos w=10u l=1u
 XMPXb xs G TAP_LO TAP_HI sg13_lv_pmos w=10u l=1u
 * fractional unit sets V_REF near 0.2 V at G code 0
 XMPXc xs G TAP_LO TAP_HI sg13_lv_pmos w=9.7u l=1u
-* G fingers keep R_L (1 - alpha) and so V_REF fixed as R_L grows by 1.25
+* G fingers keep R_L (1 - alpha) and so V_REF near 0.2 V as R_L steps up
 XMPXg1 xx1 G TAP_LO TAP_HI sg13_lv_pmos w=2.62u l=1u
 XMPXg2 xx2 G TAP_LO TAP_HI sg13_lv_pmos w=1.68u l=1u
 XMPXg3 xx3 G TAP_LO TAP_HI sg13_lv_pmos w=0.94u l=1u
@@ -109,7 +111,7 @@ XMNC2 F VCN n2 VSSA sg13_lv_nmos w=25u l=1u ng=10
 XMN2 n2 nx VSSA VSSA sg13_lv_nmos w=25u l=4u ng=10
 * common gate in its own well tied to the fold node
 XMCG VS VCG F F sg13_lv_pmos w=8u l=1u
-* R_L in four segments of the bias resistors' width, 30, 38, 48 and 60 kohm at
+* R_L in four segments of the bias resistors' width, about 27, 38, 49 and 60 kohm at
 * G codes 0 to 3. A switch at the grounded end shorts the upper segments while
 * the code is below their step.
 XRL0 VS rl1 VSSA rppd w=0.5u l=52.4u b=0

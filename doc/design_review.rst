@@ -1,7 +1,7 @@
 measrail design review
 ======================
 
-The plan was reviewed before design work by reviewers who had taken no part in it and who read only the specification and the plan. A second review of the plan added four cases. Each finding below was worked from the plan's numbers, and the table gives the fix that the design carries and the bench or test that covers it. Figures quoted here come from schematic runs of ``signoff sim signoff/measrail.toml BENCH --corner CORNER``.
+The plan was reviewed before design work by reviewers who had taken no part in it and who read only the specification and the plan. An addendum to that review added four cases, labelled A to D. A second review, of the gain trim, the split supplies and the drawn cells, added findings 11 to 19. Each finding below was worked from the plan's numbers, and the table gives the fix that the design carries and the bench or test that covers it. Figures quoted here come from schematic runs of ``signoff sim signoff/measrail.toml BENCH --corner CORNER``.
 
 Findings
 --------
@@ -65,33 +65,94 @@ Findings
      - minor
      - The sequencer gives no SC until both holds have been sampled once.
      - The reset case of the sequencer bench, which is not built yet and stands in the pending list. The chain, step and trim benches count SC edges from the first one.
-   * - 11
+   * - A
      - Only the leaf blocks of the core would carry layouts. A swap or short between blocks in the assembled core, and the coupling of EN and SEL wires onto the hold nodes, would escape every row.
      - serious
      - The assembled core from mirror to buffer becomes a drawn block with its own DRC, LVS and extraction, and the chain, trim and step decks use its extracted netlist.
      - Not built yet. The layout stands in the pending list with this rule.
-   * - 12
+   * - B
      - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical).
      - serious
      - The fold sink MN2 copies MPX, a 0.83 replica of MP2 on TAP_LO, so the shortfall is subtracted at the fold. The same step now gives under 1 mV.
      - ``step.ref_shift_mv`` and ``step.first_error_pct``, with steps 20, 60 and 100 ns before EN_REF falls and one inside an EN_MEAS window.
-   * - 13
+   * - C
      - With the gain's own tolerance, the span reaches about 199 mV with high sheet resistance at 125 C and 114 mV with low sheet resistance at -40 C.
      - serious
-     - Open. ``make crossings`` showed it on the schematic: 107.7 mV with low sheet resistance at -40 C and 201.4 mV with high sheet resistance at 125 C, where the window is missed too. A gain trim on R_L is the fix in reserve.
-     - ``trim_dc`` at the crossing corners of ``runs/crossings.toml``, outside CI. The miss stands in the pending list.
-   * - 14
+     - ``make crossings`` showed it on the schematic (107.7 and 201.4 mV). The gain trim G of finding 11 carries it.
+     - See finding 11.
+   * - D
      - The Kelvin taps carry the mirror's current, and 25 ohm of thin tap wire adds 1.5 mV to the sensed drop.
      - serious
      - Each tap connection may have at most 5 ohm, as the pin table states, and every bench puts 5 ohm in series with each tap.
      - Every bench that uses ``benches/rail.spice``.
 
-Changes since the review
-------------------------
+Second review
+-------------
 
-The design departs from the reviewed plan in four places. These changes have not had a review of their own.
+The second review read the changed plan and the netlists as built, after the first circuit ran. Its findings carry the plan's numbers.
 
-- Reference mode is the idle state of the mirror. MP2 feeds the fold unless EN_MEAS is high, so EN_REF only closes the reference hold and does not reach the mirror.
-- The fold sink copies a replica of MP2 rather than the bias (case 12).
-- The buffer's Miller capacitor is 0.49 pF and its input pair 8 um by 1 um, for an input capacitance near 6 fF.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The span leaves its row where sheet resistance and temperature add up (107.7 mV low and cold, 201.4 mV high and hot, 108.2 mV at cold_low_shunt), and K moves only the position.
+     - fatal
+     - Gain trim G[1:0] switches an R_L segment, the matching MPX fingers and an MP3 finger together, so V_REF stays near 0.2 V while R_L steps through 0.67, 0.92, 1.19 and 1.47 of its old value.
+     - ``trim.span_mv`` at the five corners, ``trim_dc.span_mv``, ``low_v`` and ``high_v`` with 8 mismatch samples at the five corners.
+   * - 12
+     - The held V_REF moved 3.66 mV over the load step at hot_high_shunt.
+     - serious
+     - The steering switch MS2 dropped 0.23 V and left the cascode MPC2 in its linear region. The steering switches are now 10 um wide (failure note reference-shift-steering-switch).
+     - ``step.ref_shift_mv`` at the five corners.
+   * - 13
+     - The bias block's V_GS-over-R_2 loop had no stability figure.
+     - serious
+     - Bench ``bias_loop`` breaks the loop at MN5's gate with replica devices and prints the phase margin.
+     - ``bias_loop.pm_deg`` (row bias_stability) at the five corners, and at the three crossings outside CI.
+   * - 14
+     - K would be used up by the corners, because the zero-reading current moves as one over the untrimmed span.
+     - serious
+     - Each G step also switches an MP3 finger, sized from the centring code at the corner that picks that G, so the chosen K stays near the middle.
+     - ``trim_dc`` prints the chosen code for 8 mismatch samples at the five corners. The plan's budget is a code never 0 or 7.
+   * - 15
+     - Two G bits in steps of 1.2 cannot cover 0.77 to 1.43 times.
+     - minor
+     - The steps are unequal (1.38, 1.29 and 1.24 times), placed from the five corners' untrimmed spans, so that each corner lands near 155 mV.
+     - Span rows at the five corners.
+   * - 16
+     - A finger switch in the tap domain with its gate on VDDA is not off with VDDA at 1.08 V under a rail at 1.32 V.
+     - serious
+     - Every K and G finger switch takes its gate from a cross-coupled level shifter supplied by TAP_HI. fast_hot now has VDDA at 1.08 V under a rail at 1.32 V.
+     - ``step.ref_shift_mv``, span and window rows at fast_hot.
+   * - 17
+     - A monitored rail that is off reads as a plausible current.
+     - serious for the product
+     - The trim stores V_REF, and a reading converts only when its own V_REF and the one of the frame before lie within 20 mV of the stored value (failure note valid-reading-on-rising-rail).
+     - Trim tests with synthetic readings (rail off, rising rail), and the rail runs with the rail at 0 V and ramping, recorded in ``runs/crossings.md``.
+   * - 18
+     - A 1 ohm ideal resistor joined the dump node to the park line.
+     - minor
+     - One net, VPARK.
+     - LVS of front_end in ``signoff/front_end.toml``.
+   * - 19
+     - The shunt model left out TopMetal1's line width delta.
+     - serious
+     - The corners carry dw_shunt_um, and the shunt subcircuit takes drawn width and length.
+     - Span and window rows at the five corners.
+
+Changes since the second review
+-------------------------------
+
+The design departs from the plan of the second review in these places. They have not had a review of their own.
+
+- The steering switches MS1 to MS4 are 10 um wide instead of 2 um (finding 12).
+- The four G steps are unequal, and R_L is drawn as four straight segments of the bias resistors' width, with NMOS shorting switches at its grounded end.
+- A reading converts only when the V_REF of the frame before is valid too, because a frame samples V_MEAS about 1 us before its own V_REF.
+- XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.
 - In the hold bench, each hold is sampled while the mux already selects it, so that the droop figure shows leakage and not the charge shared when the mux connects a held value. That sharing is a linear error which the chain and trim benches include.

@@ -2,6 +2,12 @@
 
 source [file join [file dirname [info script]] devices.tcl]
 namespace import layout::*
+source [file join [file dirname [info script]] mirror_logic.tcl]
+source [file join [file dirname [info script]] mirror_core.tcl]
+source [file join [file dirname [info script]] sense_mirror.tcl]
+source [file join [file dirname [info script]] sample_hold.tcl]
+source [file join [file dirname [info script]] tg_mux.tcl]
+source [file join [file dirname [info script]] front_end.tcl]
 
 # Seed the generators' cell names so that every build names its device cells alike
 random seed 1
@@ -187,7 +193,7 @@ proc draw {cell} {
 }
 
 # Draw every cell, and stop with an error if one fails
-foreach cell {buffer} {
+foreach cell {buffer front_end} {
     if {[catch {draw $cell} message]} {
         puts stderr "draw: $cell failed: $message"
         exit 1

@@ -9,6 +9,7 @@ import sys
 import klayout.lay as lay
 
 WIDTH_PX = 1000
+HEIGHT_PX = 2000
 MARGIN = 1.04
 
 # Implant, marker and text layers that only clutter a picture at this scale
@@ -33,12 +34,13 @@ def render(gds, png):
         if (node.source_layer, node.source_datatype) in HIDDEN or node.source_datatype > 0:
             node.visible = False
 
-    # Size the picture to the cell's aspect
+    # Size the picture to the cell's aspect, so that a tall cell stays within HEIGHT_PX
     box = view.active_cellview().cell.dbbox()
-    height = round(WIDTH_PX * box.height() / box.width())
+    width = min(WIDTH_PX, round(HEIGHT_PX * box.width() / box.height()))
+    height = round(width * box.height() / box.width())
     view.zoom_box(box.enlarged(box.width() * (MARGIN - 1), box.height() * (MARGIN - 1)))
-    view.save_image(png, WIDTH_PX, height)
-    print(f"picture: {gds} -> {png}, {WIDTH_PX} x {height} px, "
+    view.save_image(png, width, height)
+    print(f"picture: {gds} -> {png}, {width} x {height} px, "
           f"{os.path.getsize(png) // 1024} kB")
 
 

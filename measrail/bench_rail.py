@@ -4,7 +4,7 @@ import math
 import sys
 
 from measrail import spice
-from measrail.trim import reading_valid
+from measrail.trim import frame_valid
 
 FILES = ("cells/measrail.spice", "cells/shunt.spice", "benches/rail.spice",
          "benches/sequencer.spice", "benches/fixture.spice")
@@ -110,8 +110,10 @@ def simulate(name, load, frames, vdd, rail_points=None):
 def report(case, found, stored_vref_v):
     """Print each frame with its flag, and return the number of invalid frames."""
     invalid = 0
+    previous_vref_v = None
     for frame, (vref_v, vmeas_v, rail_ref_v, rail_meas_v) in enumerate(found, start=1):
-        valid = reading_valid(vref_v, stored_vref_v)
+        valid = frame_valid(vref_v, previous_vref_v, stored_vref_v)
+        previous_vref_v = vref_v
         invalid += not valid
         spice.say(f"{case} frame {frame}: V_REF {vref_v:.4f} V at a rail of {rail_ref_v:.4f} V, "
                   f"V_MEAS {vmeas_v:.4f} V at {rail_meas_v:.4f} V, "

@@ -61,6 +61,17 @@ def reading_valid(vref_v, stored_vref_v):
             and abs(vref_v - stored_vref_v) <= VALID_WINDOW_V)
 
 
+def frame_valid(vref_v, previous_vref_v, stored_vref_v):
+    """True when both V_REF samples around a frame's V_MEAS pass reading_valid.
+
+    A frame takes V_MEAS about 1 us before its own V_REF, so the V_REF of the
+    frame before must pass too. The two then bracket V_MEAS on a rail that rises
+    or falls. A frame with no frame before it is invalid.
+    """
+    return (previous_vref_v is not None and reading_valid(previous_vref_v, stored_vref_v)
+            and reading_valid(vref_v, stored_vref_v))
+
+
 @dataclass(frozen=True)
 class Trim:
     gain: int
@@ -72,14 +83,15 @@ class Trim:
     high_v: float
     room_v: float
 
-    def convert(self, vref_v, vmeas_v):
+    def convert(self, vref_v, vmeas_v, previous_vref_v):
         """Current of one reading, or an invalid result that carries no current.
 
         A monitored rail that is off or ramping holds both values near 0 V, and
         their zero difference would convert to a plausible current, so such a
         reading is flagged and never converted.
         """
-        if not reading_valid(vref_v, self.vref_v) or not math.isfinite(vmeas_v):
+        valid = frame_valid(vref_v, previous_vref_v, self.vref_v) and math.isfinite(vmeas_v)
+        if not valid:
             return Conversion(valid=False, current_ma=None)
         return Conversion(valid=True, current_ma=self.line.current(vmeas_v - vref_v))
 

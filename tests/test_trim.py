@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from measrail.trim import (VALID_WINDOW_V, Line, Reading, TrimError, choose_code, choose_gain,
-                           fit, gain_spans, parse_readings, reading_valid, residual_pct, trim,
+                           fit, frame_valid, gain_spans, parse_readings, reading_valid, residual_pct, trim,
                            trim_at_gain)
 
 CASES = Path(__file__).parent / "cases"
@@ -218,14 +218,14 @@ def test_reading_is_valid_within_20_mv_of_the_stored_reference(vref_v, valid):
 def test_valid_reading_converts_to_its_current(current):
     result = centred()
     vmeas = 0.12 + 0.017 * (current - 0.5)
-    converted = result.convert(0.2, vmeas)
+    converted = result.convert(0.2, vmeas, 0.2)
     assert converted.valid
     assert converted.current_ma == pytest.approx(current, abs=1e-9)
 
 
 def test_conversion_uses_the_difference_of_the_reading():
     # The same difference 15 mV higher gives the same 2 mA
-    converted = centred().convert(0.215, 0.12 + 0.017 * 1.5 + 0.015)
+    converted = centred().convert(0.215, 0.12 + 0.017 * 1.5 + 0.015, 0.215)
     assert converted.valid
     assert converted.current_ma == pytest.approx(2.0, abs=1e-9)
 
@@ -239,13 +239,23 @@ def test_rail_that_is_off_is_flagged_and_never_converted(monkeypatch):
     monkeypatch.setattr(Line, "current", refuse)
 
     for vref, vmeas in ((0.0, 0.0), (0.002, 0.001), (0.15, 0.14)):
-        converted = result.convert(vref, vmeas)
+        converted = result.convert(vref, vmeas, vref)
         assert not converted.valid
         assert converted.current_ma is None
 
 
+@pytest.mark.parametrize("previous_vref_v, vref_v, valid", [
+    (0.017, 0.201, False), (0.201, 0.017, False), (0.012, 0.012, False), (0.201, 0.199, True),
+])
+def test_reading_needs_the_reference_before_it_valid_too(previous_vref_v, vref_v, valid):
+    # On a rising rail the frame's own V_REF passes while its earlier V_MEAS was taken too low
+    converted = centred().convert(vref_v, 0.118, previous_vref_v)
+    assert converted.valid is valid
+    assert (converted.current_ma is None) is not valid
+
+
 def test_reading_that_is_not_a_number_is_invalid():
-    converted = centred().convert(0.2, float("nan"))
+    converted = centred().convert(0.2, float("nan"), 0.2)
     assert not converted.valid
     assert converted.current_ma is None
 
@@ -306,3 +316,8 @@ def test_non_number_in_a_reading_fails():
                           float("nan"), 0.1)
     with pytest.raises(TrimError, match="not a number"):
         trim_at_gain(readings, 0)
+
+
+def test_first_frame_has_no_reference_before_it_and_is_invalid():
+    assert frame_valid(0.2, None, 0.2) is False
+    assert frame_valid(0.2, 0.2, 0.2) is True

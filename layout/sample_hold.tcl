@@ -1,0 +1,165 @@
+# Sample-and-hold layout
+
+# Row scheme shared by the hold and the mux
+# Single-finger devices stand in one row with their gate contacts at the bottom. Below the row,
+# each signal net has a horizontal metal3 track, and every terminal drops to its net's track:
+# a source or drain on metal2, a gate on metal1. A track list must put every net that a device
+# reaches by a source or drain above every net that it reaches by its gate, so that a gate's via
+# lies below its own strips' drops. Supply terminals rise on metal1 to the tap row above.
+namespace eval rows {}
+
+# Give the centre of a device's terminal label
+proc rows::terminal {device pin} {
+    findlabel $device/$pin
+    lassign [box values] x1 y1 x2 y2
+    return [list [layout::grid [expr {($x1 + $x2) / 2.0}]] [layout::grid [expr {($y1 + $y2) / 2.0}]]]
+}
+
+# Place a device centred on x with the bottom of its outline at y
+proc rows::place {name type x y args} {
+    layout::device $name $type $x $y {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to $x1 $y
+    select clear
+}
+
+# Place a row of single-finger devices and wire it
+# Each entry reads name, type, width, length, x and the nets of the left strip, gate and right
+# strip. A strip that rises to a tap gets no via, because a lone metal2 strip is below the
+# metal2 minimum area. Returns each signal net's list of x, from which the caller draws the tracks.
+proc rows::build {devices y tracks taps} {
+    set reach [dict create]
+    foreach {name type width length x nets} $devices {
+        lassign $nets left gate right
+        set vias [list viadrn [expr {[dict exists $taps $left] ? 0 : 100}] \
+            viasrc [expr {[dict exists $taps $right] ? 0 : 100}]]
+        place $name $type $x $y w $width l $length nf 1 topc 0 botc 1 viagate 0 {*}$vias
+        foreach pin {D G S} net $nets {
+            lassign [terminal $name $pin] px py
+            if {[dict exists $taps $net]} {
+                layout::track metal1 $px $py $px [dict get $taps $net] 0.2
+                continue
+            }
+            set track_y [dict get $tracks $net]
+            if {$pin eq "G"} {
+                # Start below the label, which keeps the strap off the strips (M1.b)
+                layout::track metal1 $px [expr {$py - 0.03}] $px $track_y 0.2
+                layout::stack $px $track_y 1 3
+            } else {
+                # Grow the strip's metal1 to its minimum area, and run the drop past its via
+                layout::track metal1 $px $py $px [expr {$py + 0.3}] 0.2
+                layout::track metal2 $px $py $px [expr {$track_y - 0.1}] 0.2
+                layout::via via2 $px $track_y
+            }
+            dict lappend reach $net $px
+        }
+    }
+    return $reach
+}
+
+# Draw each net's track over the x that it reaches
+proc rows::tracks {tracks reach} {
+    dict for {net y} $tracks {
+        set xs [lsort -real [dict get $reach $net]]
+        layout::track metal3 [lindex $xs 0] $y [lindex $xs end] $y
+    }
+}
+
+# Draw the hold
+# The 2 pF capacitor fills the top of the cell, and the switch row stands right below its edge,
+# so the top plate reaches the two inner switches through one short metal4 drop. The supplies,
+# VIN and VPARK run across the cell on metal3, so two holds side by side join them by abutment. EN, RST and VHOLD leave at the bottom edge on metal4.
+proc sample_hold {} {
+
+    # Size each device as the schematic does
+    set devices {
+        XPEN    sg13_lv_pmos 0.3  0.13 17.5 {EN_B EN VDDA}
+        XPRST   sg13_lv_pmos 0.3  0.13 19.0 {VDDA RST RST_B}
+        XNEN    sg13_lv_nmos 0.15 0.13 21.5 {EN_B EN VSSA}
+        XNRST   sg13_lv_nmos 0.15 0.13 23.0 {VSSA RST RST_B}
+        XNRGND  sg13_lv_nmos 1    0.13 24.8 {VSSA RST RESET_MID}
+        XNRPARK sg13_lv_nmos 0.3  0.13 26.5 {VPARK RST_B RESET_MID}
+        XNRHOLD sg13_lv_nmos 0.5  0.13 28.2 {RESET_MID RST VHOLD}
+        XNSHOLD sg13_lv_nmos 0.5  0.13 31.4 {VHOLD EN SAMPLE_MID}
+        XNSPARK sg13_lv_nmos 0.3  0.13 33.1 {SAMPLE_MID EN_B VPARK}
+        XNSIN   sg13_lv_nmos 2    0.13 35.0 {SAMPLE_MID EN VIN}
+    }
+    set capacitor {w 36.5 l 36.5}
+    set width [expr {[dict get $capacitor w] + 1.5}]
+
+    # Set the tracks below the row and the taps above it
+    set tracks {RST 0.6 EN 1.4 RST_B 2.2 EN_B 3.0 VPARK 3.8 VIN 4.6 RESET_MID 5.4 SAMPLE_MID 6.2
+        VHOLD 7.0}
+    set row_y 7.8
+    set tap_y 11.2
+    set supply_y 12.0
+    set plate_y 13.0
+    set cap_y 13.8
+    set well_x1 16.6
+    set well_x2 20.0
+    set hold_x 29.8
+    set en_x 15.6
+    set rst_x 14.8
+    set bottom_x 6.0
+
+    # Place the row and wire it
+    set reach [rows::build $devices $row_y $tracks [dict create VSSA $tap_y VDDA $tap_y]]
+
+    # Extend the shared nets across the cell and the exits to theirs
+    foreach net {VIN VPARK} {dict lappend reach $net 0.15 [expr {$width - 0.15}]}
+    dict lappend reach VHOLD $hold_x
+    dict lappend reach EN $en_x
+    dict lappend reach RST $rst_x
+    rows::tracks $tracks $reach
+
+    # Tie the PMOS well to VDDA
+    set top [expr {$tap_y + 0.5}]
+    box values $well_x1 $row_y $well_x2 $top
+    paint nwell
+    set x [expr {$well_x1 + 0.6}]
+    tap nsc nsd $x [expr {$well_x2 - 0.6}] $tap_y
+    stack $x $tap_y 1 2
+    track metal2 $x [expr {$tap_y - 0.1}] $x [expr {$supply_y + 0.1}] 0.2
+    via via2 $x $supply_y
+
+    # Tie the substrate under the NMOS row to VSSA
+    set x1 [expr {$well_x2 + 1.2}]
+    set x2 [expr {$width - 0.6}]
+    tap psc psd $x1 $x2 $tap_y
+    foreach x [list $x1 25.6 30.6 $x2] {stack $x $tap_y 1 3}
+
+    # Run the supplies across the cell
+    track metal3 0.15 $tap_y [expr {$width - 0.15}] $tap_y
+    track metal3 0.15 $supply_y [expr {$width - 0.15}] $supply_y
+
+    # Place the capacitor
+    # The generator clamps a side to 30 um unless its limits are raised. The kit allows a MIM of
+    # up to 5625 um2 (MIM.g).
+    rows::place XCHOLD cap_cmim [expr {$width / 2.0}] $cap_y {*}$capacitor wmax 40 lmax 40
+
+    # Join the bottom plate to VSSA
+    stack $bottom_x $tap_y 3 5
+    track metal5 $bottom_x $tap_y $bottom_x [expr {$cap_y + 0.6}] 0.6
+
+    # Join the top plate to the inner switches and bring VHOLD out
+    stack $hold_x $plate_y 4 6
+    track metal6 $hold_x $plate_y $hold_x [expr {$cap_y + 1.6}] 1.64
+    track metal4 $hold_x 0.15 $hold_x $plate_y
+    via via3 $hold_x [dict get $tracks VHOLD]
+
+    # Bring EN and RST out
+    foreach net {EN RST} x [list $en_x $rst_x] {
+        track metal4 $x 0.15 $x [dict get $tracks $net]
+        via via3 $x [dict get $tracks $net]
+    }
+
+    # Label the ports
+    pin VDDA metal3 0.5 $supply_y
+    pin VSSA metal3 0.5 $tap_y
+    pin VIN metal3 0.5 [dict get $tracks VIN]
+    pin VPARK metal3 0.5 [dict get $tracks VPARK]
+    pin EN metal4 $en_x 0.3
+    pin RST metal4 $rst_x 0.3
+    pin VHOLD metal4 $hold_x 0.3
+}

@@ -6,7 +6,7 @@ A frame samples V_MEAS in ticks 4 to 14 and V_REF in ticks 20 to 30, so on a ris
 
 ## Fix
 
-Not fixed yet. The fix in reserve is to flag a reading valid only when the V_REF of the frame before is valid as well. Both V_REF samples then bracket the V_MEAS sample in time, so on a rail that rises or falls monotonically V_MEAS is taken at a rail no lower than the lower of the two. In the run above, frame 4 would have been the first valid reading, and its V_MEAS had settled. A slower ramp must still show that V_MEAS is accurate down to the lowest rail at which V_REF passes the rule.
+A reading is now valid only when the V_REF of the frame before is valid as well (frame_valid in the trim). Both V_REF samples then bracket the V_MEAS sample in time, so on a rail that rises or falls monotonically V_MEAS is taken at a rail no lower than the lower of the two. A slower ramp must still show that V_MEAS is accurate down to the lowest rail at which V_REF passes the rule. The trim's tests hold the case of frame 3 above, a V_REF of 0.017 V before one of 0.201 V, which must be flagged.
 
 ## Run
 
