@@ -15,8 +15,10 @@ XMNRC IREF VCN nref VSSA sg13_lv_nmos w=10u l=1u ng=4
 XMNB1 npd IREF VSSA VSSA sg13_lv_nmos w=2.5u l=4u
 XMPD npd npd VDDA VDDA sg13_lv_pmos w=2u l=2u
 XMPE VCN npd VDDA VDDA sg13_lv_pmos w=2u l=2u
-* long diode puts VCN a saturation voltage above the cascodes' V_GS
-XMNCB VCN VCN VCG VSSA sg13_lv_nmos w=1u l=8u
+* Long diode puts VCN a saturation voltage above the cascodes' V_GS. At 2 um wide it
+* leaves MNC2 saturated with the fold node at 0.37 V (ff, 125 C), where a 1 um diode
+* let MN2's current follow the fold node and bowed the reading by 1.8 percent.
+XMNCB VCN VCN VCG VSSA sg13_lv_nmos w=2u l=8u
 * VCG near 0.06 V keeps the fold node low enough for the PMOS stack at 1.08 V
 * Drawn straight, because Magic extracts its folded rppd with a wrong length and width. The
 * 44.73 um equal the model's effective length of two 22 um segments with one bend.
@@ -49,12 +51,12 @@ XMP2d x2 G TAP_LO TAP_HI sg13_lv_pmos w=10u l=1u
 XMPC2 y2 VCP x2 TAP_HI sg13_lv_pmos w=20u l=0.5u
 
 * MP3 measurement array
-* Source on TAP_HI. 3.38 units fixed, 1/K = 0.84 at G code 0 and K code 0.
+* Source on TAP_HI. 3.34 units fixed, 1/K = 0.835 at G code 0 and K code 0.
 XMP3a x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 XMP3b x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 XMP3c x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 * fractional unit sets the level of code 0
-XMP3d x3 G TAP_HI TAP_HI sg13_lv_pmos w=3.76u l=1u
+XMP3d x3 G TAP_HI TAP_HI sg13_lv_pmos w=3.4u l=1u
 * binary fingers, 8 mV of V_MEAS per LSB at G code 0 to 17 mV at G code 3
 XMP3k0 xk0 G TAP_HI TAP_HI sg13_lv_pmos w=0.33u l=1u
 XMP3k1 xk1 G TAP_HI TAP_HI sg13_lv_pmos w=0.66u l=1u
@@ -65,7 +67,7 @@ XMSK1 x3 SBK1 xk1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK2 x3 SBK2 xk2 TAP_HI sg13_lv_pmos w=1u l=0.13u
 * G fingers, one per step of the gain code, of about one to three K steps. Each is
 * sized so that the corner which picks its G centres V_MEAS near K code 3.5.
-XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=1.08u l=1u
+XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=1.44u l=1u
 XMP3g2 xg2 G TAP_HI TAP_HI sg13_lv_pmos w=0.91u l=1u
 XMP3g3 xg3 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
 XMSG31 x3 SBT1 xg1 TAP_HI sg13_lv_pmos w=1u l=0.13u

@@ -72,7 +72,7 @@ proc mirror_core {{fixed ""}} {
             {XMP1b pmos 10 1 1 {x1 TAP_LO} G}
             {XMPXc pmos 9.7 1 1 {xs TAP_LO} G}
             {XMP3b pmos 10 1 1 {x3 TAP_HI} G}
-            {XMP3d pmos 3.76 1 1 {x3 TAP_HI} G}
+            {XMP3d pmos 3.4 1 1 {x3 TAP_HI} G}
             {XMP1c pmos 10 1 1 {x1 TAP_LO} G}
             {XMP2c pmos 10 1 1 {x2 TAP_LO} G}
             {XMPXb pmos 10 1 1 {xs TAP_LO} G}
@@ -89,7 +89,7 @@ proc mirror_core {{fixed ""}} {
             {XMSK1 pmos 1 0.13 1 {xk1 x3} SBK1}
             {XMP3k2 pmos 1.32 1 1 {TAP_HI xk2} G}
             {XMSK2 pmos 1 0.13 1 {xk2 x3} SBK2}
-            {XMP3g1 pmos 1.08 1 1 {TAP_HI xg1} G}
+            {XMP3g1 pmos 1.44 1 1 {TAP_HI xg1} G}
             {XMSG31 pmos 1 0.13 1 {xg1 x3} SBT1}
             {XMP3g2 pmos 0.91 1 1 {TAP_HI xg2} G}
             {XMSG32 pmos 1 0.13 1 {xg2 x3} SBT2}
@@ -126,7 +126,7 @@ proc mirror_core {{fixed ""}} {
             {XMNXC nmos 2.5 1 10 {nx nxs nx nxs nx nxs nx nxs nx nxs nx} VCN}
             {XMNC2 nmos 2.5 1 10 {F n2 F n2 F n2 F n2 F n2 F} VCN}
             {XMNRC nmos 2.5 1 4 {IREF nref IREF nref IREF} VCN}
-            {XMNCB nmos 1 8 1 {VCN VCG} VCN}
+            {XMNCB nmos 2 8 1 {VCN VCG} VCN}
         }
         sinks_top {
             {TAPF1 ptap - 2.5 - VSSA -}

@@ -84,7 +84,7 @@ The rows that are not met yet, and every part of the specification that is not b
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Python 3 and make. You also need `signoff`, the project's sign-off command. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list.
+You need the tools of the `chip` machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout's Python module, Icarus Verilog, Python 3 and make. You also need `signoff`, the project's sign-off command. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list.
 
 To run the whole chain at the typical corner and print the held readings at 0.5, 5 and 9.5 mA, run this in a fresh clone:
 
@@ -98,19 +98,20 @@ To run the tests of the trim and of the bench readers:
 bash scripts/setup && make test
 ```
 
-`make chain CORNER=slow_cold` runs another corner. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off.
+`make chain CORNER=slow_cold` runs another corner. `make layout` draws the front end and the buffer into `build/layout/`, and `make pictures` renders their pictures. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off of the macro. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` run DRC, LVS, extraction and the row of each drawn cell.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the top level `measrail.spice` and the shunt model |
+| `layout/` | the Magic script that draws the front end and the buffer, one file per drawn cell, and the picture script |
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice decks, the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim and the command benches `trim` and `trim_dc` |
+| `measrail/` | the trim and the command benches `trim`, `trim_dc` and `rail` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
+| `doc/` | the design review table, the layout guide with its pictures, and notes on design failures |
 | `runs/` | the crossing corners and the record of their runs |
 
 ## Continuous integration

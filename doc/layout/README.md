@@ -103,6 +103,6 @@ The step bench on the extracted front end, from the logs of `signoff run signoff
 
 | Corner | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt |
 |---|---|---|---|---|---|
-| First full sample after the step, error from settled (% of span, at most 2) | 0.0035 | 0.0024 | 0.0094 | 0.0032 | 0.0060 |
-| Largest move of held V_REF (mV) | 0.78 | 0.75 | 1.11 | 0.48 | 1.69 |
-| Span, 0.5 to 9.5 mA (mV) | 143.8 | 167.0 | 117.5 | 92.4 | 215.7 |
+| First full sample after the step, error from settled (% of span, at most 2) | 0.0035 | 0.0018 | 0.0082 | 0.0032 | 0.0051 |
+| Largest move of held V_REF (mV) | 0.78 | 0.74 | 0.93 | 0.48 | 1.50 |
+| Span, 0.5 to 9.5 mA (mV) | 143.9 | 167.3 | 121.7 | 92.6 | 215.8 |
