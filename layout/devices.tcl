@@ -100,3 +100,69 @@ proc layout::pin {name layer x y} {
     port make
     select clear
 }
+
+# Row scheme shared by the hold and the mux
+# Single-finger devices stand in one row with their gate contacts at the bottom. Below the row,
+# each signal net has a horizontal metal3 track, and every terminal drops to its net's track:
+# a source or drain on metal2, a gate on metal1. A track list must put every net that a device
+# reaches by a source or drain above every net that it reaches by its gate, so that a gate's via
+# lies below its own strips' drops. Supply terminals rise on metal1 to the tap row above.
+namespace eval rows {}
+
+# Give the centre of a device's terminal label
+proc rows::terminal {device pin} {
+    findlabel $device/$pin
+    lassign [box values] x1 y1 x2 y2
+    return [list [layout::grid [expr {($x1 + $x2) / 2.0}]] [layout::grid [expr {($y1 + $y2) / 2.0}]]]
+}
+
+# Place a device centred on x with the bottom of its outline at y
+proc rows::place {name type x y args} {
+    layout::device $name $type $x $y {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to $x1 $y
+    select clear
+}
+
+# Place a row of single-finger devices and wire it
+# Each entry reads name, type, width, length, x and the nets of the left strip, gate and right
+# strip. A strip that rises to a tap gets no via, because a lone metal2 strip is below the
+# metal2 minimum area. Returns each signal net's list of x, from which the caller draws the tracks.
+proc rows::build {devices y tracks taps} {
+    set reach [dict create]
+    foreach {name type width length x nets} $devices {
+        lassign $nets left gate right
+        set vias [list viadrn [expr {[dict exists $taps $left] ? 0 : 100}] \
+            viasrc [expr {[dict exists $taps $right] ? 0 : 100}]]
+        place $name $type $x $y w $width l $length nf 1 topc 0 botc 1 viagate 0 {*}$vias
+        foreach pin {D G S} net $nets {
+            lassign [terminal $name $pin] px py
+            if {[dict exists $taps $net]} {
+                layout::track metal1 $px $py $px [dict get $taps $net] 0.2
+                continue
+            }
+            set track_y [dict get $tracks $net]
+            if {$pin eq "G"} {
+                # Start below the label, which keeps the strap off the strips (M1.b)
+                layout::track metal1 $px [expr {$py - 0.03}] $px $track_y 0.2
+                layout::stack $px $track_y 1 3
+            } else {
+                # Grow the strip's metal1 to its minimum area, and run the drop past its via
+                layout::track metal1 $px $py $px [expr {$py + 0.3}] 0.2
+                layout::track metal2 $px $py $px [expr {$track_y - 0.1}] 0.2
+                layout::via via2 $px $track_y
+            }
+            dict lappend reach $net $px
+        }
+    }
+    return $reach
+}
+
+# Draw each net's track over the x that it reaches
+proc rows::tracks {tracks reach} {
+    dict for {net y} $tracks {
+        set xs [lsort -real [dict get $reach $net]]
+        layout::track metal3 [lindex $xs 0] $y [lindex $xs end] $y
+    }
+}

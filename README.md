@@ -56,31 +56,37 @@ The trim forces 0.5 and 9.5 mA. It reads V_MEAS at every G with K at code 4 and 
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas from the kit's pre-layout defaults and estimated wire loads. Nothing is drawn or extracted yet. Each was printed by `signoff sim signoff/measrail.toml BENCH --corner CORNER` on the design as committed here. The CI run's `signoff run` repeats them, except the mirror offset, which it runs at typical only, so the slow_cold and fast_hot offsets come from `signoff sim` alone.
+Every figure below was printed by the CI run of this design on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block from its schematic, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates.
 
-| Row | Limit | typical | slow_cold | fast_hot | Run: `signoff sim` of bench |
-|---|---|---|---|---|---|
-| Span at code 4 | 120 to 190 mV | 149.7 | 156.5 | 133.0 | chain |
-| 5 mA reading against the end-point line | at most 5 % | 0.97 | 0.75 | 1.92 | chain |
-| Supply current, taps included | at most 400 uA at typical | 225.1 | 191.0 | 279.8 | chain |
-| Held V_REF move over a load step | at most 2 mV | 0.97 | 0.64 | 1.06 | step |
-| First full sample after a step | at most 2 % of span | 0.005 | 0.002 | 0.008 | step |
-| Trimmed span | 120 to 190 mV | 149.7 (code 4) | 155.7 (code 3) | 136.8 (code 6) | trim |
-| Lowest held value | at least 0.1 V | 0.128 | 0.124 | 0.133 | trim |
-| Highest held value | at most 0.3 V | 0.277 | 0.280 | 0.269 | trim |
-| Residual error after trim | at most 2 % of span | 0.96 | 0.76 | 1.70 | trim |
-| Trimmed span, 8 mismatch samples | 120 to 190 mV | 147.7 to 155.7 | 153.9 to 162.0 | 134.9 to 141.4 | trim_dc |
-| Lowest held value, 8 samples | at least 0.1 V | 0.122 | 0.118 | 0.128 | trim_dc |
-| Highest held value, 8 samples | at most 0.3 V | 0.282 | 0.285 | 0.271 | trim_dc |
-| Hold droop over 2 us | at most 1 mV | 0.012 | 0.002 | 0.333 | hold |
-| Mirror offset, sigma of 30 samples | at most 1 mV | 0.475 | 0.474 | 0.479 | mirror_offset |
-| Buffer settling to 0.1 % into 2 pF | at most 100 ns | 35.3 | 44.3 | 31.3 | buffer_step |
-| Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.7 | 76.3 | 74.6 | buffer_loop |
-| Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.37 | startup |
+| Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
+|---|---|---|---|---|---|---|---|
+| Span at G 1, K 4 | 120 to 190 mV at typical | 143.9 | | | | | chain, extracted |
+| 5 mA reading against the end-point line | at most 5 % | 1.02 | 1.01 | 1.26 | 0.74 | 1.11 | chain, extracted |
+| Supply current, taps included | at most 400 uA at typical | 224.9 | | | | | chain, extracted |
+| Held V_REF move over a load step | at most 2 mV | 0.80 | 0.77 | 0.93 | 0.49 | 1.50 | step, extracted |
+| First full sample after a step | at most 2 % of span | 0.0042 | 0.0024 | 0.0090 | 0.0032 | 0.0056 | step, extracted |
+| Trimmed span (chosen G, K) | 120 to 190 mV | 143.9 (1, 4) | 166.1 (1, 3) | 159.2 (2, 3) | 151.6 (3, 4) | 148.8 (0, 3) | trim, extracted |
+| Lowest held value | at least 0.1 V | 0.126 | 0.122 | 0.117 | 0.123 | 0.122 | trim, extracted |
+| Highest held value | at most 0.3 V | 0.270 | 0.289 | 0.277 | 0.274 | 0.271 | trim, extracted |
+| Residual error after trim | at most 2 % of span | 1.01 | 1.01 | 1.45 | 0.71 | 1.18 | trim, extracted |
+| Trimmed span, 8 mismatch samples | 120 to 190 mV | 142.0 to 147.1 | 162.3 to 168.8 | 157.4 to 165.1 | 150.6 to 158.6 | 147.0 to 151.8 | trim_dc, extracted |
+| Chosen G and K codes, 8 samples | | G 1, K 3 to 5 | G 1, K 1 to 4 | G 2, K 2 to 4 | G 3, K 2 to 5 | G 0, K 2 to 3 | trim_dc, extracted |
+| Lowest held value, 8 samples | at least 0.1 V | 0.120 | 0.111 | 0.115 | 0.114 | 0.120 | trim_dc, extracted |
+| Highest held value, 8 samples | at most 0.3 V | 0.278 | 0.289 | 0.284 | 0.286 | 0.278 | trim_dc, extracted |
+| Hold droop over 2 us | at most 1 mV | 0.012 | 0.002 | 0.283 | 0.013 | 0.058 | hold, schematic |
+| Mirror offset, sigma of 30 samples | at most 1 mV | 0.472 | | | | | mirror_offset, schematic |
+| Buffer settling to 0.1 % into 2 pF | at most 100 ns | 37.0 | 46.2 | 34.3 | 41.9 | 34.5 | buffer_step, extracted |
+| Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.1 | 75.6 | 74.0 | 75.9 | 73.8 | buffer_loop, extracted |
+| Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.24 | 8.14 | 12.10 | startup, schematic |
+| Bias loop phase margin | at least 55 deg | 91.4 | 91.1 | 92.7 | 91.1 | 92.1 | bias_loop, schematic |
 
-The shortest bench of each block was also run at four crossing corners by `make crossings`, outside CI. The results are in `runs/crossings.md`. The trimmed span misses its row at three of them.
+The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. Both planted faults are caught: LVS refuses the buffer with its VIN and VFB labels swapped, and the row bias_stability fails with the bias loop's compensation capacitor on the wrong node.
 
-The rows that are not met yet, and every part of the specification that is not built yet (the layout, the real-number model, the sequencer's own bench and flow, the datasheet and the planted faults), are listed in `signoff/pending`, which CI prints.
+The plan's trim budgets hold at every corner and mismatch sample of trim_dc: the span lies within 135 to 175 mV, both held values sit at least 11 mV inside the window, and the chosen K code is never 0 or 7.
+
+The shortest bench of each block was also run at the three remaining crossing corners by `make crossings`, and the whole chain with the monitored rail at 0 V and ramping by `make rail`, outside CI. Both are recorded in `runs/crossings.md`. Every block meets its row there, and every frame taken while the rail is off or still rising is flagged invalid.
+
+The rows that are not met yet, and every part of the specification that is not built yet (the real-number model, the sequencer's own bench and flow, the datasheet and two planted faults), are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -116,4 +122,4 @@ bash scripts/setup && make test
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds the sequencer, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run took 264 s on 8 cores, most of it the transient trim at three corners.
+`.ci/run` checks the tools it needs and installs pytest, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1265 s on 8 cores, most of it the transient trim at five corners on the extracted front end.

@@ -31,6 +31,7 @@ Each cell is one Tcl procedure of its own name, either in `layout/draw.tcl` or i
 | `stack X Y FROM TO` | vias from one metal up to another, with a pad on each metal |
 | `pin NAME LAYER X Y` | port label on metal in the top cell |
 | `rect LAYER X Y WIDTH HEIGHT` | rectangle from its centre and size |
+| `rows::build DEVICES Y TRACKS TAPS`, `rows::tracks TRACKS REACH` | a row of single-finger devices with one metal3 track per net below it, as the hold and the mux use it |
 
 The generator's traps are worth knowing before you draw. At 0.5 um gate length its metal2 gate strap sits too close to the drain and source strips, so such devices take `viagate 0` and join their gates on metal1. Resistors need `bar 0`. The generator's guard rings take their own vias (`viagl`, `viagr`, `viagb`, `viagt`), because a via dropped on a 0.16 um ring misses the metal1 enclosure.
 
