@@ -152,6 +152,7 @@ Changes since the second review
 The design departs from the plan of the second review in these places. They have not had a review of their own.
 
 - The steering switches MS1 to MS4 are 10 um wide instead of 2 um (finding 12).
+- The diode MNCB that sets VCN is 2 um wide, which keeps the fold cascode MNC2 saturated at fast_hot (failure note fold-cascode-headroom).
 - The four G steps are unequal, and R_L is drawn as four straight segments of the bias resistors' width, with NMOS shorting switches at its grounded end.
 - A reading converts only when the V_REF of the frame before is valid too, because a frame samples V_MEAS about 1 us before its own V_REF.
 - XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.

@@ -6,7 +6,7 @@ The flat mirror current makes gm/I of MP3 fall with temperature, which cancels o
 
 ## Fix
 
-Not fixed yet. The sheet resistance spread alone moves the span by 17 percent either way at 27 C, which no temperature compensation removes, so the fix in reserve is a gain trim that taps R_L by about 7 percent and that the trim chooses together with K. A steeper fall of gm/I with temperature, with MP3 nearer weak inversion, would narrow the temperature part at the cost of curvature.
+The sheet resistance spread alone moves the span by 17 percent either way at 27 C, and the line width delta adds more, which no temperature compensation removes. The gain trim G[1:0] now switches an R_L segment, the matching MPX fingers and an MP3 finger together, in four unequal steps from 0.67 to 1.47 of the former R_L. The trim picks G for the span nearest 155 mV, then K. With it the trimmed span lies within 142 to 169 mV at the five corners with 8 mismatch samples each (trim_dc, extracted front end), and within 151 to 159 mV at the three remaining crossings (`make crossings`, schematic front end).
 
 ## Run
 
