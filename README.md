@@ -122,4 +122,4 @@ bash scripts/setup && make test
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1265 s on 8 cores, most of it the transient trim at five corners on the extracted front end.
+`.ci/run` checks the tools it needs and installs pytest, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1218 s on 8 cores, most of it the transient trim at five corners on the extracted front end.

@@ -1,8 +1,10 @@
 # Crossing runs
 
-These figures were printed by `make crossings`, which runs the shortest bench of each block once at each crossing corner of `runs/crossings.toml`, without mismatch. CI does not run them. The buffer is simulated from its extracted layout, and every other block from its schematic.
+These figures were printed by `make crossings`, which runs the shortest bench of each block once at each crossing corner of `runs/crossings.toml`, without mismatch. CI does not run them.
 
 ## Five-corner design with the gain trim
+
+The front end and the buffer are simulated from their extracted layouts, and the bias block, the holds and the mux of the hold bench from their schematics.
 
 | Corner | Process and passives | VDDA and rail | Temperature | Shunt |
 |---|---|---|---|---|
@@ -12,9 +14,9 @@ These figures were printed by `make crossings`, which runs the shortest bench of
 
 | Figure | Limit | slow_hot_low_supply | fast_hot_high_supply | fast_cold_low_supply |
 |---|---|---|---|---|
-| trim_dc span (mV) at the chosen codes | 120 to 190 | 151.2 (G 0, K 3) | 159.1 (G 0, K 6) | 152.9 (G 3, K 4) |
-| trim_dc lowest held value (V) | at least 0.1 | 0.124 | 0.123 | 0.123 |
-| trim_dc highest held value (V) | at most 0.3 | 0.275 | 0.282 | 0.275 |
+| trim_dc span (mV) at the chosen codes | 120 to 190 | 149.4 (G 0, K 3) | 158.7 (G 0, K 6) | 153.1 (G 3, K 4) |
+| trim_dc lowest held value (V) | at least 0.1 | 0.121 | 0.122 | 0.123 |
+| trim_dc highest held value (V) | at most 0.3 | 0.271 | 0.281 | 0.276 |
 | hold droop (mV) | at most 1 | 0.046 | 0.263 | 0.013 |
 | buffer_step settling (ns) | at most 100 | 36.5 | 39.9 | 41.9 |
 | buffer_loop phase margin, worse of 0.1 and 0.3 V (deg) | at least 55 | 73.7 | 76.5 | 75.9 |
@@ -25,17 +27,17 @@ Every block works and meets its row at the three crossings. The transient trim, 
 
 ## Rail off and rail ramping
 
-`make rail` (that is `signoff sim runs/crossings.toml rail --corner typical`) runs the whole macro with its sequencer at G code 1 and K code 4. It first stores V_REF from a run with the rail up at 0.5 mA, as the trim does, then converts frames with the monitored rail held at 0 V while VDDA is up, and with the rail ramping from 0 to 1.2 V over three frames. The domain is a resistor that draws 0.5 mA at the full rail. A frame is valid only when its own V_REF and the V_REF of the frame before lie within 20 mV of the stored 0.2002 V. The front end and the bias are schematics, and the buffer is extracted.
+`make rail` (that is `signoff sim runs/crossings.toml rail --corner typical`) runs the whole macro with its sequencer at G code 1 and K code 4. It first stores V_REF from a run with the rail up at 0.5 mA, as the trim does, then converts frames with the monitored rail held at 0 V while VDDA is up, and with the rail ramping from 0 to 1.2 V over three frames. The domain is a resistor that draws 0.5 mA at the full rail. A frame is valid only when its own V_REF and the V_REF of the frame before lie within 20 mV of the stored 0.2010 V. The front end and the buffer are extracted, and the bias is a schematic.
 
 | Case and frame | Rail at V_MEAS (V) | V_MEAS (V) | Rail at V_REF (V) | V_REF (V) | Flag |
 |---|---|---|---|---|---|
-| off, frames 1 to 3 | 0.000 | 0.0124 | 0.000 | 0.0125 | invalid |
-| ramp, frame 1 | 0.184 | 0.0124 | 0.384 | 0.0125 | invalid |
-| ramp, frame 2 | 0.584 | 0.0124 | 0.784 | 0.1461 | invalid |
-| ramp, frame 3 | 0.984 | 0.1230 | 1.184 | 0.2001 | invalid |
-| ramp, frames 4 to 6 | 1.200 | 0.1250 | 1.200 | 0.2002 | valid |
+| off, frames 1 to 3 | 0.000 | 0.0123 | 0.000 | 0.0125 | invalid |
+| ramp, frame 1 | 0.184 | 0.0123 | 0.384 | 0.0125 | invalid |
+| ramp, frame 2 | 0.584 | 0.0124 | 0.784 | 0.1468 | invalid |
+| ramp, frame 3 | 0.984 | 0.1243 | 1.184 | 0.2011 | invalid |
+| ramp, frames 4 to 6 | 1.200 | 0.1261 | 1.200 | 0.2010 | valid |
 
-It printed `frames = 9` and `invalid_frames = 6`. With the rail at 0 V both held values sit near 12 mV, and their zero difference would have converted to a plausible current. Frame 3 took its V_REF after the rail had settled but its V_MEAS at 0.98 V, 2 mV low. The V_REF of frame 2 fails the rule, so frame 3 is flagged as well.
+It printed `frames = 9` and `invalid_frames = 6`. With the rail at 0 V both held values sit near 12 mV, and their zero difference would have converted to a plausible current. Frame 3 took its V_REF after the rail had settled but its V_MEAS at 0.98 V, 1.8 mV low. The V_REF of frame 2 fails the rule, so frame 3 is flagged as well.
 
 ## Earlier crossings, before the gain trim
 
