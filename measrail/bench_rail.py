@@ -4,28 +4,19 @@ import math
 import sys
 
 from measrail import spice
+from measrail.bench_trim import CHANGE_US, FILES, frame_start
 from measrail.trim import frame_valid
-
-FILES = ("cells/measrail.spice", "cells/shunt.spice", "benches/rail.spice",
-         "benches/sequencer.spice", "benches/fixture.spice")
 
 # Codes of the run
 GAIN = 1
 CODE = 4
 
-# Frame timing of the fixture, in us
-FIRST_FRAME_US = 1.5
-FRAME_US = 2.0
+# Tick of the 16 MHz bench clock, in us
 TICK_US = 0.0625
 
 # A frame's V_MEAS is sampled until tick 15 and its V_REF until tick 31
 MEAS_END_TICK = 15
 REF_END_TICK = 31
-
-# The rail's corners sit 15 ns into tick 0, between clock edges. A source
-# breakpoint on a clock edge makes ngspice step back in time, which the
-# Icarus shim refuses.
-CHANGE_US = 0.015
 
 # Frames converted in each case
 STORED_FRAMES = 1
@@ -42,10 +33,6 @@ STORED_MA = 0.5
 
 class RailError(RuntimeError):
     """Readings that the bench cannot use."""
-
-
-def frame_start(frame):
-    return FIRST_FRAME_US + frame * FRAME_US
 
 
 def controls(vdd):
