@@ -150,8 +150,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, RailError) as failure:
-        print(f"[measrail] rail bench failed: {failure}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    sys.exit(spice.exit_status(main, "rail bench", RailError))

@@ -112,11 +112,7 @@ def main():
 
 def command():
     """Exit status for signoff: 1 when a simulation fails or a reading is missing."""
-    try:
-        return main()
-    except (spice.SimulationError, TrimError) as failure:
-        print(f"[measrail] trim failed: {failure}", file=sys.stderr, flush=True)
-        return 1
+    return spice.exit_status(main, "trim", TrimError)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,6 +68,15 @@ def run(text, name, timeout_s=3600):
         if FAILURE.search(line):
             raise SimulationError(f"{name}: {line.strip()}")
     return done.stdout.splitlines()
+
+
+def exit_status(main, name, *errors):
+    """Run a bench's main and give signoff 1 when a simulation or a reading fails."""
+    try:
+        return main()
+    except (SimulationError, *errors) as failure:
+        print(f"[measrail] {name} failed: {failure}", file=sys.stderr, flush=True)
+        return 1
 
 
 def values(lines, tag):
