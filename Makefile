@@ -49,6 +49,31 @@ crossings: rtl
 rail: rtl
 	signoff sim runs/crossings.toml rail --corner $(CORNER)
 
+# Run the model over a long processor-current record, outside CI
+# PARAMETERS names the folder of measrail_parameters.svh and measrail_trim.svh.
+PARAMETERS ?= rtl/bench/typical
+
+.PHONY: record
+record:
+	$(PYTHON) -m measrail.record --parameters $(PARAMETERS)
+
+# Make the typical corner's model parameters that the logic bench and the record use
+# The model bench writes both files into its run folder, and they are copied
+# beside the testbenches with a line that names this target.
+MODEL_RUN := build/signoff/measrail.sim.model/spec/model/typical
+
+.PHONY: bench-parameters
+bench-parameters: rtl
+	signoff sim $(CONFIG) model --corner typical --samples 0
+	for file in measrail_parameters.svh measrail_trim.svh; do \
+	  sed '3a // Copied into rtl/bench/typical by make bench-parameters.' $(MODEL_RUN)/$$file > rtl/bench/typical/$$file || exit 1; \
+	done
+
+# Take the sequencer through the kit's OpenROAD flow and time both corners
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
 # Draw the layouts in Magic, then add the rppd layer that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -65,6 +90,11 @@ pictures: layout
 	for gds in $(LAYOUTS); do \
 	  $(PYTHON_EXE) layout/picture.py $$gds doc/layout/$$(basename $$gds .gds).png || exit 1; \
 	done
+
+# Draw the datasheet's plots and tables from the last sign-off run and record
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m measrail.datasheet
 
 clean:
 	rm -rf build

@@ -52,6 +52,9 @@ echo "linearity_mv = $&linearity_mv"
 * Run the step response
 tran 0.05n 1100n 0 0.1n
 linearize v(out)
+
+* Keep the response for the datasheet
+wrdata buffer_step.txt v(out)
 let t = time
 let vout = v(out)
 let band = 0.16e-3

@@ -1,6 +1,7 @@
 * Macro in its bench environment
-* The supplies ramp from 0 V in 1 us. The sequencer leaves reset between
-* clock edges at 1.48 us, so tick 0 of frame 0 starts at the edge at 1.5 us
+* The supplies ramp from 0 V in 1 us. RSTN rises between clock edges at
+* 1.355 us, and the sequencer's reset synchroniser passes the release on at the
+* edge at 1.4375 us, so tick 0 of frame 0 starts at the edge at 1.5 us
 * and frame f starts at 1.5 us + f x 2 us. Frame 0 converts nothing. The
 * ADC samples VOUT at each rising edge of SC: edge 2f carries the V_MEAS of
 * frame f and edge 2f+1 its V_REF.
@@ -16,7 +17,7 @@ Xrail core tap_hi tap_lo LOAD rail
 
 * Clock at 16 MHz and reset
 Vclock clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
-Vreset rstn 0 pwl(0 0 1.479u 0 1.48u {vdd})
+Vreset rstn 0 pwl(0 0 1.354u 0 1.355u {vdd})
 Xsequencer clk rstn vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC sequencer
 
 * Macro and the ADC's 2 pF

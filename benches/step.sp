@@ -72,6 +72,20 @@ let span = vmeas_4 - vmeas_1
 let first_error_pct = 100 * vecmax(abs(first - settled)) / span
 let span_mv = 1000 * span
 echo "span_mv = $&span_mv"
+
+* List the held values of each frame for the datasheet
+echo "held 1 $&vref_1 $&vmeas_1"
+echo "held 2 $&vref_2 none"
+echo "held 3 $&vref_3 $&vmeas_3"
+echo "held 4 $&vref_4 $&vmeas_4"
+echo "held 5 $&vref_5 none"
+echo "held 6 $&vref_6 $&vmeas_6"
+echo "held 7 $&vref_7 $&vmeas_7"
+echo "held 8 $&vref_8 $&vmeas_8"
+echo "held 9 $&vref_9 $&vmeas_9"
+echo "held 10 $&vref_10 none"
+echo "held 11 $&vref_11 $&vmeas_11"
+echo "held 12 $&vref_12 $&vmeas_12"
 echo "ref_shift_mv = $&ref_shift_mv"
 echo "first_error_pct = $&first_error_pct"
 .endc

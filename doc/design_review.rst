@@ -19,7 +19,7 @@ Findings
      - With a bias current that follows the constant-gm core, the mirror gain is flat and the span follows the shunt metal, 0.63 to 1.59 times nominal at the crossings. No position trim corrects that.
      - fatal at the crossings
      - The mirror runs on a current that is flat over temperature, so gm/I of MP3 falls as the metal's resistance rises.
-     - ``trim.span_mv`` at every corner, ``trim_dc.span_mv`` with mismatch. The crossing runs are not built yet and stand in the pending list.
+     - ``trim.span_mv`` at every corner, ``trim_dc.span_mv`` with mismatch, and the crossing runs of ``make crossings``, recorded in ``runs/crossings.md``.
    * - 2
      - V_REF and the code levels scale with the constant-gm current and leave the 0.1 to 0.3 V window at slow_cold and fast_hot.
      - serious
@@ -64,12 +64,12 @@ Findings
      - The first conversion after reset reads a hold that was never sampled.
      - minor
      - The sequencer gives no SC until both holds have been sampled once.
-     - The reset case of the sequencer bench, which is not built yet and stands in the pending list. The chain, step and trim benches count SC edges from the first one.
+     - ``logic.failures`` (no SC before both holds have had a full window after reset) and ``logic.unknown_outputs`` (the reset test in Icarus). The chain, step and trim benches count SC edges from the first one.
    * - A
      - Only the leaf blocks of the core would carry layouts. A swap or short between blocks in the assembled core, and the coupling of EN and SEL wires onto the hold nodes, would escape every row.
      - serious
      - The assembled core from mirror to buffer becomes a drawn block with its own DRC, LVS and extraction, and the chain, trim and step decks use its extracted netlist.
-     - Not built yet. The layout stands in the pending list with this rule.
+     - LVS and extraction of front_end in ``signoff/front_end.toml``. The chain, trim, trim_dc, step and model benches simulate the extracted front_end and buffer.
    * - B
      - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical).
      - serious
@@ -156,4 +156,5 @@ The design departs from the plan of the second review in these places. They have
 - The four G steps are unequal, and R_L is drawn as four straight segments of the bias resistors' width, with NMOS shorting switches at its grounded end.
 - A reading converts only when the V_REF of the frame before is valid too, because a frame samples V_MEAS about 1 us before its own V_REF.
 - XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.
+- The sequencer releases its reset through a two-register synchroniser, so that the release is timed from the clock (failure note sequencer-reset-removal). The bench fixture releases RSTN two ticks earlier, which keeps every frame at its old time.
 - In the hold bench, each hold is sampled while the mux already selects it, so that the droop figure shows leakage and not the charge shared when the mux connects a held value. That sharing is a linear error which the chain and trim benches include.

@@ -26,12 +26,27 @@ module measrail_sequencer (
   localparam logic [4:0] SC_REF_TICK = 5'd2;
   localparam logic [4:0] SC_MEAS_TICK = 5'd18;
 
+  logic reset_first;
+  logic reset_synchronised;
   logic [4:0] tick;
   logic [4:0] next_tick;
   logic meas_sampled;
   logic ref_sampled;
   logic next_meas_sampled;
   logic next_ref_sampled;
+
+  // Synchronise the release of reset
+  // rst_n asserts at once but is released two clock edges later, so that its
+  // release never lands inside the recovery or removal window of a phase register.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_first <= 1'b0;
+      reset_synchronised <= 1'b0;
+    end else begin
+      reset_first <= 1'b1;
+      reset_synchronised <= reset_first;
+    end
+  end
 
   // Count ticks
   // The counter rests at the last tick during reset, so the first clock edge
@@ -43,8 +58,8 @@ module measrail_sequencer (
   assign next_ref_sampled = ref_sampled || (tick == EN_REF_LAST);
 
   // Register every output from the tick it starts
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_synchronised) begin
+    if (!reset_synchronised) begin
       tick <= LAST_TICK;
       meas_sampled <= 1'b0;
       ref_sampled <= 1'b0;

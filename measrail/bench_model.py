@@ -1,0 +1,832 @@
+"""Real-number model against the transistors."""
+
+import json
+import math
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from measrail import bench_trim, bench_trim_dc, spice
+from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, TrimError, choose_gain,
+                           gain_spans, span_mv, trim_at_gain)
+
+BENCH = "python3 -m measrail.bench_model"
+FILES = ("cells/shunt.spice", "benches/rail.spice")
+MODEL = spice.ROOT / "rtl/measrail_model.sv"
+SEQUENCER = spice.ROOT / "rtl/measrail_sequencer.sv"
+TRIM_BENCH = spice.ROOT / "rtl/bench/measrail_trim_tb.sv"
+PARAMETERS = "measrail_parameters.svh"
+TRIM = "measrail_trim.svh"
+
+# Mirror operating points
+MID_MA = 5.0
+CURRENTS_MA = (LOW_MA, MID_MA, HIGH_MA)
+BIT_CODES = (0, 1, 2, 4)
+NOISE_GAIN = 1
+
+# Both selects are read at the lowest and the highest G, where the holds lie
+# furthest apart at 9.5 mA
+SELECT_GAINS = (0, 3)
+
+# Rail sweep, from the corner's rail down in 10 mV steps
+RAIL_STEP_V = 0.01
+RAIL_LOWEST_V = 0.5
+RAIL_SETTLED_V = 0.002
+
+# Hold transient, in ns
+TICK_NS = 62.5
+HOLD_START_NS = 50.0
+HOLD_AFTER_NS = 60.0
+
+# A hold is read 20 ns after a switch moves, once its node and the mux output have settled
+READ_DELAY_NS = 20.0
+
+# The held value lies within a few uV of V_S at the lowest G, where the
+# transient's own accuracy at reltol 1e-4 is of the same size. A smaller
+# residual then only bounds the time constant from above.
+HOLD_RESOLUTION_V = 5e-6
+
+# Hold capacitor and Boltzmann's constant, for the kT/C share
+HOLD_CAPACITANCE_F = 2e-12
+BOLTZMANN_J_PER_K = 1.380649e-23
+
+# Buffer step, 0.1 percent of 160 mV
+SETTLE_BAND = 1000.0
+
+
+class ModelError(ValueError):
+    """Simulation output or parameters that the model cannot be built from."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point of the mirror with its taps."""
+    mode: str
+    gain: int
+    code: int
+    current_ma: float
+    vs_v: float
+    tap_hi_v: float
+    tap_lo_v: float
+
+    @property
+    def drop_v(self):
+        return self.tap_hi_v - self.tap_lo_v
+
+
+# Fits
+
+def line_fit(xs, ys):
+    """Least-squares line y = intercept + slope x."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ModelError(f"a line needs two points or more, found {len(xs)}")
+    count = len(xs)
+    x_mean = sum(xs) / count
+    y_mean = sum(ys) / count
+    spread = sum((x - x_mean) ** 2 for x in xs)
+    if spread == 0:
+        raise ModelError("a line through points at one abscissa")
+    slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
+    return y_mean - slope * x_mean, slope
+
+
+def quadratic(xs, ys):
+    """Exact quadratic y = c0 + c1 x + c2 x^2 through three points."""
+    if len(xs) != 3 or len(ys) != 3:
+        raise ModelError(f"a quadratic needs three points, found {len(xs)}")
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    if x0 == x1 or x1 == x2 or x0 == x2:
+        raise ModelError("a quadratic through two points at one abscissa")
+
+    # Take divided differences
+    first = (y1 - y0) / (x1 - x0)
+    second = ((y2 - y1) / (x2 - x1) - first) / (x2 - x0)
+    return (y0 - first * x0 + second * x0 * x1, first - second * (x0 + x1), second)
+
+
+def mirror_parameters(points):
+    """V_REF line and V_MEAS quadratics at every G, with what each K bit adds."""
+    fitted = {name: [] for name in ("reference_v", "reference_slope", "level_v", "gain",
+                                    "curvature_per_v", "level_step_v", "gain_step",
+                                    "curvature_step_per_v")}
+    for gain in GAINS:
+        reference = [p for p in points if p.mode == "ref" and p.gain == gain]
+        level, slope = line_fit([p.drop_v for p in reference], [p.vs_v for p in reference])
+        fitted["reference_v"].append(level)
+        fitted["reference_slope"].append(slope)
+
+        # Fit each code, then take each bit as its code less code 0
+        terms = {}
+        for code in BIT_CODES:
+            measured = sorted((p for p in points
+                               if p.mode == "meas" and p.gain == gain and p.code == code),
+                              key=lambda p: p.current_ma)
+            terms[code] = quadratic([p.drop_v for p in measured], [p.vs_v for p in measured])
+        base = terms[0]
+        fitted["level_v"].append(base[0])
+        fitted["gain"].append(base[1])
+        fitted["curvature_per_v"].append(base[2])
+        for index, name in enumerate(("level_step_v", "gain_step", "curvature_step_per_v")):
+            fitted[name].append([terms[1 << bit][index] - base[index] for bit in range(3)])
+    return fitted
+
+
+def tap_line(points):
+    """Shunt drop between the taps against load current, intercept in V and slope in V/mA."""
+    return line_fit([p.current_ma for p in points], [p.drop_v for p in points])
+
+
+def rail_on(sweep, settled_v=RAIL_SETTLED_V):
+    """Lowest TAP_LO from which V_REF stays within settled_v of its value at the full rail.
+
+    The sweep runs from the corner's rail downwards as (TAP_LO, V_REF) pairs.
+    """
+    if len(sweep) < 2:
+        raise ModelError(f"the rail sweep holds {len(sweep)} points")
+    full = sweep[0][1]
+    lowest = sweep[0][0]
+    for tap_lo, vref in sweep[1:]:
+        if abs(vref - full) > settled_v:
+            return lowest
+        lowest = tap_lo
+    raise ModelError(f"V_REF stays within {1e3 * settled_v:g} mV down to TAP_LO {lowest:.3f} V, "
+                     "the end of the sweep")
+
+
+def sample_time_constant(window_ns, vs_v, reset_v, held_v):
+    """Time constant of a hold that charges from reset_v towards vs_v and reaches held_v."""
+    if vs_v - reset_v <= HOLD_RESOLUTION_V:
+        raise ModelError(f"V_S {vs_v:.6f} V lies no higher than the reset level {reset_v:.6f} V")
+    residual = max(vs_v - held_v, HOLD_RESOLUTION_V)
+    return window_ns / math.log((vs_v - reset_v) / residual)
+
+
+def reading_noise(reference_v, measurement_v, buffer_v):
+    """Rms noise of V_MEAS - V_REF: two held samples and two conversions."""
+    return math.sqrt(reference_v ** 2 + measurement_v ** 2 + 2 * buffer_v ** 2)
+
+
+def ktc_v(temperature_c, capacitance_f=HOLD_CAPACITANCE_F):
+    return math.sqrt(BOLTZMANN_J_PER_K * (temperature_c + 273.15) / capacitance_f)
+
+
+def span_error_pct(model_mv, transistor_mv):
+    if transistor_mv <= 0:
+        raise ModelError(f"transistor span {transistor_mv:.3f} mV is not positive")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+# Reading ngspice output
+
+def numbers(row, count, what):
+    """The fields of an echoed row as finite numbers, or a ModelError."""
+    try:
+        if len(row) != count:
+            raise ValueError
+        values = [float(field) for field in row]
+    except ValueError:
+        raise ModelError(f"garbled {what} line: {' '.join(row)}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"{what} line holds a value that is not finite: {' '.join(row)}")
+    return values
+
+
+def single(lines, tag, count, what):
+    """The one row of a tag, with count numbers after it."""
+    rows = spice.values(lines, tag)
+    if len(rows) != 1:
+        raise ModelError(f"expected one {what} line, found {len(rows)}")
+    return numbers(rows[0], count, what)
+
+
+def keyed(lines, tag, keys, count, what):
+    """Rows 'tag KEY NUMBERS' for each key given, each found once."""
+    found = {}
+    for row in spice.values(lines, tag):
+        if not row or row[0] not in keys:
+            raise ModelError(f"garbled {what} line: {' '.join(row)}")
+        if row[0] in found:
+            raise ModelError(f"two {what} lines for {row[0]}")
+        found[row[0]] = numbers(row[1:], count, what)
+    for key in keys:
+        if key not in found:
+            raise ModelError(f"no {what} line for {key}")
+    return found
+
+
+def mirror_points(lines):
+    """Operating points 'point MODE G K MA V_S TAP_HI TAP_LO', each expected one found once."""
+    points = {}
+    for row in spice.values(lines, "point"):
+        if not row or row[0] not in ("ref", "meas"):
+            raise ModelError(f"garbled operating point line: {' '.join(row)}")
+        gain, code, current, vs, tap_hi, tap_lo = numbers(row[1:], 6, "operating point")
+        if gain != int(gain) or code != int(code):
+            raise ModelError(f"garbled operating point line: {' '.join(row)}")
+        point = Point(row[0], int(gain), int(code), current, vs, tap_hi, tap_lo)
+        key = (point.mode, point.gain, point.code, point.current_ma)
+        if key in points:
+            raise ModelError(f"two operating points for {key}")
+        points[key] = point
+    expected = [("ref", gain, MIDDLE_CODE, current) for gain in GAINS for current in CURRENTS_MA]
+    expected += [("meas", gain, code, current)
+                 for gain in GAINS for code in BIT_CODES for current in CURRENTS_MA]
+    for key in expected:
+        if key not in points:
+            raise ModelError(f"no operating point for {key}")
+    return [points[key] for key in expected]
+
+
+def rail_sweep(path):
+    """(TAP_LO, V_REF) pairs from the sweep's data file."""
+    if not path.exists():
+        raise ModelError(f"{path.name} was not written")
+    sweep = []
+    for line in path.read_text().splitlines():
+        if line.strip():
+            _, tap_lo, _, vref = numbers(line.split(), 4, "rail sweep")
+            sweep.append((tap_lo, vref))
+    return sweep
+
+
+# Decks
+
+def level(value, bit, vdd):
+    return vdd if value >> bit & 1 else 0
+
+
+def codes(gain, code, vdd):
+    lines = [f"alter vg{bit} dc={level(gain, bit, vdd)}" for bit in range(2)]
+    return lines + [f"alter vk{bit} dc={level(code, bit, vdd)}" for bit in range(3)]
+
+
+def reference_mode(vdd):
+    return ["alter ven_meas dc=0", f"alter ven_ref dc={vdd}", "alter vsel dc=0"]
+
+
+def measurement_mode(vdd):
+    return ["alter ven_ref dc=0", f"alter ven_meas dc={vdd}", f"alter vsel dc={vdd}"]
+
+
+# Bias and front end on the rail network. The buffer's bias diode stands in
+# for the buffer on IBUF, and the wire loads are those of the top level.
+BLOCKS = """
+Vanalog vdda 0 {vdd}
+Vcore core 0 {vcore}
+Xrail core tap_hi tap_lo load rail
+Iload load 0 dc %gm ac 1
+Vk2 k2 0 0
+Vk1 k1 0 0
+Vk0 k0 0 0
+Vg1 g1 0 0
+Vg0 g0 0 0
+Xbias vdda 0 imir ibuf bias
+Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
+Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vmux
++ front_end
+Cwire_imir imir 0 10f
+Cwire_ibuf ibuf 0 10f
+Cwire_vmux vmux 0 5f
+"""
+
+# Hold the phases with static sources, as the trim's operating points do,
+# with 1e12 ohm on every node for the hold that floats
+MIRROR = """
+.option rshunt=1e12
+%s
+Ven_ref en_ref 0 0
+Ven_meas en_meas 0 0
+Vsel sel_meas 0 0
+Vrst_ref rst_ref 0 0
+Vrst_meas rst_meas 0 0
+.control
+set num_threads=1
+%s
+.endc
+"""
+
+
+def mirror_control(vdd, vcore):
+    """V_REF and V_MEAS at every G and current, the rail terms, and the noise of each hold."""
+    lines = []
+    probe = "$&v(vmux) $&v(tap_hi) $&v(tap_lo)"
+    for gain in GAINS:
+        for current in CURRENTS_MA:
+            lines.append(f"alter iload dc={current}m")
+            lines += codes(gain, MIDDLE_CODE, vdd) + reference_mode(vdd)
+            lines += ["op", f'echo "point ref {gain} {MIDDLE_CODE} {current} {probe}"']
+            lines += measurement_mode(vdd)
+            for code in BIT_CODES:
+                lines += codes(gain, code, vdd)
+                lines += ["op", f'echo "point meas {gain} {code} {current} {probe}"']
+
+    # Sweep the rail down with the reference hold tracking
+    lines.append(f"alter iload dc={LOW_MA}m")
+    lines += codes(NOISE_GAIN, MIDDLE_CODE, vdd) + reference_mode(vdd)
+    lines += [f"dc vcore {vcore:.4f} {RAIL_LOWEST_V:.4f} {-RAIL_STEP_V:.4f}",
+              "wrdata model_rail.txt v(tap_lo) v(vmux)"]
+
+    # Read V_S in both modes with the rail at 0 V and no load
+    lines += ["alter vcore dc=0", "alter iload dc=0", "op", 'echo "off ref $&v(vmux)"']
+    lines += measurement_mode(vdd) + ["op", 'echo "off meas $&v(vmux)"']
+
+    # Integrate the noise on each hold capacitor while it tracks, 1 Hz to 10 GHz
+    # The hold's own node is read rather than VMUX, where the mux switch adds its
+    # thermal noise on 5 fF, about 0.9 mV rms out to GHz. The buffer filters that
+    # away, and its own noise, fed through the same 5 kohm, already carries it.
+    lines += [f"alter vcore dc={vcore}", f"alter iload dc={MID_MA}m"] + reference_mode(vdd)
+    lines += ["noise v(xfront_end.vref) iload dec 10 1 10g", 'echo "noise ref $&onoise_total"']
+    lines += measurement_mode(vdd)
+    lines += ["noise v(xfront_end.vmeas) iload dec 10 1 10g", 'echo "noise meas $&onoise_total"']
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4f}n {value:.6g}" for time, value in points) + ")"
+
+
+def pulse(vdd, first_tick, end_tick, high_at_zero=False):
+    """Ideal control that is high from first_tick to end_tick, in ticks after HOLD_START_NS."""
+    edge = 0.2
+    first = HOLD_START_NS + first_tick * TICK_NS
+    end = HOLD_START_NS + end_tick * TICK_NS
+    points = [(0, 0)]
+    if high_at_zero:
+        points = [(0, vdd), (HOLD_START_NS, vdd), (HOLD_START_NS + edge, 0)]
+    return pwl(points + [(first, 0), (first + edge, vdd), (end, vdd), (end + edge, 0)])
+
+
+def hold_sources(vdd):
+    """Hold controls of one frame, with the measurement hold tracking at time zero.
+
+    EN_MEAS opens at HOLD_START_NS, and the ticks after it follow the sequencer:
+    RST_MEAS in ticks 1 and 2, EN_MEAS in 4 to 14, EN_REF in 20 to 30. The
+    reference hold stays in reset until tick 19, so no node floats. SEL_MEAS
+    passes the measurement hold until tick 32 and again from tick 48.
+    """
+    release = HOLD_START_NS + 19 * TICK_NS
+    reset_ref = pwl([(0, vdd), (release, vdd), (release + 0.2, 0)])
+    deselect = HOLD_START_NS + 32 * TICK_NS
+    select = HOLD_START_NS + 48 * TICK_NS
+    selection = pwl([(0, vdd), (deselect, vdd), (deselect + 0.2, 0), (select, 0),
+                     (select + 0.2, vdd)])
+    lines = [f"Ven_meas en_meas_ideal 0 {pulse(vdd, 4, 15, high_at_zero=True)}",
+             f"Vrst_meas rst_meas_ideal 0 {pulse(vdd, 1, 3)}",
+             f"Vrst_ref rst_ref_ideal 0 {reset_ref}",
+             f"Ven_ref en_ref_ideal 0 {pulse(vdd, 20, 31)}",
+             f"Vsel sel_meas_ideal 0 {selection}"]
+
+    # Drive each control through two kit inverters, as the sequencer's outputs are driven
+    for name in ("en_meas", "rst_meas", "rst_ref", "en_ref", "sel_meas"):
+        lines.append(f"X{name}_1 {name}_b {name}_ideal vdda 0 sg13g2_inv_1")
+        lines.append(f"X{name}_2 {name} {name}_b vdda 0 sg13g2_inv_2")
+    return "\n".join(lines)
+
+
+def hold_control(vdd):
+    """Sample the measurement hold once at each G, and at SELECT_GAINS run on to both selects."""
+    threshold = vdd / 2
+    lines = ["save v(vmux) v(en_meas) v(sel_meas) v(xfront_end.vref) v(xfront_end.vmeas)"]
+    for gain in GAINS:
+        last_tick = 48 if gain in SELECT_GAINS else 15
+        stop = HOLD_START_NS + last_tick * TICK_NS + HOLD_AFTER_NS
+        lines += codes(gain, MIDDLE_CODE, vdd)
+        lines += ["op", f'echo "hold_vs {gain} $&v(vmux)"', f"tran 0.2n {stop:.1f}n",
+                  f"meas tran t_close_{gain} when v(en_meas)={threshold} rise=1",
+                  f"meas tran t_open_{gain} when v(en_meas)={threshold} fall=2",
+                  f"let before_{gain} = t_open_{gain} - 1n",
+                  f"let after_{gain} = t_open_{gain} + {READ_DELAY_NS:g}n",
+                  f"let start_{gain} = t_close_{gain} - 1n",
+                  f"meas tran held_{gain} find v(vmux) at=$&before_{gain}",
+                  f"meas tran opened_{gain} find v(vmux) at=$&after_{gain}",
+                  f"meas tran reset_{gain} find v(vmux) at=$&start_{gain}",
+                  f'echo "hold {gain} $&t_close_{gain} $&t_open_{gain} $&reset_{gain} '
+                  f'$&held_{gain} $&opened_{gain}"']
+        if gain in SELECT_GAINS:
+            lines += select_control(threshold, gain)
+    return "\n".join(lines)
+
+
+def select_control(threshold, gain):
+    """Read each hold and the mux output on either side of the select that passes the hold.
+
+    The reference hold is selected at tick 32 and the measurement hold at tick 48.
+    """
+    lines = [f"meas tran t_ref_{gain} when v(sel_meas)={threshold} fall=1",
+             f"meas tran t_meas_{gain} when v(sel_meas)={threshold} rise=1"]
+    for name, node in (("ref", "vref"), ("meas", "vmeas")):
+        tag = f"{name}_{gain}"
+        lines += [f"let before_{tag} = t_{tag} - 1n",
+                  f"let after_{tag} = t_{tag} + {READ_DELAY_NS:g}n",
+                  f"meas tran mux_{tag} find v(vmux) at=$&before_{tag}",
+                  f"meas tran unselected_{tag} find v(xfront_end.{node}) at=$&before_{tag}",
+                  f"meas tran selected_{tag} find v(xfront_end.{node}) at=$&after_{tag}",
+                  f'echo "select {name} {gain} $&mux_{tag} $&unselected_{tag} '
+                  f'$&selected_{tag}"']
+    return lines
+
+
+HOLD = """
+%s
+%s
+.control
+set num_threads=1
+%s
+.endc
+"""
+
+# Buffer in unity gain into the ADC's 2 pF, fed through the mux's 5 kohm as
+# the buffer step bench feeds it. The NMOS diode stands for the sense mirror's
+# input on IMIR.
+BUFFER = """
+Vsupply vdda 0 {vdd}
+Xbias vdda 0 imir ibias bias
+Xsense imir imir 0 0 sg13_lv_nmos w=4u l=2u
+Vstep source 0 dc 0.12 ac 1 pwl(0 0.12 100n 0.12 101n 0.28 600n 0.28 601n 0.12 1100n 0.12)
+Xsource source drive 0 rppd w=0.5u l=9.6u
+Vprobe drive in 0
+Xdut vdda 0 in out out ibias buffer
+Xload out 0 cap_cmim w=36.5u l=36.5u
+.control
+set num_threads=1
+
+* Read both ends of the input window
+alter vstep dc=0.1
+op
+echo "buffer_point low $&v(in) $&v(out)"
+alter vstep dc=0.3
+op
+echo "buffer_point high $&v(in) $&v(out)"
+
+* Measure the input capacitance at 1 MHz
+ac lin 1 1meg 1meg
+let cin = imag(i(vprobe)/v(in))/(2*pi*1e6)
+echo "buffer_input $&cin"
+
+* Integrate the output noise in the middle of the window
+alter vstep dc=0.2
+noise v(out) vstep dec 10 1 10g
+echo "buffer_noise $&onoise_total"
+
+* Step up and down
+alter vstep dc=0.12
+tran 0.05n 1100n 0 0.1n
+linearize v(out)
+let t = time
+let vout = v(out)
+let band = 0.16/%g
+
+* Average each final value over the end of its half
+let window = (t ge 540n) and (t le 595n)
+let final_up = mean(vout*window)/mean(window)
+let window = (t ge 1040n) and (t le 1095n)
+let final_down = mean(vout*window)/mean(window)
+
+* Find the last sample outside the band after each edge
+let half = (t ge 100n) and (t le 600n)
+let last_up = vecmax(t*half*(abs(vout - final_up) gt band))
+let half = (t ge 600n) and (t le 1100n)
+let last_down = vecmax(t*half*(abs(vout - final_down) gt band))
+let settle_up_ns = 1e9*(last_up - 100n)
+let settle_down_ns = 1e9*(last_down - 600n)
+
+* Print only a settled, full-size step
+let sane = (abs(final_up - 0.28) lt 10m) and (abs(final_down - 0.12) lt 10m)
+let sane = sane and (last_up lt 540n) and (last_down lt 1040n)
+let sane = sane and (settle_up_ns gt 0) and (settle_down_ns gt 0)
+if sane
+  echo "buffer_settle $&settle_up_ns $&settle_down_ns"
+end
+.endc
+""" % SETTLE_BAND
+
+
+# Block results
+
+def hold_parameters(lines):
+    """Sampling time constant and pedestal at each G, and the reset level."""
+    gains = [str(gain) for gain in GAINS]
+    settled = keyed(lines, "hold_vs", gains, 1, "hold V_S")
+    held = keyed(lines, "hold", gains, 5, "hold")
+    tau, pedestal, reset = [], [], []
+    for gain in gains:
+        vs = settled[gain][0]
+        closed, opened, reset_v, before, after = held[gain]
+        window_ns = 1e9 * (opened - closed)
+        tau.append(sample_time_constant(window_ns, vs, reset_v, before))
+        pedestal.append(after - before)
+        reset.append(reset_v)
+        spice.say(f"hold at gain {gain}: V_S {vs:.6f} V, held {before:.6f} V after "
+                  f"{window_ns:.1f} ns from {reset_v * 1e3:.3f} mV")
+    return {"sample_tau_ns": tau, "pedestal_v": pedestal, "reset_level_v": sum(reset) / len(reset)}
+
+
+def select_parameters(lines):
+    """Share of the mux output that each hold takes on as it is selected, and its fixed step.
+
+    A select moves the hold by share x (mux output - hold) + step. Each hold is
+    selected once at each of SELECT_GAINS, with the other hold at another
+    distance, and the line through the two gives its share and step.
+    """
+    found = {}
+    for row in spice.values(lines, "select"):
+        if len(row) != 5 or row[0] not in ("ref", "meas") or row[1] not in map(str, SELECT_GAINS):
+            raise ModelError(f"garbled select line: {' '.join(row)}")
+        if (row[0], row[1]) in found:
+            raise ModelError(f"two select lines for {row[0]} at gain {row[1]}")
+        found[(row[0], row[1])] = numbers(row[2:], 3, "select")
+    values = {}
+    for name, hold in (("ref", "reference"), ("meas", "measurement")):
+        gaps, steps = [], []
+        for gain in map(str, SELECT_GAINS):
+            if (name, gain) not in found:
+                raise ModelError(f"no select line for {name} at gain {gain}")
+            mux, unselected, selected = found[(name, gain)]
+            gaps.append(mux - unselected)
+            steps.append(selected - unselected)
+        if abs(gaps[1] - gaps[0]) < 0.02:
+            raise ModelError(f"the {hold} hold sits {1e3 * gaps[0]:.1f} and {1e3 * gaps[1]:.1f} mV "
+                             "from the mux output at its selects, too close to part share from step")
+        step, share = line_fit(gaps, steps)
+        values[f"{hold}_share"] = share
+        values[f"{hold}_select_v"] = step
+    return values
+
+
+def buffer_parameters(lines):
+    points = keyed(lines, "buffer_point", ("low", "high"), 2, "buffer operating point")
+    (low_in, low_out), (high_in, high_out) = points["low"], points["high"]
+    gain = (high_out - low_out) / (high_in - low_in)
+    up_ns, down_ns = single(lines, "buffer_settle", 2, "buffer settling")
+    settle_ns = max(up_ns, down_ns)
+    return {"buffer_gain": gain,
+            "buffer_offset_v": low_out - gain * low_in,
+            "buffer_tau_ns": settle_ns / math.log(SETTLE_BAND),
+            "buffer_noise_v": single(lines, "buffer_noise", 1, "buffer noise")[0]}, settle_ns
+
+
+def buffer_input_capacitance(lines):
+    capacitance = single(lines, "buffer_input", 1, "buffer input capacitance")[0]
+    if not 0 < capacitance < 1e-12:
+        raise ModelError(f"buffer input capacitance {capacitance:.3g} F lies outside 0 to 1 pF")
+    return capacitance
+
+
+# Parameter files
+
+ORDER = ("rail_on_v", "rail_off_level_v", "reference_v", "reference_slope", "level_v", "gain",
+         "curvature_per_v", "level_step_v", "gain_step", "curvature_step_per_v", "sample_tau_ns",
+         "pedestal_v", "reference_share", "reference_select_v", "measurement_share",
+         "measurement_select_v", "reset_level_v", "reference_noise_v", "measurement_noise_v",
+         "buffer_gain", "buffer_offset_v", "buffer_tau_ns", "buffer_noise_v")
+TRIM_ORDER = ("gain", "code", "slope_v_per_ma", "intercept_v", "vref_v", "tap_intercept_v",
+              "tap_slope_v_per_ma")
+
+
+def literal(value):
+    """A SystemVerilog number; integers stay integers."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{value!r} is not a number")
+    if isinstance(value, int):
+        return str(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{value} is not finite")
+    return f"{value:.9g}"
+
+
+def assignments(values, order):
+    """One SystemVerilog assignment per element, in the order given."""
+    lines = []
+    for name in order:
+        if name not in values:
+            raise ModelError(f"no value for {name}")
+        value = values[name]
+        if not isinstance(value, list):
+            lines.append(f"{name} = {literal(value)};")
+            continue
+        for index, item in enumerate(value):
+            if isinstance(item, list):
+                lines += [f"{name}[{index}][{bit}] = {literal(step)};"
+                          for bit, step in enumerate(item)]
+            else:
+                lines.append(f"{name}[{index}] = {literal(item)};")
+    return lines
+
+
+def header(title, corner, conditions):
+    return [f"// {title}",
+            f"// Generated by the model bench ({BENCH}) at corner {corner}.",
+            "// Do not edit: run the bench again instead.",
+            f"// {conditions}"]
+
+
+def write_parameters(path, values, corner, conditions):
+    lines = header("measrail model parameters", corner, conditions) + assignments(values, ORDER)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_trim(path, values, corner, conditions):
+    lines = header("measrail trim result and tap line", corner, conditions)
+    path.write_text("\n".join(lines + assignments(values, TRIM_ORDER)) + "\n")
+
+
+def quiet(values):
+    """The parameters with every noise term at zero, for comparing with operating points."""
+    result = dict(values)
+    for name in ("reference_noise_v", "measurement_noise_v", "buffer_noise_v"):
+        result[name] = 0.0
+    return result
+
+
+# Model runs in Icarus
+
+def compile_model(bench, include, program, options=()):
+    """Compile a bench with the sequencer and the model, whose parameters come from include."""
+    command = ["iverilog", "-g2012", *options, "-I", str(include), "-o", str(program),
+               str(bench), str(MODEL), str(SEQUENCER)]
+    spice.say(f"iverilog {program.name}")
+    done = subprocess.run(command, capture_output=True, text=True)
+    program.with_suffix(".compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"{program.stem}: iverilog exit {done.returncode}: "
+                                    f"{(done.stdout + done.stderr).strip()}")
+    return program
+
+
+def run_model(program, arguments, name, timeout_s=3600):
+    """Run one compiled model bench in vvp and return its output lines."""
+    folder = program.parent
+    spice.say(f"vvp {program.name} for {name}")
+    try:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder,
+                              capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise spice.SimulationError(f"{name}: vvp ran past {timeout_s} s") from None
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"{name}: vvp exit {done.returncode}, see {name}.log")
+    for line in output.splitlines():
+        if line.startswith(("FATAL", "ERROR", "Error")) or ": error" in line.lower():
+            raise spice.SimulationError(f"{name}: {line.strip()}")
+    return done.stdout.splitlines()
+
+
+def frames_text(points):
+    return "".join(f"{gain} {code} {current:.6f}\n" for gain, code, current in points)
+
+
+def model_readings(program, points, name, supplies, taps):
+    """Readings of the model for (gain, code, current) frames, paired as bench_trim pairs them."""
+    (program.parent / f"{name}.frames").write_text(frames_text(points))
+    analog_v, rail_v = supplies
+    intercept_v, slope_v_per_ma = taps
+    arguments = [f"+frames={name}.frames", f"+analog={analog_v:.6f}", f"+rail={rail_v:.6f}",
+                 f"+tap_intercept={intercept_v:.9e}", f"+tap_slope={slope_v_per_ma:.9e}"]
+    return bench_trim.readings(points, run_model(program, arguments, name), name)
+
+
+def model_trim(program, supplies, taps):
+    """G search at the middle code, then K search at the chosen G."""
+    points = [(gain, MIDDLE_CODE, current) for gain in GAINS for current in (LOW_MA, HIGH_MA)]
+    search = model_readings(program, points, "model_trim_gain", supplies, taps)
+    spans = gain_spans(search)
+    gain = choose_gain(search)
+    spice.say("model spans " + ", ".join(f"{spans[g]:.1f}" for g in GAINS)
+              + f" mV, chose gain {gain}")
+    points = [(gain, code, current) for code in CODES for current in (LOW_MA, HIGH_MA)]
+    readings = model_readings(program, points, "model_trim_code", supplies, taps)
+    return trim_at_gain(readings, gain), readings
+
+
+def compare(name, model, transistors):
+    """Say the held values of the model and the macro at the chosen codes."""
+    for label, readings in (("model", model), ("transistors", transistors)):
+        values = ", ".join(f"{r.current_ma:g} mA: V_REF {r.vref_v:.5f} V, V_MEAS {r.vmeas_v:.5f} V"
+                           for r in readings)
+        spice.say(f"{label} at {name}, {values}")
+
+
+def main():
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    vcore = float(spice.environment("SIGNOFF_VCORE"))
+    temperature = float(spice.environment("SIGNOFF_TEMP"))
+    corner = spice.environment("SIGNOFF_CORNER")
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    process = spice.environment("SIGNOFF_PROCESS")
+    conditions = f"{process}, VDDA {vdd:g} V, monitored rail {vcore:g} V, {temperature:g} C"
+    started = time.monotonic()
+
+    # Mirror
+    spice.say(f"mirror operating points at {corner}, every G, codes 0, 1, 2 and 4")
+    rail_file = folder / "model_rail.txt"
+    rail_file.unlink(missing_ok=True)
+    body = MIRROR % (BLOCKS % LOW_MA, mirror_control(vdd, vcore))
+    lines = spice.run(spice.deck("model mirror", body, FILES), "model_mirror")
+    points = mirror_points(lines)
+    values = mirror_parameters(points)
+    tap_intercept_v, tap_slope_v_per_ma = tap_line(points)
+    worst_tap_uv = 1e6 * max(abs(p.drop_v - tap_intercept_v - tap_slope_v_per_ma * p.current_ma)
+                             for p in points)
+    spice.say(f"tap line {tap_intercept_v * 1e3:.4f} mV + {tap_slope_v_per_ma * 1e3:.5f} mV/mA, "
+              f"largest residual {worst_tap_uv:.1f} uV")
+    values["rail_on_v"] = rail_on(rail_sweep(rail_file))
+    off = keyed(lines, "off", ("ref", "meas"), 1, "rail off")
+    values["rail_off_level_v"] = (off["ref"][0] + off["meas"][0]) / 2
+    noise = keyed(lines, "noise", ("ref", "meas"), 1, "hold noise")
+    values["reference_noise_v"] = noise["ref"][0]
+    values["measurement_noise_v"] = noise["meas"][0]
+    ktc_uv = 1e6 * ktc_v(temperature)
+    spice.say(f"rail on from TAP_LO {values['rail_on_v']:.3f} V, V_S with the rail off "
+              f"{off['ref'][0] * 1e3:.4f} mV (reference) and {off['meas'][0] * 1e3:.4f} mV "
+              f"(measurement)")
+    spice.say(f"hold noise {noise['ref'][0] * 1e6:.1f} uV (reference) and "
+              f"{noise['meas'][0] * 1e6:.1f} uV (measurement), kT/C share {ktc_uv:.1f} uV")
+
+    # Buffer
+    spice.say("buffer operating points, input capacitance, noise and step")
+    lines = spice.run(spice.deck("model buffer", BUFFER), "model_buffer")
+    buffer, settle_ns = buffer_parameters(lines)
+    values.update(buffer)
+    buffer_input = buffer_input_capacitance(lines)
+
+    # Holds
+    # The buffer's input capacitance loads the mux output, as the buffer does in the macro.
+    spice.say(f"measurement hold in transient at every G, {HIGH_MA} mA, and both selects at "
+              f"gains {SELECT_GAINS[0]} and {SELECT_GAINS[1]}, with {buffer_input * 1e15:.2f} fF "
+              "for the buffer's input")
+    blocks = BLOCKS % HIGH_MA + f"Cbuffer_input vmux 0 {buffer_input:.4e}\n"
+    lines = spice.run(spice.deck("model holds", HOLD % (blocks, hold_sources(vdd),
+                                                        hold_control(vdd)), FILES), "model_hold")
+    values.update(hold_parameters(lines))
+    values.update(select_parameters(lines))
+    for name in ORDER:
+        spice.say(f"{name} {values[name]}")
+
+    # Write the parameters, and a copy without noise for the trim
+    write_parameters(folder / PARAMETERS, values, corner, conditions)
+    (folder / "model_trim").mkdir(exist_ok=True)
+    write_parameters(folder / "model_trim" / PARAMETERS, quiet(values), corner,
+                     conditions + ", noise terms at zero for the trim")
+
+    # Trim the model
+    # The noise terms are left out, so that the model's span compares with the
+    # operating points of the transistors, which carry no noise.
+    spice.say("model trim in Icarus")
+    program = compile_model(TRIM_BENCH, folder / "model_trim", folder / "model_trim.vvp")
+    taps = (tap_intercept_v, tap_slope_v_per_ma)
+    chosen, readings = model_trim(program, (vdd, vcore), taps)
+    spice.say(f"model chose code {chosen.code}, span {chosen.span_mv:.2f} mV, "
+              f"V_REF {chosen.vref_v:.4f} V")
+    trim = {"gain": chosen.gain, "code": chosen.code,
+            "slope_v_per_ma": chosen.line.slope_v_per_ma,
+            "intercept_v": chosen.line.intercept_v, "vref_v": chosen.vref_v,
+            "tap_intercept_v": tap_intercept_v, "tap_slope_v_per_ma": tap_slope_v_per_ma}
+    write_trim(folder / TRIM, trim, corner, conditions)
+
+    # Read the whole macro at the model's codes
+    spice.say(f"macro operating points at gain {chosen.gain}, code {chosen.code}")
+    groups = [(chosen.gain, current, [chosen.code]) for current in (LOW_MA, HIGH_MA)]
+    macro = bench_trim_dc.simulate(groups, vdd, "model_macro")
+    transistor_mv = span_mv(macro, chosen.gain, chosen.code)
+    compare(f"gain {chosen.gain} and code {chosen.code}",
+            [r for r in readings if r.code == chosen.code], macro)
+    spice.say(f"took {time.monotonic() - started:.0f} s")
+
+    # Report the figures and keep a plain copy
+    figures = {"span_error_pct": span_error_pct(chosen.span_mv, transistor_mv),
+               "model_span_mv": chosen.span_mv,
+               "transistor_span_mv": transistor_mv,
+               "gain": chosen.gain,
+               "code": chosen.code,
+               "noise_uv": 1e6 * reading_noise(values["reference_noise_v"],
+                                                values["measurement_noise_v"],
+                                                values["buffer_noise_v"]),
+               "ktc_uv": ktc_uv,
+               "settle_ns": settle_ns}
+    record = {"bench": BENCH, "corner": corner, "conditions": conditions,
+              "parameters": {name: values[name] for name in ORDER},
+              "trim": trim | {"span_mv": chosen.span_mv, "low_v": chosen.low_v,
+                              "high_v": chosen.high_v, "room_v": chosen.room_v},
+              "figures": figures}
+    (folder / "parameters.json").write_text(json.dumps(record, indent=2) + "\n")
+    print(f"span_error_pct = {figures['span_error_pct']:.4f}")
+    print(f"model_span_mv = {chosen.span_mv:.3f}")
+    print(f"transistor_span_mv = {transistor_mv:.3f}")
+    print(f"gain = {chosen.gain}")
+    print(f"code = {chosen.code}")
+    print(f"noise_uv = {figures['noise_uv']:.1f}")
+    print(f"ktc_uv = {ktc_uv:.1f}")
+    print(f"settle_ns = {settle_ns:.2f}")
+    return 0
+
+
+def command():
+    """Exit status for signoff: 1 when a simulation fails or a reading is missing."""
+    return spice.exit_status(main, "model", TrimError, ModelError)
+
+
+if __name__ == "__main__":
+    sys.exit(command())

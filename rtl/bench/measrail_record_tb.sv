@@ -1,0 +1,140 @@
+// measrail model over a processor-current record
+`timescale 1ns/1ps
+
+module measrail_record_tb #(
+  parameter int SEED = 1
+);
+
+  // Bench clock
+  localparam real TICK_NS = 62.5;
+
+  // Trim result and tap line, filled by measrail_trim.svh
+  int gain;
+  int code;
+  real slope_v_per_ma;
+  real intercept_v;
+  real vref_v;
+  real tap_slope_v_per_ma;
+  real tap_intercept_v;
+
+  task automatic load_trim;
+    `include "measrail_trim.svh"
+  endtask
+
+  // Supplies, record and length, from plusargs
+  real analog_v;
+  real rail_v;
+  string record_path;
+  int frames;
+
+  // Sequencer and model
+  logic clk;
+  logic rst_n;
+  logic rst_ref;
+  logic en_ref;
+  logic rst_meas;
+  logic en_meas;
+  logic sel_meas;
+  logic sc;
+  logic [2:0] k;
+  logic [1:0] g;
+  real tap_hi;
+  real tap_lo;
+  real vout;
+
+  measrail_sequencer sequencer (
+    .clk(clk), .rst_n(rst_n),
+    .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
+    .sel_meas(sel_meas), .sc(sc)
+  );
+
+  measrail_model #(.SEED(SEED)) model (
+    .VDDA(analog_v), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
+    .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
+    .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
+    .SEL_MEAS(sel_meas), .VOUT(vout)
+  );
+
+  // Drive the taps from the load current, or both to 0 V with the rail off
+  real load_ma;
+  bit rail_on;
+
+  task automatic drive(input real current_ma, input bit on);
+    load_ma = current_ma;
+    rail_on = on;
+    tap_hi = on ? rail_v : 0.0;
+    tap_lo = on ? rail_v - (tap_intercept_v + tap_slope_v_per_ma * current_ma) : 0.0;
+  endtask
+
+  // Clock at 16 MHz
+  initial clk = 1'b0;
+  always #(TICK_NS / 2.0) clk = ~clk;
+
+  // Note the true current as the measurement hold opens
+  // The step of EN_MEAS to 0 in reset is no window's end and is not counted.
+  real true_ma;
+  bit true_rail_on;
+  bit meas_window = 1'b0;
+  always @(posedge en_meas) meas_window = 1'b1;
+  always @(negedge en_meas) if (meas_window) begin
+    meas_window = 1'b0;
+    true_ma = load_ma;
+    true_rail_on = rail_on;
+  end
+
+  // Pair the conversions
+  // SC edge 2f carries the V_MEAS of frame f and edge 2f + 1 its V_REF, which
+  // comes before the EN_MEAS window of frame f + 1 ends.
+  int conversions = 0;
+  real vmeas_v;
+  always @(posedge sc) begin
+    conversions++;
+    if (conversions % 2 == 0) begin
+      vmeas_v = vout;
+    end else if (conversions > 1) begin
+      $display("reading %0d %.6f %0d %.9f %.9f", (conversions - 1) / 2, true_ma, true_rail_on,
+               vout, vmeas_v);
+      if ((conversions - 1) / 2 == frames) $finish;
+    end
+  end
+
+  // Play the record
+  // Each line is 'time_ns current_ma rail', with rail 1 while the monitored rail is up.
+  initial begin
+    int file;
+    real time_ns;
+    real current_ma;
+    int on;
+
+    load_trim();
+    g = gain[1:0];
+    k = code[2:0];
+    if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record=FILE");
+    if (!$value$plusargs("frames=%d", frames)) $fatal(1, "no +frames=N");
+    if (!$value$plusargs("analog=%f", analog_v)) $fatal(1, "no +analog=V");
+    if (!$value$plusargs("rail=%f", rail_v)) $fatal(1, "no +rail=V");
+    file = $fopen(record_path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", record_path);
+    if ($fscanf(file, "%f %f %d\n", time_ns, current_ma, on) != 3 || time_ns != 0.0)
+      $fatal(1, "%s must start with a line at time 0", record_path);
+    drive(current_ma, on);
+
+    // Reset away from the clock edges
+    rst_n = 1'b1;
+    #10 rst_n = 1'b0;
+    #(3.0 * TICK_NS) rst_n = 1'b1;
+
+    while ($fscanf(file, "%f %f %d\n", time_ns, current_ma, on) == 3) begin
+      if (time_ns < $realtime) $fatal(1, "%s: time %f ns runs backwards", record_path, time_ns);
+      #(time_ns - $realtime) drive(current_ma, on);
+    end
+    if (!$feof(file)) $fatal(1, "%s: a line is not 'time_ns current_ma rail'", record_path);
+    $fclose(file);
+
+    // Give the last frames time to convert
+    if ((frames + 8) * 32 * TICK_NS > $realtime)
+      #((frames + 8) * 32 * TICK_NS - $realtime);
+    $fatal(1, "only %0d of %0d frames converted", (conversions - 1) / 2, frames);
+  end
+
+endmodule

@@ -1,0 +1,300 @@
+// measrail sequencer and model bench
+`timescale 1ns/1ps
+
+module measrail_tb;
+
+  // Bench clock and frame
+  localparam real TICK_NS = 62.5;
+  localparam int FRAME_TICKS = 32;
+  localparam real FRAME_NS = TICK_NS * FRAME_TICKS;
+  localparam real SC_DELAY_NS = 2.0 * TICK_NS;
+  localparam real WINDOW_NS = 11.0 * TICK_NS;
+  localparam real EDGE_TOLERANCE_NS = 0.001;
+
+  // Supplies of the typical corner
+  localparam real VDDA_V = 1.2;
+  localparam real RAIL_V = 1.2;
+
+  // Reading limits
+  localparam real LOW_MA = 0.5;
+  localparam real HIGH_MA = 9.5;
+  localparam real ERROR_LIMIT_PCT = 2.0;
+  localparam real VALID_WINDOW_V = 0.020;
+
+  // Frames after reset
+  // Frame 0 converts nothing and frame 11 has the rail off. Frame 12 is then
+  // invalid too, because its reading is bracketed by frame 11's V_REF.
+  localparam int FRAMES = 17;
+  localparam int RAIL_OFF_FRAME = 11;
+  real frame_ma [0:FRAMES-1] = '{5.0, 0.5, 9.5, 1.5, 8.5, 2.5, 7.5, 3.5, 6.5,
+                                   4.5, 5.5, 5.0, 5.0, 0.5, 9.5, 2.0, 7.0};
+
+  // Trim result and tap line, filled by measrail_trim.svh
+  int gain;
+  int code;
+  real slope_v_per_ma;
+  real intercept_v;
+  real vref_v;
+  real tap_slope_v_per_ma;
+  real tap_intercept_v;
+
+  task automatic load_trim;
+    `include "measrail_trim.svh"
+  endtask
+
+  // Sequencer and model
+  logic clk;
+  logic rst_n;
+  logic rst_ref;
+  logic en_ref;
+  logic rst_meas;
+  logic en_meas;
+  logic sel_meas;
+  logic sc;
+  logic [2:0] k;
+  logic [1:0] g;
+  real tap_hi;
+  real tap_lo;
+  real vout;
+
+  measrail_sequencer sequencer (
+    .clk(clk), .rst_n(rst_n),
+    .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
+    .sel_meas(sel_meas), .sc(sc)
+  );
+
+  measrail_model #(.SEED(11)) model (
+    .VDDA(VDDA_V), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
+    .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
+    .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
+    .SEL_MEAS(sel_meas), .VOUT(vout)
+  );
+
+  // Count checks and compare with the plan's frame
+  `include "measrail_checks.svh"
+
+  // Drive the taps at one load current
+  task automatic drive_taps(input real current_ma, input bit rail_on);
+    if (rail_on) begin
+      tap_hi = RAIL_V;
+      tap_lo = RAIL_V - (tap_slope_v_per_ma * current_ma + tap_intercept_v);
+    end else begin
+      tap_hi = 0.0;
+      tap_lo = 0.0;
+    end
+  endtask
+
+  // Bench state
+  bit running = 0;
+  int frame = 0;
+  realtime rst_ref_fell = -1.0e9;
+  realtime rst_meas_fell = -1.0e9;
+  realtime en_ref_fell = -1.0e9;
+  realtime en_meas_fell = -1.0e9;
+  realtime en_ref_rose = 0.0;
+  realtime en_meas_rose = 0.0;
+  bit ref_sampled = 0;
+  bit meas_sampled = 0;
+  realtime select_changed = 0.0;
+  bit conversion_due = 0;
+  int conversions = 0;
+
+  // Clock
+  initial clk = 1'b0;
+  always #(TICK_NS / 2.0) clk = ~clk;
+
+  // Start the next frame at each fall of SEL_MEAS
+  always @(negedge sel_meas) if (running) begin
+    frame++;
+    if (frame < FRAMES)
+      drive_taps(frame_ma[frame], frame != RAIL_OFF_FRAME);
+  end
+
+  // Check the EN lines against their resets
+  always @(negedge rst_ref) rst_ref_fell = $realtime;
+  always @(negedge rst_meas) rst_meas_fell = $realtime;
+
+  // An EN line that rises on the edge at which the other falls counts as an
+  // overlap, because the two would cross in the drivers.
+  always @(posedge en_ref) if (running) begin
+    en_ref_rose = $realtime;
+    check(rst_ref === 1'b0 && $realtime - rst_ref_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("EN_REF rose %0.3f ns after RST_REF fell", $realtime - rst_ref_fell));
+    check(en_meas === 1'b0 && $realtime - en_meas_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_REF rose with EN_MEAS %b, %0.3f ns after it fell", en_meas,
+                    $realtime - en_meas_fell));
+  end
+
+  always @(posedge en_meas) if (running) begin
+    en_meas_rose = $realtime;
+    check(rst_meas === 1'b0 && $realtime - rst_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("EN_MEAS rose %0.3f ns after RST_MEAS fell", $realtime - rst_meas_fell));
+    check(en_ref === 1'b0 && $realtime - en_ref_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_MEAS rose with EN_REF %b, %0.3f ns after it fell", en_ref,
+                    $realtime - en_ref_fell));
+  end
+
+  always @(posedge rst_ref) if (running)
+    check(en_ref === 1'b0 && $realtime - en_ref_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("RST_REF rose %0.3f ns after EN_REF fell", $realtime - en_ref_fell));
+
+  always @(posedge rst_meas) if (running)
+    check(en_meas === 1'b0 && $realtime - en_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("RST_MEAS rose %0.3f ns after EN_MEAS fell", $realtime - en_meas_fell));
+
+  // Note each hold once a full window has closed on it
+  always @(negedge en_ref) if (running) begin
+    en_ref_fell = $realtime;
+    if ($realtime - en_ref_rose >= WINDOW_NS - EDGE_TOLERANCE_NS)
+      ref_sampled = 1;
+  end
+
+  always @(negedge en_meas) if (running) begin
+    en_meas_fell = $realtime;
+    if ($realtime - en_meas_rose >= WINDOW_NS - EDGE_TOLERANCE_NS)
+      meas_sampled = 1;
+  end
+
+  // Check each half frame's conversions at the next select change
+  always @(sel_meas) if (running) begin
+    check(conversions == (conversion_due ? 1 : 0),
+          $sformatf("%0d SC pulses in the half frame, %0d expected", conversions,
+                    conversion_due ? 1 : 0));
+    select_changed = $realtime;
+    conversion_due = ref_sampled && meas_sampled;
+    conversions = 0;
+  end
+
+  // Check each SC against the select change and the sampled holds
+  always @(posedge sc) if (running) begin
+    conversions++;
+    check($realtime - select_changed > SC_DELAY_NS - EDGE_TOLERANCE_NS
+          && $realtime - select_changed < SC_DELAY_NS + EDGE_TOLERANCE_NS,
+          $sformatf("SC rose %0.3f ns after the select change", $realtime - select_changed));
+    check(ref_sampled && meas_sampled,
+          $sformatf("SC before both holds were sampled (REF %0d, MEAS %0d)",
+                    ref_sampled, meas_sampled));
+  end
+
+  // Check every output in the middle of each tick
+  // The tick count locks to the plan's tick 16 at the first rise of SEL_MEAS.
+  int tick = 0;
+  bit locked = 0;
+  logic [5:0] earlier = '0;
+
+  always @(negedge clk) if (running) begin
+    logic [5:0] seen;
+    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc};
+
+    check(!$isunknown(seen), $sformatf("unknown output %b", seen));
+    check(!(en_ref === 1'b1 && en_meas === 1'b1), "EN_REF and EN_MEAS high together");
+    check(!((en_ref === 1'b1 || en_meas === 1'b1) && (rst_ref === 1'b1 || rst_meas === 1'b1)),
+          $sformatf("EN and reset high together (RST_REF %b, EN_REF %b, RST_MEAS %b, EN_MEAS %b)",
+                    rst_ref, en_ref, rst_meas, en_meas));
+
+    // Check that SEL_MEAS moved with both EN lines low on each side of its edge
+    if (seen[1] !== earlier[1])
+      check(seen[4] === 1'b0 && seen[2] === 1'b0 && earlier[4] === 1'b0 && earlier[2] === 1'b0,
+            $sformatf("SEL_MEAS changed with EN_REF %b then %b, EN_MEAS %b then %b",
+                      earlier[4], seen[4], earlier[2], seen[2]));
+
+    if (locked)
+      tick = (tick + 1) % FRAME_TICKS;
+    else if (seen[1] === 1'b1) begin
+      locked = 1;
+      tick = 16;
+    end
+    if (locked)
+      check(seen === planned(tick, ref_sampled && meas_sampled),
+            $sformatf("tick %0d: outputs %b, plan %b (rst_ref en_ref rst_meas en_meas sel_meas sc)",
+                      tick, seen, planned(tick, ref_sampled && meas_sampled)));
+    earlier = seen;
+  end
+
+  // Convert one frame's reading
+  real vmeas_v [0:FRAMES-1];
+  bit vmeas_taken [0:FRAMES-1];
+  real previous_vref_v = 0.0;
+  bit previous_valid = 0;
+  int readings = 0;
+
+  function automatic real error_pct(input real read_ma, input real forced_ma);
+    return 100.0 * (read_ma - forced_ma) / (HIGH_MA - LOW_MA);
+  endfunction
+
+  task automatic convert(input int number, input real vref);
+    bit valid;
+    real read_ma;
+    valid = previous_valid && (vref - vref_v <= VALID_WINDOW_V) && (vref_v - vref <= VALID_WINDOW_V);
+    readings++;
+
+    if (number == RAIL_OFF_FRAME) begin
+      $display("frame %0d: rail off, V_REF %0.4f V, %s", number, vref, valid ? "valid" : "invalid");
+      check(vref - vref_v > VALID_WINDOW_V || vref_v - vref > VALID_WINDOW_V,
+            $sformatf("V_REF %0.4f V with the rail off, within %0.3f V of the stored %0.4f V",
+                      vref, VALID_WINDOW_V, vref_v));
+      check(!valid, "reading with the rail off flagged valid");
+    end else if (number == RAIL_OFF_FRAME + 1) begin
+      $display("frame %0d: after the rail was off, V_REF %0.4f V, %s", number, vref,
+               valid ? "valid" : "invalid");
+      check(!valid, "reading after the rail was off flagged valid");
+    end else begin
+      check(vmeas_taken[number], $sformatf("no V_MEAS taken in frame %0d", number));
+      read_ma = (vmeas_v[number] - vref - intercept_v) / slope_v_per_ma;
+      $display("frame %0d: %0.3f mA forced, V_MEAS %0.5f V, V_REF %0.5f V, %0.3f mA read, error %0.3f %% of span",
+               number, frame_ma[number], vmeas_v[number], vref, read_ma,
+               error_pct(read_ma, frame_ma[number]));
+      check(valid, $sformatf("frame %0d flagged invalid (V_REF %0.4f V, before %0.4f V, stored %0.4f V)",
+                             number, vref, previous_vref_v, vref_v));
+      check(error_pct(read_ma, frame_ma[number]) <= ERROR_LIMIT_PCT
+            && error_pct(read_ma, frame_ma[number]) >= -ERROR_LIMIT_PCT,
+            $sformatf("frame %0d read %0.4f mA for %0.4f mA forced, %0.3f %% of span",
+                      number, read_ma, frame_ma[number], error_pct(read_ma, frame_ma[number])));
+    end
+  endtask
+
+  // Take the held values at each SC
+  // V_MEAS comes at tick 18 of its own frame and V_REF at tick 2 of the next.
+  always @(posedge sc) if (running) begin
+    if (sel_meas === 1'b1) begin
+      if (frame < FRAMES) begin
+        vmeas_v[frame] = vout;
+        vmeas_taken[frame] = 1;
+      end
+    end else if (frame >= 1 && frame <= FRAMES) begin
+      if (frame >= 2)
+        convert(frame - 1, vout);
+      previous_vref_v = vout;
+      previous_valid = (vout - vref_v <= VALID_WINDOW_V) && (vref_v - vout <= VALID_WINDOW_V);
+    end
+  end
+
+  // Run the frames
+  initial begin
+    load_trim();
+    g = gain[1:0];
+    k = code[2:0];
+    $display("trim: G %0d, K %0d, %0.6f V/mA, intercept %0.6f V, stored V_REF %0.4f V",
+             gain, code, slope_v_per_ma, intercept_v, vref_v);
+    $display("taps: %0.6f V/mA, intercept %0.6f V", tap_slope_v_per_ma, tap_intercept_v);
+    for (int number = 0; number < FRAMES; number++)
+      vmeas_taken[number] = 0;
+    drive_taps(frame_ma[0], 1);
+
+    // Reset away from the clock edges
+    rst_n = 1'b1;
+    #10 rst_n = 1'b0;
+    #(3.0 * TICK_NS) rst_n = 1'b1;
+    running = 1;
+
+    // Stop after the last frame's V_REF
+    #((FRAMES + 0.5) * FRAME_NS);
+    running = 0;
+    check(readings == FRAMES - 1, $sformatf("%0d readings converted, %0d expected", readings, FRAMES - 1));
+    check(locked, "SEL_MEAS never rose");
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+// measrail model trim harness
+`timescale 1ns/1ps
+
+module measrail_trim_tb;
+
+  // Bench clock and frame
+  localparam real TICK_NS = 62.5;
+  localparam real FRAME_NS = 32.0 * TICK_NS;
+  localparam int MAX_FRAMES = 256;
+
+  // Levels change 15 ns into tick 0, clear of the clock edges
+  localparam real CHANGE_NS = 15.0;
+
+  // Frames from the bench, one line of 'gain code current_ma' each
+  int frames;
+  int frame_gain [0:MAX_FRAMES-1];
+  int frame_code [0:MAX_FRAMES-1];
+  real frame_ma [0:MAX_FRAMES-1];
+
+  // Supplies and tap line, from plusargs
+  real analog_v;
+  real rail_v;
+  real tap_intercept_v;
+  real tap_slope_v_per_ma;
+
+  // Sequencer and model
+  logic clk;
+  logic rst_n;
+  logic rst_ref;
+  logic en_ref;
+  logic rst_meas;
+  logic en_meas;
+  logic sel_meas;
+  logic sc;
+  logic [2:0] k;
+  logic [1:0] g;
+  real tap_hi;
+  real tap_lo;
+  real vout;
+
+  measrail_sequencer sequencer (
+    .clk(clk), .rst_n(rst_n),
+    .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
+    .sel_meas(sel_meas), .sc(sc)
+  );
+
+  measrail_model model (
+    .VDDA(analog_v), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
+    .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
+    .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
+    .SEL_MEAS(sel_meas), .VOUT(vout)
+  );
+
+  // Set the codes and taps of one frame
+  // Frames 0 and 1 both take the first line, and the frames after the last keep the last.
+  task automatic apply(input int frame);
+    int line;
+    line = (frame < 1) ? 0 : ((frame > frames) ? frames - 1 : frame - 1);
+    g = frame_gain[line][1:0];
+    k = frame_code[line][2:0];
+    tap_hi = rail_v;
+    tap_lo = rail_v - (tap_intercept_v + tap_slope_v_per_ma * frame_ma[line]);
+  endtask
+
+  // Read the frames and the plusargs
+  task automatic read_frames;
+    string path;
+    int file;
+    int gain_read;
+    int code_read;
+    real current_read;
+    if (!$value$plusargs("frames=%s", path)) $fatal(1, "no +frames=FILE");
+    if (!$value$plusargs("analog=%f", analog_v)) $fatal(1, "no +analog=V");
+    if (!$value$plusargs("rail=%f", rail_v)) $fatal(1, "no +rail=V");
+    if (!$value$plusargs("tap_intercept=%f", tap_intercept_v)) $fatal(1, "no +tap_intercept=V");
+    if (!$value$plusargs("tap_slope=%f", tap_slope_v_per_ma)) $fatal(1, "no +tap_slope=V_PER_MA");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    frames = 0;
+    while ($fscanf(file, "%d %d %f\n", gain_read, code_read, current_read) == 3) begin
+      if (frames == MAX_FRAMES) $fatal(1, "more than %0d frames", MAX_FRAMES);
+      frame_gain[frames] = gain_read;
+      frame_code[frames] = code_read;
+      frame_ma[frames] = current_read;
+      frames++;
+    end
+    if (!$feof(file)) $fatal(1, "%s: line %0d is not 'gain code current_ma'", path, frames + 1);
+    $fclose(file);
+    if (frames == 0) $fatal(1, "%s holds no frames", path);
+  endtask
+
+  // Clock at 16 MHz
+  initial clk = 1'b0;
+  always #(TICK_NS / 2.0) clk = ~clk;
+
+  // Change the levels in tick 0 of each frame
+  // EN_REF falls as tick 31 starts, so tick 0 of the next frame starts one tick
+  // later. Its step to 0 in reset is no window's end and is not counted.
+  int frame_now = 0;
+  bit ref_window = 1'b0;
+  always @(posedge en_ref) ref_window = 1'b1;
+  always @(negedge en_ref) if (ref_window) begin
+    ref_window = 1'b0;
+    frame_now++;
+    #(TICK_NS + CHANGE_NS) apply(frame_now);
+  end
+
+  // Pair the conversions
+  // SC edge 2f carries the V_MEAS of frame f and edge 2f + 1 its V_REF.
+  int conversions = 0;
+  real vmeas_v;
+  always @(posedge sc) begin
+    conversions++;
+    if (conversions % 2 == 0) begin
+      vmeas_v = vout;
+    end else if (conversions > 1) begin
+      $display("reading %0d %.9f %.9f", (conversions - 1) / 2, vout, vmeas_v);
+      if ((conversions - 1) / 2 == frames) $finish;
+    end
+  end
+
+  // Run the frames
+  initial begin
+    read_frames();
+    apply(0);
+
+    // Reset away from the clock edges
+    rst_n = 1'b1;
+    #10 rst_n = 1'b0;
+    #(3.0 * TICK_NS) rst_n = 1'b1;
+
+    // Stop a run that stalls
+    #((frames + 4) * FRAME_NS);
+    $fatal(1, "only %0d conversions after %0d frames", conversions, frames + 4);
+  end
+
+endmodule

@@ -1,0 +1,550 @@
+"""Tests of the model bench and the record, without ngspice."""
+
+import math
+import re
+
+import pytest
+
+from measrail import bench_model, record, spice
+from measrail.bench_model import (BIT_CODES, CURRENTS_MA, ORDER, ModelError, Point,
+                                  assignments, buffer_parameters, hold_parameters, keyed,
+                                  line_fit, mirror_parameters, mirror_points, quadratic, rail_on,
+                                  rail_sweep, reading_noise, sample_time_constant,
+                                  span_error_pct, write_parameters, write_trim)
+from measrail.trim import GAINS, Line, Trim, TrimError
+
+
+# Synthetic mirror with known terms
+
+TAP_INTERCEPT_V = 0.0004
+TAP_SLOPE_V_PER_MA = 0.00104
+
+
+def drop(current_ma):
+    return TAP_INTERCEPT_V + TAP_SLOPE_V_PER_MA * current_ma
+
+
+def known_terms(gain):
+    """Level, gain and curvature at code 0, and what each K bit adds, at one G."""
+    base = (0.075 - 0.004 * gain, 10.0 + 4.5 * gain, 45.0 + 20.0 * gain)
+    steps = [(0.008 * (1 << bit) * (1 + 0.3 * gain), 0.12 * (1 << bit), -0.5 * bit)
+             for bit in range(3)]
+    return base, steps
+
+
+def known_vmeas(gain, code, v):
+    base, steps = known_terms(gain)
+    level, slope, bow = base
+    for bit in range(3):
+        if code >> bit & 1:
+            level += steps[bit][0]
+            slope += steps[bit][1]
+            bow += steps[bit][2]
+    return level + slope * v + bow * v * v
+
+
+def known_vref(gain, v):
+    return 0.2 - 0.002 * gain - 0.01 * v
+
+
+def synthetic_points():
+    points = []
+    for gain in GAINS:
+        for current in CURRENTS_MA:
+            v = drop(current)
+            points.append(Point("ref", gain, 4, current, known_vref(gain, v), 1.199, 1.199 - v))
+            for code in BIT_CODES:
+                points.append(Point("meas", gain, code, current, known_vmeas(gain, code, v),
+                                    1.199, 1.199 - v))
+    return points
+
+
+def point_lines(points):
+    return [f"point {p.mode} {p.gain} {p.code} {p.current_ma} {p.vs_v:.9f} {p.tap_hi_v:.9f} "
+            f"{p.tap_lo_v:.9f}" for p in points]
+
+
+# Fits
+
+def test_line_fit_gives_back_a_known_line():
+    intercept, slope = line_fit([0.5, 5.0, 9.5], [0.2 + 0.017 * x for x in (0.5, 5.0, 9.5)])
+    assert slope == pytest.approx(0.017, rel=1e-9)
+    assert intercept == pytest.approx(0.2, rel=1e-9)
+
+
+def test_line_fit_is_least_squares():
+    # Residuals of +1, -2, +1 around y = x leave the line where it was
+    intercept, slope = line_fit([0.0, 1.0, 2.0], [1.0, -1.0, 3.0])
+    assert slope == pytest.approx(1.0)
+    assert intercept == pytest.approx(0.0, abs=1e-12)
+
+
+def test_line_fit_catches_a_falling_line():
+    _, slope = line_fit([1.0, 2.0], [0.3, 0.1])
+    assert slope == pytest.approx(-0.2)
+
+
+def test_quadratic_passes_through_its_three_points():
+    xs = [0.0009, 0.0056, 0.0103]
+    ys = [0.1 + 15 * x + 80 * x * x for x in xs]
+    c0, c1, c2 = quadratic(xs, ys)
+    assert c0 == pytest.approx(0.1, rel=1e-9)
+    assert c1 == pytest.approx(15.0, rel=1e-7)
+    assert c2 == pytest.approx(80.0, rel=1e-5)
+
+
+def test_quadratic_sign_of_curvature():
+    xs = [1.0, 2.0, 4.0]
+    assert quadratic(xs, [x - x * x for x in xs]) == pytest.approx((0.0, 1.0, -1.0), abs=1e-12)
+
+
+def test_quadratic_refuses_two_points_at_one_drop():
+    with pytest.raises(ModelError):
+        quadratic([1.0, 1.0, 2.0], [0.0, 0.1, 0.2])
+
+
+def test_mirror_parameters_give_back_the_known_terms():
+    fitted = mirror_parameters(synthetic_points())
+    for gain in GAINS:
+        base, steps = known_terms(gain)
+        assert fitted["reference_v"][gain] == pytest.approx(0.2 - 0.002 * gain, abs=1e-9)
+        assert fitted["reference_slope"][gain] == pytest.approx(-0.01, abs=1e-6)
+        assert fitted["level_v"][gain] == pytest.approx(base[0], abs=1e-9)
+        assert fitted["gain"][gain] == pytest.approx(base[1], rel=1e-6)
+        assert fitted["curvature_per_v"][gain] == pytest.approx(base[2], rel=1e-4)
+        for bit in range(3):
+            assert fitted["level_step_v"][gain][bit] == pytest.approx(steps[bit][0], abs=1e-9)
+            assert fitted["gain_step"][gain][bit] == pytest.approx(steps[bit][1], abs=1e-5)
+            assert fitted["curvature_step_per_v"][gain][bit] == pytest.approx(steps[bit][2],
+                                                                              abs=1e-2)
+
+
+def test_bit_terms_are_differences_from_code_0():
+    fitted = mirror_parameters(synthetic_points())
+    # Bit 2 at gain 1 adds 0.032 x 1.3 V of level, not twice or with the other sign
+    assert fitted["level_step_v"][1][2] == pytest.approx(0.0416, abs=1e-9)
+    assert fitted["gain_step"][3][1] == pytest.approx(0.24, abs=1e-5)
+
+
+def test_tap_line_gives_back_the_shunt():
+    intercept, slope = bench_model.tap_line(synthetic_points())
+    assert slope == pytest.approx(TAP_SLOPE_V_PER_MA, rel=1e-9)
+    assert intercept == pytest.approx(TAP_INTERCEPT_V, rel=1e-6)
+
+
+# Rail, hold and noise terms
+
+def test_rail_on_is_the_lowest_tap_that_keeps_vref():
+    sweep = [(1.19, 0.2014), (1.09, 0.2012), (0.99, 0.2001), (0.89, 0.1960), (0.79, 0.1994)]
+    assert rail_on(sweep) == pytest.approx(0.99)
+
+
+def test_rail_on_fails_when_the_sweep_never_leaves_vref():
+    with pytest.raises(ModelError, match="end of the sweep"):
+        rail_on([(1.19, 0.2014), (1.09, 0.2012)])
+
+
+def test_rail_sweep_reads_the_data_file(tmp_path):
+    path = tmp_path / "rail.txt"
+    path.write_text(" 1.2 1.19 1.2 0.2014\n 1.19 1.18 1.19 0.2013\n")
+    assert rail_sweep(path) == [(1.19, 0.2014), (1.18, 0.2013)]
+    path.write_text(" 1.2 1.19 1.2\n")
+    with pytest.raises(ModelError, match="garbled"):
+        rail_sweep(path)
+    with pytest.raises(ModelError, match="was not written"):
+        rail_sweep(tmp_path / "missing.txt")
+
+
+def test_sample_time_constant_of_a_known_exponential():
+    held = 0.25 + (0.0 - 0.25) * math.exp(-687.5 / 100.0)
+    assert sample_time_constant(687.5, 0.25, 0.0, held) == pytest.approx(100.0, rel=1e-6)
+    # A slower hold leaves more behind
+    held = 0.25 - 0.25 * math.exp(-687.5 / 200.0)
+    assert sample_time_constant(687.5, 0.25, 0.0, held) == pytest.approx(200.0, rel=1e-6)
+
+
+def test_sample_time_constant_bounds_a_residual_below_resolution():
+    tau = sample_time_constant(687.5, 0.25, 0.0, 0.25)
+    assert tau == pytest.approx(687.5 / math.log(0.25 / bench_model.HOLD_RESOLUTION_V))
+
+
+def test_hold_parameters_from_echoed_lines():
+    held = 0.3 - 0.3 * math.exp(-687.5 / 120.0)
+    lines = [f"hold_vs {gain} 0.3" for gain in GAINS]
+    lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 {held:.12f} {held - 0.0004:.12f}"
+              for gain in GAINS]
+    values = hold_parameters(lines)
+    assert values["sample_tau_ns"] == pytest.approx([120.0] * 4, rel=1e-3)
+    assert values["pedestal_v"] == pytest.approx([-0.0004] * 4, abs=1e-9)
+    assert values["reset_level_v"] == 0.0
+
+
+def test_hold_parameters_missing_gain_fails():
+    lines = [f"hold_vs {gain} 0.3" for gain in GAINS]
+    lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 0.2999 0.2995" for gain in (0, 1, 2)]
+    with pytest.raises(ModelError, match="no hold line for 3"):
+        hold_parameters(lines)
+
+
+def select_lines(shares, steps, gaps=((0.014, -0.014), (0.182, -0.182))):
+    """Select lines of holds that take shares[hold] of the gap and steps[hold]."""
+    lines = []
+    for gain, (ref_gap, meas_gap) in zip((0, 3), gaps):
+        for name, gap in (("ref", ref_gap), ("meas", meas_gap)):
+            unselected = 0.2
+            selected = unselected + shares[name] * gap + steps[name]
+            lines.append(f"select {name} {gain} {unselected + gap:.12f} {unselected:.12f} "
+                         f"{selected:.12f}")
+    return lines
+
+
+def test_select_parameters_part_share_from_step_for_each_hold():
+    values = bench_model.select_parameters(select_lines({"ref": 0.0042, "meas": 0.0065},
+                                                        {"ref": 0.0003, "meas": -0.0002}))
+    assert values["reference_share"] == pytest.approx(0.0042, rel=1e-6)
+    assert values["measurement_share"] == pytest.approx(0.0065, rel=1e-6)
+    assert values["reference_select_v"] == pytest.approx(0.0003, rel=1e-5)
+    assert values["measurement_select_v"] == pytest.approx(-0.0002, rel=1e-5)
+
+
+def test_select_parameters_need_the_gaps_apart():
+    lines = select_lines({"ref": 0.004, "meas": 0.006}, {"ref": 0.0, "meas": 0.0},
+                         gaps=((0.07, -0.07), (0.08, -0.08)))
+    with pytest.raises(ModelError, match="too close"):
+        bench_model.select_parameters(lines)
+
+
+def test_select_parameters_missing_gain_fails():
+    lines = select_lines({"ref": 0.004, "meas": 0.006}, {"ref": 0.0, "meas": 0.0})
+    with pytest.raises(ModelError, match="no select line for meas at gain 3"):
+        bench_model.select_parameters(lines[:-1])
+
+
+def test_buffer_parameters_from_echoed_lines():
+    lines = ["buffer_point low 0.1 0.102", "buffer_point high 0.3 0.3005",
+             "buffer_noise 0.00025", "buffer_settle 30.0 34.5"]
+    values, settle_ns = buffer_parameters(lines)
+    assert values["buffer_gain"] == pytest.approx(0.9925)
+    assert values["buffer_offset_v"] == pytest.approx(0.102 - 0.09925)
+    assert values["buffer_tau_ns"] == pytest.approx(34.5 / math.log(1000))
+    assert values["buffer_noise_v"] == 0.00025
+    assert settle_ns == 34.5
+
+
+def test_buffer_without_a_settled_step_fails():
+    lines = ["buffer_point low 0.1 0.102", "buffer_point high 0.3 0.3005", "buffer_noise 0.00025"]
+    with pytest.raises(ModelError, match="buffer settling"):
+        buffer_parameters(lines)
+
+
+def test_reading_noise_adds_two_holds_and_two_conversions():
+    assert reading_noise(3e-4, 4e-4, 0.0) == pytest.approx(5e-4)
+    assert reading_noise(0.0, 0.0, 1e-4) == pytest.approx(math.sqrt(2) * 1e-4)
+
+
+def test_ktc_of_two_picofarads_at_27_c():
+    assert bench_model.ktc_v(27.0) == pytest.approx(45.5e-6, rel=2e-3)
+
+
+def test_span_error_is_a_share_of_the_transistor_span():
+    assert span_error_pct(150.0, 145.0) == pytest.approx(100 * 5 / 145)
+    assert span_error_pct(140.0, 145.0) == pytest.approx(100 * 5 / 145)
+
+
+# Reading the echoed lines
+
+def test_mirror_points_read_back():
+    points = synthetic_points()
+    found = mirror_points(point_lines(points))
+    assert len(found) == len(points)
+    assert found[0].drop_v == pytest.approx(drop(CURRENTS_MA[0]), abs=1e-9)
+
+
+def test_mirror_point_missing_fails():
+    lines = point_lines(synthetic_points())
+    with pytest.raises(ModelError, match=r"no operating point for \('meas', 3, 4, 9.5\)"):
+        mirror_points(lines[:-1])
+
+
+def test_mirror_point_garbled_fails():
+    lines = point_lines(synthetic_points())
+    lines[3] = "point meas 0 1 0.5 $&v(vmux) 1.199 1.198"
+    with pytest.raises(ModelError, match="garbled"):
+        mirror_points(lines)
+
+
+def test_mirror_point_twice_fails():
+    lines = point_lines(synthetic_points())
+    with pytest.raises(ModelError, match="two operating points"):
+        mirror_points(lines + lines[:1])
+
+
+def test_keyed_rejects_an_unknown_key_and_a_nan():
+    with pytest.raises(ModelError, match="garbled"):
+        keyed(["off ref 3e-6", "off other 3e-6"], "off", ("ref", "meas"), 1, "rail off")
+    with pytest.raises(ModelError, match="not finite"):
+        keyed(["off ref nan", "off meas 3e-6"], "off", ("ref", "meas"), 1, "rail off")
+
+
+# Parameter files
+
+REFERENCE_SHARE = 0.004
+REFERENCE_SELECT_V = 0.0003
+MEASUREMENT_SHARE = 0.006
+MEASUREMENT_SELECT_V = -0.0002
+
+
+def hand_parameters():
+    """Parameters whose readings follow from the equations alone: no noise, instant sampling."""
+    values = {"rail_on_v": 0.5, "rail_off_level_v": 0.0,
+              "reference_v": [0.2 + 0.001 * g for g in GAINS],
+              "reference_slope": [0.5] * 4,
+              "sample_tau_ns": [1.0] * 4, "pedestal_v": [-0.001] * 4,
+              "reference_share": REFERENCE_SHARE, "reference_select_v": REFERENCE_SELECT_V,
+              "measurement_share": MEASUREMENT_SHARE,
+              "measurement_select_v": MEASUREMENT_SELECT_V,
+              "reset_level_v": 0.0, "reference_noise_v": 0.0, "measurement_noise_v": 0.0,
+              "buffer_gain": 0.98, "buffer_offset_v": 0.002, "buffer_tau_ns": 2.0,
+              "buffer_noise_v": 0.0}
+    for name in ("level_v", "gain", "curvature_per_v", "level_step_v", "gain_step",
+                 "curvature_step_per_v"):
+        values[name] = []
+    for gain in GAINS:
+        base, steps = known_terms(gain)
+        for index, name in enumerate(("level_v", "gain", "curvature_per_v")):
+            values[name].append(base[index])
+        for index, name in enumerate(("level_step_v", "gain_step", "curvature_step_per_v")):
+            values[name].append([steps[bit][index] for bit in range(3)])
+    return values
+
+
+def test_parameter_file_names_the_bench_and_corner(tmp_path):
+    path = tmp_path / "measrail_parameters.svh"
+    write_parameters(path, hand_parameters(), "slow_cold", "ss, VDDA 1.08 V, monitored rail 1.08 V")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("// ")
+    assert "python3 -m measrail.bench_model" in lines[1] and "slow_cold" in lines[1]
+    assert "Do not edit" in lines[2]
+    assert "reference_v[3] = 0.203;" in lines
+    assert "level_step_v[1][2] = 0.0416;" in lines
+    assert "buffer_tau_ns = 2;" in lines
+
+
+def test_parameter_file_sets_every_variable_of_the_model(tmp_path):
+    path = tmp_path / "measrail_parameters.svh"
+    write_parameters(path, hand_parameters(), "typical", "tt")
+    text = path.read_text()
+    declared = re.findall(r"^\s*real (\w+)(?: ?\[0:\d\])*;$",
+                          (spice.ROOT / "rtl/measrail_model.sv").read_text().split("// State")[0],
+                          re.M)
+    assert sorted(declared) == sorted(ORDER)
+    for name in ORDER:
+        assert re.search(rf"^{name}(\[\d\])*(\[\d\])? = ", text, re.M), name
+    assert len(re.findall(r"^level_step_v\[", text, re.M)) == 12
+
+
+def test_parameter_writer_refuses_a_missing_or_infinite_value():
+    values = hand_parameters()
+    values["buffer_gain"] = math.inf
+    with pytest.raises(ModelError, match="not finite"):
+        assignments(values, ORDER)
+    del values["buffer_gain"]
+    with pytest.raises(ModelError, match="no value for buffer_gain"):
+        assignments(values, ORDER)
+
+
+def test_trim_file_reads_back(tmp_path):
+    path = tmp_path / "measrail_trim.svh"
+    write_trim(path, {"gain": 2, "code": 5, "slope_v_per_ma": 0.0162, "intercept_v": -0.08,
+                      "vref_v": 0.2015, "tap_intercept_v": 0.0004, "tap_slope_v_per_ma": 0.00104},
+               "typical", "tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C")
+    assert "gain = 2;" in path.read_text().splitlines()
+    trim, supplies = record.read_trim(path)
+    assert (trim.gain, trim.code) == (2, 5)
+    assert trim.line == Line(0.0162, -0.08)
+    assert trim.vref_v == 0.2015
+    assert supplies == (1.2, 1.2)
+
+
+def test_trim_file_without_the_tap_line_fails(tmp_path):
+    path = tmp_path / "measrail_trim.svh"
+    path.write_text("gain = 1;\ncode = 4;\nslope_v_per_ma = 0.016;\nintercept_v = -0.08;\n"
+                    "vref_v = 0.2;\n")
+    with pytest.raises(ModelError, match="tap_intercept_v"):
+        record.read_trim(path)
+
+
+# The model in Icarus
+
+@pytest.fixture
+def hand_model(tmp_path, monkeypatch):
+    """The trim harness compiled with hand-set parameters."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_parameters(tmp_path / "measrail_parameters.svh", hand_parameters(), "typical", "tt")
+    return bench_model.compile_model(bench_model.TRIM_BENCH, tmp_path, tmp_path / "trim.vvp")
+
+
+def hand_readings(points):
+    """V_REF and V_MEAS at VOUT for frames 1 to N, from the equations of hand_parameters.
+
+    Each hold is selected after it has sampled, and takes its share of the value
+    that the other hold left on the mux output, plus its step. The reference hold
+    before frame 1 is taken at 0 V, which moves frame 1 by well under 1 nV.
+    """
+    readings = []
+    reference = 0.0
+    for gain, code, current in points[:1] + points:
+        v = drop(current)
+        measurement = known_vmeas(gain, code, v) - 0.001
+        measurement += MEASUREMENT_SHARE * (reference - measurement) + MEASUREMENT_SELECT_V
+        reference = 0.2 + 0.001 * gain + 0.5 * v - 0.001
+        reference += REFERENCE_SHARE * (measurement - reference) + REFERENCE_SELECT_V
+        readings.append((0.98 * reference + 0.002, 0.98 * measurement + 0.002))
+    return readings[1:]
+
+
+def test_model_returns_the_equations_and_pairs_each_frame(hand_model):
+    # Each frame has its own gain, code and current, so a reading paired with
+    # the wrong frame's V_REF or V_MEAS would differ by millivolts
+    points = [(1, 4, 0.5), (2, 3, 9.5), (0, 7, 3.0), (3, 1, 7.25)]
+    taps = (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA)
+    found = bench_model.model_readings(hand_model, points, "hand", (1.2, 1.2), taps)
+    assert len(found) == len(points)
+    for reading, point, (vref, vmeas) in zip(found, points, hand_readings(points)):
+        assert (reading.gain, reading.code, reading.current_ma) == point
+        assert reading.vmeas_v == pytest.approx(vmeas, abs=1e-7)
+        assert reading.vref_v == pytest.approx(vref, abs=1e-7)
+
+
+def test_selecting_a_hold_shares_its_charge(hand_model):
+    # Frame 2's V_MEAS sits near 0.3 V and takes 0.6 percent of frame 1's V_REF
+    # near 0.2 V, so it reads about 0.6 mV lower than without the share
+    points = [(1, 4, 0.5), (2, 3, 9.5)]
+    found = bench_model.model_readings(hand_model, points, "share", (1.2, 1.2),
+                                       (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA))
+    alone = 0.98 * (known_vmeas(2, 3, drop(9.5)) - 0.001 + MEASUREMENT_SELECT_V) + 0.002
+    assert found[1].vmeas_v == pytest.approx(hand_readings(points)[1][1], abs=1e-7)
+    assert 0.5e-3 < alone - found[1].vmeas_v < 0.7e-3
+
+
+def test_model_reads_the_rail_off_level(hand_model, tmp_path):
+    # A rail below rail_on_v leaves both holds at the rail-off level, less the
+    # pedestal, plus each hold's select step and a share of the few tenths of a
+    # millivolt between the holds
+    found = bench_model.model_readings(hand_model, [(1, 4, 5.0)], "off", (1.2, 0.3),
+                                       (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA))
+    assert found[0].vmeas_v == pytest.approx(0.98 * (-0.001 + MEASUREMENT_SELECT_V) + 0.002,
+                                             abs=1e-5)
+    assert found[0].vref_v == pytest.approx(0.98 * (-0.001 + REFERENCE_SELECT_V) + 0.002,
+                                            abs=1e-5)
+
+
+def test_harness_refuses_a_garbled_frame_file(hand_model, tmp_path):
+    (tmp_path / "bad.frames").write_text("1 4 0.5\n1 four 9.5\n")
+    arguments = ["+frames=bad.frames", "+analog=1.2", "+rail=1.2", "+tap_intercept=0.0004",
+                 "+tap_slope=0.00104"]
+    with pytest.raises(spice.SimulationError):
+        bench_model.run_model(hand_model, arguments, "bad")
+
+
+def test_garbled_or_missing_model_reading_fails(monkeypatch, tmp_path):
+    program = tmp_path / "trim.vvp"
+    points = [(1, 4, 0.5), (1, 4, 9.5)]
+    monkeypatch.setattr(bench_model, "run_model",
+                        lambda *arguments: ["reading 1 0.2015 0.1180", "reading 2 0.2 nan x"])
+    with pytest.raises(TrimError, match="garbled"):
+        bench_model.model_readings(program, points, "garbled", (1.2, 1.2), (0.0, 0.001))
+    monkeypatch.setattr(bench_model, "run_model", lambda *arguments: ["reading 1 0.2015 0.1180"])
+    with pytest.raises(TrimError, match="expected 2 readings, found 1"):
+        bench_model.model_readings(program, points, "missing", (1.2, 1.2), (0.0, 0.001))
+
+
+# Processor-current record
+
+def test_record_is_seeded_and_stays_in_range():
+    first = record.record(3, 2000)
+    assert first == record.record(3, 2000)
+    assert first != record.record(4, 2000)
+    on = [c.current_ma for c in first if c.rail_on]
+    assert min(on) >= record.LOW_MA / 2 and max(on) <= record.HIGH_MA
+    assert all(b.time_ns > a.time_ns for a, b in zip(first, first[1:]))
+
+
+def test_record_has_bursts_idle_stretches_and_1_ns_edges():
+    changes = record.record(3, 5000)
+    levels = changes[2::2]
+    assert any(c.current_ma > 6 for c in levels) and any(c.current_ma < 1.5 for c in levels)
+    for start, middle, end in zip(changes[::2], changes[1::2], changes[2::2]):
+        assert end.time_ns - middle.time_ns == pytest.approx(0.5)
+        assert middle.current_ma == pytest.approx((start.current_ma + end.current_ma) / 2)
+
+
+def test_record_takes_the_rail_off_for_ten_frames():
+    changes = record.record(3, 5000)
+    off = [c for c in changes if not c.rail_on]
+    assert [c.current_ma for c in off][1:] == [0.0]
+    first = min(c.time_ns for c in off)
+    back = min(c.time_ns for c in changes if c.rail_on and c.time_ns > first)
+    assert back - first == pytest.approx(record.RAIL_OFF_FRAMES * record.FRAME_NS, abs=1)
+
+
+def test_record_samples_and_summary():
+    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
+                low_v=math.nan, high_v=math.nan, room_v=math.nan)
+
+    def line(frame, current, on=1, error_ma=0.0):
+        vref = 0.2 if on else 0.0
+        vmeas = vref + 0.016 * (current + error_ma) - 0.08 if on else 0.0
+        return f"reading {frame} {current} {on} {vref:.9f} {vmeas:.9f}"
+    lines = [line(1, 5.0), line(2, 0.5, error_ma=0.09), line(3, 9.5, error_ma=-0.045),
+             line(4, 0.0, on=0), line(5, 2.0), line(6, 3.0)]
+    found = record.samples(lines, 6)
+    summary = record.summarise(found, trim)
+    assert summary.readings == 6
+    assert summary.invalid_frames == [1, 4, 5]
+    assert summary.valid == 3
+    assert summary.worst_pct == pytest.approx(1.0, abs=1e-6)
+    assert summary.worst_frame == 2
+    assert summary.mean_pct == pytest.approx(0.5 / 3, abs=1e-6)
+    assert record.expected_invalid(found) == {1, 3, 4, 5}
+    assert record.stretches([1, 4, 5, 6, 9]) == "1, 4-6, 9"
+
+
+def test_record_garbled_or_missing_sample_fails():
+    with pytest.raises(ModelError, match="expected 2 readings"):
+        record.samples(["reading 1 5.0 1 0.2 0.0"], 2)
+    with pytest.raises(ModelError, match="garbled"):
+        record.samples(["reading 1 5.0 1 0.2 0.0", "reading 2 5.0 yes 0.2 0.0"], 2)
+
+
+# The bench's exit status
+
+@pytest.fixture
+def bench_environment(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VCORE", "1.2"), ("SIGNOFF_TEMP", "27"),
+                        ("SIGNOFF_CORNER", "typical"), ("SIGNOFF_PROCESS", "tt"),
+                        ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_bench_exits_1_on_a_garbled_operating_point(bench_environment, monkeypatch, capsys):
+    lines = point_lines(synthetic_points())
+    lines[5] = "point meas 0 2 5.0 0.2 1.199"
+    monkeypatch.setattr(spice, "run", lambda text, name: lines)
+    assert bench_model.command() == 1
+    assert "model failed: garbled operating point line" in capsys.readouterr().err
+
+
+def test_bench_exits_1_when_the_rail_sweep_is_missing(bench_environment, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", lambda text, name: point_lines(synthetic_points()))
+    assert bench_model.command() == 1
+    assert "model_rail.txt was not written" in capsys.readouterr().err
+
+
+def test_hold_measures_carry_the_gain_in_their_names():
+    control = bench_model.hold_control(1.2)
+    for gain in GAINS:
+        assert f"meas tran t_open_{gain} when v(en_meas)=0.6 fall=2" in control
+        assert f'echo "hold {gain} $&t_close_{gain} $&t_open_{gain} $&reset_{gain}' in control

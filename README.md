@@ -54,9 +54,17 @@ TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be shor
 
 The trim forces 0.5 and 9.5 mA. It reads V_MEAS at every G with K at code 4 and picks the G whose span lies nearest 155 mV, then reads all eight K codes at that G and picks the code that leaves the most room inside 0.1 to 0.3 V. It fits the line of V_MEAS - V_REF against current through the two points and stores V_REF. A reading converts to a current only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored value. A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged. The trim is `measrail/trim.py`, and `tests/test_trim.py` holds its tests with synthetic readings.
 
+## Model, sequencer and flow
+
+`rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose.
+
+`rtl/measrail_sequencer.sv` makes the phases. Reset asserts at once and is released through a two-register synchroniser, so the first frame starts at the third clock edge after rst_n rises. `rtl/bench/measrail_tb.sv` checks the phases, the conversion points and the converted readings of the model at the typical corner, and `rtl/bench/measrail_reset_tb.sv` is the reset test with unknown inputs at power-up and a reset in the middle of a frame. Both run in Icarus through the bench `logic`. The typical corner's parameters and trim that they use sit beside them in `rtl/bench/typical/` and are remade by `make bench-parameters`.
+
+`flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with its 16 MHz clock, repairs it at the slow and fast corners, and times the routed design with OpenSTA at each corner alone with a 5 percent derate. The bench `flow` prints its routing violations and worst slacks.
+
 ## Results
 
-Every figure below was printed by the CI run of this design on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block from its schematic, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates.
+Every figure below was printed by `signoff run --release signoff/measrail.toml` on this design, which ended in `SIGNOFF PASS`, and the CI run on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`) runs the same benches. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block from its schematic, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
@@ -79,18 +87,41 @@ Every figure below was printed by the CI run of this design on a clean clone (`.
 | Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.1 | 75.6 | 74.0 | 75.9 | 73.8 | buffer_loop, extracted |
 | Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.24 | 8.14 | 12.10 | startup, schematic |
 | Bias loop phase margin | at least 55 deg | 91.4 | 91.1 | 92.7 | 91.1 | 92.1 | bias_loop, schematic |
+| Model's trimmed span against the transistors' | at most 3 % | 0.76 | 0.83 | 0.66 | 1.90 | 0.91 | model, extracted blocks and the model |
+| Model's trimmed span (chosen G, K) | | 143.8 (1, 4) | 164.3 (1, 2) | 159.4 (2, 3) | 151.5 (3, 4) | 148.5 (0, 3) | model, real-number model |
+| Noise of one reading in mV rms, estimate from .noise | | 0.76 | 0.72 | 0.80 | 0.68 | 0.85 | model, extracted blocks |
 
-The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. Both planted faults are caught: LVS refuses the buffer with its VIN and VFB labels swapped, and the row bias_stability fails with the bias loop's compensation capacitor on the wrong node.
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the sequencer bench and the reset test | 0 | 0 | logic, Icarus |
+| Checks made | at least 50 | 2832 | logic, Icarus |
+| Unknown outputs after reset | 0 | 0 | logic, Icarus |
+| Routing violations of the sequencer | 0 | 0 | flow, ORFS |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 41.73 ns | flow, OpenSTA on the routed design |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.123 ns | flow, OpenSTA on the routed design |
+
+The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
+
+`signoff run --release` on `signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The four planted faults are all caught, as the release runs printed:
+
+| Fault | Caught by |
+|---|---|
+| Buffer with its VIN and VFB labels swapped in the layout | LVS of `signoff/buffer.toml` |
+| Bias loop's compensation capacitor on the wrong node | row bias_stability, 44.7 deg at cold_low_shunt |
+| Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling |
+| EN_MEAS window one tick too long | row logic_failures, 42 failed checks |
+
+A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span at the three corners whose trim picks G 1 or G 2 (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
 
 The plan's trim budgets hold at every corner and mismatch sample of trim_dc: the span lies within 135 to 175 mV, both held values sit at least 11 mV inside the window, and the chosen K code is never 0 or 7.
 
-The shortest bench of each block was also run at the three remaining crossing corners by `make crossings`, and the whole chain with the monitored rail at 0 V and ramping by `make rail`, outside CI. Both are recorded in `runs/crossings.md`. Every block meets its row there, and every frame taken while the rail is off or still rising is flagged invalid.
+The shortest bench of each block was also run at the three remaining crossing corners by `make crossings`, and the whole chain with the monitored rail at 0 V and ramping by `make rail`, outside CI. Both are recorded in `runs/crossings.md`. Every block meets its row there, and every frame taken while the rail is off or still rising is flagged invalid. `make record` ran the model over a synthetic record of 100,000 readings, recorded in `runs/record.md`.
 
-The rows that are not met yet, and every part of the specification that is not built yet (the real-number model, the sequencer's own bench and flow, the datasheet and two planted faults), are listed in `signoff/pending`, which CI prints.
+Every row of the specification is met, and every part of it is built. `signoff/pending`, which CI prints, lists nothing that fails.
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout's Python module, Icarus Verilog, Python 3 and make. You also need `signoff`, the project's sign-off command. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list.
+You need the tools of the `chip` machine image: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, KLayout's Python module, Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and OpenSTA, Python 3 and make. `scripts/setup` checks them and installs pytest and matplotlib from PyPI. You also need `signoff`, the project's sign-off command. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything which failed is on the pending list.
 
 To run the whole chain at the typical corner and print the held readings at 0.5, 5 and 9.5 mA, run this in a fresh clone:
 
@@ -98,7 +129,7 @@ To run the whole chain at the typical corner and print the held readings at 0.5,
 bash scripts/setup && make chain
 ```
 
-To run the tests of the trim and of the bench readers:
+To run the tests of the trim, the model and the bench readers:
 
 ```
 bash scripts/setup && make test
@@ -106,20 +137,23 @@ bash scripts/setup && make test
 
 `make chain CORNER=slow_cold` runs another corner. `make layout` draws the front end and the buffer into `build/layout/`, and `make pictures` renders their pictures. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off of the macro. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` run DRC, LVS, extraction and the row of each drawn cell.
 
+Outside CI, `make record` runs the model over the long synthetic record, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/`, `make bench-parameters` remakes the typical corner's model parameters in `rtl/bench/typical/`, and `make datasheet` redraws the datasheet's plots and tables from the last whole sign-off run and record. The datasheet is `doc/datasheet.md`.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the top level `measrail.spice` and the shunt model |
 | `layout/` | the Magic script that draws the front end and the buffer, one file per drawn cell, and the picture script |
-| `rtl/` | the sequencer in SystemVerilog |
+| `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
+| `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | ngspice decks, the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim and the command benches `trim`, `trim_dc` and `rail` |
+| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `model`, `logic`, `flow` and `rail`, the record and the datasheet script |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
-| `doc/` | the design review table, the layout guide with its pictures, and notes on design failures |
-| `runs/` | the crossing corners and the record of their runs |
+| `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
+| `runs/` | the crossing corners and the records of the crossing runs and of the long synthetic record |
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1218 s on 8 cores, most of it the transient trim at five corners on the extracted front end.
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1218 s on 8 cores, most of it the transient trim at five corners on the extracted front end.

@@ -1,0 +1,174 @@
+# measrail datasheet
+
+measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA that a 1.2 V digital domain draws, from the voltage across a segment of about 1 ohm of that domain's own supply rail, and gives a held reference value and a held measurement value to a shared ADC once every 2 us. The reading is their difference, V_MEAS - V_REF, which a production trim turns into a current.
+
+## Function
+
+An unbalanced PMOS mirror reads the rail segment through Kelvin taps. MP1 and MP2 sit on the load end of the segment and MP3 on the supply end, smaller than MP1 by the position code K, so the current of MP3 grows with the drop across the segment. In the reference phase the mirror passes MP2's current to its output V_S, and in the measurement phase MP3's. A fold subtracts a replica current and passes the difference into the load resistor R_L, so V_S rests near 0.2 V in the reference phase and rises with the load current in the measurement phase. Two sample-and-holds keep V_REF and V_MEAS, a transmission-gate mux picks one, and a PMOS-input Miller buffer drives the ADC's 2 pF. A constant-gm bias with a temperature-flat output feeds every block.
+
+```
+ VDD pad --R_pkg--+-------- shunt 1 ohm (TopMetal1) --------+-- digital domain (0.5..9.5 mA)
+                  | TAP_HI                           TAP_LO |
+              +---+----------------------------------------+---+
+              | sense_mirror   MP3 array (K<2:0>)   MP1  MP2   |
+ bias ------->| MN1, MPX/MN2 fold, R_L (G<1:0>)  MS1..MS4    |
+              +----------------------+-------------------------+
+                                     | V_S
+                         +-----------+-----------+
+                  sample_hold (REF)       sample_hold (MEAS)
+                         +------- tg_mux --------+
+                                     |
+                               buffer --> VOUT -- ADC (2 pF)
+ sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+```
+
+The gain code G scales R_L, the matching fingers of the fold replica and one MP3 finger together, so that V_REF stays near 0.2 V while the span of V_MEAS changes by about 1.3 times a step. K moves V_MEAS against V_REF by 8 to 17 mV a step.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply and ground |
+| TAP_HI | analog in | Kelvin tap at the supply end of the segment |
+| TAP_LO | analog in | Kelvin tap at the load end of the segment |
+| K2, K1, K0 | digital in | position code, static during operation |
+| G1, G0 | digital in | gain code, static during operation |
+| RST_REF, RST_MEAS | digital in | discharge one hold capacitor before it samples |
+| EN_REF | digital in | close the reference hold's sampling switch |
+| EN_MEAS | digital in | put the mirror in measurement mode and close the measurement hold's sampling switch |
+| SEL_MEAS | digital in | mux select, 0 passes the reference hold |
+| VOUT | analog out | buffer output to the ADC input |
+
+Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC output goes to the ADC and not into the macro.
+
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VDDA | 1.08 | 1.20 | 1.32 | V |
+| Monitored rail, independent of VDDA | 1.08 | 1.20 | 1.32 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Load current of the monitored domain | 0.5 | | 9.5 | mA |
+| ADC load on VOUT | | 2 | | pF |
+| Sequencer clock | | 16 | | MHz |
+
+The segment is TopMetal1, 2.5 um wide and 139 um long. Its resistance follows the metal's sheet resistance, line width and temperature, which the gain trim absorbs.
+
+## Frame timing
+
+The sequencer divides the 16 MHz clock into frames of 32 ticks of 62.5 ns. The buffer passes the reference hold in the first half of the frame and the measurement hold in the second half, while the mirror samples the other capacitor.
+
+| Ticks | SEL_MEAS | Mirror and hold | SC |
+|---|---|---|---|
+| 0 to 15 | 0 | RST_MEAS 1 to 2, EN_MEAS 4 to 14 | tick 2 |
+| 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
+
+The ADC converts at each rising edge of SC, 125 ns after a select change. The conversion at tick 18 of a frame carries its V_MEAS and the conversion at tick 2 of the next frame its V_REF, and the two make one reading. After reset the sequencer gives no SC until both holds have been sampled once, so the first frame converts nothing.
+
+## Trim
+
+You trim each part once, at 27 C, with the load forced to 0.5 mA and then 9.5 mA.
+
+1. Set K to 4 and read V_MEAS at each G at both currents. Choose the G whose span (V_MEAS at 9.5 mA less V_MEAS at 0.5 mA) lies nearest 155 mV. On a tie within 0.1 mV, take the lower G.
+2. At that G, read all eight K codes at both currents. Choose the code whose held values leave the most room inside 0.1 to 0.3 V, and the lower code on a tie.
+3. Fit the line of V_MEAS - V_REF against current through the two points at the chosen codes, and store its slope, its intercept and V_REF (the mean of the two V_REF readings).
+
+The trim is `measrail/trim.py`. It reads records of the form `gain code current_ma vref_v vmeas_v`, one reading a line, and refuses a missing code, a repeated reading and a garbled line.
+
+## Converting a reading
+
+A reading converts to a current as
+
+```
+I = (V_MEAS - V_REF - intercept) / slope
+```
+
+A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. Discard an invalid reading. `Trim.convert` in `measrail/trim.py` applies the check and returns no current for an invalid reading.
+
+## Electrical characteristics
+
+Every figure below comes from one whole sign-off run, `signoff run --release signoff/measrail.toml`, on the design of this datasheet. Minimum and maximum are taken over the five corners of the specification and every mismatch sample or condition that a row holds. Where a row holds several values at the typical corner (mismatch samples, both ends of the buffer's input window, or both supply ramps), the typical column gives their range. The Netlist column says what the row's bench simulated. The bias block is a schematic in every bench. The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+<!-- begin: generated by make datasheet (measrail/datasheet.py) -->
+
+### Characteristics over the five corners
+
+| Characteristic | Minimum | Typical | Maximum | Unit | Limit | Netlist |
+|---|---|---|---|---|---|---|
+| Whole chain at K code 4, V_MEAS span from 0.5 to 9.5 mA | 143.9 | 143.9 | 143.9 | mV | at least 120 and at most 190 | extracted front end and buffer |
+| Whole chain at K code 4, 5 mA reading against the line through 0.5 and 9.5 mA, share of span | 0.7365 | 1.024 | 1.263 | % | at most 5 | extracted front end and buffer |
+| Supply current of the macro, taps included, averaged over a frame | 224.9 | 224.9 | 224.9 | uA | at most 400 | extracted front end and buffer |
+| Held V_REF movement over a 0.5 to 9.5 mA load step | 0.4883 | 0.8001 | 1.497 | mV | at most 2 | extracted front end and buffer |
+| First full sample after a 0.5 to 9.5 mA step with 1 ns edges, error from settled, share of span | 0.002391 | 0.00417 | 0.009041 | % | at most 2 | extracted front end and buffer |
+| Span of V_MEAS from 0.5 to 9.5 mA at the trimmed code | 143.9 | 143.9 | 166.1 | mV | at least 120 and at most 190 | extracted front end and buffer |
+| Span at the trimmed code, mismatch samples, operating points | 142 | 142 to 147.1 | 168.8 | mV | at least 120 and at most 190 | extracted front end and buffer |
+| Lowest held value at the trimmed code | 0.1174 | 0.1261 | 0.1261 | V | at least 0.1 | extracted front end and buffer |
+| Highest held value at the trimmed code | 0.27 | 0.27 | 0.2885 | V | at most 0.3 | extracted front end and buffer |
+| Lowest held value at the trimmed code, mismatch samples, operating points | 0.1114 | 0.12 to 0.1319 | 0.1338 | V | at least 0.1 | extracted front end and buffer |
+| Highest held value at the trimmed code, mismatch samples, operating points | 0.2672 | 0.2672 to 0.2778 | 0.2889 | V | at most 0.3 | extracted front end and buffer |
+| Residual error after trim at ten evenly spaced currents, share of span | 0.7145 | 1.011 | 1.45 | % | at most 2 | extracted front end and buffer |
+| Held value droop over 2 us | 0.00233 | 0.01169 | 0.2828 | mV | at most 1 | schematic holds and mux, extracted buffer |
+| Input-referred offset of the sense pair, sigma | 0.4716 | 0.4716 | 0.4716 | mV | at most 1 | schematic mirror |
+| Buffer settling to 0.1 percent of a full-span step into 2 pF | 34.25 | 37 | 46.15 | ns | at most 100 | extracted buffer |
+| Buffer phase margin at both ends of the input window | 73.76 | 75.05 to 76.25 | 78.67 | deg | at least 55 | extracted buffer |
+| Bias reference current after a supply ramp from 0 V | 8.137 | 9.92 to 9.92 | 12.1 | uA | at least 2 | schematic bias |
+| Phase margin of the bias block's feedback loop | 91.06 | 91.43 | 92.68 | deg | at least 55 | schematic bias |
+| Trimmed span of the model against the transistors | 0.6645 | 0.7588 | 1.896 | % | at most 3 | model against extracted front end and buffer |
+| Failed checks of the self-checking sequencer bench | 0 | 0 | 0 |  | at most 0 | RTL and model in Icarus |
+| Checks made by the self-checking sequencer bench | 2832 | 2832 | 2832 |  | at least 50 | RTL and model in Icarus |
+| Unknown outputs after reset in Icarus | 0 | 0 | 0 |  | at most 0 | RTL and model in Icarus |
+| Routing violations of the sequencer | 0 | 0 | 0 |  | at most 0 | routed sequencer |
+| Worst setup slack of the sequencer, slow and fast corners, 5 percent derate | 41.73 | 41.73 | 41.73 | ns | at least 0 | routed sequencer |
+| Worst hold slack of the sequencer, slow and fast corners, 5 percent derate | 0.1232 | 0.1232 | 0.1232 | ns | at least 0 | routed sequencer |
+
+### Span drift at the typical corner's codes
+
+| Corner | Span (mV) | Against typical |
+|---|---|---|
+| typical | 143.9 | +0.0 % |
+| slow_cold | 167.3 | +16.3 % |
+| fast_hot | 121.7 | -15.4 % |
+| cold_low_shunt | 92.6 | -35.7 % |
+| hot_high_shunt | 215.7 | +49.9 % |
+
+### Noise of one reading
+
+| Corner | Noise of one reading (uV rms) |
+|---|---|
+| typical | 760 |
+| slow_cold | 724 |
+| fast_hot | 804 |
+| cold_low_shunt | 678 |
+| hot_high_shunt | 850 |
+
+<!-- end: generated by make datasheet -->
+
+The span drift table holds the chain bench's span at G 1 and K 4, the codes that the trim picks at the typical corner, at each of the five corners. The span follows the shunt metal's resistance, which rises by 3700 ppm/K, so a part trimmed once at 27 C no longer holds its span at the ends of the temperature range unless you trim it again or correct for temperature. At the other four corners the table shows 15 to 50 percent. The corners also move the process, the supplies and the shunt's sheet resistance and width, which a single part does not see after its trim, so the table bounds the drift rather than giving it for one part.
+
+The noise of one reading is the rms noise of V_MEAS - V_REF as the model bench estimates it from `.noise`. It adds the track-mode noise of each hold, taken on the hold's own node with the hold capacitor on it and so including its kT/C, and the buffer's output noise for each of the two conversions. ngspice has no periodic noise analysis, so this is an estimate and not a simulated sampled noise.
+
+## Curves
+
+![Held V_MEAS and V_REF against load current at the trimmed codes, and the residual error after trim, at the five corners. Generated by make datasheet.](datasheet/transfer.png)
+
+![Held V_REF and V_MEAS across 0.5 to 9.5 mA load steps with 1 ns edges, at the five corners. Generated by make datasheet.](datasheet/step.png)
+
+![Buffer output for a 160 mV input step into 2 pF at the five corners. Generated by make datasheet.](datasheet/buffer_settling.png)
+
+![Reading error of the real-number model over a long synthetic processor-current record. Generated by make datasheet.](datasheet/record.png)
+
+## Real-number model
+
+`rtl/measrail_model.sv` models the macro with its pins for system simulation, with TAP_HI, TAP_LO, VDDA, VSSA and VOUT as real values. It reads the parameters of one corner from `measrail_parameters.svh` on the include path, which the model bench writes into its run folder at each corner (`signoff sim signoff/measrail.toml model --corner CORNER`). The typical corner's file and its trim result sit in `rtl/bench/typical/`. At the five corners the model's trimmed span lies within 1.9 percent of the span of the whole macro's operating points at the same codes, against a limit of 3 percent. Over a synthetic record of 100,000 readings at the typical corner (`make record`, recorded in `runs/record.md`) the reading error was -0.40 percent of span on average with a sigma of 0.61 percent and a worst case of -2.95 percent.
+
+## Layout
+
+The front end (sense mirror, both holds and the mux) is 79.5 um by 228 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
+
+![front_end layout](layout/front_end.png)
+
+![buffer layout](layout/buffer.png)
+
+## Making this datasheet
+
+`make datasheet` redraws every plot and the generated tables from the last whole sign-off run under `build/signoff/measrail/` and the last `make record` under `build/record/`. It fails when a run output that it needs is missing.
