@@ -102,13 +102,13 @@ Every figure below was printed by `signoff run --release signoff/measrail.toml` 
 
 The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
 
-`signoff run --release` on `signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The four planted faults are all caught, as the release runs printed:
+`signoff run --release` on `signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The four planted faults are all caught, as the CI run printed (`runs/release.md` holds the release runs):
 
 | Fault | Caught by |
 |---|---|
 | Buffer with its VIN and VFB labels swapped in the layout | LVS of `signoff/buffer.toml` |
 | Bias loop's compensation capacitor on the wrong node | row bias_stability, 44.7 deg at cold_low_shunt |
-| Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling |
+| Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling, 161.9 ns at slow_cold, four corners outside |
 | EN_MEAS window one tick too long | row logic_failures, 42 failed checks |
 
 A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span at the three corners whose trim picks G 1 or G 2 (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
@@ -152,8 +152,8 @@ Outside CI, `make record` runs the model over the long synthetic record, `make f
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
 | `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
-| `runs/` | the crossing corners and the records of the crossing runs and of the long synthetic record |
+| `runs/` | the crossing corners and the records of the crossing runs, the long synthetic record and the release runs |
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run on a clean clone with an empty HOME took 1218 s on 8 cores, most of it the transient trim at five corners on the extracted front end.
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run of this design on a clean clone with an empty HOME took 1433 s on 8 cores and ended in `SIGNOFF PASS` for all three configurations. Most of it is the transient trim at five corners on the extracted front end.
