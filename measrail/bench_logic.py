@@ -16,7 +16,7 @@ MODEL = "rtl/measrail_model.sv"
 # The typical corner's measrail_parameters.svh and measrail_trim.svh sit here
 INCLUDE_FOLDER = "rtl/bench/typical"
 
-# Both testbenches include measrail_checks.svh from their own folder
+# The testbenches include their shared checks and harness from their own folder
 CHECKS_FOLDER = "rtl/bench"
 
 COMPILE_TIMEOUT_S = 120

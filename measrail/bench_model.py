@@ -17,6 +17,7 @@ FILES = ("cells/shunt.spice", "benches/rail.spice")
 MODEL = spice.ROOT / "rtl/measrail_model.sv"
 SEQUENCER = spice.ROOT / "rtl/measrail_sequencer.sv"
 TRIM_BENCH = spice.ROOT / "rtl/bench/measrail_trim_tb.sv"
+HARNESS_FOLDER = spice.ROOT / "rtl/bench"
 PARAMETERS = "measrail_parameters.svh"
 TRIM = "measrail_trim.svh"
 
@@ -644,8 +645,8 @@ def quiet(values):
 
 def compile_model(bench, include, program, options=()):
     """Compile a bench with the sequencer and the model, whose parameters come from include."""
-    command = ["iverilog", "-g2012", *options, "-I", str(include), "-o", str(program),
-               str(bench), str(MODEL), str(SEQUENCER)]
+    command = ["iverilog", "-g2012", *options, "-I", str(include), "-I", str(HARNESS_FOLDER),
+               "-o", str(program), str(bench), str(MODEL), str(SEQUENCER)]
     spice.say(f"iverilog {program.name}")
     done = subprocess.run(command, capture_output=True, text=True)
     program.with_suffix(".compile.log").write_text(done.stdout + done.stderr)

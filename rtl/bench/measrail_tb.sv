@@ -42,33 +42,10 @@ module measrail_tb;
     `include "measrail_trim.svh"
   endtask
 
-  // Sequencer and model
-  logic clk;
-  logic rst_n;
-  logic rst_ref;
-  logic en_ref;
-  logic rst_meas;
-  logic en_meas;
-  logic sel_meas;
-  logic sc;
-  logic [2:0] k;
-  logic [1:0] g;
-  real tap_hi;
-  real tap_lo;
-  real vout;
-
-  measrail_sequencer sequencer (
-    .clk(clk), .rst_n(rst_n),
-    .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
-    .sel_meas(sel_meas), .sc(sc)
-  );
-
-  measrail_model #(.SEED(11)) model (
-    .VDDA(VDDA_V), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
-    .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
-    .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
-    .SEL_MEAS(sel_meas), .VOUT(vout)
-  );
+  // Sequencer and model at the typical corner's supply
+  localparam int MODEL_SEED = 11;
+  real analog_v = VDDA_V;
+  `include "measrail_harness.svh"
 
   // Count checks and compare with the plan's frame
   `include "measrail_checks.svh"

@@ -1,0 +1,30 @@
+// Sequencer and model of the model benches
+// The including bench declares MODEL_SEED and analog_v, the supply VDDA.
+
+// Phase and model signals
+logic clk;
+logic rst_n;
+logic rst_ref;
+logic en_ref;
+logic rst_meas;
+logic en_meas;
+logic sel_meas;
+logic sc;
+logic [2:0] k;
+logic [1:0] g;
+real tap_hi;
+real tap_lo;
+real vout;
+
+measrail_sequencer sequencer (
+  .clk(clk), .rst_n(rst_n),
+  .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
+  .sel_meas(sel_meas), .sc(sc)
+);
+
+measrail_model #(.SEED(MODEL_SEED)) model (
+  .VDDA(analog_v), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
+  .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
+  .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
+  .SEL_MEAS(sel_meas), .VOUT(vout)
+);
