@@ -50,7 +50,7 @@ module measrail_sequencer (
 
   // Count ticks
   // The counter rests at the last tick during reset, so the first clock edge
-  // after reset starts tick 0 with a full EN_MEAS window ahead.
+  // after the synchroniser's release starts tick 0 with a full EN_MEAS window ahead.
   assign next_tick = (tick == LAST_TICK) ? 5'd0 : tick + 5'd1;
 
   // Note each hold once its first full window has ended

@@ -8,18 +8,8 @@ module measrail_record_tb #(
   // Bench clock
   localparam real TICK_NS = 62.5;
 
-  // Trim result and tap line, filled by measrail_trim.svh
-  int gain;
-  int code;
-  real slope_v_per_ma;
-  real intercept_v;
-  real vref_v;
-  real tap_slope_v_per_ma;
-  real tap_intercept_v;
-
-  task automatic load_trim;
-    `include "measrail_trim.svh"
-  endtask
+  // Trim result and tap line
+  `include "measrail_trim_result.svh"
 
   // Supplies, record and length, from plusargs
   real analog_v;

@@ -29,18 +29,8 @@ module measrail_tb;
   real frame_ma [0:FRAMES-1] = '{5.0, 0.5, 9.5, 1.5, 8.5, 2.5, 7.5, 3.5, 6.5,
                                    4.5, 5.5, 5.0, 5.0, 0.5, 9.5, 2.0, 7.0};
 
-  // Trim result and tap line, filled by measrail_trim.svh
-  int gain;
-  int code;
-  real slope_v_per_ma;
-  real intercept_v;
-  real vref_v;
-  real tap_slope_v_per_ma;
-  real tap_intercept_v;
-
-  task automatic load_trim;
-    `include "measrail_trim.svh"
-  endtask
+  // Trim result and tap line
+  `include "measrail_trim_result.svh"
 
   // Sequencer and model at the typical corner's supply
   localparam int MODEL_SEED = 11;
