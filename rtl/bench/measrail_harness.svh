@@ -1,5 +1,5 @@
 // Sequencer and model of the model benches
-// The including bench declares MODEL_SEED and analog_v, the supply VDDA.
+// The including bench declares MODEL_SEED, TICK_NS and analog_v, the supply VDDA.
 
 // Phase and model signals
 logic clk;
@@ -28,3 +28,14 @@ measrail_model #(.SEED(MODEL_SEED)) model (
   .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
   .SEL_MEAS(sel_meas), .VOUT(vout)
 );
+
+// Clock at 16 MHz
+initial clk = 1'b0;
+always #(TICK_NS / 2.0) clk = ~clk;
+
+// Reset the sequencer away from the clock edges
+task automatic reset_sequencer;
+  rst_n = 1'b1;
+  #10 rst_n = 1'b0;
+  #(3.0 * TICK_NS) rst_n = 1'b1;
+endtask

@@ -32,10 +32,6 @@ module measrail_record_tb #(
     tap_lo = on ? rail_v - (tap_intercept_v + tap_slope_v_per_ma * current_ma) : 0.0;
   endtask
 
-  // Clock at 16 MHz
-  initial clk = 1'b0;
-  always #(TICK_NS / 2.0) clk = ~clk;
-
   // Note the true current as the measurement hold opens
   // The step of EN_MEAS to 0 in reset is no window's end and is not counted.
   real true_ma;
@@ -49,20 +45,12 @@ module measrail_record_tb #(
   end
 
   // Pair the conversions
-  // SC edge 2f carries the V_MEAS of frame f and edge 2f + 1 its V_REF, which
-  // comes before the EN_MEAS window of frame f + 1 ends.
-  int conversions = 0;
-  real vmeas_v;
-  always @(posedge sc) begin
-    conversions++;
-    if (conversions % 2 == 0) begin
-      vmeas_v = vout;
-    end else if (conversions > 1) begin
-      $display("reading %0d %.6f %0d %.9f %.9f", (conversions - 1) / 2, true_ma, true_rail_on,
-               vout, vmeas_v);
-      if ((conversions - 1) / 2 == frames) $finish;
-    end
-  end
+  // The V_REF of frame f comes before the EN_MEAS window of frame f + 1 ends.
+  task automatic report_reading(input int frame, input real reference_v, input real measurement_v);
+    $display("reading %0d %.6f %0d %.9f %.9f", frame, true_ma, true_rail_on, reference_v,
+             measurement_v);
+  endtask
+  `include "measrail_readings.svh"
 
   // Play the record
   // Each line is 'time_ns current_ma rail', with rail 1 while the monitored rail is up.
@@ -85,10 +73,7 @@ module measrail_record_tb #(
       $fatal(1, "%s must start with a line at time 0", record_path);
     drive(current_ma, on);
 
-    // Reset away from the clock edges
-    rst_n = 1'b1;
-    #10 rst_n = 1'b0;
-    #(3.0 * TICK_NS) rst_n = 1'b1;
+    reset_sequencer();
 
     while ($fscanf(file, "%f %f %d\n", time_ns, current_ma, on) == 3) begin
       if (time_ns < $realtime) $fatal(1, "%s: time %f ns runs backwards", record_path, time_ns);

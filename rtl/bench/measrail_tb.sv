@@ -66,10 +66,6 @@ module measrail_tb;
   bit conversion_due = 0;
   int conversions = 0;
 
-  // Clock
-  initial clk = 1'b0;
-  always #(TICK_NS / 2.0) clk = ~clk;
-
   // Start the next frame at each fall of SEL_MEAS
   always @(negedge sel_meas) if (running) begin
     frame++;
@@ -249,9 +245,7 @@ module measrail_tb;
     drive_taps(frame_ma[0], 1);
 
     // Reset away from the clock edges
-    rst_n = 1'b1;
-    #10 rst_n = 1'b0;
-    #(3.0 * TICK_NS) rst_n = 1'b1;
+    reset_sequencer();
     running = 1;
 
     // Stop after the last frame's V_REF

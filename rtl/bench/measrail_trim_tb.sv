@@ -65,10 +65,6 @@ module measrail_trim_tb;
     if (frames == 0) $fatal(1, "%s holds no frames", path);
   endtask
 
-  // Clock at 16 MHz
-  initial clk = 1'b0;
-  always #(TICK_NS / 2.0) clk = ~clk;
-
   // Change the levels in tick 0 of each frame
   // EN_REF falls as tick 31 starts, so tick 0 of the next frame starts one tick
   // later. Its step to 0 in reset is no window's end and is not counted.
@@ -82,28 +78,17 @@ module measrail_trim_tb;
   end
 
   // Pair the conversions
-  // SC edge 2f carries the V_MEAS of frame f and edge 2f + 1 its V_REF.
-  int conversions = 0;
-  real vmeas_v;
-  always @(posedge sc) begin
-    conversions++;
-    if (conversions % 2 == 0) begin
-      vmeas_v = vout;
-    end else if (conversions > 1) begin
-      $display("reading %0d %.9f %.9f", (conversions - 1) / 2, vout, vmeas_v);
-      if ((conversions - 1) / 2 == frames) $finish;
-    end
-  end
+  task automatic report_reading(input int frame, input real reference_v, input real measurement_v);
+    $display("reading %0d %.9f %.9f", frame, reference_v, measurement_v);
+  endtask
+  `include "measrail_readings.svh"
 
   // Run the frames
   initial begin
     read_frames();
     apply(0);
 
-    // Reset away from the clock edges
-    rst_n = 1'b1;
-    #10 rst_n = 1'b0;
-    #(3.0 * TICK_NS) rst_n = 1'b1;
+    reset_sequencer();
 
     // Stop a run that stalls
     #((frames + 4) * FRAME_NS);
