@@ -156,4 +156,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make f
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run of this design on a clean clone with an empty HOME took 1205 s on 8 cores (earlier runs of the same circuits took 1303 and 1433 s) and ended in `SIGNOFF PASS` for all three configurations. Most of it is the transient trim at five corners on the extracted front end.
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run of this design on a clean clone with an empty HOME took 1208 s on 8 cores (earlier runs of the same circuits took 1205, 1303 and 1433 s) and ended in `SIGNOFF PASS` for all three configurations. Most of it is the transient trim at five corners on the extracted front end.
