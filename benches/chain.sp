@@ -11,14 +11,15 @@ chain bench
 * Load current, stepped 15 ns into frames 3 and 4, clear of the clock edges
 Iload load 0 pwl(0 0.5m 7.515u 0.5m 7.525u 5m 9.515u 5m 9.525u 9.5m)
 
-* Position code 4 and gain code 1
+* Position code 4 and gain code 3
 Vk2 k2 0 {vdd}
 Vk1 k1 0 0
 Vk0 k0 0 0
-Vg1 g1 0 0
+Vg2 g2 0 0
+Vg1 g1 0 {vdd}
 Vg0 g0 0 {vdd}
 
-Xfixture load vout sc k2 k1 k0 g1 g0 fixture
+Xfixture load vout sc k2 k1 k0 g2 g1 g0 fixture
 
 .control
 set num_threads=1

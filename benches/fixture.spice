@@ -5,7 +5,7 @@
 * and frame f starts at 1.5 us + f x 2 us. Frame 0 converts nothing. The
 * ADC samples VOUT at each rising edge of SC: edge 2f carries the V_MEAS of
 * frame f and edge 2f+1 its V_REF.
-.subckt fixture LOAD VOUT SC K2 K1 K0 G1 G0
+.subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0
 
 * Supplies
 Vanalog vdda 0 pwl(0 0 1u {vdd})
@@ -21,6 +21,6 @@ Vreset rstn 0 pwl(0 0 1.354u 0 1.355u {vdd})
 Xsequencer clk rstn vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC sequencer
 
 * Macro and the ADC's 2 pF
-Xdut vdda 0 tap_hi tap_lo K2 K1 K0 G1 G0 rst_ref rst_meas en_ref en_meas sel_meas VOUT measrail
+Xdut vdda 0 tap_hi tap_lo K2 K1 K0 G2 G1 G0 rst_ref rst_meas en_ref en_meas sel_meas VOUT measrail
 Xadc VOUT 0 cap_cmim w=36.5u l=36.5u
 .ends fixture

@@ -24,14 +24,15 @@ step bench
 Iload load 0 pwl(0 0.5m 7.4175u 0.5m 7.4185u 9.5m 13.3775u 9.5m 13.3785u 0.5m
 + 17.3375u 0.5m 17.3385u 9.5m 22.0775u 9.5m 22.0785u 0.5m)
 
-* Position code 4 and gain code 1
+* Position code 4 and gain code 3
 Vk2 k2 0 {vdd}
 Vk1 k1 0 0
 Vk0 k0 0 0
-Vg1 g1 0 0
+Vg2 g2 0 0
+Vg1 g1 0 {vdd}
 Vg0 g0 0 {vdd}
 
-Xfixture load vout sc k2 k1 k0 g1 g0 fixture
+Xfixture load vout sc k2 k1 k0 g2 g1 g0 fixture
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * Reference mode is the idle state: MP2 feeds the fold unless EN_MEAS is high,
 * so V_S rests at the reference level between windows and EN_REF only closes
 * the reference hold. The dump node sits near 0.2 V and is the park level VPARK.
-.subckt sense_mirror VDDA VSSA TAP_HI TAP_LO IREF K2 K1 K0 G1 G0 EN_MEAS VS VPARK
+.subckt sense_mirror VDDA VSSA TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 EN_MEAS VS VPARK
 
 * Reference input with its cascode
 * Fingers of 2.5 um everywhere on the NMOS side, because this model's current is not linear in W.
@@ -65,14 +65,23 @@ XMP3k2 xk2 G TAP_HI TAP_HI sg13_lv_pmos w=1.32u l=1u
 XMSK0 x3 SBK0 xk0 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK1 x3 SBK1 xk1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK2 x3 SBK2 xk2 TAP_HI sg13_lv_pmos w=1u l=0.13u
-* G fingers, one per step of the gain code, of about one to three K steps. Each is
-* sized so that the corner which picks its G centres V_MEAS near K code 3.5.
-XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=1.44u l=1u
-XMP3g2 xg2 G TAP_HI TAP_HI sg13_lv_pmos w=0.91u l=1u
-XMP3g3 xg3 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
+* G fingers, one per step of the gain code. Each is sized from the centring condition,
+* so that the condition which picks its G centres V_MEAS near K code 3.5. They taper
+* with G because the centring slope falls as R_L grows.
+XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=0.5u l=1u
+XMP3g2 xg2 G TAP_HI TAP_HI sg13_lv_pmos w=0.46u l=1u
+XMP3g3 xg3 G TAP_HI TAP_HI sg13_lv_pmos w=0.41u l=1u
+XMP3g4 xg4 G TAP_HI TAP_HI sg13_lv_pmos w=0.37u l=1u
+XMP3g5 xg5 G TAP_HI TAP_HI sg13_lv_pmos w=0.34u l=1u
+XMP3g6 xg6 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
+XMP3g7 xg7 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
 XMSG31 x3 SBT1 xg1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSG32 x3 SBT2 xg2 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSG33 x3 SBT3 xg3 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSG34 x3 SBT4 xg4 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSG35 x3 SBT5 xg5 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSG36 x3 SBT6 xg6 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSG37 x3 SBT7 xg7 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMPC3 y3 VCP x3 TAP_HI sg13_lv_pmos w=20u l=0.5u
 
 * Steering switches
@@ -98,12 +107,20 @@ XMPXb xs G TAP_LO TAP_HI sg13_lv_pmos w=10u l=1u
 * fractional unit sets V_REF near 0.2 V at G code 0
 XMPXc xs G TAP_LO TAP_HI sg13_lv_pmos w=9.7u l=1u
 * G fingers keep R_L (1 - alpha) and so V_REF near 0.2 V as R_L steps up
-XMPXg1 xx1 G TAP_LO TAP_HI sg13_lv_pmos w=2.62u l=1u
-XMPXg2 xx2 G TAP_LO TAP_HI sg13_lv_pmos w=1.68u l=1u
-XMPXg3 xx3 G TAP_LO TAP_HI sg13_lv_pmos w=0.94u l=1u
+XMPXg1 xx1 G TAP_LO TAP_HI sg13_lv_pmos w=1.04u l=1u
+XMPXg2 xx2 G TAP_LO TAP_HI sg13_lv_pmos w=0.88u l=1u
+XMPXg3 xx3 G TAP_LO TAP_HI sg13_lv_pmos w=0.8u l=1u
+XMPXg4 xx4 G TAP_LO TAP_HI sg13_lv_pmos w=0.7u l=1u
+XMPXg5 xx5 G TAP_LO TAP_HI sg13_lv_pmos w=0.63u l=1u
+XMPXg6 xx6 G TAP_LO TAP_HI sg13_lv_pmos w=0.54u l=1u
+XMPXg7 xx7 G TAP_LO TAP_HI sg13_lv_pmos w=0.48u l=1u
 XMSX1 xs SBT1 xx1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSX2 xs SBT2 xx2 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSX3 xs SBT3 xx3 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSX4 xs SBT4 xx4 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSX5 xs SBT5 xx5 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSX6 xs SBT6 xx6 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSX7 xs SBT7 xx7 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMPCX nx VCP xs TAP_HI sg13_lv_pmos w=20u l=0.5u
 * NMOS mirror 1:1, wide-swing cascode like MN1
 XMNXC nx VCN nxs VSSA sg13_lv_nmos w=25u l=1u ng=10
@@ -113,16 +130,24 @@ XMNC2 F VCN n2 VSSA sg13_lv_nmos w=25u l=1u ng=10
 XMN2 n2 nx VSSA VSSA sg13_lv_nmos w=25u l=4u ng=10
 * common gate in its own well tied to the fold node
 XMCG VS VCG F F sg13_lv_pmos w=8u l=1u
-* R_L in four segments of the bias resistors' width, about 27, 38, 49 and 60 kohm at
-* G codes 0 to 3. A switch at the grounded end shorts the upper segments while
-* the code is below their step.
+* R_L in eight segments of the bias resistors' width, from about 27 kohm at G code 0 to
+* 60 kohm at G code 7 in steps that grow by about 1.13 times with the MP3 finger. A switch
+* at the grounded end shorts the upper segments while the code is below their step.
 XRL0 VS rl1 VSSA rppd w=0.5u l=52.4u b=0
-XRL1 rl1 rl2 VSSA rppd w=0.5u l=19.9u b=0
-XRL2 rl2 rl3 VSSA rppd w=0.5u l=21u b=0
-XRL3 rl3 VSSA VSSA rppd w=0.5u l=22.3u b=0
+XRL1 rl1 rl2 VSSA rppd w=0.5u l=6.09u b=0
+XRL2 rl2 rl3 VSSA rppd w=0.5u l=6.9u b=0
+XRL3 rl3 rl4 VSSA rppd w=0.5u l=7.77u b=0
+XRL4 rl4 rl5 VSSA rppd w=0.5u l=8.77u b=0
+XRL5 rl5 rl6 VSSA rppd w=0.5u l=9.99u b=0
+XRL6 rl6 rl7 VSSA rppd w=0.5u l=11.18u b=0
+XRL7 rl7 VSSA VSSA rppd w=0.5u l=12.72u b=0
 XMRL1 rl1 T1B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
 XMRL2 rl2 T2B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
 XMRL3 rl3 T3B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XMRL4 rl4 T4B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XMRL5 rl5 T5B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XMRL6 rl6 T6B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
+XMRL7 rl7 T7B VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=2
 
 * Local inverters
 XMIN0 ENB EN_MEAS VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
@@ -134,22 +159,62 @@ XMIP2 KB1 K1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMIN3 KB2 K2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 XMIP3 KB2 K2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
-* Decode G to three thermometer lines
-* T1 = G0 or G1, T2 = G1, T3 = G0 and G1, with T1B to T3B their complements
-XMD1A T1B G0 nor1 VDDA sg13_lv_pmos w=1u l=0.13u
-XMD1B nor1 G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMD1C T1B G0 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMD1D T1B G1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMD1E T1 T1B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMD1F T1 T1B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMD2A T2B G1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMD2B T2B G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMD3A T3B G0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMD3B T3B G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMD3C T3B G0 nand3 VSSA sg13_lv_nmos w=1u l=0.13u
-XMD3D nand3 G1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
-XMD3E T3 T3B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
-XMD3F T3 T3B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* Decode G to seven thermometer lines
+* Tn is high while G is n or more, and TnB is its complement. T4 is G2 itself.
+* T1B = not (G0 or G1 or G2)
+XMD1A T1B G0 nor1a VDDA sg13_lv_pmos w=1u l=0.13u
+XMD1B nor1a G1 nor1b VDDA sg13_lv_pmos w=1u l=0.13u
+XMD1C nor1b G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD1D T1B G0 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMD1E T1B G1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMD1F T1B G2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+* T2B = not (G1 or G2)
+XMD2A T2B G1 nor2 VDDA sg13_lv_pmos w=1u l=0.13u
+XMD2B nor2 G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD2C T2B G1 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMD2D T2B G2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+* T3B = not (G2 or G1 and G0)
+XMD3A T3B G2 aoi3 VDDA sg13_lv_pmos w=1u l=0.13u
+XMD3B aoi3 G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD3C aoi3 G0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD3D T3B G2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMD3E T3B G1 and3 VSSA sg13_lv_nmos w=1u l=0.13u
+XMD3F and3 G0 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+* T4B = not G2
+XMD4A T4B G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD4B T4B G2 VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+* T5B = not (G2 and (G1 or G0))
+XMD5A T5B G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD5B T5B G1 oai5 VDDA sg13_lv_pmos w=1u l=0.13u
+XMD5C oai5 G0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD5D T5B G2 or5 VSSA sg13_lv_nmos w=1u l=0.13u
+XMD5E or5 G1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMD5F or5 G0 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+* T6B = not (G2 and G1)
+XMD6A T6B G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD6B T6B G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD6C T6B G2 nand6 VSSA sg13_lv_nmos w=1u l=0.13u
+XMD6D nand6 G1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+* T7B = not (G2 and G1 and G0)
+XMD7A T7B G2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD7B T7B G1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD7C T7B G0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMD7D T7B G2 nand7a VSSA sg13_lv_nmos w=1.5u l=0.13u
+XMD7E nand7a G1 nand7b VSSA sg13_lv_nmos w=1.5u l=0.13u
+XMD7F nand7b G0 VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u
+* Output inverters
+XMDI1N T1 T1B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI1P T1 T1B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMDI2N T2 T2B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI2P T2 T2B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMDI3N T3 T3B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI3P T3 T3B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMDI5N T5 T5B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI5P T5 T5B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMDI6N T6 T6B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI6P T6 T6B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMDI7N T7 T7B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMDI7P T7 T7B VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 
 * Level shifters into the tap domain
 * Every finger switch on TAP_HI or TAP_LO takes its gate from a cross-coupled
@@ -173,7 +238,7 @@ XMLNT1 SBT1 T1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLMT1 ST1 T1B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLPT1 ST1 SBT1 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
 XMLQT1 SBT1 ST1 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
-XMLNT2 SBT2 G1 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLNT2 SBT2 T2 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLMT2 ST2 T2B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLPT2 ST2 SBT2 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
 XMLQT2 SBT2 ST2 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
@@ -181,5 +246,21 @@ XMLNT3 SBT3 T3 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLMT3 ST3 T3B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLPT3 ST3 SBT3 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
 XMLQT3 SBT3 ST3 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLNT4 SBT4 G2 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLMT4 ST4 T4B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLPT4 ST4 SBT4 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLQT4 SBT4 ST4 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLNT5 SBT5 T5 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLMT5 ST5 T5B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLPT5 ST5 SBT5 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLQT5 SBT5 ST5 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLNT6 SBT6 T6 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLMT6 ST6 T6B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLPT6 ST6 SBT6 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLQT6 SBT6 ST6 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLNT7 SBT7 T7 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLMT7 ST7 T7B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLPT7 ST7 SBT7 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLQT7 SBT7 ST7 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
 
 .ends sense_mirror

@@ -43,9 +43,9 @@ def transient(points, vdd):
     lines = [f"Iload load 0 {pwl(currents)}"]
     for bit in range(3):
         lines.append(f"Vk{bit} k{bit} 0 {pwl([vdd if code >> bit & 1 else 0 for code in codes])}")
-    for bit in range(2):
+    for bit in range(3):
         lines.append(f"Vg{bit} g{bit} 0 {pwl([vdd if gain >> bit & 1 else 0 for gain in gains])}")
-    lines.append("Xfixture load vout sc k2 k1 k0 g1 g0 fixture")
+    lines.append("Xfixture load vout sc k2 k1 k0 g2 g1 g0 fixture")
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2

@@ -26,6 +26,7 @@ Iload load 0 0.5m
 Vk2 k2 0 0
 Vk1 k1 0 0
 Vk0 k0 0 0
+Vg2 g2 0 0
 Vg1 g1 0 0
 Vg0 g0 0 0
 Ven_ref en_ref 0 {vdd}
@@ -33,7 +34,7 @@ Ven_meas en_meas 0 0
 Vsel sel_meas 0 0
 Vrst_ref rst_ref 0 0
 Vrst_meas rst_meas 0 0
-Xdut vdda 0 tap_hi tap_lo k2 k1 k0 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vout measrail
+Xdut vdda 0 tap_hi tap_lo k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vout measrail
 Xadc vout 0 cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
@@ -51,7 +52,7 @@ def control(groups, vdd):
     lines = []
     for gain, current, codes in groups:
         lines.append(f"alter iload dc={current}m")
-        lines += [f"alter vg{bit} dc={vdd if gain >> bit & 1 else 0}" for bit in range(2)]
+        lines += [f"alter vg{bit} dc={vdd if gain >> bit & 1 else 0}" for bit in range(3)]
         lines += [f"alter vk{bit} dc={vdd if MIDDLE_CODE >> bit & 1 else 0}" for bit in range(3)]
         lines += ["alter ven_meas dc=0", f"alter ven_ref dc={vdd}", "alter vsel dc=0",
                   "op", f'echo "reading ref {gain} {current} $&v(vout)"',

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-GAINS = range(4)
+GAINS = range(8)
 CODES = range(8)
 MIDDLE_CODE = 4
 LOW_MA = 0.5
