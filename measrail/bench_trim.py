@@ -68,7 +68,9 @@ def readings(points, lines, name):
         try:
             if int(row[0]) != frame or len(row) != 3:
                 raise ValueError
-            found.append(Reading(gain, code, current, float(row[1]), float(row[2])))
+            # Enter one reading per point, because ngspice's devices make no noise
+            found.append(Reading(gain, code, current, float(row[1]), float(row[2]),
+                                 count=1, source="ngspice"))
         except (ValueError, IndexError):
             raise TrimError(f"{name}: garbled reading {' '.join(row)}") from None
     return found

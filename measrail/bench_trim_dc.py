@@ -85,8 +85,9 @@ def readings(groups, lines):
         for code in codes:
             if (gain, code, current) not in measurement:
                 raise TrimError(f"no V_MEAS reading at gain {gain}, code {code} and {current} mA")
+            # Enter one reading per point, because ngspice's devices make no noise
             found.append(Reading(gain, code, current, reference[(gain, current)],
-                                 measurement[(gain, code, current)]))
+                                 measurement[(gain, code, current)], count=1, source="ngspice"))
     return found
 
 

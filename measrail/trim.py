@@ -1,9 +1,15 @@
 """Production trim of measrail."""
 
+import argparse
+import json
 import math
+import os
+import statistics
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-GAINS = range(4)
+GAINS = range(8)
 CODES = range(8)
 MIDDLE_CODE = 4
 LOW_MA = 0.5
@@ -12,6 +18,11 @@ TARGET_SPAN_MV = 155.0
 WINDOW_LOW_V = 0.1
 WINDOW_HIGH_V = 0.3
 VALID_WINDOW_V = 0.020
+
+# Each trim point on the product path is the mean of 16 readings. Only ngspice,
+# whose devices make no noise, may enter a point of one reading.
+LEAST_COUNT = 16
+NOISELESS_SOURCE = "ngspice"
 
 # Spans whose distances to the target differ by less than 0.1 mV tie. That is
 # far below the reading's noise of about 0.65 mV rms and above the few uV that a
@@ -24,12 +35,36 @@ class TrimError(ValueError):
 
 
 @dataclass(frozen=True)
-class Reading:
+class RawReading:
+    """One frame's V_REF and V_MEAS at a trim point."""
     gain: int
     code: int
     current_ma: float
     vref_v: float
     vmeas_v: float
+
+
+@dataclass(frozen=True)
+class Reading:
+    """A trim point: the mean of count readings at one gain, code and current."""
+    gain: int
+    code: int
+    current_ma: float
+    vref_v: float
+    vmeas_v: float
+    count: int
+    source: str
+
+    def __post_init__(self):
+        point = f"gain {self.gain}, code {self.code} and {self.current_ma} mA"
+        if not isinstance(self.source, str) or not self.source or len(self.source.split()) != 1:
+            raise TrimError(f"{point}: source {self.source!r} is not one word")
+        if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
+            raise TrimError(f"{point}: count {self.count!r} is not a whole number of readings")
+        if self.count < LEAST_COUNT and self.source != NOISELESS_SOURCE:
+            readings = "reading" if self.count == 1 else "readings"
+            raise TrimError(f"{point}: {self.count} {readings} from {self.source}, "
+                            f"a trim point needs at least {LEAST_COUNT}")
 
     @property
     def difference_v(self):
@@ -115,22 +150,103 @@ def _whole(text, what, allowed, line_number):
     return int(value)
 
 
-def parse_readings(text):
-    """Read lines of 'gain code current_ma vref_v vmeas_v', where '#' starts a comment."""
-    readings = []
-    for line_number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("#", 1)[0].strip()
+def _fields(line, count, what, raw, line_number):
+    fields = line.split()
+    if len(fields) != count:
+        raise TrimError(f"line {line_number}: expected {count} fields of {what}, "
+                        f"found {len(fields)}: '{raw}'")
+    return fields
+
+
+def parse_record(text):
+    """Source and raw readings of a record of trim readings.
+
+    The record names its source once, on a line 'source NAME' ahead of every
+    point. A line 'point GAIN CODE CURRENT_MA' opens a trim point, and each line
+    'VREF_V VMEAS_V' under it is one raw reading of that point. '#' starts a
+    comment.
+    """
+    source = None
+    points = []
+    raw = []
+    for line_number, text_line in enumerate(text.splitlines(), start=1):
+        line = text_line.split("#", 1)[0].strip()
         if not line:
             continue
-        fields = line.split()
-        if len(fields) != 5:
-            raise TrimError(f"line {line_number}: expected 5 fields, found {len(fields)}: '{raw}'")
-        readings.append(Reading(_whole(fields[0], "gain", GAINS, line_number),
-                                _whole(fields[1], "code", CODES, line_number),
-                                _number(fields[2], "current", line_number),
-                                _number(fields[3], "V_REF", line_number),
-                                _number(fields[4], "V_MEAS", line_number)))
-    return readings
+        keyword = line.split()[0]
+
+        # Name the source once, ahead of the points
+        if keyword == "source":
+            name = _fields(line, 2, "'source NAME'", text_line, line_number)[1]
+            if source is not None:
+                raise TrimError(f"line {line_number}: a second source line")
+            if points:
+                raise TrimError(f"line {line_number}: the source must come before every point")
+            source = name
+
+        # Open a point, and refuse one that was opened before
+        elif keyword == "point":
+            fields = _fields(line, 4, "'point GAIN CODE CURRENT_MA'", text_line, line_number)
+            gain = _whole(fields[1], "gain", GAINS, line_number)
+            code = _whole(fields[2], "code", CODES, line_number)
+            current_ma = _number(fields[3], "current", line_number)
+            for first in points:
+                if ((first["gain"], first["code"]) == (gain, code)
+                        and math.isclose(first["current_ma"], current_ma)):
+                    raise TrimError(f"line {line_number}: point at gain {gain}, code {code} and "
+                                    f"{current_ma} mA repeats the point on line {first['line']}")
+            points.append({"line": line_number, "gain": gain, "code": code,
+                           "current_ma": current_ma, "count": 0})
+
+        # Add a raw reading to the open point
+        else:
+            if not points:
+                raise TrimError(f"line {line_number}: reading before the first point: "
+                                f"'{text_line}'")
+            fields = _fields(line, 2, "'VREF_V VMEAS_V'", text_line, line_number)
+            point = points[-1]
+            raw.append(RawReading(point["gain"], point["code"], point["current_ma"],
+                                  _number(fields[0], "V_REF", line_number),
+                                  _number(fields[1], "V_MEAS", line_number)))
+            point["count"] += 1
+
+    # Refuse an empty point or record
+    for point in points:
+        if point["count"] == 0:
+            raise TrimError(f"line {point['line']}: point has no readings")
+    if source is None:
+        raise TrimError("the record names no source")
+    if not raw:
+        raise TrimError("the record holds no readings")
+    return source, raw
+
+
+def average(raw, source):
+    """Trim points from raw readings, one point for each gain, code and current.
+
+    A point with fewer than LEAST_COUNT readings is refused unless its source is
+    ngspice.
+    """
+    if not raw:
+        raise TrimError("no raw readings to average")
+    groups = {}
+    for reading in raw:
+        for value in (reading.current_ma, reading.vref_v, reading.vmeas_v):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TrimError(f"raw reading {reading} holds a value that is not a number")
+        key = (reading.gain, reading.code, reading.current_ma)
+        groups.setdefault(key, []).append(reading)
+    return [Reading(gain, code, current_ma,
+                    statistics.fmean(r.vref_v for r in group),
+                    statistics.fmean(r.vmeas_v for r in group),
+                    count=len(group), source=source)
+            for (gain, code, current_ma), group in groups.items()]
+
+
+def read_record(text):
+    """Trim points of a record."""
+    source, raw = parse_record(text)
+    return average(raw, source)
 
 
 def _check(reading):
@@ -256,3 +372,79 @@ def residual_pct(line, readings, gain, code):
     if not errors:
         raise TrimError(f"no readings at gain {gain}, code {code}")
     return max(errors)
+
+
+# Command
+
+def say(message):
+    print(f"[measrail] {message}", flush=True)
+
+
+def result_text(result, readings):
+    counts = [reading.count for reading in readings]
+    values = {"source": readings[0].source,
+              "points": len(readings),
+              "least_count": min(counts),
+              "gain": result.gain,
+              "code": result.code,
+              "slope_v_per_ma": result.line.slope_v_per_ma,
+              "intercept_v": result.line.intercept_v,
+              "vref_v": result.vref_v,
+              "span_mv": result.span_mv,
+              "low_v": result.low_v,
+              "high_v": result.high_v,
+              "room_v": result.room_v}
+    return json.dumps(values, indent=2) + "\n"
+
+
+def write_whole(path, text):
+    """Write through a temporary file, so that a failed write leaves no partial result."""
+    temporary = path.with_name(path.name + ".partial")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Average a record of trim readings and trim.")
+    parser.add_argument("record", type=Path, help="record of raw readings")
+    parser.add_argument("--out", type=Path, required=True, help="trim result, JSON")
+    options = parser.parse_args(arguments)
+
+    # Read and average the record
+    try:
+        text = options.record.read_text()
+    except OSError as failure:
+        raise TrimError(f"cannot read {options.record}: {failure.strerror}") from None
+    readings = read_record(text)
+    counts = [reading.count for reading in readings]
+    say(f"{options.record}: {len(readings)} points from {readings[0].source}, "
+        f"{min(counts)} to {max(counts)} readings each")
+
+    # Trim
+    result = trim(readings)
+    say(f"chose gain {result.gain} and code {result.code}, span {result.span_mv:.1f} mV, "
+        f"V_REF {result.vref_v:.4f} V")
+
+    # Write the result
+    try:
+        write_whole(options.out, result_text(result, readings))
+    except OSError as failure:
+        raise TrimError(f"cannot write {options.out}: {failure.strerror}") from None
+    say(f"trim result in {options.out}")
+    return 0
+
+
+def command(arguments=None):
+    """Exit status: 1 when the record is refused, and then nothing is written."""
+    try:
+        return main(arguments)
+    except TrimError as failure:
+        print(f"[measrail] trim refused: {failure}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(command())

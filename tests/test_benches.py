@@ -6,14 +6,14 @@ from pathlib import Path
 import pytest
 
 from measrail import bench_trim, bench_trim_dc, spice
-from measrail.trim import TrimError
+from measrail.trim import GAINS, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def monitor_vmeas(gain, code, current):
-    """Synthetic V_MEAS with spans of 122.4, 153, 191.25 and 237.15 mV, centred at code 5."""
-    scale = (0.8, 1.0, 1.25, 1.55)[gain]
+    """Synthetic V_MEAS with spans of 122.4 mV at gain 0 and 153 mV at gain 1, centred at code 5."""
+    scale = (0.8, 1.0, 1.25, 1.55, 1.9, 2.3, 2.8, 3.4)[gain]
     return 0.2 + scale * (-0.08 + 0.017 * (current - 0.5)) + 0.01 * (code - 5)
 
 
@@ -142,7 +142,8 @@ def test_transient_trim_exits_non_zero_on_a_missing_reading(bench_environment, m
                                                             capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_transient(text, name)[:-1])
     assert bench_trim.command() == 1
-    assert "expected 8 readings, found 7" in capsys.readouterr().err
+    frames = 2 * len(GAINS)
+    assert f"expected {frames} readings, found {frames - 1}" in capsys.readouterr().err
 
 
 # Operating-point trim
@@ -213,7 +214,7 @@ def test_operating_point_trim_exits_non_zero_on_a_missing_reading(bench_environm
                                                                   capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_operating_points(text, name)[:-1])
     assert bench_trim_dc.command() == 1
-    assert "no V_MEAS reading at gain 3, code 4 and 9.5 mA" in capsys.readouterr().err
+    assert f"no V_MEAS reading at gain {GAINS[-1]}, code 4 and 9.5 mA" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("bench", [bench_trim, bench_trim_dc])

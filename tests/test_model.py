@@ -174,8 +174,8 @@ def test_hold_parameters_from_echoed_lines():
     lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 {held:.12f} {held - 0.0004:.12f}"
               for gain in GAINS]
     values = hold_parameters(lines)
-    assert values["sample_tau_ns"] == pytest.approx([120.0] * 4, rel=1e-3)
-    assert values["pedestal_v"] == pytest.approx([-0.0004] * 4, abs=1e-9)
+    assert values["sample_tau_ns"] == pytest.approx([120.0] * len(GAINS), rel=1e-3)
+    assert values["pedestal_v"] == pytest.approx([-0.0004] * len(GAINS), abs=1e-9)
     assert values["reset_level_v"] == 0.0
 
 
@@ -262,7 +262,8 @@ def test_mirror_points_read_back():
 
 def test_mirror_point_missing_fails():
     lines = point_lines(synthetic_points())
-    with pytest.raises(ModelError, match=r"no operating point for \('meas', 3, 4, 9.5\)"):
+    last = GAINS[-1]
+    with pytest.raises(ModelError, match=rf"no operating point for \('meas', {last}, 4, 9.5\)"):
         mirror_points(lines[:-1])
 
 
@@ -340,7 +341,7 @@ def test_parameter_file_sets_every_variable_of_the_model(tmp_path):
     assert sorted(declared) == sorted(ORDER)
     for name in ORDER:
         assert re.search(rf"^{name}(\[\d\])*(\[\d\])? = ", text, re.M), name
-    assert len(re.findall(r"^level_step_v\[", text, re.M)) == 12
+    assert len(re.findall(r"^level_step_v\[", text, re.M)) == 3 * len(GAINS)
 
 
 def test_parameter_writer_refuses_a_missing_or_infinite_value():

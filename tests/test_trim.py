@@ -1,14 +1,28 @@
 """Trim tests on synthetic readings."""
 
+import json
+import math
+import random
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from measrail.trim import (VALID_WINDOW_V, Line, Reading, TrimError, choose_code, choose_gain,
-                           fit, frame_valid, gain_spans, parse_readings, reading_valid, residual_pct, trim,
-                           trim_at_gain)
+from measrail import trim as trim_module
+from measrail.trim import (GAINS, HIGH_MA, LEAST_COUNT, LOW_MA, VALID_WINDOW_V, Line, RawReading,
+                           Reading, TrimError, average, choose_code, choose_gain, fit,
+                           frame_valid, gain_spans, parse_record, read_record, reading_valid,
+                           residual_pct, trim, trim_at_gain)
 
 CASES = Path(__file__).parent / "cases"
+
+# Synthetic points stand for means of 16 readings
+SOURCE = "synthetic"
+COUNT = 16
+
+
+def point(gain, code, current_ma, vref_v, vmeas_v):
+    return Reading(gain, code, current_ma, vref_v, vmeas_v, count=COUNT, source=SOURCE)
 
 
 def synthetic(level_v, gain=0, slope_v_per_ma=0.017, vref_v=0.2, currents=(0.5, 9.5), bow_v=0.0):
@@ -19,7 +33,7 @@ def synthetic(level_v, gain=0, slope_v_per_ma=0.017, vref_v=0.2, currents=(0.5, 
             # Bow is a parabola that is zero at both ends of the range
             bow = bow_v * 4 * (current - 0.5) * (9.5 - current) / 81
             vmeas = level + slope_v_per_ma * (current - 0.5) + bow
-            readings.append(Reading(gain, code, current, vref_v, vmeas))
+            readings.append(point(gain, code, current, vref_v, vmeas))
     return readings
 
 
@@ -31,20 +45,29 @@ def gain_search(spans_mv, low_v=0.12, vref_v=0.2):
     """Readings at the middle code whose span at gain g is spans_mv[g]."""
     readings = []
     for gain, span in enumerate(spans_mv):
-        readings.append(Reading(gain, 4, 0.5, vref_v, low_v))
-        readings.append(Reading(gain, 4, 9.5, vref_v, low_v + span / 1e3))
+        readings.append(point(gain, 4, 0.5, vref_v, low_v))
+        readings.append(point(gain, 4, 9.5, vref_v, low_v + span / 1e3))
     return readings
 
 
+def spread(spans):
+    """Eight gain spans, with the ones given at the lowest gains and 60 mV elsewhere."""
+    return list(spans) + [60.0] * (len(GAINS) - len(spans))
+
+
+def centred_readings():
+    return read_record((CASES / "readings_centred.txt").read_text())
+
+
 def centred():
-    return trim(parse_readings((CASES / "readings_centred.txt").read_text()))
+    return trim(centred_readings())
 
 
 # Known answers
 
-def test_centred_file_gives_gain_1_code_4_and_its_line():
+def test_centred_file_gives_gain_2_code_4_and_its_line():
     result = centred()
-    assert result.gain == 1
+    assert result.gain == 2
     assert result.code == 4
     assert result.line.slope_v_per_ma == pytest.approx(0.017, rel=1e-6)
     assert result.line.intercept_v == pytest.approx(-0.0885, abs=1e-9)
@@ -79,8 +102,7 @@ def test_high_code_when_levels_sit_low():
 
 def test_stored_reference_is_the_mean_at_the_chosen_codes():
     readings = synthetic(even_levels(), gain=2)
-    readings = [Reading(r.gain, r.code, r.current_ma,
-                        0.198 if r.current_ma == 0.5 else 0.204, r.vmeas_v) for r in readings]
+    readings = [replace(r, vref_v=0.198 if r.current_ma == 0.5 else 0.204) for r in readings]
     result = trim_at_gain(readings, 2)
     assert (result.gain, result.code) == (2, 4)
     assert result.vref_v == pytest.approx(0.201, abs=1e-9)
@@ -88,14 +110,19 @@ def test_stored_reference_is_the_mean_at_the_chosen_codes():
 
 # Gain search
 
+def test_gain_trim_has_eight_codes():
+    assert list(GAINS) == list(range(8))
+
+
 def test_gain_spans_are_read_at_the_middle_code():
-    spans = gain_spans(gain_search([120, 153, 195, 250]))
-    assert spans == pytest.approx({0: 120, 1: 153, 2: 195, 3: 250})
+    spans = gain_spans(gain_search([110, 122, 136, 153, 169, 187, 207, 229]))
+    assert spans == pytest.approx({0: 110, 1: 122, 2: 136, 3: 153, 4: 169, 5: 187, 6: 207,
+                                   7: 229})
 
 
-@pytest.mark.parametrize("better, worse", [(1, 2), (2, 1)])
+@pytest.mark.parametrize("better, worse", [(1, 6), (6, 1)])
 def test_gain_pick_follows_the_spans_not_their_position(better, worse):
-    spans = [60.0] * 4
+    spans = [60.0] * 8
     spans[better] = 152.0
     spans[worse] = 160.0
     assert choose_gain(gain_search(spans)) == better
@@ -103,7 +130,7 @@ def test_gain_pick_follows_the_spans_not_their_position(better, worse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_gain_pick_does_not_depend_on_reading_order(reverse):
-    readings = gain_search([100, 140, 158, 240])
+    readings = gain_search(spread([100, 140, 158, 240]))
     if reverse:
         readings = readings[::-1]
     assert choose_gain(readings) == 2
@@ -111,13 +138,13 @@ def test_gain_pick_does_not_depend_on_reading_order(reverse):
 
 def test_gain_pick_takes_the_nearest_span_from_either_side():
     # 151 mV lies 4 mV from the target, 160 mV lies 5 mV from it
-    assert choose_gain(gain_search([151, 160, 200, 250])) == 0
-    assert choose_gain(gain_search([100, 150, 158, 250])) == 2
+    assert choose_gain(gain_search(spread([151, 160, 200, 250]))) == 0
+    assert choose_gain(gain_search(spread([100, 150, 158, 250]))) == 2
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_gain_tie_takes_the_lower_gain(reverse):
-    readings = gain_search([90, 145, 165, 230])
+    readings = gain_search(spread([90, 145, 165, 230]))
     if reverse:
         readings = readings[::-1]
     assert choose_gain(readings) == 1
@@ -130,16 +157,16 @@ def test_gain_tie_takes_the_lower_gain(reverse):
     ([90, 145, 165.2, 230], 1),
 ])
 def test_gain_tie_holds_within_a_tenth_of_a_millivolt(spans, gain):
-    assert choose_gain(gain_search(spans)) == gain
+    assert choose_gain(gain_search(spread(spans))) == gain
 
 
 def test_equal_spans_take_gain_0():
-    assert choose_gain(gain_search([150.7] * 4)) == 0
+    assert choose_gain(gain_search([150.7] * 8)) == 0
 
 
 def test_code_search_runs_at_the_chosen_gain():
     # Gain 1 favours code 2; gain 0 would favour code 6
-    readings = ([r for r in gain_search([120, 153, 195, 250]) if r.gain != 1]
+    readings = ([r for r in gain_search(spread([120, 153, 195, 250])) if r.gain != 1]
                 + synthetic(even_levels(first_v=0.10), gain=1)
                 + [r for r in synthetic(even_levels(first_v=0.06), gain=0) if r.code != 4])
     result = trim(readings)
@@ -147,7 +174,7 @@ def test_code_search_runs_at_the_chosen_gain():
 
 
 def test_falling_span_at_one_gain_fails():
-    readings = gain_search([120, -153, 195, 250])
+    readings = gain_search(spread([120, -153, 195, 250]))
     with pytest.raises(TrimError, match="gain 1, code 4: reading falls with current"):
         choose_gain(readings)
 
@@ -185,8 +212,7 @@ def test_tie_takes_the_lower_code():
 # Sign and residual
 
 def test_swapped_reference_and_measurement_fail():
-    swapped = [Reading(r.gain, r.code, r.current_ma, r.vmeas_v, r.vref_v)
-               for r in parse_readings((CASES / "readings_centred.txt").read_text())]
+    swapped = [replace(r, vref_v=r.vmeas_v, vmeas_v=r.vref_v) for r in centred_readings()]
     with pytest.raises(TrimError, match="falls with current"):
         trim(swapped)
 
@@ -263,21 +289,19 @@ def test_reading_that_is_not_a_number_is_invalid():
 # Readings that the trim refuses
 
 def test_single_reading_fails():
-    with pytest.raises(TrimError, match="no reading"):
-        trim(parse_readings((CASES / "readings_single.txt").read_text()))
+    with pytest.raises(TrimError, match="no reading at gain 0, code 4"):
+        trim(read_record((CASES / "readings_single.txt").read_text()))
 
 
 def test_missing_gain_fails():
-    readings = [r for r in parse_readings((CASES / "readings_centred.txt").read_text())
-                if r.gain != 2]
-    with pytest.raises(TrimError, match="no reading at gain 2, code 4 and 0.5 mA"):
+    readings = [r for r in centred_readings() if r.gain != 5]
+    with pytest.raises(TrimError, match="no reading at gain 5, code 4 and 0.5 mA"):
         trim(readings)
 
 
 def test_missing_code_fails():
-    readings = [r for r in parse_readings((CASES / "readings_centred.txt").read_text())
-                if r.code != 6]
-    with pytest.raises(TrimError, match="no reading at gain 1, code 6 and 0.5 mA"):
+    readings = [r for r in centred_readings() if r.code != 6]
+    with pytest.raises(TrimError, match="no reading at gain 2, code 6 and 0.5 mA"):
         trim(readings)
 
 
@@ -288,32 +312,50 @@ def test_repeated_reading_fails():
 
 
 def test_garbled_number_fails():
-    with pytest.raises(TrimError, match="line 4: V_REF '0.20O0' is not a number"):
-        parse_readings((CASES / "readings_garbled.txt").read_text())
+    with pytest.raises(TrimError, match="line 7: V_REF '0.20O0' is not a number"):
+        parse_record((CASES / "readings_garbled.txt").read_text())
 
 
 @pytest.mark.parametrize("line, message", [
-    ("1 4 0.5 0.2", "expected 5 fields"),
-    ("1 4 0.5 0.2 0.12 0.3", "expected 5 fields"),
-    ("4 0.5 0.2 0.12", "expected 5 fields"),
-    ("4 4 0.5 0.2 0.12", "gain '4' is not 0 to 3"),
-    ("0.5 4 0.5 0.2 0.12", "gain '0.5' is not 0 to 3"),
-    ("1 9 0.5 0.2 0.12", "code '9' is not 0 to 7"),
-    ("1 2.5 0.5 0.2 0.12", "code '2.5' is not 0 to 7"),
-    ("1 4 0.5 nan 0.12", "not finite"),
-    ("1 4 0.5 0.2 inf", "not finite"),
-    ("one 4 0.5 0.2 0.12", "gain 'one' is not a number"),
-    ("1 four 0.5 0.2 0.12", "code 'four' is not a number"),
+    ("point 1 4 0.5 0.2", "expected 4 fields"),
+    ("point 1 4", "expected 4 fields"),
+    ("point 8 4 0.5", "gain '8' is not 0 to 7"),
+    ("point 0.5 4 0.5", "gain '0.5' is not 0 to 7"),
+    ("point 1 9 0.5", "code '9' is not 0 to 7"),
+    ("point 1 2.5 0.5", "code '2.5' is not 0 to 7"),
+    ("point one 4 0.5", "gain 'one' is not a number"),
+    ("point 1 four 0.5", "code 'four' is not a number"),
+    ("point 1 4 nan", "current 'nan' is not finite"),
+    ("0.2", "expected 2 fields"),
+    ("0.2 0.12 0.3", "expected 2 fields"),
+    ("nan 0.12", "V_REF 'nan' is not finite"),
+    ("0.2 inf", "V_MEAS 'inf' is not finite"),
+    ("0.2 O.12", "V_MEAS 'O.12' is not a number"),
+    ("source tester", "a second source line"),
 ])
 def test_garbled_line_fails(line, message):
+    record = "source tester\npoint 1 4 0.5\n" + "0.2 0.12\n" * 16 + line + "\n"
     with pytest.raises(TrimError, match=message):
-        parse_readings(line)
+        parse_record(record)
+
+
+@pytest.mark.parametrize("record, message", [
+    ("point 1 4 0.5\n0.2 0.12\n", "names no source"),
+    ("source tester\n", "holds no readings"),
+    ("source tester\n0.2 0.12\n", "line 2: reading before the first point"),
+    ("source tester\npoint 1 4 0.5\npoint 1 4 9.5\n0.2 0.2\n", "line 2: point has no readings"),
+    ("source tester\npoint 1 4 0.5\n0.2 0.12\nsource model\n", "a second source line"),
+    ("point 1 4 0.5\nsource tester\n0.2 0.12\n", "source must come before every point"),
+    ("source\npoint 1 4 0.5\n0.2 0.12\n", "expected 2 fields"),
+])
+def test_record_without_its_parts_fails(record, message):
+    with pytest.raises(TrimError, match=message):
+        parse_record(record)
 
 
 def test_non_number_in_a_reading_fails():
     readings = synthetic(even_levels())
-    readings[3] = Reading(readings[3].gain, readings[3].code, readings[3].current_ma,
-                          float("nan"), 0.1)
+    readings[3] = replace(readings[3], vref_v=float("nan"), vmeas_v=0.1)
     with pytest.raises(TrimError, match="not a number"):
         trim_at_gain(readings, 0)
 
@@ -321,3 +363,198 @@ def test_non_number_in_a_reading_fails():
 def test_first_frame_has_no_reference_before_it_and_is_invalid():
     assert frame_valid(0.2, None, 0.2) is False
     assert frame_valid(0.2, 0.2, 0.2) is True
+
+
+# Averaged points
+
+def test_record_points_are_the_means_of_their_readings():
+    readings = read_record("source tester\npoint 3 5 9.5\n"
+                           + "".join(f"0.{200 + k} 0.{250 + 2 * k}\n" for k in range(16)))
+    assert len(readings) == 1
+    only = readings[0]
+    assert (only.gain, only.code, only.current_ma) == (3, 5, 9.5)
+    assert (only.count, only.source) == (16, "tester")
+    assert only.vref_v == pytest.approx(0.2075, abs=1e-12)
+    assert only.vmeas_v == pytest.approx(0.265, abs=1e-12)
+
+
+def test_centred_record_holds_sixteen_readings_at_every_point():
+    readings = centred_readings()
+    assert len(readings) == 30
+    assert {r.count for r in readings} == {16}
+    assert {r.source for r in readings} == {"synthetic"}
+
+
+def test_average_groups_raw_readings_by_their_point():
+    raw = [RawReading(1, 4, current, 0.2 + 0.001 * k, 0.1 + current / 100 + 0.002 * k)
+           for k in range(16) for current in (LOW_MA, HIGH_MA)]
+    points = {r.current_ma: r for r in average(raw, "tester")}
+    assert points[LOW_MA].vmeas_v == pytest.approx(0.105 + 0.015, abs=1e-12)
+    assert points[HIGH_MA].vmeas_v == pytest.approx(0.195 + 0.015, abs=1e-12)
+    assert points[HIGH_MA].vref_v == pytest.approx(0.2075, abs=1e-12)
+
+
+def test_point_of_fifteen_readings_is_refused():
+    with pytest.raises(TrimError, match="gain 2, code 4 and 9.5 mA: 15 readings from tester, "
+                                        "a trim point needs at least 16"):
+        read_record((CASES / "readings_fifteen.txt").read_text())
+
+
+def test_repeated_point_is_refused():
+    with pytest.raises(TrimError, match="line 37: point at gain 2, code 4 and 0.5 mA repeats "
+                                        "the point on line 3"):
+        read_record((CASES / "readings_repeated.txt").read_text())
+
+
+def test_reading_that_is_not_a_number_is_refused():
+    with pytest.raises(TrimError, match="line 9: V_MEAS 'nan' is not finite"):
+        read_record((CASES / "readings_nan.txt").read_text())
+
+
+def test_raw_reading_that_is_not_a_number_is_refused():
+    raw = [RawReading(1, 4, 0.5, 0.2, 0.12)] * 15 + [RawReading(1, 4, 0.5, 0.2, math.nan)]
+    with pytest.raises(TrimError, match="not a number"):
+        average(raw, "tester")
+
+
+@pytest.mark.parametrize("count, source, allowed", [
+    (1, "ngspice", True), (16, "ngspice", True),
+    (16, "model", True), (64, "tester", True),
+    (15, "model", False), (1, "model", False), (4, "tester", False),
+])
+def test_only_ngspice_may_enter_fewer_than_sixteen_readings(count, source, allowed):
+    assert LEAST_COUNT == 16
+    if allowed:
+        assert Reading(1, 4, 0.5, 0.2, 0.12, count=count, source=source).count == count
+    else:
+        with pytest.raises(TrimError, match=f"gain 1, code 4 and 0.5 mA: {count} readings? "
+                                            f"from {source}"):
+            Reading(1, 4, 0.5, 0.2, 0.12, count=count, source=source)
+
+
+@pytest.mark.parametrize("count, source, message", [
+    (0, "ngspice", "count 0 is not a whole number"),
+    (16.0, "tester", "count 16.0 is not a whole number"),
+    (True, "ngspice", "count True is not a whole number"),
+    (16, "", "source '' is not one word"),
+    (16, "two words", "source 'two words' is not one word"),
+])
+def test_count_and_source_must_be_given_properly(count, source, message):
+    with pytest.raises(TrimError, match=message):
+        Reading(1, 4, 0.5, 0.2, 0.12, count=count, source=source)
+
+
+def test_reading_has_no_default_count_or_source():
+    with pytest.raises(TypeError):
+        Reading(1, 4, 0.5, 0.2, 0.12)
+
+
+# Averaging against noise
+
+SIGMA_V = 0.0008
+TRIALS = 300
+SLOPE_V_PER_MA = 0.017
+INTERCEPT_V = 0.12 - 0.2 - SLOPE_V_PER_MA * LOW_MA
+
+# The rms error over 300 trials scatters by about 4 percent, so 15 percent is
+# near four times its spread and still catches a factor of the square root of 2.
+LINE_TOLERANCE = 0.15
+
+
+def single_reading_sigmas():
+    """Line errors of one reading per point, with SIGMA_V on V_REF and on V_MEAS alone."""
+    difference = math.sqrt(2) * SIGMA_V
+    reach = LOW_MA / (HIGH_MA - LOW_MA)
+    slope = math.sqrt(2) * difference / (HIGH_MA - LOW_MA)
+    intercept = difference * math.hypot(1 + reach, reach)
+    return slope, intercept
+
+
+def noisy_line(count, generator):
+    raw = []
+    for current in (LOW_MA, HIGH_MA):
+        vmeas = 0.12 + SLOPE_V_PER_MA * (current - LOW_MA)
+        for _ in range(count):
+            raw.append(RawReading(0, 4, current, 0.2 + generator.gauss(0, SIGMA_V),
+                                  vmeas + generator.gauss(0, SIGMA_V)))
+    return fit(average(raw, "tester"), 0, 4)
+
+
+@pytest.mark.parametrize("count", [16, 64, 256])
+def test_line_error_falls_as_one_over_the_root_of_the_count(count):
+    generator = random.Random(2024 + count)
+    slope_errors = []
+    intercept_errors = []
+    for _ in range(TRIALS):
+        line = noisy_line(count, generator)
+        slope_errors.append(line.slope_v_per_ma - SLOPE_V_PER_MA)
+        intercept_errors.append(line.intercept_v - INTERCEPT_V)
+    slope_rms = math.sqrt(sum(e * e for e in slope_errors) / TRIALS)
+    intercept_rms = math.sqrt(sum(e * e for e in intercept_errors) / TRIALS)
+
+    slope_sigma, intercept_sigma = (sigma / math.sqrt(count) for sigma in single_reading_sigmas())
+    print(f"{count} readings: slope error {slope_rms * 1e6:.3f} uV/mA rms against "
+          f"{slope_sigma * 1e6:.3f}, intercept error {intercept_rms * 1e6:.2f} uV rms "
+          f"against {intercept_sigma * 1e6:.2f}")
+    assert slope_rms == pytest.approx(slope_sigma, rel=LINE_TOLERANCE)
+    assert intercept_rms == pytest.approx(intercept_sigma, rel=LINE_TOLERANCE)
+
+
+@pytest.mark.parametrize("count", [1, 4, 15])
+def test_noisy_source_with_too_few_readings_gets_no_line(count):
+    with pytest.raises(TrimError, match=f"{count} readings? from tester"):
+        noisy_line(count, random.Random(1))
+
+
+# Trim command
+
+def run_command(record, out, capsys):
+    status = trim_module.command([str(record), "--out", str(out)])
+    return status, capsys.readouterr()
+
+
+def test_command_writes_the_trim_of_a_record(tmp_path, capsys):
+    out = tmp_path / "trim.json"
+    status, printed = run_command(CASES / "readings_centred.txt", out, capsys)
+    assert status == 0
+    assert "30 points from synthetic, 16 to 16 readings each" in printed.out
+    written = json.loads(out.read_text())
+    assert (written["gain"], written["code"]) == (2, 4)
+    assert written["source"] == "synthetic"
+    assert written["least_count"] == 16
+    assert written["slope_v_per_ma"] == pytest.approx(0.017, rel=1e-6)
+    assert written["intercept_v"] == pytest.approx(-0.0885, abs=1e-9)
+    assert written["vref_v"] == pytest.approx(0.2, abs=1e-9)
+    assert written["span_mv"] == pytest.approx(153.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("readings_fifteen.txt", "15 readings from tester"),
+    ("readings_repeated.txt", "repeats the point on line 3"),
+    ("readings_nan.txt", "V_MEAS 'nan' is not finite"),
+    ("readings_garbled.txt", "V_REF '0.20O0' is not a number"),
+    ("readings_single.txt", "no reading at gain 0, code 4"),
+    ("readings_missing.txt", "cannot read"),
+])
+def test_command_writes_nothing_for_a_refused_record(case, message, tmp_path, capsys):
+    out = tmp_path / "trim.json"
+    status, printed = run_command(CASES / case, out, capsys)
+    assert status == 1
+    assert message in printed.err
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_refuses_a_whole_record_with_one_short_point(tmp_path, capsys):
+    lines = (CASES / "readings_centred.txt").read_text().splitlines()
+
+    # Drop the last reading of the point at gain 2, code 6 and 9.5 mA
+    start = lines.index("point 2 6 9.5")
+    del lines[start + 16]
+    record = tmp_path / "short.txt"
+    record.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "trim.json"
+    status, printed = run_command(record, out, capsys)
+    assert status == 1
+    assert "gain 2, code 6 and 9.5 mA: 15 readings from synthetic" in printed.err
+    assert not out.exists()
