@@ -12,7 +12,7 @@ from pathlib import Path
 
 from measrail import spice
 from measrail.bench_model import TRIM, TRIM_ORDER, ModelError, compile_model, run_model
-from measrail.trim import HIGH_MA, LOW_MA, Line, Trim, TrimError
+from measrail.trim import HIGH_MA, INVALID, LOW_MA, OUT_OF_RANGE, Line, Trim, TrimError
 
 BENCH = spice.ROOT / "rtl/bench/measrail_record_tb.sv"
 FRAME_NS = 2000.0
@@ -148,6 +148,7 @@ class Summary:
     worst_pct: float
     worst_frame: int
     invalid_frames: list
+    out_of_range_frames: list
     valid_with_rail_off: int
     errors_pct: list
 
@@ -159,13 +160,17 @@ def summarise(found, trim):
     """
     errors = []
     invalid = []
+    out_of_range = []
     valid_with_rail_off = 0
     previous_vref_v = None
     for sample in found:
         result = trim.convert(sample.vref_v, sample.vmeas_v, previous_vref_v)
         previous_vref_v = sample.vref_v
-        if not result.valid:
+        if result.status == INVALID:
             invalid.append(sample.frame)
+            continue
+        if result.status == OUT_OF_RANGE:
+            out_of_range.append(sample.frame)
             continue
         if not sample.rail_on:
             valid_with_rail_off += 1
@@ -177,7 +182,8 @@ def summarise(found, trim):
     worst, worst_frame = max(errors, key=lambda item: abs(item[0]))
     return Summary(readings=len(found), valid=len(errors), mean_pct=statistics.fmean(values),
                    sigma_pct=statistics.pstdev(values), worst_pct=worst, worst_frame=worst_frame,
-                   invalid_frames=invalid, valid_with_rail_off=valid_with_rail_off,
+                   invalid_frames=invalid, out_of_range_frames=out_of_range,
+                   valid_with_rail_off=valid_with_rail_off,
                    errors_pct=values)
 
 
@@ -244,6 +250,7 @@ def main(arguments=None):
     summary = summarise(found, trim)
     expected = expected_invalid(found)
     unexpected = [frame for frame in summary.invalid_frames if frame not in expected]
+    misflagged = [frame for frame in summary.out_of_range_frames if frame not in expected]
 
     # Keep each valid reading's error for the datasheet
     errors = folder / "errors.txt"
@@ -259,10 +266,14 @@ def main(arguments=None):
     print(f"error_sigma_pct = {summary.sigma_pct:.4f}")
     print(f"error_worst_pct = {summary.worst_pct:.4f} (frame {summary.worst_frame})")
     print(f"invalid = {len(summary.invalid_frames)} (frames {stretches(summary.invalid_frames)})")
+    out_of_range = summary.out_of_range_frames
+    print(f"out_of_range = {len(out_of_range)}"
+          + (f" (frames {stretches(out_of_range)})" if out_of_range else ""))
     print(f"rail off in frames {stretches(off)}; the first frame has no V_REF before it")
     print(f"invalid_unexpected = {len(unexpected)}")
+    print(f"out_of_range_unexpected = {len(misflagged)}")
     print(f"valid_with_rail_off = {summary.valid_with_rail_off}")
-    return 1 if unexpected or summary.valid_with_rail_off else 0
+    return 1 if unexpected or misflagged or summary.valid_with_rail_off else 0
 
 
 def command():

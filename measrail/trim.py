@@ -24,6 +24,16 @@ VALID_WINDOW_V = 0.020
 LEAST_COUNT = 16
 NOISELESS_SOURCE = "ngspice"
 
+# Readings more than 5 percent of span outside 0.5 to 9.5 mA are out of range
+RANGE_MARGIN = 0.05
+RANGE_LOW_MA = LOW_MA - RANGE_MARGIN * (HIGH_MA - LOW_MA)
+RANGE_HIGH_MA = HIGH_MA + RANGE_MARGIN * (HIGH_MA - LOW_MA)
+
+# Conversion results
+VALID = "valid"
+INVALID = "invalid"
+OUT_OF_RANGE = "out_of_range"
+
 # Spans whose distances to the target differ by less than 0.1 mV tie. That is
 # far below the reading's noise of about 0.65 mV rms and above the few uV that a
 # transient's first frame leaves, so numerical noise cannot pick G.
@@ -85,9 +95,13 @@ class Line:
 
 @dataclass(frozen=True)
 class Conversion:
-    """A converted reading, whose current_ma is None when the reading is invalid."""
-    valid: bool
+    """A converted reading, whose current_ma is None unless its status is valid."""
+    status: str
     current_ma: float | None
+
+    @property
+    def valid(self):
+        return self.status == VALID
 
 
 def reading_valid(vref_v, stored_vref_v):
@@ -119,16 +133,20 @@ class Trim:
     room_v: float
 
     def convert(self, vref_v, vmeas_v, previous_vref_v):
-        """Current of one reading, or an invalid result that carries no current.
+        """Current of one reading, or a flag that carries no current.
 
         A monitored rail that is off or ramping holds both values near 0 V, and
         their zero difference would convert to a plausible current, so such a
-        reading is flagged and never converted.
+        reading is flagged invalid. A reading more than 5 percent of span outside
+        the trimmed range is flagged out of range, because the line is only
+        known inside it and a load far above it clips V_S and the buffer.
         """
-        valid = frame_valid(vref_v, previous_vref_v, self.vref_v) and math.isfinite(vmeas_v)
-        if not valid:
-            return Conversion(valid=False, current_ma=None)
-        return Conversion(valid=True, current_ma=self.line.current(vmeas_v - vref_v))
+        if not (frame_valid(vref_v, previous_vref_v, self.vref_v) and math.isfinite(vmeas_v)):
+            return Conversion(INVALID, None)
+        current_ma = self.line.current(vmeas_v - vref_v)
+        if not RANGE_LOW_MA <= current_ma <= RANGE_HIGH_MA:
+            return Conversion(OUT_OF_RANGE, None)
+        return Conversion(VALID, current_ma)
 
 
 # Reading records

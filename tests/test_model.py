@@ -511,6 +511,39 @@ def test_record_samples_and_summary():
     assert record.stretches([1, 4, 5, 6, 9]) == "1, 4-6, 9"
 
 
+def test_record_counts_out_of_range_apart_from_invalid():
+    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
+                low_v=math.nan, high_v=math.nan, room_v=math.nan)
+
+    def line(frame, current, reading_ma):
+        return f"reading {frame} {current} 1 0.2 {0.2 + 0.016 * reading_ma - 0.08:.9f}"
+    lines = [line(1, 5.0, 5.0), line(2, 12.0, 12.0), line(3, 5.0, 5.0), line(4, 0.5, 0.0),
+             line(5, 30.0, 21.24), line(6, 2.0, 2.0)]
+    summary = record.summarise(record.samples(lines, 6), trim)
+    assert summary.invalid_frames == [1]
+    assert summary.out_of_range_frames == [2, 4, 5]
+    assert summary.valid == 2
+    assert summary.worst_pct == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_record_worst_follows_the_errors_not_their_frames(order):
+    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
+                low_v=math.nan, high_v=math.nan, room_v=math.nan)
+
+    # The larger error of 0.18 mA sits in frame order[0], the smaller of 0.09 mA in order[1]
+    errors = {order[0]: 0.18, order[1]: -0.09}
+    lines = []
+    for frame in range(1, 5):
+        reading = 5.0 + errors.get(frame, 0.0)
+        lines.append(f"reading {frame} 5.0 1 0.2 {0.2 + 0.016 * reading - 0.08:.9f}")
+    lines.append(f"reading 5 20.0 1 0.2 {0.2 + 0.016 * 20.0 - 0.08:.9f}")
+    summary = record.summarise(record.samples(lines, 5), trim)
+    assert summary.out_of_range_frames == [5]
+    assert summary.worst_frame == order[0]
+    assert summary.worst_pct == pytest.approx(2.0, abs=1e-6)
+
+
 def test_record_garbled_or_missing_sample_fails():
     with pytest.raises(ModelError, match="expected 2 readings"):
         record.samples(["reading 1 5.0 1 0.2 0.0"], 2)

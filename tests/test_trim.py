@@ -9,10 +9,11 @@ from pathlib import Path
 import pytest
 
 from measrail import trim as trim_module
-from measrail.trim import (GAINS, HIGH_MA, LEAST_COUNT, LOW_MA, VALID_WINDOW_V, Line, RawReading,
-                           Reading, TrimError, average, choose_code, choose_gain, fit,
-                           frame_valid, gain_spans, parse_record, read_record, reading_valid,
-                           residual_pct, trim, trim_at_gain)
+from measrail.trim import (GAINS, HIGH_MA, INVALID, LEAST_COUNT, LOW_MA, OUT_OF_RANGE, RANGE_HIGH_MA,
+                           RANGE_LOW_MA, VALID, VALID_WINDOW_V, Line, RawReading, Reading,
+                           TrimError, average, choose_code, choose_gain, fit, frame_valid,
+                           gain_spans, parse_record, read_record, reading_valid, residual_pct,
+                           trim, trim_at_gain)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -266,6 +267,7 @@ def test_rail_that_is_off_is_flagged_and_never_converted(monkeypatch):
 
     for vref, vmeas in ((0.0, 0.0), (0.002, 0.001), (0.15, 0.14)):
         converted = result.convert(vref, vmeas, vref)
+        assert converted.status == INVALID
         assert not converted.valid
         assert converted.current_ma is None
 
@@ -284,6 +286,45 @@ def test_reading_that_is_not_a_number_is_invalid():
     converted = centred().convert(0.2, float("nan"), 0.2)
     assert not converted.valid
     assert converted.current_ma is None
+
+
+# Range flags
+
+def vmeas_at(current_ma):
+    """V_MEAS of the centred monitor at a current, with V_REF at 0.2 V."""
+    return 0.12 + 0.017 * (current_ma - 0.5)
+
+
+def test_range_reaches_five_percent_of_span_past_each_end():
+    assert RANGE_LOW_MA == pytest.approx(0.05)
+    assert RANGE_HIGH_MA == pytest.approx(9.95)
+
+
+@pytest.mark.parametrize("current, status", [
+    (9.5, VALID), (9.94, VALID), (9.96, OUT_OF_RANGE), (12.0, OUT_OF_RANGE),
+    (21.24, OUT_OF_RANGE), (0.5, VALID), (0.06, VALID), (0.04, OUT_OF_RANGE),
+    (0.0, OUT_OF_RANGE), (-3.0, OUT_OF_RANGE),
+])
+def test_reading_outside_the_trimmed_range_is_flagged(current, status):
+    converted = centred().convert(0.2, vmeas_at(current), 0.2)
+    assert converted.status == status
+    assert converted.valid is (status == VALID)
+    if status == VALID:
+        assert converted.current_ma == pytest.approx(current, abs=1e-9)
+    else:
+        assert converted.current_ma is None
+
+
+def test_out_of_range_stays_distinct_from_invalid():
+    result = centred()
+
+    # A rail that is off is invalid, whatever its difference converts to
+    assert result.convert(0.012, 0.012, 0.012).status == INVALID
+    assert result.convert(0.012, vmeas_at(30.0), 0.012).status == INVALID
+
+    # A good reference with a reading far above the range is out of range
+    assert result.convert(0.2, vmeas_at(30.0), 0.2).status == OUT_OF_RANGE
+    assert result.convert(0.2, vmeas_at(5.0), 0.2).status == VALID
 
 
 # Readings that the trim refuses
