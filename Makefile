@@ -49,6 +49,13 @@ crossings: rtl
 rail: rtl
 	signoff sim runs/crossings.toml rail --corner $(CORNER)
 
+# Sweep the load to 40 mA at the trimmed codes for the linear limit, outside CI
+.PHONY: linear-limit
+linear-limit: rtl
+	for corner in slow_cold fast_hot; do \
+	  signoff sim runs/crossings.toml linear_limit --corner $$corner --samples 0 || exit 1; \
+	done
+
 # Run the model over a long processor-current record, outside CI
 # PARAMETERS names the folder of measrail_parameters.svh and measrail_trim.svh.
 PARAMETERS ?= rtl/bench/typical

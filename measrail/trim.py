@@ -29,6 +29,12 @@ RANGE_MARGIN = 0.05
 RANGE_LOW_MA = LOW_MA - RANGE_MARGIN * (HIGH_MA - LOW_MA)
 RANGE_HIGH_MA = HIGH_MA + RANGE_MARGIN * (HIGH_MA - LOW_MA)
 
+# V_MEAS past 0.308 V leaves the line through the trim's ends by more than 1
+# percent of span. The linear_limit bench of the crossing configuration found
+# 0.3084 V at fast_hot and 0.3120 V at slow_cold on operating points, both at
+# about 11.2 mA, where MP3's curvature rather than a clip sets the departure.
+LINEAR_LIMIT_V = 0.308
+
 # Conversion results
 VALID = "valid"
 INVALID = "invalid"
@@ -138,13 +144,14 @@ class Trim:
         A monitored rail that is off or ramping holds both values near 0 V, and
         their zero difference would convert to a plausible current, so such a
         reading is flagged invalid. A reading more than 5 percent of span outside
-        the trimmed range is flagged out of range, because the line is only
-        known inside it and a load far above it clips V_S and the buffer.
+        the trimmed range, or with V_MEAS past LINEAR_LIMIT_V, is flagged out of
+        range, because the line is only known inside it and a load far above it
+        clips V_S and the buffer.
         """
         if not (frame_valid(vref_v, previous_vref_v, self.vref_v) and math.isfinite(vmeas_v)):
             return Conversion(INVALID, None)
         current_ma = self.line.current(vmeas_v - vref_v)
-        if not RANGE_LOW_MA <= current_ma <= RANGE_HIGH_MA:
+        if vmeas_v > LINEAR_LIMIT_V or not RANGE_LOW_MA <= current_ma <= RANGE_HIGH_MA:
             return Conversion(OUT_OF_RANGE, None)
         return Conversion(VALID, current_ma)
 

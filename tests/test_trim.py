@@ -9,9 +9,9 @@ from pathlib import Path
 import pytest
 
 from measrail import trim as trim_module
-from measrail.trim import (GAINS, HIGH_MA, INVALID, LEAST_COUNT, LOW_MA, OUT_OF_RANGE, RANGE_HIGH_MA,
-                           RANGE_LOW_MA, VALID, VALID_WINDOW_V, Line, RawReading, Reading,
-                           TrimError, average, choose_code, choose_gain, fit, frame_valid,
+from measrail.trim import (GAINS, HIGH_MA, INVALID, LEAST_COUNT, LINEAR_LIMIT_V, LOW_MA,
+                           OUT_OF_RANGE, RANGE_HIGH_MA, RANGE_LOW_MA, VALID, VALID_WINDOW_V, Line,
+                           RawReading, Reading, TrimError, average, choose_code, choose_gain, fit, frame_valid,
                            gain_spans, parse_record, read_record, reading_valid, residual_pct,
                            trim, trim_at_gain)
 
@@ -313,6 +313,32 @@ def test_reading_outside_the_trimmed_range_is_flagged(current, status):
         assert converted.current_ma == pytest.approx(current, abs=1e-9)
     else:
         assert converted.current_ma is None
+
+
+def test_linear_limit_lies_above_the_trimmed_range_of_both_corners():
+    # V_MEAS at 9.95 mA at the chosen codes: 0.2860 V at slow_cold, 0.2868 V at fast_hot
+    assert 0.2868 < LINEAR_LIMIT_V < 0.3084
+
+
+@pytest.mark.parametrize("vmeas_v, status", [
+    (LINEAR_LIMIT_V + 0.0005, OUT_OF_RANGE), (LINEAR_LIMIT_V - 0.0005, VALID),
+])
+def test_reading_past_the_linear_limit_is_flagged(vmeas_v, status):
+    # A stored V_REF of 0.2445 V puts 9 mA at 0.309 V, so the current alone lies in range
+    result = replace(centred(), vref_v=0.2445)
+    converted = result.convert(0.2445, vmeas_v, 0.2445)
+    assert 8.8 < result.line.current(vmeas_v - 0.2445) < 9.1
+    assert converted.status == status
+    assert (converted.current_ma is None) is (status != VALID)
+
+
+@pytest.mark.parametrize("first, second", [((12.0, OUT_OF_RANGE), (9.0, VALID)),
+                                           ((9.0, VALID), (12.0, OUT_OF_RANGE))])
+def test_flags_follow_each_reading_not_the_one_before(first, second):
+    result = centred()
+    statuses = [result.convert(0.2, vmeas_at(current), 0.2).status
+                for current, _ in (first, second)]
+    assert statuses == [first[1], second[1]]
 
 
 def test_out_of_range_stays_distinct_from_invalid():
