@@ -52,7 +52,29 @@ TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be shor
 
 ## Trim
 
-The trim forces 0.5 and 9.5 mA. It reads V_MEAS at every G with K at code 4 and picks the G whose span lies nearest 155 mV, then reads all eight K codes at that G and picks the code that leaves the most room inside 0.1 to 0.3 V. It fits the line of V_MEAS - V_REF against current through the two points and stores V_REF. A reading converts to a current only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored value. A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged. The trim is `measrail/trim.py`, and `tests/test_trim.py` holds its tests with synthetic readings.
+The trim forces 0.5 and 9.5 mA. It reads V_MEAS at every G with K at code 4 and picks the G whose span lies nearest 155 mV, then reads all eight K codes at that G and picks the code that leaves the most room inside 0.1 to 0.3 V. It fits the line of V_MEAS - V_REF against current through the two points and stores V_REF. The trim is `measrail/trim.py`, and `tests/test_trim.py` holds its tests with synthetic readings.
+
+Each point that the trim reads (one G, one K and one current) is the mean of 16 readings, and the trim refuses a point with fewer. A point carries its count and its source. The ngspice benches enter one reading per point with the source `ngspice`, because ngspice's devices make no noise, and no other source may enter fewer than 16.
+
+To trim from a record of raw readings, run `python3 -m measrail.trim RECORD --out TRIM.json`. It averages each point, trims, and writes the chosen codes, the line, the stored V_REF, the span and the held values' extremes as JSON. When it refuses the record it exits with status 1 and writes nothing. A record is plain text, and `#` starts a comment:
+
+| Line | Meaning |
+|---|---|
+| `source NAME` | the source of every reading, given once before the first point |
+| `point G K CURRENT_MA` | opens the point at gain code G, position code K and the forced current |
+| `VREF_V VMEAS_V` | one raw reading of the open point |
+
+A record is refused when it names no source or two, holds a reading before the first point, a point with no readings, a point that repeats an earlier one, a field that is not a finite number, or a point of fewer than 16 readings from any source but `ngspice`.
+
+Each reading converts to one of three results:
+
+| Status | Condition | Current |
+|---|---|---|
+| `valid` | its own V_REF and the V_REF of the frame before lie within 20 mV of the stored value, and the reading is in range | converted |
+| `invalid` | either V_REF lies outside that window, or V_MEAS is not a number | none |
+| `out_of_range` | a valid reading that converts to more than 5 percent of span outside the trimmed range (below 0.05 mA or above 9.95 mA), or whose V_MEAS lies above the linear limit of 0.308 V | none |
+
+A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged invalid. A load far above the range clips V_S and the buffer and would otherwise convert to a wrong current that looks plausible. The linear limit is where V_MEAS leaves the trimmed line by 1 percent of span on operating points at slow_cold and fast_hot, found by `make linear-limit` and recorded in `runs/linear-limit.md`.
 
 ## Model, sequencer and flow
 
@@ -137,7 +159,7 @@ bash scripts/setup && make test
 
 `make chain CORNER=slow_cold` runs another corner. `make layout` draws the front end and the buffer into `build/layout/`, and `make pictures` renders their pictures. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off of the macro. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` run DRC, LVS, extraction and the row of each drawn cell.
 
-Outside CI, `make record` runs the model over the long synthetic record, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/`, `make bench-parameters` remakes the typical corner's model parameters in `rtl/bench/typical/`, and `make datasheet` redraws the datasheet's plots and tables from the last whole sign-off run and record. The datasheet is `doc/datasheet.md`.
+Outside CI, `make record` runs the model over the long synthetic record, `make linear-limit` sweeps the load to 40 mA at slow_cold and fast_hot, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/`, `make bench-parameters` remakes the typical corner's model parameters in `rtl/bench/typical/`, and `make datasheet` redraws the datasheet's plots and tables from the last whole sign-off run and record. The datasheet is `doc/datasheet.md`.
 
 ## Repository
 
@@ -148,11 +170,11 @@ Outside CI, `make record` runs the model over the long synthetic record, `make f
 | `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | ngspice decks, the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `model`, `logic`, `flow` and `rail`, the record and the datasheet script |
+| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `model`, `logic`, `flow`, `rail` and `linear_limit`, the record and the datasheet script |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
 | `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
-| `runs/` | the crossing corners and the records of the crossing runs, the long synthetic record and the release runs |
+| `runs/` | the crossing corners and the records of the crossing runs, the linear limit, the long synthetic record and the release runs |
 
 ## Continuous integration
 

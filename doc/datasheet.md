@@ -73,7 +73,9 @@ You trim each part once, at 27 C, with the load forced to 0.5 mA and then 9.5 mA
 2. At that G, read all eight K codes at both currents. Choose the code whose held values leave the most room inside 0.1 to 0.3 V, and the lower code on a tie.
 3. Fit the line of V_MEAS - V_REF against current through the two points at the chosen codes, and store its slope, its intercept and V_REF (the mean of the two V_REF readings).
 
-The trim is `measrail/trim.py`. It reads records of the form `gain code current_ma vref_v vmeas_v`, one reading a line, and refuses a missing code, a repeated reading and a garbled line.
+Read every point (one G, one K and one current) 16 times and take the mean. The trim refuses a point with fewer readings, because one reading scatters by 0.68 to 0.85 mV rms and a line through single readings would carry that into every later reading of the part. Only the noiseless ngspice benches enter one reading per point.
+
+The trim is `measrail/trim.py`. `python3 -m measrail.trim RECORD --out TRIM.json` averages a record of raw readings, trims it and writes the result. A record names its source on a line `source NAME`, opens each point with `point G K CURRENT_MA`, and lists that point's readings below it, one `VREF_V VMEAS_V` a line. The trim refuses a point with fewer than 16 readings, a repeated point, a missing code, a value that is not a number and a garbled line, and then writes nothing.
 
 ## Converting a reading
 
@@ -83,7 +85,9 @@ A reading converts to a current as
 I = (V_MEAS - V_REF - intercept) / slope
 ```
 
-A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. Discard an invalid reading. `Trim.convert` in `measrail/trim.py` applies the check and returns no current for an invalid reading.
+A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. Discard an invalid reading.
+
+A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.308 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
 
 ## Electrical characteristics
 
