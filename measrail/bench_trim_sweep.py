@@ -6,8 +6,8 @@ from pathlib import Path
 
 from measrail import spice
 from measrail.bench_trim_dc import BODY, FILES, check_same_circuit
-from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, Reading, TrimError,
-                           choose_gain, trim_at_gain)
+from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, NOISELESS_SOURCE, Reading,
+                           TrimError, choose_gain, trim_at_gain)
 
 # The shunt inside the rail network, which the DC sweeps step
 SHUNT = "r.xrail.xsegment.rsegment"
@@ -106,7 +106,10 @@ def simulate(plan, vdd, name):
 
 
 def gain_search(resistances, vdd):
-    """V_REF and V_MEAS at the middle code for every G, at every resistance."""
+    """V_REF and V_MEAS at the middle code for every G, at every resistance.
+
+    Operating points carry no noise, so each point is one reading from ngspice.
+    """
     plan = []
     for gain in GAINS:
         plan.append((f"gain_ref_{gain}", gain, MIDDLE_CODE, "ref", resistances))
@@ -118,7 +121,8 @@ def gain_search(resistances, vdd):
             for current in (LOW_MA, HIGH_MA):
                 readings[index].append(Reading(gain, MIDDLE_CODE, current,
                                                values[f"gain_ref_{gain}"][(index, current)],
-                                               values[f"gain_meas_{gain}"][(index, current)]))
+                                               values[f"gain_meas_{gain}"][(index, current)],
+                                               count=1, source=NOISELESS_SOURCE))
     return readings
 
 
@@ -144,7 +148,8 @@ def code_search(chosen, resistances, vdd):
         for position, index in enumerate(indices):
             readings[index] = [
                 Reading(gain, code, current, values[f"code_ref_{gain}"][(position, current)],
-                        values[f"code_meas_{gain}_{code}"][(position, current)])
+                        values[f"code_meas_{gain}_{code}"][(position, current)],
+                        count=1, source=NOISELESS_SOURCE)
                 for code in CODES for current in (LOW_MA, HIGH_MA)]
     return readings
 
