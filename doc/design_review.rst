@@ -1,7 +1,7 @@
 measrail design review
 ======================
 
-The plan was reviewed before design work by reviewers who had taken no part in it and who read only the specification and the plan. An addendum to that review added four cases, labelled A to D. A second review, of the gain trim, the split supplies and the drawn cells, added findings 11 to 19. Each finding below was worked from the plan's numbers, and the table gives the fix that the design carries and the bench or test that covers it. Figures quoted here come from schematic runs of ``signoff sim signoff/measrail.toml BENCH --corner CORNER``.
+The plan was reviewed before design work by reviewers who had taken no part in it and who read only the specification and the plan. An addendum to that review added four cases, labelled A to D. A second review, of the gain trim, the split supplies and the drawn cells, added findings 11 to 19. A third review of the signed-off design, run between and beyond its corners, added findings 20 to 24, and a review of the revised plan with three gain bits, the averaged trim, the temperature mode and power-down added findings 25 to 29. Each finding below was worked from the plan's numbers, and the table gives the fix that the design carries and the bench or test that covers it. Figures quoted here come from schematic runs of ``signoff sim signoff/measrail.toml BENCH --corner CORNER``.
 
 Findings
 --------
@@ -68,8 +68,8 @@ Findings
    * - A
      - Only the leaf blocks of the core would carry layouts. A swap or short between blocks in the assembled core, and the coupling of EN and SEL wires onto the hold nodes, would escape every row.
      - serious
-     - The assembled core from mirror to buffer becomes a drawn block with its own DRC, LVS and extraction, and the chain, trim and step decks use its extracted netlist.
-     - LVS and extraction of front_end in ``signoff/front_end.toml``. The chain, trim, trim_dc, step and model benches simulate the extracted front_end and buffer.
+     - Only front_end (sense mirror, both holds and the mux) and buffer are drawn, each with its own DRC, LVS and extraction. The bias is a schematic, and the top level joins bias, front_end and buffer by schematic with estimated wire loads, so a swap or short between those three blocks still escapes every row. The drawn macro top is planned (finding 24) and not built yet.
+     - LVS and extraction of front_end in ``signoff/front_end.toml`` and of buffer in ``signoff/buffer.toml``. The chain, trim, trim_dc, trim_sweep, step and model benches simulate the extracted front_end and buffer.
    * - B
      - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical).
      - serious
@@ -103,7 +103,7 @@ The second review read the changed plan and the netlists as built, after the fir
    * - 11
      - The span leaves its row where sheet resistance and temperature add up (107.7 mV low and cold, 201.4 mV high and hot, 108.2 mV at cold_low_shunt), and K moves only the position.
      - fatal
-     - Gain trim G[1:0] switches an R_L segment, the matching MPX fingers and an MP3 finger together, so V_REF stays near 0.2 V while R_L steps through 0.67, 0.92, 1.19 and 1.47 of its old value.
+     - Gain trim G switches an R_L segment, the matching MPX fingers and an MP3 finger together, so V_REF stays near 0.2 V while R_L steps. It had two bits at first and has three since finding 20.
      - ``trim.span_mv`` at the five corners, ``trim_dc.span_mv``, ``low_v`` and ``high_v`` with 8 mismatch samples at the five corners.
    * - 12
      - The held V_REF moved 3.66 mV over the load step at hot_high_shunt.
@@ -123,8 +123,8 @@ The second review read the changed plan and the netlists as built, after the fir
    * - 15
      - Two G bits in steps of 1.2 cannot cover 0.77 to 1.43 times.
      - minor
-     - The steps are unequal (1.38, 1.29 and 1.24 times), placed from the five corners' untrimmed spans, so that each corner lands near 155 mV.
-     - Span rows at the five corners.
+     - The first design's steps were unequal (1.44, 1.32 and 1.24 times with the MP3 finger), placed from the five corners' untrimmed spans. That left a tie between the corners (finding 20), and G now has three bits in steps of 1.13 to 1.14 times.
+     - Span rows at the five corners, and the trim sweep's rows between them.
    * - 16
      - A finger switch in the tap domain with its gate on VDDA is not off with VDDA at 1.08 V under a rail at 1.32 V.
      - serious
@@ -146,6 +146,71 @@ The second review read the changed plan and the netlists as built, after the fir
      - The corners carry dw_shunt_um, and the shunt subcircuit takes drawn width and length.
      - Span and window rows at the five corners.
 
+Third review and review of the revised plan
+-------------------------------------------
+
+The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 24, 25, 28 and 29 belong to parts that are planned and not built yet, and ``signoff/pending`` lists those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The gain step from G 0 to G 1 was 1.44 times, so a condition between the corners landed on the tie. At tt, 27 C, 1.2 V, 21 mohm/sq and -0.3 um the trim chose G 0 with K 5 or 6, a span down to 129.6 mV and a highest held value of 0.2935 V.
+     - serious
+     - G has three bits (G[2:0]). R_L has eight straight segments, and MP3 and MPX seven fingers each, so that each step is 1.13 to 1.14 times counted with the MP3 finger that it switches, over 2.43 times in all (schematic, typical). The MP3 fingers taper with G as the centring condition asks.
+     - Bench ``trim_sweep`` with 8 mismatch samples at typical (rows sweep_span_low, sweep_span_high, sweep_room, sweep_code_low, sweep_code_high). The tie condition is the crossing corner tie_high_shunt in ``runs/crossings.toml``, recorded in ``runs/crossings.md``.
+   * - 21
+     - The trim fitted its line through single readings, so each part kept 0.37 to 0.53 percent of span of trim error for life, and about 7 percent of parts at fast_hot would miss 2 percent.
+     - serious
+     - On the product path each trim point is the mean of 16 readings, and a point with fewer is refused. The noiseless ngspice benches enter one reading per point with source ngspice.
+     - Trim tests with synthetic Gaussian readings (``tests/test_trim.py``), and the model bench's noisy trim over 200 parts at the five corners (row trim_yield).
+   * - 22
+     - A load beyond the range converted as a valid, wrong current. At slow_cold 30 mA read 21.24 mA, valid.
+     - serious for the product
+     - A reading more than 5 percent of span outside the trimmed range, or with V_MEAS past the characterised linear limit, is flagged out of range and carries no current. That flag is distinct from the invalid flag of a dead or rising rail.
+     - Trim tests with synthetic readings, the planted fault that drops the flag, and the transient runs at 12, 20 and 30 mA recorded in ``runs/overrange.md``. The limit's characterisation is in ``runs/linear-limit.md``.
+   * - 23
+     - One trim at 27 C does not hold the reading over temperature. At 9.5 mA the reading is 14.1 to 14.5 percent of span low at -40 C and 16.9 to 18.1 percent high at 125 C.
+     - serious for the product
+     - Planned: a temperature mode whose PTAT value the trim stores at 27 C, and a conversion that corrects the span with characterised coefficients. Not built yet.
+     - Planned drift bench. Listed in ``signoff/pending``.
+   * - 24
+     - The assembled macro is not drawn, so a swap or short between bias, front end and buffer, and the coupling of the top's wires onto VMUX, escape every row. Entry A said otherwise.
+     - serious
+     - Entry A now states what is drawn. Planned: the bias drawn as a leaf and the macro top drawn from the drawn cells, with its own DRC, LVS and extraction. Not built yet.
+     - Listed in ``signoff/pending``.
+   * - 25
+     - A power-down inside a frame would give a wrong reading flagged valid.
+     - serious
+     - Planned: PD acts on the sequencer like reset, and the first frame after wake is marked. The range flag of finding 22 already flags a reading more than 5 percent of span below the trimmed range. Power-down is not built yet.
+     - Trim tests of the low flag. The power_down bench is planned and listed in ``signoff/pending``.
+   * - 26
+     - Sixteen readings per trim point in transient would multiply the trim bench by 17.
+     - serious for CI
+     - The ngspice benches enter one reading per point and say so, because their devices make no noise. The product path refuses a point with fewer than 16 readings.
+     - Trim tests of the refusal. CI time recorded in the README.
+   * - 27
+     - The plan's rule of two K steps per G step, wider at higher G, would push the centring code at cold_low_shunt to about -3.
+     - serious
+     - Each MP3 finger is sized from the centring condition and narrows with G (0.5 um at the first step down to 0.3 um at the last). The K fingers are left binary, so the K step grows from about 7 mV at G 0 to 15 mV at G 7, and the room that this leaves is shown by the trim sweep.
+     - ``trim_sweep`` K extremes and room, and ``trim_dc`` at cold_low_shunt.
+   * - 28
+     - A single-ended temperature value carries the buffer's and the ADC's offsets, 1.6 to 4.2 C at 125 C.
+     - serious
+     - Planned: the temperature value is read as a difference of two taps through the same path, with a cascoded PTAT copy. Not built yet.
+     - Planned drift bench with mismatch and a supply change. Listed in ``signoff/pending``.
+   * - 29
+     - The budget of the reading over temperature did not close (3.9 to 4.4 percent against 3).
+     - serious
+     - Planned: the drift row holds the change from the 27 C reading, whose terms close at 2.5 percent, and the total over temperature is printed beside it. Not built yet.
+     - Planned drift bench. Listed in ``signoff/pending``.
+
 Changes since the second review
 -------------------------------
 
@@ -153,7 +218,7 @@ The design departs from the plan of the second review in these places. They have
 
 - The steering switches MS1 to MS4 are 10 um wide instead of 2 um (finding 12).
 - The diode MNCB that sets VCN is 2 um wide, which keeps the fold cascode MNC2 saturated at fast_hot (failure note fold-cascode-headroom).
-- The four G steps are unequal, and R_L is drawn as four straight segments of the bias resistors' width, with NMOS shorting switches at its grounded end.
+- R_L is drawn as straight segments of the bias resistors' width, with NMOS shorting switches at its grounded end. Since finding 20 the gain trim has three bits, eight segments and seven steps of 1.13 to 1.14 times.
 - A reading converts only when the V_REF of the frame before is valid too, because a frame samples V_MEAS about 1 us before its own V_REF.
 - XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.
 - The sequencer releases its reset through a two-register synchroniser, so that the release is timed from the clock (failure note sequencer-reset-removal). The bench fixture releases RSTN two ticks earlier, which keeps every frame at its old time.
