@@ -13,25 +13,39 @@ namespace eval mirror_core {
     variable trunk_space 0.45
     variable device_space 0.5
 
+    # Resistors in one row stand further apart, because EXTBlock reaches 0.61 um past each
+    # body's end and two blocks must keep 0.31 um between them (EXTB.b).
+    variable resistor_space 0.8
+
     # Nets that get wide tracks and trunks
     variable wide_nets {TAP_HI TAP_LO VSSA}
 
     # Ports and their edges
     variable ports {
-        VDDA VSSA TAP_HI TAP_LO IREF EN_MEAS VS VPARK
-        ENB SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 T1B T2B T3B
+        VDDA VSSA TAP_HI TAP_LO IREF EN_MEAS VS VPARK ENB SBK0 SBK1 SBK2
+        SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
     }
     variable top_ports {TAP_HI TAP_LO VS VPARK}
     variable bottom_ports {
-        VDDA VSSA TAP_HI IREF EN_MEAS
-        ENB SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 T1B T2B T3B
+        VDDA VSSA TAP_HI IREF EN_MEAS ENB SBK0 SBK1 SBK2
+        SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
     }
 
-    # Trunk x of the nets shared with mirror_logic, as its header lists them, for drawing the
-    # cell alone
+    # Widths of the trim fingers in um, as the schematic gives them
+    # The rows below take these widths wherever a finger's width reads "-".
+    variable trim_widths {
+        XMP3k0 0.33 XMP3k1 0.66 XMP3k2 1.32
+        XMP3g1 0.5 XMP3g2 0.46 XMP3g3 0.41 XMP3g4 0.37 XMP3g5 0.34 XMP3g6 0.3 XMP3g7 0.3
+        XMPXg1 1.04 XMPXg2 0.88 XMPXg3 0.8 XMPXg4 0.7 XMPXg5 0.63 XMPXg6 0.54 XMPXg7 0.48
+    }
+
+    # Trunk x of the nets shared with mirror_logic, as its header lists them less the 5 um by
+    # which sense_mirror moves the logic left, for drawing the cell alone
     variable logic_x {
-        VSSA 0.35 VDDA 1.15 EN_MEAS 1.85 ENB 2.405 T1B 8.405 T2B 10.805 T3B 13.205
-        SBK0 20.09 SBK1 23.49 SBK2 26.89 SBT1 30.29 SBT2 33.69 SBT3 37.09 TAP_HI 37.75
+        VSSA -4.65 VDDA -3.85 EN_MEAS -3.15 ENB -2.595
+        T1B 4.605 T2B 8.205 T3B 12.355 T4B 16.505 T5B 19.455 T6B 24.805 T7B 29.605
+        SBK0 36.49 SBK1 39.89 SBK2 43.29 SBT1 46.69 SBT2 50.09 SBT3 53.49 SBT4 56.89
+        SBT5 60.29 SBT6 63.69 SBT7 67.09 TAP_HI 67.75
     }
 
     # Devices, tracks, the x that meets each track and the trunks, filled in while drawing
@@ -57,7 +71,8 @@ proc mirror_core {{fixed ""}} {
     # resistors lie on their side, heads left and right, and a tap's length stands in its l.
     # The unit row reads MP1 MP2 MP3 MPX MP2 MP1 MPX' MP3 MP3' MP1 MP2 MPX MP3 MP2 MP1 between
     # two dummies, so that MP1, MP2, MP3 and MPX share their centre at XMP3b. The primes mark
-    # the fractional units. Each trim finger stands beside its switch in the row below.
+    # the fractional units. Each trim finger stands beside its switch in the two rows below,
+    # MP3's K and G fingers in the first and MPX's G fingers in the second.
     # SINK1 to SINK3 hold the fingers of XMN1 (n1), XMN2 (n2), XMNX (nxs), XMNR (nref), XMNB2
     # (VCP) and XMNB1 (npd), two to each drain, and XMPDE holds XMPD and XMPE.
     set rows {
@@ -82,25 +97,44 @@ proc mirror_core {{fixed ""}} {
             {DUMR pmos 10 1 1 {TAP_HI TAP_HI} TAP_HI}
         }
         fingers {
-            {TAPB ntap - 2 - TAP_HI -}
-            {XMP3k0 pmos 0.33 1 1 {TAP_HI xk0} G}
+            {TAPB ntap - 1.5 - TAP_HI -}
+            {XMP3k0 pmos - 1 1 {TAP_HI xk0} G}
             {XMSK0 pmos 1 0.13 1 {xk0 x3} SBK0}
-            {XMP3k1 pmos 0.66 1 1 {TAP_HI xk1} G}
+            {XMP3k1 pmos - 1 1 {TAP_HI xk1} G}
             {XMSK1 pmos 1 0.13 1 {xk1 x3} SBK1}
-            {XMP3k2 pmos 1.32 1 1 {TAP_HI xk2} G}
+            {XMP3k2 pmos - 1 1 {TAP_HI xk2} G}
             {XMSK2 pmos 1 0.13 1 {xk2 x3} SBK2}
-            {XMP3g1 pmos 1.44 1 1 {TAP_HI xg1} G}
+            {XMP3g1 pmos - 1 1 {TAP_HI xg1} G}
             {XMSG31 pmos 1 0.13 1 {xg1 x3} SBT1}
-            {XMP3g2 pmos 0.91 1 1 {TAP_HI xg2} G}
+            {XMP3g2 pmos - 1 1 {TAP_HI xg2} G}
             {XMSG32 pmos 1 0.13 1 {xg2 x3} SBT2}
-            {XMP3g3 pmos 0.3 1 1 {TAP_HI xg3} G}
+            {XMP3g3 pmos - 1 1 {TAP_HI xg3} G}
             {XMSG33 pmos 1 0.13 1 {xg3 x3} SBT3}
-            {XMPXg1 pmos 2.62 1 1 {TAP_LO xx1} G}
+            {XMP3g4 pmos - 1 1 {TAP_HI xg4} G}
+            {XMSG34 pmos 1 0.13 1 {xg4 x3} SBT4}
+            {XMP3g5 pmos - 1 1 {TAP_HI xg5} G}
+            {XMSG35 pmos 1 0.13 1 {xg5 x3} SBT5}
+            {XMP3g6 pmos - 1 1 {TAP_HI xg6} G}
+            {XMSG36 pmos 1 0.13 1 {xg6 x3} SBT6}
+            {XMP3g7 pmos - 1 1 {TAP_HI xg7} G}
+            {XMSG37 pmos 1 0.13 1 {xg7 x3} SBT7}
+        }
+        replica_fingers {
+            {TAPX ntap - 1 - TAP_HI -}
+            {XMPXg1 pmos - 1 1 {TAP_LO xx1} G}
             {XMSX1 pmos 1 0.13 1 {xx1 xs} SBT1}
-            {XMPXg2 pmos 1.68 1 1 {TAP_LO xx2} G}
+            {XMPXg2 pmos - 1 1 {TAP_LO xx2} G}
             {XMSX2 pmos 1 0.13 1 {xx2 xs} SBT2}
-            {XMPXg3 pmos 0.94 1 1 {TAP_LO xx3} G}
+            {XMPXg3 pmos - 1 1 {TAP_LO xx3} G}
             {XMSX3 pmos 1 0.13 1 {xx3 xs} SBT3}
+            {XMPXg4 pmos - 1 1 {TAP_LO xx4} G}
+            {XMSX4 pmos 1 0.13 1 {xx4 xs} SBT4}
+            {XMPXg5 pmos - 1 1 {TAP_LO xx5} G}
+            {XMSX5 pmos 1 0.13 1 {xx5 xs} SBT5}
+            {XMPXg6 pmos - 1 1 {TAP_LO xx6} G}
+            {XMSX6 pmos 1 0.13 1 {xx6 xs} SBT6}
+            {XMPXg7 pmos - 1 1 {TAP_LO xx7} G}
+            {XMSX7 pmos 1 0.13 1 {xx7 xs} SBT7}
         }
         cascodes {
             {TAPC ntap - 20 - TAP_HI -}
@@ -151,18 +185,31 @@ proc mirror_core {{fixed ""}} {
             {XMRL1 nmos 2 0.13 2 {VSSA rl1 VSSA} T1B}
             {XMRL2 nmos 2 0.13 2 {VSSA rl2 VSSA} T2B}
             {XMRL3 nmos 2 0.13 2 {VSSA rl3 VSSA} T3B}
+            {XMRL4 nmos 2 0.13 2 {VSSA rl4 VSSA} T4B}
+            {XMRL5 nmos 2 0.13 2 {VSSA rl5 VSSA} T5B}
+            {XMRL6 nmos 2 0.13 2 {VSSA rl6 VSSA} T6B}
+            {XMRL7 nmos 2 0.13 2 {VSSA rl7 VSSA} T7B}
         }
         load0 {{XRL0 rppd 0.5 52.4 - {rl1 VS} -}}
-        load1 {{XRL1 rppd 0.5 19.9 - {rl1 rl2} -}}
-        load2 {{XRL2 rppd 0.5 21 - {rl3 rl2} -}}
-        load3 {{XRL3 rppd 0.5 22.3 - {rl3 VSSA} -}}
+        load1 {
+            {XRL1 rppd 0.5 6.09 - {rl1 rl2} -}
+            {XRL2 rppd 0.5 6.9 - {rl2 rl3} -}
+            {XRL3 rppd 0.5 7.77 - {rl3 rl4} -}
+            {XRL4 rppd 0.5 8.77 - {rl4 rl5} -}
+        }
+        load2 {
+            {XRL5 rppd 0.5 9.99 - {rl5 rl6} -}
+            {XRL6 rppd 0.5 11.18 - {rl6 rl7} -}
+            {XRL7 rppd 0.5 12.72 - {rl7 VSSA} -}
+        }
         gate_bias {{XRCG rppd 0.5 44.73 - {VCG VSSA} -}}
         dump {{XRDUMP rppd 1 25 - {VPARK VSSA} -}}
     }
+    set rows [mirror_core::trim $rows]
 
     # Wells and their devices
     set wells {
-        {units fingers}
+        {units fingers replica_fingers}
         {TAPC XMPC1 XMPC2 XMPC3 XMPCX XMPB XMS2 XMS4 XMS1 XMS3}
         {TAPF XMCG}
         {TAPV XMPDE}
@@ -216,6 +263,28 @@ proc mirror_core {{fixed ""}} {
         [dict size $mirror_core::hits] [llength $mirror_core::trunks] $mirror_core::bottom]
 }
 
+# Give the trim fingers their widths from trim_widths
+proc mirror_core::trim {rows} {
+    variable trim_widths
+    dict for {name devices} $rows {
+        set list {}
+        foreach device $devices {
+            lassign $device device_name kind w
+            if {$kind ni {pmos nmos}} {
+                lappend list $device
+                continue
+            }
+            if {[dict exists $trim_widths $device_name] != ($w eq "-")} {
+                error "mirror_core: $device_name and trim_widths disagree on its width"
+            }
+            if {$w eq "-"} {lset device 2 [dict get $trim_widths $device_name]}
+            lappend list $device
+        }
+        dict set rows $name $list
+    }
+    return $rows
+}
+
 # List the nets of a row's strips or gates, in order of first use
 proc mirror_core::row_nets {devices which} {
     set nets {}
@@ -264,6 +333,7 @@ proc mirror_core::half_height {kind w l} {
 # Place one row with its top at y, and return its bottom
 proc mirror_core::place_row {devices y} {
     variable device_space
+    variable resistor_space
     variable placed
     set half 0.0
     foreach device $devices {
@@ -297,7 +367,7 @@ proc mirror_core::place_row {devices y} {
                     [list [layout::grid [expr {$xc - $head}]] [lindex $strips 0]] \
                     [list [layout::grid [expr {$xc + $head}]] [lindex $strips 1]]]
                 dict set geometry box $box
-                set x [expr {[lindex $box 2] + $device_space}]
+                set x [expr {[lindex $box 2] + $resistor_space}]
             }
             pmos - nmos {
                 set type sg13_lv_$kind
@@ -396,6 +466,13 @@ proc mirror_core::tap_strip {devices y} {
     set geometry [dict get $placed $name]
     set x [lindex [dict get $geometry strips] 0 0]
     set ys [layout::grid [expr {$y - 0.4}]]
+
+    # Stop if the end tap's diffusion comes nearer the strip's than the Activ spacing (Act.b)
+    set gap [expr {[dict get $geometry strip_y] - 0.32 - ($ys + 0.22)}]
+    if {$gap < 0.21 - 1e-6} {
+        error [format "mirror_core: tap %s ends %.2f um from its strip, shorten it" $name $gap]
+    }
+
     lassign [tap_layers $kind] diffusion contact
     layout::track $diffusion [expr {$x - 0.1}] $ys [expr {$right - 0.1}] $ys 0.44
     layout::track $contact $x $ys [expr {$right - 0.27}] $ys

@@ -1,33 +1,43 @@
 # Sense mirror logic
 
-# The cell mirror_logic is 38.35 um wide and 5.9 um high, with its origin at the lower left
+# The cell mirror_logic is 73.35 um wide and 8.8 um high, with its origin at the lower left
 # corner. The procedure draws it into the cell being edited. Every port is a metal4 line 0.3 um
-# wide that ends at the top edge, y 5.9, with its label at y 5.75. The x of each line's centre:
+# wide that ends at the top edge, y 8.8, with its label at y 8.65. The x of each line's centre:
 #
 #   Port     Kind     x (um)        Port     Kind     x (um)
-#   VSSA     supply    0.35         T1B      output   8.405
-#   VDDA     supply    1.15         T2B      output  10.805
-#   EN_MEAS  input     1.85         T3B      output  13.205
-#   ENB      output    2.405        SBK0     output  20.09
-#   K0       input     3.05         SBK1     output  23.49
-#   K1       input     4.25         SBK2     output  26.89
-#   K2       input     5.45         SBT1     output  30.29
-#   G1       input     6.65         SBT2     output  33.69
-#   G0       input     7.85         SBT3     output  37.09
-#                                   TAP_HI   supply  37.75
+#   VSSA     supply    0.35         T4B      output  21.505
+#   VDDA     supply    1.15         T5B      output  24.455
+#   EN_MEAS  input     1.85         T6B      output  29.805
+#   ENB      output    2.405        T7B      output  34.605
+#   K0       input     3.05         SBK0     output  41.49
+#   K1       input     4.25         SBK1     output  44.89
+#   K2       input     5.45         SBK2     output  48.29
+#   G2       input     6.65         SBT1     output  51.69
+#   G1       input     7.85         SBT2     output  55.09
+#   G0       input     9.05         SBT3     output  58.49
+#   T1B      output    9.605        SBT4     output  61.89
+#   T2B      output   13.205        SBT5     output  65.29
+#   T3B      output   17.355        SBT6     output  68.69
+#                                   SBT7     output  72.09
+#                                   TAP_HI   supply  72.75
 #
 # Metal1 to metal4 are in use all over the cell, and metal5 and above are free. The VDDA well
-# spans x 0.55 to 15.05 and the TAP_HI well x 16.95 to 38.35, both from y 3.15 to the top edge.
-# A well of another net must stay 1.8 um from them, and N+ Activ 0.31 um.
+# spans x 0.55 to 36.45 and the TAP_HI well x 38.35 to 73.35, both from y 3.15 to 5.9. A well
+# of another net must stay 1.8 um from them, and N+ Activ 0.31 um.
 
 namespace eval mirror_logic {
     variable track_pitch 0.41
     variable column_pitch 1.2
     variable shifter_pitch 1.7
+    variable gate_offset 0.55
+
+    # The shifters start this far right of the last logic column, so that the VDDA well and the
+    # TAP_HI well stand 1.9 um apart (NW.b1 asks 1.8 um).
+    variable well_gap 3.8
 }
 
 # Draw the sense mirror's logic into the cell being edited
-# The NMOS of the inverters, the G decode and the six level shifters form the bottom row over
+# The NMOS of the inverters, the G decode and the ten level shifters form the bottom row over
 # VSSA. Above it the inverters' and the decode's PMOS share an n-well on VDDA, and the shifters'
 # PMOS loads sit in their own n-well on TAP_HI, 1.8 um away. Each column stacks an NMOS under a
 # PMOS, so that a shared gate or drain is one metal2 line. Every net runs on its own metal3 track,
@@ -35,19 +45,37 @@ namespace eval mirror_logic {
 proc mirror_logic {} {
     # Size and nets of every device, column by column
     # Each column holds an NMOS and a PMOS as name, w, l, source, gate and drain. The source is
-    # the left strip and the drain the right one.
+    # the left strip and the drain the right one. A series device's source faces the drain of
+    # the device before it. XMD3D and XMD5A stand turned, with the supply on the right, so that
+    # they share that node with their neighbour's drain.
     set logic {
         {XMIN0 0.5 0.13 VSSA EN_MEAS ENB}    {XMIP0 1 0.13 VDDA EN_MEAS ENB}
         {XMIN1 0.5 0.13 VSSA K0 KB0}         {XMIP1 1 0.13 VDDA K0 KB0}
         {XMIN2 0.5 0.13 VSSA K1 KB1}         {XMIP2 1 0.13 VDDA K1 KB1}
         {XMIN3 0.5 0.13 VSSA K2 KB2}         {XMIP3 1 0.13 VDDA K2 KB2}
-        {XMD1D 0.5 0.13 VSSA G1 T1B}         {XMD1B 1 0.13 VDDA G1 nor1}
-        {XMD1C 0.5 0.13 VSSA G0 T1B}         {XMD1A 1 0.13 nor1 G0 T1B}
-        {XMD1E 0.5 0.13 VSSA T1B T1}         {XMD1F 1 0.13 VDDA T1B T1}
-        {XMD2A 0.5 0.13 VSSA G1 T2B}         {XMD2B 1 0.13 VDDA G1 T2B}
-        {XMD3D 1 0.13 VSSA G1 nand3}         {XMD3B 1 0.13 VDDA G1 T3B}
-        {XMD3C 1 0.13 nand3 G0 T3B}          {XMD3A 1 0.13 VDDA G0 T3B}
-        {XMD3E 0.5 0.13 VSSA T3B T3}         {XMD3F 1 0.13 VDDA T3B T3}
+        {XMD1F 0.5 0.13 VSSA G2 T1B}         {XMD1C 1 0.13 VDDA G2 nor1b}
+        {XMD1E 0.5 0.13 VSSA G1 T1B}         {XMD1B 1 0.13 nor1b G1 nor1a}
+        {XMD1D 0.5 0.13 VSSA G0 T1B}         {XMD1A 1 0.13 nor1a G0 T1B}
+        {XMDI1N 0.5 0.13 VSSA T1B T1}        {XMDI1P 1 0.13 VDDA T1B T1}
+        {XMD2D 0.5 0.13 VSSA G2 T2B}         {XMD2B 1 0.13 VDDA G2 nor2}
+        {XMD2C 0.5 0.13 VSSA G1 T2B}         {XMD2A 1 0.13 nor2 G1 T2B}
+        {XMDI2N 0.5 0.13 VSSA T2B T2}        {XMDI2P 1 0.13 VDDA T2B T2}
+        {XMD3F 1 0.13 VSSA G0 and3}          {XMD3C 1 0.13 VDDA G0 aoi3}
+        {XMD3E 1 0.13 and3 G1 T3B}           {XMD3A 1 0.13 aoi3 G2 T3B}
+        {XMD3D 0.5 0.13 T3B G2 VSSA}         {XMD3B 1 0.13 VDDA G1 aoi3}
+        {XMDI3N 0.5 0.13 VSSA T3B T3}        {XMDI3P 1 0.13 VDDA T3B T3}
+        {XMD4B 0.5 0.13 VSSA G2 T4B}         {XMD4A 1 0.13 VDDA G2 T4B}
+        {XMD5F 1 0.13 VSSA G0 or5}           {XMD5C 1 0.13 VDDA G0 oai5}
+        {XMD5D 1 0.13 or5 G2 T5B}            {XMD5B 1 0.13 oai5 G1 T5B}
+        {XMD5E 1 0.13 VSSA G1 or5}           {XMD5A 1 0.13 T5B G2 VDDA}
+        {XMDI5N 0.5 0.13 VSSA T5B T5}        {XMDI5P 1 0.13 VDDA T5B T5}
+        {XMD6D 1 0.13 VSSA G1 nand6}         {XMD6B 1 0.13 VDDA G1 T6B}
+        {XMD6C 1 0.13 nand6 G2 T6B}          {XMD6A 1 0.13 VDDA G2 T6B}
+        {XMDI6N 0.5 0.13 VSSA T6B T6}        {XMDI6P 1 0.13 VDDA T6B T6}
+        {XMD7F 1.5 0.13 VSSA G0 nand7b}      {XMD7C 1 0.13 VDDA G0 T7B}
+        {XMD7E 1.5 0.13 nand7b G1 nand7a}    {XMD7B 1 0.13 VDDA G1 T7B}
+        {XMD7D 1.5 0.13 nand7a G2 T7B}       {XMD7A 1 0.13 VDDA G2 T7B}
+        {XMDI7N 0.5 0.13 VSSA T7B T7}        {XMDI7P 1 0.13 VDDA T7B T7}
     }
     set shifters {
         {XMLMK0 1 0.13 VSSA KB0 SK0}         {XMLPK0 0.3 0.5 TAP_HI SBK0 SK0}
@@ -59,9 +87,17 @@ proc mirror_logic {} {
         {XMLMT1 1 0.13 VSSA T1B ST1}         {XMLPT1 0.3 0.5 TAP_HI SBT1 ST1}
         {XMLNT1 1 0.13 VSSA T1 SBT1}         {XMLQT1 0.3 0.5 TAP_HI ST1 SBT1}
         {XMLMT2 1 0.13 VSSA T2B ST2}         {XMLPT2 0.3 0.5 TAP_HI SBT2 ST2}
-        {XMLNT2 1 0.13 VSSA G1 SBT2}         {XMLQT2 0.3 0.5 TAP_HI ST2 SBT2}
+        {XMLNT2 1 0.13 VSSA T2 SBT2}         {XMLQT2 0.3 0.5 TAP_HI ST2 SBT2}
         {XMLMT3 1 0.13 VSSA T3B ST3}         {XMLPT3 0.3 0.5 TAP_HI SBT3 ST3}
         {XMLNT3 1 0.13 VSSA T3 SBT3}         {XMLQT3 0.3 0.5 TAP_HI ST3 SBT3}
+        {XMLMT4 1 0.13 VSSA T4B ST4}         {XMLPT4 0.3 0.5 TAP_HI SBT4 ST4}
+        {XMLNT4 1 0.13 VSSA G2 SBT4}         {XMLQT4 0.3 0.5 TAP_HI ST4 SBT4}
+        {XMLMT5 1 0.13 VSSA T5B ST5}         {XMLPT5 0.3 0.5 TAP_HI SBT5 ST5}
+        {XMLNT5 1 0.13 VSSA T5 SBT5}         {XMLQT5 0.3 0.5 TAP_HI ST5 SBT5}
+        {XMLMT6 1 0.13 VSSA T6B ST6}         {XMLPT6 0.3 0.5 TAP_HI SBT6 ST6}
+        {XMLNT6 1 0.13 VSSA T6 SBT6}         {XMLQT6 0.3 0.5 TAP_HI ST6 SBT6}
+        {XMLMT7 1 0.13 VSSA T7B ST7}         {XMLPT7 0.3 0.5 TAP_HI SBT7 ST7}
+        {XMLNT7 1 0.13 VSSA T7 SBT7}         {XMLQT7 0.3 0.5 TAP_HI ST7 SBT7}
     }
 
     # Rows, rails and supply pins
@@ -72,26 +108,33 @@ proc mirror_logic {} {
     set vssa_x 0.35
     set vdda_x 1.15
     set logic_x 2.15
-    set shifter_x 17.95
 
     # Name the terminal under each signal port
     set ports {
         EN_MEAS {XMIN0 gate} ENB {XMIN0 drain}
         K0 {XMIN1 gate} K1 {XMIN2 gate} K2 {XMIN3 gate}
-        G1 {XMD1D gate} G0 {XMD1C gate}
-        T1B {XMD1C drain} T2B {XMD2A drain} T3B {XMD3C drain}
+        G2 {XMD1F gate} G1 {XMD1E gate} G0 {XMD1D gate}
+        T1B {XMD1D drain} T2B {XMD2C drain} T3B {XMD3E drain} T4B {XMD4B drain}
+        T5B {XMD5D drain} T6B {XMD6C drain} T7B {XMD7D drain}
         SBK0 {XMLNK0 drain} SBK1 {XMLNK1 drain} SBK2 {XMLNK2 drain}
-        SBT1 {XMLNT1 drain} SBT2 {XMLNT2 drain} SBT3 {XMLNT3 drain}
+        SBT1 {XMLNT1 drain} SBT2 {XMLNT2 drain} SBT3 {XMLNT3 drain} SBT4 {XMLNT4 drain}
+        SBT5 {XMLNT5 drain} SBT6 {XMLNT6 drain} SBT7 {XMLNT7 drain}
     }
 
     # Place the logic columns and then the shifter columns
+    # A logic column whose two gates differ moves right by the PMOS gate's offset, which keeps
+    # that gate's line clear of the drain line of the column before it.
     set devices {}
-    set x $logic_x
+    set x [expr {$logic_x - $mirror_logic::column_pitch}]
     foreach {nmos pmos} $logic {
-        lappend devices {*}[mirror_logic::column $x $nmos $pmos $nmos_y $pmos_y]
         set x [expr {$x + $mirror_logic::column_pitch}]
+        if {[lindex $nmos 4] ne [lindex $pmos 4]} {
+            set x [expr {$x + $mirror_logic::gate_offset}]
+        }
+        lappend devices {*}[mirror_logic::column $x $nmos $pmos $nmos_y $pmos_y]
     }
-    set logic_end [expr {$x - $mirror_logic::column_pitch}]
+    set logic_end $x
+    set shifter_x [expr {$logic_end + $mirror_logic::well_gap}]
     set x $shifter_x
     foreach {nmos pmos} $shifters {
         lappend devices {*}[mirror_logic::column $x $nmos $pmos $nmos_y $pmos_y]
@@ -152,7 +195,9 @@ proc mirror_logic::column {x nmos pmos nmos_y pmos_y} {
     set ln [lindex $nmos 2]
     set n [place sg13_lv_nmos [expr {$x + ($lp - $ln) / 2.0}] $nmos_y {*}$nmos]
     set gate_x [dict get $n gate_x]
-    if {[lindex $pmos 4] ne [lindex $nmos 4]} {set gate_x [expr {$gate_x - 0.55}]}
+    if {[lindex $pmos 4] ne [lindex $nmos 4]} {
+        set gate_x [expr {$gate_x - $mirror_logic::gate_offset}]
+    }
     set p [place sg13_lv_pmos $x $pmos_y {*}$pmos]
     dict set p gate_x $gate_x
     return [list $n $p]
@@ -198,14 +243,42 @@ proc mirror_logic::well {left right bottom top} {
 }
 
 # Wire every source and drain strip, and list the drains that need a track
-# A source on a supply runs on metal1 to its rail. Any other source belongs to a series pair
-# and joins its neighbour's drain on metal1, which then needs no track.
+# A strip on a supply runs on metal1 to its rail. Where a device's source faces the drain of the
+# device before it on its side with the same net, the two strips join on metal1 and form one
+# node. A node takes a via on its drain, and so a track, when a gate uses its net or the net has
+# other nodes. A series node that nothing else touches needs no track.
 proc mirror_logic::strips {devices vssa_y rail_y} {
     set supplies {VSSA VDDA TAP_HI}
+
+    # Join each series source to the drain beside it
     set joined {}
+    foreach side {1 -1} {
+        set previous ""
+        foreach device $devices {
+            if {[dict get $device side] != $side} continue
+            set source [dict get $device source]
+            if {$previous ne "" && $source ni $supplies && [dict get $previous drain] eq $source} {
+                dict with device {
+                    set middle [expr {$bottom + $w / 2.0}]
+                    set left [expr {$x - $strip}]
+                }
+                set neighbour [expr {[dict get $previous x] + [dict get $previous strip]}]
+                rect metal1 [expr {($left + $neighbour) / 2.0}] $middle [expr {$left - $neighbour}] 0.26
+                lappend joined [dict get $device name]
+            }
+            set previous $device
+        }
+    }
+
+    # Count the nodes of each net, and find the nets that a gate uses
+    set nodes {}
+    set gated {}
     foreach device $devices {
-        set source [dict get $device source]
-        if {$source ni $supplies} {lappend joined $source}
+        dict with device {
+            lappend gated $gate
+            if {$drain ni $supplies} {dict incr nodes $drain}
+            if {$source ni $supplies && $name ni $joined} {dict incr nodes $source}
+        }
     }
 
     set terminals {}
@@ -214,28 +287,22 @@ proc mirror_logic::strips {devices vssa_y rail_y} {
             set middle [expr {$bottom + $w / 2.0}]
             set left [expr {$x - $strip}]
             set right [expr {$x + $strip}]
+            set rail [expr {$side > 0 ? $vssa_y : $rail_y}]
 
-            # Run a supply source to its rail
-            if {$source in $supplies} {
-                set rail [expr {$side > 0 ? $vssa_y : $rail_y}]
-                rect metal1 $left [expr {($middle + $rail) / 2.0}] 0.26 [expr {abs($rail - $middle)}]
+            # Run a supply strip to its rail
+            foreach net [list $source $drain] sx [list $left $right] {
+                if {$net in $supplies} {
+                    rect metal1 $sx [expr {($middle + $rail) / 2.0}] 0.26 [expr {abs($rail - $middle)}]
+                }
             }
 
-            # Join a series source to the drain beside it
-            if {$source in $joined} {
-                set neighbour ""
-                foreach other $devices {
-                    if {[dict get $other drain] eq $source && [dict get $other side] == $side} {
-                        set neighbour [expr {[dict get $other x] + [dict get $other strip]}]
-                    }
-                }
-                if {$neighbour eq ""} {error "$name has no drain beside its source $source"}
-                rect metal1 [expr {($left + $neighbour) / 2.0}] $middle \
-                    [expr {$left - $neighbour}] 0.26
+            # Refuse a source that stands alone, because its via would meet the gate's line
+            if {$source ni $supplies && $name ni $joined} {
+                error "$name has no drain beside its source $source"
             }
 
             # Drop a via on the drain, on a pad where the strip is short
-            if {$drain ni $joined} {
+            if {$drain ni $supplies && ($drain in $gated || [dict get $nodes $drain] > 1)} {
                 set y $middle
                 if {$w < 0.46} {
                     set y [expr {$side > 0 ? $bottom + $w - 0.245 : $bottom + 0.245}]

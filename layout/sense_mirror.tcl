@@ -1,22 +1,31 @@
 # Sense mirror
 
-# Cell sense_mirror, with its origin at the lower left corner of mirror_logic, which sits under
-# mirror_core. The nets that the two cells share run as straight metal4 lines from the logic's
-# ports at its top edge up to the core's trunks, which stand at the same x. A channel between
-# the two cells takes the ports on metal3 tracks to the left edge. TAP_HI, TAP_LO, VS and VPARK
-# are metal4 pins at the top edge, where the core's trunks for them end.
+# Cell sense_mirror, with mirror_logic at the bottom and mirror_core above it. The origin lies
+# at the core's left edge on the logic's lower edge, and the logic reaches out to the left of
+# it. The nets that the two cells share run as straight metal4 lines from the logic's ports at
+# its top edge up to the core's trunks, which stand at the same x. A channel between the two
+# cells takes the ports on metal3 tracks to the left edge. TAP_HI, TAP_LO, VS and VPARK are
+# metal4 pins at the top edge, where the core's trunks for them end.
 
 namespace eval sense_mirror {
     variable gap_space 0.6
     variable track_pitch 0.7
 
+    # The logic is some 10 um wider than the core's rows, so it stands this far to the left and
+    # the mirror stays within the width of the holds above it.
+    variable logic_shift 5.0
+
     # Nets that mirror_logic and mirror_core share
     variable shared {
-        VSSA VDDA EN_MEAS ENB T1B T2B T3B SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 TAP_HI
+        VSSA VDDA EN_MEAS ENB T1B T2B T3B T4B T5B T6B T7B
+        SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 TAP_HI
     }
 
+    # Logic inputs that leave the cell at its left edge
+    variable inputs {K2 K1 K0 G2 G1 G0}
+
     # Ports on the left edge, from the top of the channel down
-    variable left_ports {IREF VSSA VDDA EN_MEAS K2 K1 K0 G1 G0}
+    variable left_ports {IREF VSSA VDDA EN_MEAS K2 K1 K0 G2 G1 G0}
 }
 
 # Draw the sense mirror from its logic and its analog core
@@ -34,8 +43,9 @@ proc sense_mirror {} {
     set logic {}
     select top cell
     set logic_top [lindex [box values] 3]
-    foreach net [concat $sense_mirror::shared {K2 K1 K0 G1 G0}] {
-        dict set logic $net [sense_mirror::pin_at $net $logic_top]
+    foreach net [concat $sense_mirror::shared $sense_mirror::inputs] {
+        lassign [sense_mirror::pin_at $net $logic_top] x y
+        dict set logic $net [list [expr {$x - $sense_mirror::logic_shift}] $y]
     }
 
     # Draw the core with the shared trunks over the logic's ports
@@ -58,9 +68,10 @@ proc sense_mirror {} {
     set core_y [layout::grid [expr {$logic_top + $gap - $core_bottom}]]
     set channel_top [expr {$core_y + $core_bottom}]
     box values 0 0 0 0
-    getcell mirror_logic child 0 0 parent 0 0
+    getcell mirror_logic child 0 0 parent [expr {-$sense_mirror::logic_shift}] 0
     getcell mirror_core child 0 0 parent 0 $core_y
-    puts [format "sense_mirror: logic at 0, 0 and core at 0, %.3f" $core_y]
+    puts [format "sense_mirror: logic at %.3f, 0 and core at 0, %.3f" \
+        [expr {-$sense_mirror::logic_shift}] $core_y]
 
     # Join the shared nets by straight lines
     foreach net $sense_mirror::shared {
@@ -72,7 +83,7 @@ proc sense_mirror {} {
     # Logic inputs rise from the logic, the core's own ports come down from its trunks, and the
     # shared nets' lines already cross the channel.
     set y [expr {$channel_top - $sense_mirror::gap_space - $sense_mirror::track_pitch / 2.0}]
-    set left [expr {min(0.0, $core_left)}]
+    set left [expr {min(-$sense_mirror::logic_shift, $core_left)}]
     foreach net $sense_mirror::left_ports {
         set xs {}
         if {[dict exists $logic $net]} {
