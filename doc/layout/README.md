@@ -66,44 +66,60 @@ The buffer's settling on its extracted netlist, as `signoff run signoff/buffer.t
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 79.5 um x 228.0 um (18129 um2). It places one `sense_mirror`, two `sample_hold` and one `tg_mux` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 160 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of five metal3 tracks below it takes the hold and mux controls to the left edge.
+The front end measures 79.5 um x 252.0 um (20036 um2). It places one `sense_mirror`, two `sample_hold` and one `tg_mux` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 184.1 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of five metal3 tracks below it takes the hold and mux controls to the left edge.
 
-VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 21.6 um rise couples 0.4 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and about 36 um long, about 1.6 ohm each. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds and the mux.
+VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 21.6 um rise couples 0.4 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and 36 and 38 um long, about 1.6 and 1.7 ohm. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds and the mux.
+
+### Sense mirror
+
+The core's rows run from the top down. The unit row holds MP1, MP2, MP3 and MPX in common centroid between two dummies. Below it, one row holds MP3's three K fingers and seven G fingers, and the next holds MPX's seven G fingers, each finger beside its drain switch. All three rows share one n-well on TAP_HI. The cascodes and steering switches, the NMOS cascodes and the three interdigitated sink rows follow. The seven R_L switches stand in one row above R_L, whose eight segments lie straight and 0.5 um wide like XRCG, XRL0 alone and XRL1 to XRL7 in two rows of four and three. The dump resistor ends the core.
+
+The trim fingers take their widths from `trim_widths` in `layout/mirror_core.tcl`, so a retuned finger is one number there. Check it against the schematic after every change, because the match passes a width that is off by less than 1 percent.
+
+The logic under the core is 73.35 um wide, about 10 um wider than the core's rows, so it stands 5 um left of the core and the mirror stays within the width of the holds. From the left, it holds the local inverters, the decode of G into the seven thermometer lines T1B to T7B and their complements, and the ten level shifters that make SBK0 to SBK2 and SBT1 to SBT7. The inverters and the decode share an n-well on VDDA, and the shifters' loads sit in an n-well on TAP_HI 1.9 um away.
+
+### Ports
 
 Every port except VMUX is labelled at the left edge.
 
 | Port | Metal | Place (um) |
 |---|---|---|
-| VDDA | metal3 | 0.5, 11.02, on the mirror's supply track |
-| VSSA | metal3 | 0.5, 11.72, on the mirror's ground track |
-| IREF | metal3 | 0.5, 12.42 |
-| K2, K1, K0 | metal3 | 0.5, 9.62, 8.92 and 8.22 |
-| G1, G0 | metal3 | 0.5, 7.52 and 6.82 |
-| TAP_LO | metal5 | 0.5, 161.41, left end of its 2 um line |
-| TAP_HI | metal5 | 0.5, 163.91, left end of its 2 um line |
-| RST_MEAS | metal3 | 0.5, 161.61, channel |
-| EN_MEAS | metal3 | 0.5, 162.41, channel, joined to the mirror by the column |
-| SEL_MEAS | metal3 | 0.5, 163.21, channel |
-| RST_REF | metal3 | 0.5, 164.01, channel |
-| EN_REF | metal3 | 0.5, 164.81, channel |
-| VMUX | metal4 | 42.1, 165.31, on the mux output |
+| VDDA | metal3 | 0.5, 14.62, on the mirror's supply track |
+| VSSA | metal3 | 0.5, 15.32, on the mirror's ground track |
+| IREF | metal3 | 0.5, 16.02 |
+| K2, K1, K0 | metal3 | 0.5, 13.22, 12.52 and 11.82 |
+| G2, G1, G0 | metal3 | 0.5, 11.12, 10.42 and 9.72 |
+| TAP_LO | metal5 | 0.5, 185.39, left end of its 2 um line |
+| TAP_HI | metal5 | 0.5, 187.89, left end of its 2 um line |
+| RST_MEAS | metal3 | 0.5, 185.59, channel |
+| EN_MEAS | metal3 | 0.5, 186.39, channel, joined to the mirror by the column |
+| SEL_MEAS | metal3 | 0.5, 187.19, channel |
+| RST_REF | metal3 | 0.5, 187.99, channel |
+| EN_REF | metal3 | 0.5, 188.79, channel |
+| VMUX | metal4 | 42.1, 189.29, on the mux output |
 
-VMUX stays on the mux's own exit, because a track to the edge would add about 7 fF to the 10 fF budget of the mux and the buffer input. The wiring capacitance of the sensitive nets in the extracted netlist, the hold capacitors aside:
+### Extracted results
+
+VMUX stays on the mux's own exit, because a track to the edge would add about 7 fF to the 10 fF budget of the mux and the buffer input. The wiring capacitance of the sensitive nets in the extracted netlist of `signoff run signoff/front_end.toml`, the hold capacitors aside:
 
 | Net | Wiring capacitance (fF) | Largest share |
 |---|---|---|
-| vs | 31.6 | 7.7 to VSSA, 6.5 to vpark along the holds' tracks |
-| vpark | 57.8 | 10.8 to VSSA |
+| vs | 36.1 | 7.0 to VSSA, 6.5 to vpark along the holds' tracks, 5.6 to SBK1 and 3.9 to SBK2 |
+| vpark | 62.1 | 11.2 to VSSA, 7.4 to y3, 7.0 to y2 |
 | vref | 14.9 | 9.2 to VSSA, 2.9 to vmeas |
 | vmeas | 15.0 | 9.2 to VSSA, 2.9 to vref |
-| mirror G | 112.6 | 36.9 to TAP_HI |
-| mirror F | 48.0 | 7.4 to y3, 7.0 to y2 |
+| mirror G | 130.3 | 42.1 to TAP_HI, 20.4 to x1, 18.9 to x2 |
+| mirror F | 47.2 | 7.4 to y3, 7.0 to y2 |
 | VMUX | 2.9 | 0.9 to vref |
 
-The step bench on the extracted front end, from the logs of `signoff run signoff/front_end.toml`, at position code 4 and gain code 1 (untrimmed):
+The VS trunk runs between the SBK1 and SBK2 lines, 1.4 and 2.0 um away centre to centre, from the cascode row down to R_L. Those lines are static while the macro runs and sit at VSSA or TAP_HI, so they load VS without driving it. The held V_REF moves by 0.78 mV over the load step at typical, against a limit of 2 mV.
+
+The step bench on the extracted front end, from the logs of `signoff run signoff/front_end.toml`, at position code 4 and gain code 3 (untrimmed):
 
 | Corner | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt |
 |---|---|---|---|---|---|
-| First full sample after the step, error from settled (% of span, at most 2) | 0.0035 | 0.0018 | 0.0082 | 0.0032 | 0.0051 |
-| Largest move of held V_REF (mV) | 0.78 | 0.74 | 0.93 | 0.48 | 1.50 |
-| Span, 0.5 to 9.5 mA (mV) | 143.9 | 167.3 | 121.7 | 92.6 | 215.8 |
+| First full sample after the step, error from settled (% of span, at most 2) | 0.0041 | 0.0018 | 0.0089 | 0.0032 | 0.0050 |
+| Largest move of held V_REF (mV) | 0.78 | 0.74 | 0.92 | 0.48 | 1.50 |
+| Span, 0.5 to 9.5 mA (mV) | 147.0 | 170.7 | 124.3 | 94.8 | 220.1 |
+
+The trim on the extracted front end at typical, from `signoff sim signoff/measrail.toml trim_dc --corner typical --samples 0`, picks gain code 3 and position code 4. The trimmed span is 148 mV, and the held values lie between 0.121 and 0.269 V.
