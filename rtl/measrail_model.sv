@@ -11,6 +11,7 @@ module measrail_model #(
   input  logic K2,
   input  logic K1,
   input  logic K0,
+  input  logic G2,
   input  logic G1,
   input  logic G0,
   input  logic RST_REF,
@@ -27,16 +28,16 @@ module measrail_model #(
   // Parameters of one corner, filled by measrail_parameters.svh
   real rail_on_v;
   real rail_off_level_v;
-  real reference_v [0:3];
-  real reference_slope [0:3];
-  real level_v [0:3];
-  real level_step_v [0:3][0:2];
-  real gain [0:3];
-  real gain_step [0:3][0:2];
-  real curvature_per_v [0:3];
-  real curvature_step_per_v [0:3][0:2];
-  real sample_tau_ns [0:3];
-  real pedestal_v [0:3];
+  real reference_v [0:7];
+  real reference_slope [0:7];
+  real level_v [0:7];
+  real level_step_v [0:7][0:2];
+  real gain [0:7];
+  real gain_step [0:7][0:2];
+  real curvature_per_v [0:7];
+  real curvature_step_per_v [0:7][0:2];
+  real sample_tau_ns [0:7];
+  real pedestal_v [0:7];
   real reference_share;
   real reference_select_v;
   real measurement_share;
@@ -87,7 +88,7 @@ module measrail_model #(
   end
 
   function automatic int gain_code();
-    return {G1, G0};
+    return {G2, G1, G0};
   endfunction
 
   function automatic int bit_set(input int position);
@@ -220,7 +221,7 @@ module measrail_model #(
     -> kick;
   end
 
-  always @(TAP_HI, TAP_LO, VSSA, K2, K1, K0, G1, G0, EN_REF, EN_MEAS) -> kick;
+  always @(TAP_HI, TAP_LO, VSSA, K2, K1, K0, G2, G1, G0, EN_REF, EN_MEAS) -> kick;
 
   // Keep the output moving until it has settled
   // A hold that tracks while the mux passes it keeps the output busy until its window ends.

@@ -11,7 +11,7 @@ logic en_meas;
 logic sel_meas;
 logic sc;
 logic [2:0] k;
-logic [1:0] g;
+logic [2:0] g;
 real tap_hi;
 real tap_lo;
 real vout;
@@ -24,7 +24,7 @@ measrail_sequencer sequencer (
 
 measrail_model #(.SEED(MODEL_SEED)) model (
   .VDDA(analog_v), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
-  .K2(k[2]), .K1(k[1]), .K0(k[0]), .G1(g[1]), .G0(g[0]),
+  .K2(k[2]), .K1(k[1]), .K0(k[0]), .G2(g[2]), .G1(g[1]), .G0(g[0]),
   .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
   .SEL_MEAS(sel_meas), .VOUT(vout)
 );

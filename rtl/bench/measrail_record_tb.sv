@@ -61,7 +61,7 @@ module measrail_record_tb #(
     int on;
 
     load_trim();
-    g = gain[1:0];
+    g = gain[2:0];
     k = code[2:0];
     if (!$value$plusargs("record=%s", record_path)) $fatal(1, "no +record=FILE");
     if (!$value$plusargs("frames=%d", frames)) $fatal(1, "no +frames=N");

@@ -235,7 +235,7 @@ module measrail_tb;
   // Run the frames
   initial begin
     load_trim();
-    g = gain[1:0];
+    g = gain[2:0];
     k = code[2:0];
     $display("trim: G %0d, K %0d, %0.6f V/mA, intercept %0.6f V, stored V_REF %0.4f V",
              gain, code, slope_v_per_ma, intercept_v, vref_v);

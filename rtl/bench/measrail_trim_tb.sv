@@ -32,7 +32,7 @@ module measrail_trim_tb;
   task automatic apply(input int frame);
     int line;
     line = (frame < 1) ? 0 : ((frame > frames) ? frames - 1 : frame - 1);
-    g = frame_gain[line][1:0];
+    g = frame_gain[line][2:0];
     k = frame_code[line][2:0];
     tap_hi = rail_v;
     tap_lo = rail_v - (tap_intercept_v + tap_slope_v_per_ma * frame_ma[line]);

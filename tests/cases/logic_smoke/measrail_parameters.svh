@@ -1,7 +1,7 @@
 // Hand-typed model parameters for the logic bench's tests, not from any corner
 rail_on_v = 0.9;
 rail_off_level_v = 0.012;
-for (int g = 0; g < 4; g++) begin
+for (int g = 0; g < 8; g++) begin
   reference_v[g] = 0.2;
   reference_slope[g] = 0.1;
   level_v[g] = 0.12;
