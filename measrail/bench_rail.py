@@ -7,8 +7,8 @@ from measrail import spice
 from measrail.bench_trim import CHANGE_US, FILES, frame_start
 from measrail.trim import frame_valid
 
-# Codes of the run
-GAIN = 1
+# Codes of the run, as in the chain bench
+GAIN = 3
 CODE = 4
 
 # Tick of the 16 MHz bench clock, in us
@@ -38,7 +38,7 @@ class RailError(RuntimeError):
 def controls(vdd):
     """Static K and G sources at the run's codes."""
     lines = [f"Vk{bit} k{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(3)]
-    lines += [f"Vg{bit} g{bit} 0 {vdd if GAIN >> bit & 1 else 0}" for bit in range(2)]
+    lines += [f"Vg{bit} g{bit} 0 {vdd if GAIN >> bit & 1 else 0}" for bit in range(3)]
     return lines
 
 
@@ -48,7 +48,7 @@ def transient(load, frames, vdd, rail_points=None):
     rail_points replaces the fixture's core supply with a PWL of (us, V)
     pairs; without it the rail rises with VDDA as in every other bench.
     """
-    lines = [load, *controls(vdd), "Xfixture load vout sc k2 k1 k0 g1 g0 fixture",
+    lines = [load, *controls(vdd), "Xfixture load vout sc k2 k1 k0 g2 g1 g0 fixture",
              ".control", "set num_threads=1", "save v(vout) v(sc) v(xfixture.tap_hi)"]
     if rail_points is not None:
         points = " ".join(f"{time_us:.4f}u {volts:.6g}" for time_us, volts in rail_points)

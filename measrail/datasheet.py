@@ -230,7 +230,7 @@ def characteristics(run):
 
 
 def span_drift(run):
-    """Span of the chain bench at the typical corner's trimmed codes, G 1 and K 4."""
+    """Span of the chain bench at its fixed codes, G 3 and K 4, at each corner."""
     spans = {}
     for corner in CORNERS:
         path = run / "chain" / corner / "run.log"

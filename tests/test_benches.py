@@ -5,15 +5,15 @@ from pathlib import Path
 
 import pytest
 
-from measrail import bench_trim, bench_trim_dc, spice
+from measrail import bench_rail, bench_trim, bench_trim_dc, spice
 from measrail.trim import TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def monitor_vmeas(gain, code, current):
-    """Synthetic V_MEAS with spans of 122.4, 153, 191.25 and 237.15 mV, centred at code 5."""
-    scale = (0.8, 1.0, 1.25, 1.55)[gain]
+    """Synthetic V_MEAS of 153 mV span at G 3, about 1.13 times more a G step, centred at K 5."""
+    scale = (0.7, 0.79, 0.89, 1.0, 1.13, 1.28, 1.44, 1.63)[gain]
     return 0.2 + scale * (-0.08 + 0.017 * (current - 0.5)) + 0.01 * (code - 5)
 
 
@@ -47,8 +47,9 @@ def pwl_levels(text, source):
 
 def answer_transient(text, name):
     """Stand-in for ngspice that reads the frames' codes from the deck's sources."""
-    gains = [round(g1 / 1.2) * 2 + round(g0 / 1.2)
-             for g1, g0 in zip(pwl_levels(text, "Vg1"), pwl_levels(text, "Vg0"))]
+    gains = [round(g2 / 1.2) * 4 + round(g1 / 1.2) * 2 + round(g0 / 1.2)
+             for g2, g1, g0 in zip(pwl_levels(text, "Vg2"), pwl_levels(text, "Vg1"),
+                                   pwl_levels(text, "Vg0"))]
     codes = [round(k2 / 1.2) * 4 + round(k1 / 1.2) * 2 + round(k0 / 1.2)
              for k2, k1, k0 in zip(pwl_levels(text, "Vk2"), pwl_levels(text, "Vk1"),
                                    pwl_levels(text, "Vk0"))]
@@ -88,13 +89,14 @@ def test_transient_drives_every_fixture_port():
     body = bench_trim.transient([(2, 5, 0.5)], 1.2)
     nodes = re.search(r"^Xfixture (.*) fixture$", body, re.M).group(1).split()
     assert [node.upper() for node in nodes] == ports
-    assert ports[-2:] == ["G1", "G0"]
+    assert ports[-3:] == ["G2", "G1", "G0"]
 
 
 def test_transient_sets_the_gain_bits_of_each_frame():
-    body = bench_trim.transient([(1, 4, 0.5), (2, 4, 9.5), (3, 6, 0.5)], 1.2)
+    body = bench_trim.transient([(1, 4, 0.5), (6, 4, 9.5), (3, 6, 0.5)], 1.2)
     assert pwl_levels(body, "Vg0") == [1.2, 0, 1.2]
     assert pwl_levels(body, "Vg1") == [0, 1.2, 1.2]
+    assert pwl_levels(body, "Vg2") == [0, 1.2, 0]
     assert pwl_levels(body, "Vk2") == [1.2, 1.2, 1.2]
     assert pwl_levels(body, "Vk1") == [0, 0, 1.2]
 
@@ -132,7 +134,7 @@ def test_transient_trim_searches_gain_then_code(bench_environment, monkeypatch, 
 
     assert bench_trim.command() == 0
     printed = capsys.readouterr().out.splitlines()
-    for line in ("gain = 1", "code = 5", "span_mv = 153.000", "low_v = 0.12000",
+    for line in ("gain = 3", "code = 5", "span_mv = 153.000", "low_v = 0.12000",
                  "high_v = 0.27300", "error_pct = 0.0000"):
         assert line in printed
     assert runs == ["trim_gain", "trim_code", "trim_linearity"]
@@ -142,17 +144,30 @@ def test_transient_trim_exits_non_zero_on_a_missing_reading(bench_environment, m
                                                             capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_transient(text, name)[:-1])
     assert bench_trim.command() == 1
-    assert "expected 8 readings, found 7" in capsys.readouterr().err
+    assert "expected 16 readings, found 15" in capsys.readouterr().err
+
+
+# Rail bench
+
+def test_rail_bench_drives_every_fixture_port_at_its_codes():
+    ports = re.search(r"^\.subckt fixture (.*)$", (ROOT / "benches/fixture.spice").read_text(),
+                      re.M).group(1).split()
+    body = bench_rail.transient("Iload load 0 0.5m", 2, 1.2)
+    nodes = re.search(r"^Xfixture (.*) fixture$", body, re.M).group(1).split()
+    assert [node.upper() for node in nodes] == ports
+    assert bench_rail.controls(1.2) == ["Vk0 k0 0 0", "Vk1 k1 0 0", "Vk2 k2 0 1.2",
+                                        "Vg0 g0 0 1.2", "Vg1 g1 0 1.2", "Vg2 g2 0 0"]
 
 
 # Operating-point trim
 
 def test_operating_points_read_the_reference_before_the_codes():
-    lines = bench_trim_dc.control([(2, 9.5, [3, 4])], 1.2).splitlines()
-    assert lines[:6] == ["alter iload dc=9.5m", "alter vg0 dc=0", "alter vg1 dc=1.2",
-                         "alter vk0 dc=0", "alter vk1 dc=0", "alter vk2 dc=1.2"]
-    assert lines.index('echo "reading ref 2 9.5 $&v(vout)"') < lines.index("alter ven_meas dc=1.2")
-    assert lines[-2:] == ["op", 'echo "reading meas 2 4 9.5 $&v(vout)"']
+    lines = bench_trim_dc.control([(6, 9.5, [3, 4])], 1.2).splitlines()
+    assert lines[:7] == ["alter iload dc=9.5m", "alter vg0 dc=0", "alter vg1 dc=1.2",
+                         "alter vg2 dc=1.2", "alter vk0 dc=0", "alter vk1 dc=0",
+                         "alter vk2 dc=1.2"]
+    assert lines.index('echo "reading ref 6 9.5 $&v(vout)"') < lines.index("alter ven_meas dc=1.2")
+    assert lines[-2:] == ["op", 'echo "reading meas 6 4 9.5 $&v(vout)"']
 
 
 def test_operating_points_pair_each_code_with_its_reference():
@@ -201,19 +216,20 @@ def test_operating_point_trim_searches_gain_then_code(bench_environment, monkeyp
 
     assert bench_trim_dc.command() == 0
     printed = capsys.readouterr().out.splitlines()
-    for line in ("gain = 1", "code = 5", "span_mv = 153.000", "low_v = 0.12000",
+    for line in ("gain = 3", "code = 5", "span_mv = 153.000", "low_v = 0.12000",
                  "high_v = 0.27300"):
         assert line in printed
     assert list(decks) == ["trim_dc_gain", "trim_dc_code"]
     assert "alter vg0 dc=1.2" in decks["trim_dc_code"]
-    assert "alter vg1 dc=1.2" not in decks["trim_dc_code"]
+    assert "alter vg1 dc=1.2" in decks["trim_dc_code"]
+    assert "alter vg2 dc=1.2" not in decks["trim_dc_code"]
 
 
 def test_operating_point_trim_exits_non_zero_on_a_missing_reading(bench_environment, monkeypatch,
                                                                   capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_operating_points(text, name)[:-1])
     assert bench_trim_dc.command() == 1
-    assert "no V_MEAS reading at gain 3, code 4 and 9.5 mA" in capsys.readouterr().err
+    assert "no V_MEAS reading at gain 7, code 4 and 9.5 mA" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("bench", [bench_trim, bench_trim_dc])
