@@ -25,11 +25,11 @@ TRIM = "measrail_trim.svh"
 MID_MA = 5.0
 CURRENTS_MA = (LOW_MA, MID_MA, HIGH_MA)
 BIT_CODES = (0, 1, 2, 4)
-NOISE_GAIN = 1
+NOISE_GAIN = 3
 
 # Both selects are read at the lowest and the highest G, where the holds lie
 # furthest apart at 9.5 mA
-SELECT_GAINS = (0, 3)
+SELECT_GAINS = (GAINS[0], GAINS[-1])
 
 # Rail sweep, from the corner's rail down in 10 mV steps
 RAIL_STEP_V = 0.01
@@ -259,7 +259,7 @@ def level(value, bit, vdd):
 
 
 def codes(gain, code, vdd):
-    lines = [f"alter vg{bit} dc={level(gain, bit, vdd)}" for bit in range(2)]
+    lines = [f"alter vg{bit} dc={level(gain, bit, vdd)}" for bit in range(3)]
     return lines + [f"alter vk{bit} dc={level(code, bit, vdd)}" for bit in range(3)]
 
 
@@ -281,11 +281,12 @@ Iload load 0 dc %gm ac 1
 Vk2 k2 0 0
 Vk1 k1 0 0
 Vk0 k0 0 0
+Vg2 g2 0 0
 Vg1 g1 0 0
 Vg0 g0 0 0
 Xbias vdda 0 imir ibuf bias
 Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
-Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vmux
+Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vmux
 + front_end
 Cwire_imir imir 0 10f
 Cwire_ibuf ibuf 0 10f
@@ -702,6 +703,13 @@ def model_trim(program, supplies, taps):
     return trim_at_gain(readings, gain), readings
 
 
+def lap(stage, since):
+    """Say how long a stage took and start the next."""
+    now = time.monotonic()
+    spice.say(f"{stage} took {now - since:.1f} s")
+    return now
+
+
 def compare(name, model, transistors):
     """Say the held values of the model and the macro at the chosen codes."""
     for label, readings in (("model", model), ("transistors", transistors)):
@@ -719,6 +727,7 @@ def main():
     process = spice.environment("SIGNOFF_PROCESS")
     conditions = f"{process}, VDDA {vdd:g} V, monitored rail {vcore:g} V, {temperature:g} C"
     started = time.monotonic()
+    mark = started
 
     # Mirror
     spice.say(f"mirror operating points at {corner}, every G, codes 0, 1, 2 and 4")
@@ -745,6 +754,7 @@ def main():
               f"(measurement)")
     spice.say(f"hold noise {noise['ref'][0] * 1e6:.1f} uV (reference) and "
               f"{noise['meas'][0] * 1e6:.1f} uV (measurement), kT/C share {ktc_uv:.1f} uV")
+    mark = lap("mirror", mark)
 
     # Buffer
     spice.say("buffer operating points, input capacitance, noise and step")
@@ -752,6 +762,7 @@ def main():
     buffer, settle_ns = buffer_parameters(lines)
     values.update(buffer)
     buffer_input = buffer_input_capacitance(lines)
+    mark = lap("buffer", mark)
 
     # Holds
     # The buffer's input capacitance loads the mux output, as the buffer does in the macro.
@@ -763,6 +774,7 @@ def main():
                                                         hold_control(vdd)), FILES), "model_hold")
     values.update(hold_parameters(lines))
     values.update(select_parameters(lines))
+    mark = lap("holds", mark)
     for name in ORDER:
         spice.say(f"{name} {values[name]}")
 
@@ -786,12 +798,14 @@ def main():
             "intercept_v": chosen.line.intercept_v, "vref_v": chosen.vref_v,
             "tap_intercept_v": tap_intercept_v, "tap_slope_v_per_ma": tap_slope_v_per_ma}
     write_trim(folder / TRIM, trim, corner, conditions)
+    mark = lap("model trim", mark)
 
     # Read the whole macro at the model's codes
     spice.say(f"macro operating points at gain {chosen.gain}, code {chosen.code}")
     groups = [(chosen.gain, current, [chosen.code]) for current in (LOW_MA, HIGH_MA)]
     macro = bench_trim_dc.simulate(groups, vdd, "model_macro")
     transistor_mv = span_mv(macro, chosen.gain, chosen.code)
+    mark = lap("macro", mark)
     compare(f"gain {chosen.gain} and code {chosen.code}",
             [r for r in readings if r.code == chosen.code], macro)
     spice.say(f"took {time.monotonic() - started:.0f} s")

@@ -6,8 +6,8 @@ import re
 import pytest
 
 from measrail import bench_model, record, spice
-from measrail.bench_model import (BIT_CODES, CURRENTS_MA, ORDER, ModelError, Point,
-                                  assignments, buffer_parameters, hold_parameters, keyed,
+from measrail.bench_model import (BIT_CODES, CURRENTS_MA, ORDER, SELECT_GAINS, ModelError,
+                                  Point, assignments, buffer_parameters, hold_parameters, keyed,
                                   line_fit, mirror_parameters, mirror_points, quadratic, rail_on,
                                   rail_sweep, reading_noise, sample_time_constant,
                                   span_error_pct, write_parameters, write_trim)
@@ -174,22 +174,22 @@ def test_hold_parameters_from_echoed_lines():
     lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 {held:.12f} {held - 0.0004:.12f}"
               for gain in GAINS]
     values = hold_parameters(lines)
-    assert values["sample_tau_ns"] == pytest.approx([120.0] * 4, rel=1e-3)
-    assert values["pedestal_v"] == pytest.approx([-0.0004] * 4, abs=1e-9)
+    assert values["sample_tau_ns"] == pytest.approx([120.0] * len(GAINS), rel=1e-3)
+    assert values["pedestal_v"] == pytest.approx([-0.0004] * len(GAINS), abs=1e-9)
     assert values["reset_level_v"] == 0.0
 
 
 def test_hold_parameters_missing_gain_fails():
     lines = [f"hold_vs {gain} 0.3" for gain in GAINS]
-    lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 0.2999 0.2995" for gain in (0, 1, 2)]
-    with pytest.raises(ModelError, match="no hold line for 3"):
+    lines += [f"hold {gain} 3.0e-07 9.875e-07 0.0 0.2999 0.2995" for gain in GAINS[:-1]]
+    with pytest.raises(ModelError, match="no hold line for 7"):
         hold_parameters(lines)
 
 
 def select_lines(shares, steps, gaps=((0.014, -0.014), (0.182, -0.182))):
     """Select lines of holds that take shares[hold] of the gap and steps[hold]."""
     lines = []
-    for gain, (ref_gap, meas_gap) in zip((0, 3), gaps):
+    for gain, (ref_gap, meas_gap) in zip(SELECT_GAINS, gaps):
         for name, gap in (("ref", ref_gap), ("meas", meas_gap)):
             unselected = 0.2
             selected = unselected + shares[name] * gap + steps[name]
@@ -216,7 +216,7 @@ def test_select_parameters_need_the_gaps_apart():
 
 def test_select_parameters_missing_gain_fails():
     lines = select_lines({"ref": 0.004, "meas": 0.006}, {"ref": 0.0, "meas": 0.0})
-    with pytest.raises(ModelError, match="no select line for meas at gain 3"):
+    with pytest.raises(ModelError, match="no select line for meas at gain 7"):
         bench_model.select_parameters(lines[:-1])
 
 
@@ -262,7 +262,7 @@ def test_mirror_points_read_back():
 
 def test_mirror_point_missing_fails():
     lines = point_lines(synthetic_points())
-    with pytest.raises(ModelError, match=r"no operating point for \('meas', 3, 4, 9.5\)"):
+    with pytest.raises(ModelError, match=r"no operating point for \('meas', 7, 4, 9.5\)"):
         mirror_points(lines[:-1])
 
 
@@ -298,8 +298,9 @@ def hand_parameters():
     """Parameters whose readings follow from the equations alone: no noise, instant sampling."""
     values = {"rail_on_v": 0.5, "rail_off_level_v": 0.0,
               "reference_v": [0.2 + 0.001 * g for g in GAINS],
-              "reference_slope": [0.5] * 4,
-              "sample_tau_ns": [1.0] * 4, "pedestal_v": [-0.001] * 4,
+              "reference_slope": [0.5] * len(GAINS),
+              "sample_tau_ns": [1.0] * len(GAINS),
+              "pedestal_v": [-0.001] * len(GAINS),
               "reference_share": REFERENCE_SHARE, "reference_select_v": REFERENCE_SELECT_V,
               "measurement_share": MEASUREMENT_SHARE,
               "measurement_select_v": MEASUREMENT_SELECT_V,
@@ -340,7 +341,7 @@ def test_parameter_file_sets_every_variable_of_the_model(tmp_path):
     assert sorted(declared) == sorted(ORDER)
     for name in ORDER:
         assert re.search(rf"^{name}(\[\d\])*(\[\d\])? = ", text, re.M), name
-    assert len(re.findall(r"^level_step_v\[", text, re.M)) == 12
+    assert len(re.findall(r"^level_step_v\[", text, re.M)) == 3 * len(GAINS)
 
 
 def test_parameter_writer_refuses_a_missing_or_infinite_value():
@@ -406,7 +407,7 @@ def hand_readings(points):
 def test_model_returns_the_equations_and_pairs_each_frame(hand_model):
     # Each frame has its own gain, code and current, so a reading paired with
     # the wrong frame's V_REF or V_MEAS would differ by millivolts
-    points = [(1, 4, 0.5), (2, 3, 9.5), (0, 7, 3.0), (3, 1, 7.25)]
+    points = [(1, 4, 0.5), (6, 3, 9.5), (0, 7, 3.0), (3, 1, 7.25), (5, 4, 5.0), (7, 2, 2.0)]
     taps = (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA)
     found = bench_model.model_readings(hand_model, points, "hand", (1.2, 1.2), taps)
     assert len(found) == len(points)
