@@ -21,7 +21,7 @@ HARNESS_FOLDER = spice.ROOT / "rtl/bench"
 PARAMETERS = "measrail_parameters.svh"
 TRIM = "measrail_trim.svh"
 
-# Mirror operating points
+# Mirror operating points, at currents evenly spaced for one DC sweep
 MID_MA = 5.0
 CURRENTS_MA = (LOW_MA, MID_MA, HIGH_MA)
 BIT_CODES = (0, 1, 2, 4)
@@ -43,6 +43,12 @@ HOLD_AFTER_NS = 60.0
 
 # A hold is read 20 ns after a switch moves, once its node and the mux output have settled
 READ_DELAY_NS = 20.0
+
+# Largest time step of the hold transients. At 1 ns the held values, pedestals
+# and select steps agree with a 0.2 ns step within 5 uV at G 0 and G 7, well
+# inside the transient's own accuracy at reltol 1e-4, and the run is five times
+# shorter. The control edges are breakpoints, so the steps stay short there.
+HOLD_STEP_NS = 1.0
 
 # The held value lies within a few uV of V_S at the lowest G, where the
 # transient's own accuracy at reltol 1e-4 is of the same size. A smaller
@@ -310,19 +316,31 @@ set num_threads=1
 """
 
 
+def load_sweep(mode, gain, code):
+    """Sweep the load over CURRENTS_MA and echo one operating point per current.
+
+    Each point after the first starts from the one before, so a sweep costs
+    about one operating point from scratch instead of three.
+    """
+    step = CURRENTS_MA[1] - CURRENTS_MA[0]
+    lines = [f"dc iload {CURRENTS_MA[0]}m {CURRENTS_MA[-1]}m {step}m"]
+    for index, current in enumerate(CURRENTS_MA):
+        for name, node in (("vs", "vmux"), ("hi", "tap_hi"), ("lo", "tap_lo")):
+            lines.append(f"let {name}_{index} = v({node})[{index}]")
+        lines.append(f'echo "point {mode} {gain} {code} {current} $&vs_{index} $&hi_{index} '
+                     f'$&lo_{index}"')
+    return lines
+
+
 def mirror_control(vdd, vcore):
     """V_REF and V_MEAS at every G and current, the rail terms, and the noise of each hold."""
     lines = []
-    probe = "$&v(vmux) $&v(tap_hi) $&v(tap_lo)"
     for gain in GAINS:
-        for current in CURRENTS_MA:
-            lines.append(f"alter iload dc={current}m")
-            lines += codes(gain, MIDDLE_CODE, vdd) + reference_mode(vdd)
-            lines += ["op", f'echo "point ref {gain} {MIDDLE_CODE} {current} {probe}"']
-            lines += measurement_mode(vdd)
-            for code in BIT_CODES:
-                lines += codes(gain, code, vdd)
-                lines += ["op", f'echo "point meas {gain} {code} {current} {probe}"']
+        lines += codes(gain, MIDDLE_CODE, vdd) + reference_mode(vdd)
+        lines += load_sweep("ref", gain, MIDDLE_CODE)
+        lines += measurement_mode(vdd)
+        for code in BIT_CODES:
+            lines += codes(gain, code, vdd) + load_sweep("meas", gain, code)
 
     # Sweep the rail down with the reference hold tracking
     lines.append(f"alter iload dc={LOW_MA}m")
@@ -395,7 +413,7 @@ def hold_control(vdd):
         last_tick = 48 if gain in SELECT_GAINS else 15
         stop = HOLD_START_NS + last_tick * TICK_NS + HOLD_AFTER_NS
         lines += codes(gain, MIDDLE_CODE, vdd)
-        lines += ["op", f'echo "hold_vs {gain} $&v(vmux)"', f"tran 0.2n {stop:.1f}n",
+        lines += ["op", f'echo "hold_vs {gain} $&v(vmux)"', f"tran 0.2n {stop:.1f}n 0 {HOLD_STEP_NS:g}n",
                   f"meas tran t_close_{gain} when v(en_meas)={threshold} rise=1",
                   f"meas tran t_open_{gain} when v(en_meas)={threshold} fall=2",
                   f"let before_{gain} = t_open_{gain} - 1n",
