@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from measrail import bench_rail, bench_trim, bench_trim_dc, spice
-from measrail.trim import TrimError
+from measrail.trim import GAINS, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -144,7 +144,8 @@ def test_transient_trim_exits_non_zero_on_a_missing_reading(bench_environment, m
                                                             capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_transient(text, name)[:-1])
     assert bench_trim.command() == 1
-    assert "expected 16 readings, found 15" in capsys.readouterr().err
+    frames = 2 * len(GAINS)
+    assert f"expected {frames} readings, found {frames - 1}" in capsys.readouterr().err
 
 
 # Rail bench
@@ -229,7 +230,7 @@ def test_operating_point_trim_exits_non_zero_on_a_missing_reading(bench_environm
                                                                   capsys):
     monkeypatch.setattr(spice, "run", lambda text, name: answer_operating_points(text, name)[:-1])
     assert bench_trim_dc.command() == 1
-    assert "no V_MEAS reading at gain 7, code 4 and 9.5 mA" in capsys.readouterr().err
+    assert f"no V_MEAS reading at gain {GAINS[-1]}, code 4 and 9.5 mA" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("bench", [bench_trim, bench_trim_dc])
