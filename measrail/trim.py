@@ -6,7 +6,7 @@ import math
 import os
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 GAINS = range(8)
@@ -20,7 +20,8 @@ WINDOW_HIGH_V = 0.3
 VALID_WINDOW_V = 0.020
 
 # Each trim point on the product path is the mean of 16 readings. Only ngspice,
-# whose devices make no noise, may enter a point of one reading.
+# whose devices make no noise, may enter a point of one reading. A study of
+# fewer readings on a noisy source lowers least_count for its own points.
 LEAST_COUNT = 16
 NOISELESS_SOURCE = "ngspice"
 
@@ -62,7 +63,11 @@ class RawReading:
 
 @dataclass(frozen=True)
 class Reading:
-    """A trim point: the mean of count readings at one gain, code and current."""
+    """A trim point: the mean of count readings at one gain, code and current.
+
+    least_count is the fewest readings that the point may hold. It is LEAST_COUNT
+    on the product path and takes no part in comparing points.
+    """
     gain: int
     code: int
     current_ma: float
@@ -70,6 +75,7 @@ class Reading:
     vmeas_v: float
     count: int
     source: str
+    least_count: int = field(default=LEAST_COUNT, kw_only=True, compare=False, repr=False)
 
     def __post_init__(self):
         point = f"gain {self.gain}, code {self.code} and {self.current_ma} mA"
@@ -77,10 +83,14 @@ class Reading:
             raise TrimError(f"{point}: source {self.source!r} is not one word")
         if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
             raise TrimError(f"{point}: count {self.count!r} is not a whole number of readings")
-        if self.count < LEAST_COUNT and self.source != NOISELESS_SOURCE:
+        if (not isinstance(self.least_count, int) or isinstance(self.least_count, bool)
+                or self.least_count < 1):
+            raise TrimError(f"{point}: least count {self.least_count!r} is not a whole number "
+                            "of readings")
+        if self.count < self.least_count and self.source != NOISELESS_SOURCE:
             readings = "reading" if self.count == 1 else "readings"
             raise TrimError(f"{point}: {self.count} {readings} from {self.source}, "
-                            f"a trim point needs at least {LEAST_COUNT}")
+                            f"a trim point needs at least {self.least_count}")
 
     @property
     def difference_v(self):
@@ -246,10 +256,10 @@ def parse_record(text):
     return source, raw
 
 
-def average(raw, source):
+def average(raw, source, least_count=LEAST_COUNT):
     """Trim points from raw readings, one point for each gain, code and current.
 
-    A point with fewer than LEAST_COUNT readings is refused unless its source is
+    A point with fewer than least_count readings is refused unless its source is
     ngspice.
     """
     if not raw:
@@ -264,7 +274,7 @@ def average(raw, source):
     return [Reading(gain, code, current_ma,
                     statistics.fmean(r.vref_v for r in group),
                     statistics.fmean(r.vmeas_v for r in group),
-                    count=len(group), source=source)
+                    count=len(group), source=source, least_count=least_count)
             for (gain, code, current_ma), group in groups.items()]
 
 

@@ -516,6 +516,25 @@ def test_reading_has_no_default_count_or_source():
         Reading(1, 4, 0.5, 0.2, 0.12)
 
 
+def test_a_study_may_lower_the_least_count_of_its_own_points():
+    point = Reading(1, 4, 0.5, 0.2, 0.12, count=1, source="model", least_count=1)
+    assert point.count == 1
+    assert (Reading(1, 4, 0.5, 0.2, 0.12, count=16, source="model", least_count=1)
+            == Reading(1, 4, 0.5, 0.2, 0.12, count=16, source="model"))
+    raw = [RawReading(1, 4, 0.5, 0.2, 0.12)]
+    assert [r.count for r in average(raw, "model", least_count=1)] == [1]
+    with pytest.raises(TrimError, match="1 reading from model, a trim point needs at least 16"):
+        average(raw, "model")
+    with pytest.raises(TrimError, match="2 readings from model, a trim point needs at least 4"):
+        average(raw * 2, "model", least_count=4)
+
+
+@pytest.mark.parametrize("least_count", [0, 1.0, True])
+def test_least_count_must_be_a_whole_number(least_count):
+    with pytest.raises(TrimError, match="least count"):
+        Reading(1, 4, 0.5, 0.2, 0.12, count=16, source="model", least_count=least_count)
+
+
 # Averaging against noise
 
 SIGMA_V = 0.0008
