@@ -9,14 +9,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measrail import bench_trim, bench_trim_dc, spice
-from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, TrimError, choose_gain,
-                           gain_spans, span_mv, trim_at_gain)
+from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, RawReading, Reading,
+                           TrimError, average, choose_gain, gain_spans, span_mv, trim_at_gain)
 
 BENCH = "python3 -m measrail.bench_model"
 FILES = ("cells/shunt.spice", "benches/rail.spice")
 MODEL = spice.ROOT / "rtl/measrail_model.sv"
 SEQUENCER = spice.ROOT / "rtl/measrail_sequencer.sv"
 TRIM_BENCH = spice.ROOT / "rtl/bench/measrail_trim_tb.sv"
+YIELD_BENCH = spice.ROOT / "rtl/bench/measrail_yield_tb.sv"
 HARNESS_FOLDER = spice.ROOT / "rtl/bench"
 PARAMETERS = "measrail_parameters.svh"
 TRIM = "measrail_trim.svh"
@@ -61,6 +62,18 @@ BOLTZMANN_J_PER_K = 1.380649e-23
 
 # Buffer step, 0.1 percent of 160 mV
 SETTLE_BAND = 1000.0
+
+# Trim yield on the noisy model: parts, readings per trim point, and the ten
+# currents at which each part's line is checked against the quiet model
+YIELD_PARTS = 200
+YIELD_COUNTS = (16, 1)
+YIELD_CURRENTS_MA = tuple(LOW_MA + step for step in range(10))
+YIELD_LIMIT_PCT = 2.0
+
+# Part p of a search takes seed base + p, a different base for each search and
+# count, so that no two searches replay the same noise
+YIELD_SEEDS = {("gain", 16): 160_000, ("code", 16): 170_000,
+               ("gain", 1): 10_000, ("code", 1): 20_000}
 
 
 class ModelError(ValueError):
@@ -413,7 +426,8 @@ def hold_control(vdd):
         last_tick = 48 if gain in SELECT_GAINS else 15
         stop = HOLD_START_NS + last_tick * TICK_NS + HOLD_AFTER_NS
         lines += codes(gain, MIDDLE_CODE, vdd)
-        lines += ["op", f'echo "hold_vs {gain} $&v(vmux)"', f"tran 0.2n {stop:.1f}n 0 {HOLD_STEP_NS:g}n",
+        lines += ["op", f'echo "hold_vs {gain} $&v(vmux)"',
+                  f"tran 0.2n {stop:.1f}n 0 {HOLD_STEP_NS:g}n",
                   f"meas tran t_close_{gain} when v(en_meas)={threshold} rise=1",
                   f"meas tran t_open_{gain} when v(en_meas)={threshold} fall=2",
                   f"let before_{gain} = t_open_{gain} - 1n",
@@ -698,14 +712,23 @@ def frames_text(points):
     return "".join(f"{gain} {code} {current:.6f}\n" for gain, code, current in points)
 
 
-def model_readings(program, points, name, supplies, taps):
-    """Readings of the model for (gain, code, current) frames, paired as bench_trim pairs them."""
-    (program.parent / f"{name}.frames").write_text(frames_text(points))
+def supply_arguments(supplies, taps):
     analog_v, rail_v = supplies
     intercept_v, slope_v_per_ma = taps
-    arguments = [f"+frames={name}.frames", f"+analog={analog_v:.6f}", f"+rail={rail_v:.6f}",
-                 f"+tap_intercept={intercept_v:.9e}", f"+tap_slope={slope_v_per_ma:.9e}"]
-    return bench_trim.readings(points, run_model(program, arguments, name), name)
+    return [f"+analog={analog_v:.6f}", f"+rail={rail_v:.6f}",
+            f"+tap_intercept={intercept_v:.9e}", f"+tap_slope={slope_v_per_ma:.9e}"]
+
+
+def model_readings(program, points, name, supplies, taps):
+    """Readings of the quiet model for (gain, code, current) frames, paired as bench_trim does.
+
+    The quiet model's noise terms are zero, so one reading makes a trim point.
+    """
+    (program.parent / f"{name}.frames").write_text(frames_text(points))
+    arguments = [f"+frames={name}.frames", *supply_arguments(supplies, taps)]
+    found = bench_trim.readings(points, run_model(program, arguments, name), name)
+    return [Reading(r.gain, r.code, r.current_ma, r.vref_v, r.vmeas_v, count=1, source="model",
+                    least_count=1) for r in found]
 
 
 def model_trim(program, supplies, taps):
@@ -719,6 +742,117 @@ def model_trim(program, supplies, taps):
     points = [(gain, code, current) for code in CODES for current in (LOW_MA, HIGH_MA)]
     readings = model_readings(program, points, "model_trim_code", supplies, taps)
     return trim_at_gain(readings, gain), readings
+
+
+# Trim yield on the noisy model
+
+def study_text(parts, count, seed_base):
+    """Points of the yield harness, 'seed gain code current_ma count', for each part's points."""
+    return "".join(f"{seed_base + part} {gain} {code} {current:.6f} {count}\n"
+                   for part, points in enumerate(parts) for gain, code, current in points)
+
+
+def study_readings(lines, parts, count, name):
+    """Each part's trim points, the means of count readings of the noisy model."""
+    frames = [(part, point) for part, points in enumerate(parts) for point in points
+              for _ in range(count)]
+    rows = spice.values(lines, "reading")
+    if len(rows) != len(frames):
+        raise ModelError(f"{name}: expected {len(frames)} readings, found {len(rows)}")
+    raw = [[] for _ in parts]
+    for number, (row, (part, (gain, code, current))) in enumerate(zip(rows, frames), start=1):
+        frame, vref_v, vmeas_v = numbers(row, 3, f"{name} reading")
+        if frame != number:
+            raise ModelError(f"{name}: reading {' '.join(row)} in place of frame {number}")
+        raw[part].append(RawReading(gain, code, current, vref_v, vmeas_v))
+    return [average(readings, "model", least_count=count) for readings in raw]
+
+
+def study(program, parts, count, search, supplies, taps):
+    """Run one search of every part in one vvp run and return each part's trim points."""
+    name = f"yield_{search}_{count}"
+    (program.parent / f"{name}.points").write_text(study_text(parts, count,
+                                                              YIELD_SEEDS[(search, count)]))
+    arguments = [f"+points={name}.points", *supply_arguments(supplies, taps)]
+    return study_readings(run_model(program, arguments, name), parts, count, name)
+
+
+def trim_parts(program, count, supplies, taps):
+    """Trim YIELD_PARTS parts on the noisy model, as the product trims, with count readings a point.
+
+    A part whose readings the trim refuses gets None.
+    """
+    search = [(gain, MIDDLE_CODE, current) for gain in GAINS for current in (LOW_MA, HIGH_MA)]
+    gains = []
+    for readings in study(program, [search] * YIELD_PARTS, count, "gain", supplies, taps):
+        try:
+            gains.append(choose_gain(readings))
+        except TrimError as refusal:
+            spice.say(f"gain search refused, {refusal}")
+            gains.append(None)
+
+    # Search K only on the parts that have a G
+    searched = [part for part, gain in enumerate(gains) if gain is not None]
+    parts = [[(gains[part], code, current) for code in CODES for current in (LOW_MA, HIGH_MA)]
+             for part in searched]
+    trims = [None] * YIELD_PARTS
+    for part, readings in zip(searched, study(program, parts, count, "code", supplies, taps)):
+        try:
+            trims[part] = trim_at_gain(readings, gains[part])
+        except TrimError as refusal:
+            spice.say(f"code search refused, {refusal}")
+    return trims
+
+
+def line_error_pct(trim, readings):
+    """Largest error of a part's line over noiseless readings, as a share of the 9 mA span."""
+    return max(100 * abs(trim.line.current(r.difference_v) - r.current_ma) / (HIGH_MA - LOW_MA)
+               for r in readings)
+
+
+def trim_yield(trims, quiet):
+    """Share of parts within YIELD_LIMIT_PCT, and the mean and worst of the parts' errors.
+
+    quiet maps each part's (G, K) to the quiet model's readings at YIELD_CURRENTS_MA.
+    A refused part counts as outside the limit and has no error.
+    """
+    errors = [line_error_pct(trim, quiet[(trim.gain, trim.code)]) for trim in trims if trim]
+    if not errors:
+        raise ModelError("the trim refused every part")
+    passed = sum(error <= YIELD_LIMIT_PCT for error in errors)
+    return passed / len(trims), sum(errors) / len(errors), max(errors)
+
+
+def code_counts(trims):
+    counts = {}
+    for trim in trims:
+        key = "refused" if trim is None else f"G {trim.gain}, K {trim.code}"
+        counts[key] = counts.get(key, 0) + 1
+    return ", ".join(f"{key} ({number})" for key, number in sorted(counts.items()))
+
+
+def yield_study(noisy, quiet, supplies, taps):
+    """trim_yield_COUNT, trim_error_mean_pct_COUNT and trim_error_worst_pct_COUNT for each count."""
+    figures = {}
+    lines = {}
+    for count in YIELD_COUNTS:
+        readings = "1 reading" if count == 1 else f"{count} readings"
+        spice.say(f"trim of {YIELD_PARTS} parts on the noisy model, {readings} a point")
+        trims = trim_parts(noisy, count, supplies, taps)
+        spice.say(f"codes with {readings} a point: {code_counts(trims)}")
+
+        # Read the quiet model once at each pair of codes that a part chose
+        for gain, code in sorted({(trim.gain, trim.code) for trim in trims if trim}):
+            if (gain, code) not in lines:
+                points = [(gain, code, current) for current in YIELD_CURRENTS_MA]
+                lines[(gain, code)] = model_readings(quiet, points, f"yield_quiet_{gain}_{code}",
+                                                     supplies, taps)
+        share, mean, worst = trim_yield(trims, lines)
+        figures[f"trim_yield_{count}"] = share
+        figures[f"trim_error_mean_pct_{count}"] = mean
+        figures[f"trim_error_worst_pct_{count}"] = worst
+        figures[f"trim_refused_{count}"] = sum(trim is None for trim in trims)
+    return figures
 
 
 def lap(stage, since):
@@ -826,6 +960,11 @@ def main():
     mark = lap("macro", mark)
     compare(f"gain {chosen.gain} and code {chosen.code}",
             [r for r in readings if r.code == chosen.code], macro)
+
+    # Trim many parts on the noisy model and check each line against the quiet model
+    noisy = compile_model(YIELD_BENCH, folder, folder / "model_yield.vvp")
+    yields = yield_study(noisy, program, (vdd, vcore), taps)
+    mark = lap("trim yield", mark)
     spice.say(f"took {time.monotonic() - started:.0f} s")
 
     # Report the figures and keep a plain copy
@@ -838,7 +977,7 @@ def main():
                                                 values["measurement_noise_v"],
                                                 values["buffer_noise_v"]),
                "ktc_uv": ktc_uv,
-               "settle_ns": settle_ns}
+               "settle_ns": settle_ns} | yields
     record = {"bench": BENCH, "corner": corner, "conditions": conditions,
               "parameters": {name: values[name] for name in ORDER},
               "trim": trim | {"span_mv": chosen.span_mv, "low_v": chosen.low_v,
@@ -853,6 +992,11 @@ def main():
     print(f"noise_uv = {figures['noise_uv']:.1f}")
     print(f"ktc_uv = {ktc_uv:.1f}")
     print(f"settle_ns = {settle_ns:.2f}")
+    for count in YIELD_COUNTS:
+        print(f"trim_yield_{count} = {yields[f'trim_yield_{count}']:.4f}")
+        print(f"trim_error_mean_pct_{count} = {yields[f'trim_error_mean_pct_{count}']:.4f}")
+        print(f"trim_error_worst_pct_{count} = {yields[f'trim_error_worst_pct_{count}']:.4f}")
+        print(f"trim_refused_{count} = {yields[f'trim_refused_{count}']}")
     return 0
 
 

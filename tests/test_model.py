@@ -11,7 +11,7 @@ from measrail.bench_model import (BIT_CODES, CURRENTS_MA, ORDER, SELECT_GAINS, M
                                   line_fit, mirror_parameters, mirror_points, quadratic, rail_on,
                                   rail_sweep, reading_noise, sample_time_constant,
                                   span_error_pct, write_parameters, write_trim)
-from measrail.trim import GAINS, Line, Trim, TrimError
+from measrail.trim import GAINS, Line, Reading, Trim, TrimError
 
 
 # Synthetic mirror with known terms
@@ -459,6 +459,140 @@ def test_garbled_or_missing_model_reading_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench_model, "run_model", lambda *arguments: ["reading 1 0.2015 0.1180"])
     with pytest.raises(TrimError, match="expected 2 readings, found 1"):
         bench_model.model_readings(program, points, "missing", (1.2, 1.2), (0.0, 0.001))
+
+
+# Trim yield on the noisy model
+
+def compile_yield(folder, values):
+    write_parameters(folder / "measrail_parameters.svh", values, "typical", "tt")
+    return bench_model.compile_model(bench_model.YIELD_BENCH, folder, folder / "yield.vvp")
+
+
+def run_points(program, text, name):
+    (program.parent / f"{name}.points").write_text(text)
+    arguments = [f"+points={name}.points", "+analog=1.2", "+rail=1.2",
+                 f"+tap_intercept={TAP_INTERCEPT_V}", f"+tap_slope={TAP_SLOPE_V_PER_MA}"]
+    return [[float(field) for field in row]
+            for row in spice.values(bench_model.run_model(program, arguments, name), "reading")]
+
+
+def test_study_text_gives_each_part_its_seed_and_count():
+    parts = [[(3, 4, 0.5), (3, 4, 9.5)], [(5, 2, 0.5)]]
+    assert bench_model.study_text(parts, 16, 1000) == (
+        "1000 3 4 0.500000 16\n1000 3 4 9.500000 16\n1001 5 2 0.500000 16\n")
+
+
+def test_yield_harness_reads_each_point_count_times(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    program = compile_yield(tmp_path, hand_parameters())
+    found = run_points(program, "1 1 4 0.5 2\n1 6 3 9.5 2\n2 7 2 2.0 2\n", "repeat")
+    frames = [(1, 4, 0.5)] * 2 + [(6, 3, 9.5)] * 2 + [(7, 2, 2.0)] * 2
+    assert [row[0] for row in found] == [1, 2, 3, 4, 5, 6]
+    for (_, vref, vmeas), (reference, measurement) in zip(found, hand_readings(frames)):
+        assert vmeas == pytest.approx(measurement, abs=1e-7)
+        assert vref == pytest.approx(reference, abs=1e-7)
+
+
+def test_yield_harness_reseeds_the_model_for_each_part(tmp_path, monkeypatch):
+    # Parts 2 and 4 share seed 6, so their readings agree but for the few uV
+    # that the mux carries over from the part before. Part 3 draws other noise.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    values = hand_parameters() | {"reference_noise_v": 0.0005, "measurement_noise_v": 0.0005}
+    program = compile_yield(tmp_path, values)
+    text = "".join(f"{seed} 1 4 {current} 3\n" for seed in (5, 6, 7, 6) for current in (0.5, 9.5))
+    found = run_points(program, text, "seeds")
+    parts = [found[6 * part:6 * part + 6] for part in range(4)]
+    for second, fourth in zip(parts[1], parts[3]):
+        assert second[1:] == pytest.approx(fourth[1:], abs=2e-5)
+    assert max(abs(a[2] - b[2]) for a, b in zip(parts[1], parts[2])) > 2e-4
+    assert max(abs(a[2] - b[2]) for a, b in zip(parts[1][:3], parts[1][1:3])) > 1e-4
+
+
+def test_yield_harness_refuses_a_point_read_no_times(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    program = compile_yield(tmp_path, hand_parameters())
+    with pytest.raises(spice.SimulationError):
+        run_points(program, "1 1 4 0.5 2\n1 1 4 9.5 0\n", "none")
+
+
+def test_study_readings_average_each_part_apart():
+    parts = [[(3, 4, 0.5)], [(3, 4, 0.5), (3, 4, 9.5)]]
+    lines = ["reading 1 0.200 0.120", "reading 2 0.202 0.122",
+             "reading 3 0.201 0.110", "reading 4 0.203 0.112",
+             "reading 5 0.199 0.260", "reading 6 0.201 0.262"]
+    first, second = bench_model.study_readings(lines, parts, 2, "study")
+    assert [(r.current_ma, r.count, r.source) for r in first] == [(0.5, 2, "model")]
+    assert first[0].vref_v == pytest.approx(0.201)
+    assert first[0].vmeas_v == pytest.approx(0.121)
+    assert [r.vmeas_v for r in second] == pytest.approx([0.111, 0.261])
+
+
+def test_study_readings_refuse_a_missing_or_misplaced_reading():
+    parts = [[(3, 4, 0.5)]]
+    with pytest.raises(ModelError, match="expected 2 readings, found 1"):
+        bench_model.study_readings(["reading 1 0.2 0.12"], parts, 2, "study")
+    with pytest.raises(ModelError, match="in place of frame 2"):
+        bench_model.study_readings(["reading 1 0.2 0.12", "reading 3 0.2 0.12"], parts, 2,
+                                   "study")
+    with pytest.raises(ModelError, match="garbled"):
+        bench_model.study_readings(["reading 1 0.2 0.12", "reading 2 0.2"], parts, 2, "study")
+
+
+@pytest.mark.parametrize("count", [1, 16])
+def test_study_points_carry_their_count(count):
+    lines = [f"reading {frame} 0.2 0.12" for frame in range(1, count + 1)]
+    points = bench_model.study_readings(lines, [[(3, 4, 0.5)]], count, "study")[0]
+    assert [(r.count, r.source) for r in points] == [(count, "model")]
+
+
+def test_parts_search_code_at_their_own_gain(monkeypatch):
+    # In the gain search part 0 has a span of 153 mV at G 3, part 1 at G 4, and
+    # part 2's readings fall with current, so the trim refuses it
+    gain_scales = (0.7, 0.79, 0.89, 1.0, 1.13, 1.28, 1.44, 1.63)
+    part_scales = {"gain": (1.0, 0.885, -1.0), "code": (1.0, 1.0)}
+    searches = []
+
+    def point(scale, gain, code, current, count):
+        vmeas = 0.2 + scale * gain_scales[gain] * (-0.08 + 0.017 * (current - 0.5))
+        return Reading(gain, code, current, 0.2, vmeas + 0.01 * (code - 5), count=count,
+                       source="model", least_count=count)
+
+    def study(program, parts, count, search, supplies, taps):
+        searches.append((search, sorted({gain for points in parts for gain, _, _ in points})))
+        return [[point(scale, *frame, count) for frame in points]
+                for scale, points in zip(part_scales[search], parts)]
+
+    monkeypatch.setattr(bench_model, "study", study)
+    monkeypatch.setattr(bench_model, "YIELD_PARTS", 3)
+    trims = bench_model.trim_parts(None, 1, (1.2, 1.2), (0.0, 0.001))
+    assert searches == [("gain", list(GAINS)), ("code", [3, 4])]
+    assert [(trim.gain, trim.code) for trim in trims[:2]] == [(3, 5), (4, 5)]
+    assert trims[2] is None
+
+
+def test_trim_yield_counts_refused_parts_as_failed():
+    line = Line(0.016, -0.08)
+    exact = Trim(gain=3, code=4, line=line, vref_v=0.2, span_mv=144.0, low_v=0.12,
+                 high_v=0.27, room_v=0.02)
+    steep = Trim(gain=3, code=5, line=Line(0.016, -0.08 - 0.016 * 0.27), vref_v=0.2,
+                 span_mv=144.0, low_v=0.13, high_v=0.28, room_v=0.02)
+    quiet = {}
+    for code in (4, 5):
+        quiet[(3, code)] = [Reading(3, code, current, 0.2, 0.2 + line.value(current), count=1,
+                                    source="model", least_count=1)
+                            for current in bench_model.YIELD_CURRENTS_MA]
+    share, mean, worst = bench_model.trim_yield([exact, steep, None, exact], quiet)
+    assert share == pytest.approx(0.5)
+    assert worst == pytest.approx(3.0)
+    assert mean == pytest.approx(1.0)
+    with pytest.raises(ModelError, match="refused every part"):
+        bench_model.trim_yield([None, None], quiet)
+
+
+def test_yield_currents_run_from_0_5_to_9_5_ma_in_ten_steps():
+    assert bench_model.YIELD_CURRENTS_MA == pytest.approx([0.5 + step for step in range(10)])
+    assert bench_model.YIELD_PARTS >= 200
+    assert len(set(bench_model.YIELD_SEEDS.values())) == len(bench_model.YIELD_SEEDS)
 
 
 # Processor-current record
