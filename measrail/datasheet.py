@@ -202,10 +202,17 @@ def finish(fig, out, source):
 
 # Tables
 
+def rows_of_the_specification(folder=ROOT / "signoff"):
+    """Rows of the locked limits and the rows that the macro's configuration adds."""
+    rows = []
+    for name in ("measrail.limits.toml", "measrail.toml"):
+        rows += tomllib.loads(read(folder / name)).get("spec", [])
+    return rows
+
+
 def characteristics(run):
     """Least, typical and greatest value of every row over the corners."""
-    limits = tomllib.loads(read(ROOT / "signoff" / "measrail.limits.toml"))
-    about = {spec["name"]: spec for spec in limits.get("spec", [])}
+    about = {spec["name"]: spec for spec in rows_of_the_specification()}
     rows = {}
     with open(run / "values.csv", newline="") as handle:
         for entry in csv.DictReader(handle):

@@ -63,3 +63,10 @@ def test_span_drift_with_a_corner_missing_fails(tmp_path):
     (folder / "run.log").write_text("span_mv = 150\n")
     with pytest.raises(DatasheetError, match="missing"):
         datasheet.span_drift(tmp_path)
+
+
+def test_rows_come_from_the_limits_and_the_configuration():
+    rows = {row["name"]: row for row in datasheet.rows_of_the_specification()}
+    assert rows["model_span"]["figure"] == "model.span_error_pct"
+    assert rows["trim_yield"]["figure"] == "model.trim_yield_16"
+    assert rows["trim_yield"]["min"] == pytest.approx(0.997)
