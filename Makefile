@@ -66,12 +66,14 @@ record:
 
 # Make the typical corner's model parameters that the logic bench and the record use
 # The model bench writes both files into its run folder, and they are copied
-# beside the testbenches with a line that names this target.
+# beside the testbenches with a line that names this target. SIM_OPTIONS passes
+# options to signoff sim, such as --schematic while a layout is redrawn.
 MODEL_RUN := build/signoff/measrail.sim.model/spec/model/typical
+SIM_OPTIONS ?=
 
 .PHONY: bench-parameters
 bench-parameters: rtl
-	signoff sim $(CONFIG) model --corner typical --samples 0
+	signoff sim $(CONFIG) model --corner typical --samples 0 -j 2 $(SIM_OPTIONS)
 	for file in measrail_parameters.svh measrail_trim.svh; do \
 	  sed '3a // Copied into rtl/bench/typical by make bench-parameters.' $(MODEL_RUN)/$$file > rtl/bench/typical/$$file || exit 1; \
 	done
