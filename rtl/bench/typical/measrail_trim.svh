@@ -3,10 +3,10 @@
 // Do not edit: run the bench again instead.
 // Copied into rtl/bench/typical by make bench-parameters.
 // tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C
-gain = 1;
+gain = 3;
 code = 4;
-slope_v_per_ma = 0.0158799536;
-intercept_v = -0.0826538768;
-vref_v = 0.201680042;
-tap_intercept_v = 0.000408722222;
-tap_slope_v_per_ma = 0.00104022222;
+slope_v_per_ma = 0.0162744403;
+intercept_v = -0.0812155622;
+vref_v = 0.19448276;
+tap_intercept_v = 0.000407138889;
+tap_slope_v_per_ma = 0.00104047222;
