@@ -78,7 +78,7 @@ A rail that is off holds both values near 12 mV, and a rail that is still rising
 
 ## Model, sequencer and flow
 
-`rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose.
+`rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose. It then trims 200 parts on the noisy model as the product does, once with 16 readings a trim point and once with one, and checks each part's line against the quiet model at ten currents from 0.5 to 9.5 mA. The row trim_yield asks that at least 99.7 percent of the parts trimmed with 16 readings stay within 2 percent of span, and the share with one reading, trim_yield_1, is printed only.
 
 `rtl/measrail_sequencer.sv` makes the phases. Reset asserts at once and is released through a two-register synchroniser, so the first frame starts at the third clock edge after rst_n rises. `rtl/bench/measrail_tb.sv` checks the phases, the conversion points and the converted readings of the model at the typical corner, and `rtl/bench/measrail_reset_tb.sv` is the reset test with unknown inputs at power-up and a reset in the middle of a frame. Both run in Icarus through the bench `logic`. The typical corner's parameters and trim that they use sit beside them in `rtl/bench/typical/` and are remade by `make bench-parameters`.
 
