@@ -70,16 +70,19 @@ def fold_back(readings):
     return None
 
 
-def trimmed(vdd, corner):
-    """The product trim on operating points, as the trim_dc bench runs it."""
+def trimmed(vdd, corner, name="linear"):
+    """The product trim on operating points, as the trim_dc bench runs it.
+
+    name begins the names of the two decks.
+    """
     spice.say(f"gain search at {corner}, code {MIDDLE_CODE}")
     groups = [(gain, current, [MIDDLE_CODE]) for current in (LOW_MA, HIGH_MA) for gain in GAINS]
-    search = bench_trim_dc.simulate(groups, vdd, "linear_gain")
+    search = bench_trim_dc.simulate(groups, vdd, f"{name}_gain")
     gain = choose_gain(search)
 
     spice.say(f"code search at gain {gain}")
     groups = [(gain, current, list(CODES)) for current in (LOW_MA, HIGH_MA)]
-    codes = bench_trim_dc.simulate(groups, vdd, "linear_code")
+    codes = bench_trim_dc.simulate(groups, vdd, f"{name}_code")
     bench_trim_dc.check_same_circuit(search, codes, gain)
     return trim_at_gain(codes, gain)
 
