@@ -49,6 +49,14 @@ crossings: rtl
 rail: rtl
 	signoff sim runs/crossings.toml rail --corner $(CORNER)
 
+# Run the whole chain with loads far above the trimmed range, outside CI
+.PHONY: overrange
+overrange: rtl
+	for corner in slow_cold fast_hot; do \
+	  signoff sim runs/crossings.toml overrange --corner $$corner --samples 0 -j 1 \
+	    --out build/sim/overrange_$$corner || exit 1; \
+	done
+
 # Sweep the load to 40 mA at the trimmed codes for the linear limit, outside CI
 .PHONY: linear-limit
 linear-limit: rtl
