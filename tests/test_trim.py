@@ -353,6 +353,28 @@ def test_out_of_range_stays_distinct_from_invalid():
     assert result.convert(0.2, vmeas_at(5.0), 0.2).status == VALID
 
 
+# Frames of the over-range run at slow_cold, G 2 and K 4, in transient with the
+# front end and the buffer extracted: load, V_REF of the frame before, V_REF, V_MEAS
+SLOW_COLD_LINE = Line(0.016688, -0.091986)
+SLOW_COLD_VREF_V = 0.206811
+SLOW_COLD_FRAMES = [(12.0, 0.20703, 0.207166, 0.317515),
+                    (20.0, 0.207166, 0.207662, 0.458522),
+                    (30.0, 0.207662, 0.2077, 0.504316),
+                    (5.0, 0.2077, 0.206807, 0.196723)]
+
+
+@pytest.mark.parametrize("load_ma, previous_vref_v, vref_v, vmeas_v", SLOW_COLD_FRAMES)
+def test_transient_readings_above_the_range_carry_no_current(load_ma, previous_vref_v, vref_v,
+                                                             vmeas_v):
+    result = replace(centred(), gain=2, code=4, line=SLOW_COLD_LINE, vref_v=SLOW_COLD_VREF_V)
+    converted = result.convert(vref_v, vmeas_v, previous_vref_v)
+    line_ma = SLOW_COLD_LINE.current(vmeas_v - vref_v)
+    expected = VALID if load_ma < HIGH_MA else OUT_OF_RANGE
+    assert converted.status == expected, (
+        f"{load_ma:g} mA reads {line_ma:.2f} mA on the line and is flagged {converted.status}")
+    assert (converted.current_ma is None) is (expected != VALID)
+
+
 # Readings that the trim refuses
 
 def test_single_reading_fails():
