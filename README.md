@@ -7,7 +7,7 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
                   | TAP_HI                           TAP_LO |
               +---+----------------------------------------+---+
               | sense_mirror   MP3 array (K<2:0>)   MP1  MP2   |
- bias ------->| MN1, MPX/MN2 fold, R_L (G<1:0>)  MS1..MS4    |
+ bias ------->| MN1, MPX/MN2 fold, R_L (G<2:0>)  MS1..MS4    |
               +----------------------+-------------------------+
                                      | V_S
                          +-----------+-----------+
@@ -22,9 +22,9 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
 
 MP1 is a diode on TAP_LO fed by the cascoded sink MN1 (I1 = 30 uA). MP2 equals MP1 and also sits on TAP_LO, so its current is I1 whatever the load draws. MP3 sits on TAP_HI and is smaller than MP1 by K, so its current grows with the shunt drop. All three share an n-well tied to TAP_HI. Between sampling windows and while EN_REF is high, MP2 feeds the fold node and V_S rests at V_REF. While EN_MEAS is high, MP3 feeds it instead. The copy that is not in use goes to a dump node near 0.2 V, which is also the park level of the hold switches, so the tap currents never change.
 
-The fold sink MN2 copies MPX, a replica of MP2 with about 0.8 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L, so V_REF is R_L times that share of I1, near 0.2 V. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17 at G code 1.
+The fold sink MN2 copies MPX, a replica of MP2 with about 0.8 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L, so V_REF is R_L times that share of I1, near 0.2 V. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17 at G code 3.
 
-The span still follows the shunt's sheet resistance, line width and temperature, so the gain trim G scales it. Each G code switches an R_L segment, the matching MPX fingers and an MP3 finger together. R_L takes 0.67, 0.92, 1.19 and 1.47 of its former 40 kohm, MPX grows so that R_L times the current share and with it V_REF stay near 0.2 V, and the MP3 finger keeps the K code that centres V_MEAS near the middle of its range. K then moves V_MEAS by 8 to 17 mV a step, depending on G. Every finger switch on TAP_HI or TAP_LO takes its gate from a cross-coupled level shifter supplied by TAP_HI, so an off finger stays off with VDDA at 1.08 V under a rail at 1.32 V.
+The span still follows the shunt's sheet resistance, line width and temperature, so the three-bit gain trim G scales it. G is decoded into seven thermometer lines, and each line switches an R_L segment, an MPX finger and an MP3 finger together. R_L runs from about 27 kohm at G code 0 to 60 kohm at code 7 in eight straight segments, MPX grows so that R_L times the current share and with it V_REF stay near 0.2 V, and the MP3 finger keeps the K code that centres V_MEAS near the middle of its range. The MP3 fingers narrow from 0.5 um at the first step to 0.3 um at the last, because the centring slope falls as R_L grows. Each step scales the span by 1.13 to 1.14 times, 2.43 times over the eight codes (trim_dc at typical on the schematic printed spans of 100.6 to 244.1 mV at K code 4). The K fingers stay binary, so K moves V_MEAS by about 7 mV a step at G code 0 and 15 mV at code 7. Every finger switch on TAP_HI or TAP_LO takes its gate from a cross-coupled level shifter supplied by TAP_HI, so an off finger stays off with VDDA at 1.08 V under a rail at 1.32 V.
 
 The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The buffer passes the reference in ticks 0 to 15 and the measurement in ticks 16 to 31, and SC asks the ADC to convert 125 ns after each select change.
 
@@ -42,7 +42,7 @@ After reset the sequencer gives no SC until both holds have been sampled once.
 | VDDA, VSSA | supply | 1.08 to 1.32 V analog supply and ground |
 | TAP_HI, TAP_LO | analog in | Kelvin taps at the supply end and the load end of the shunt, each connected through at most 5 ohm |
 | K[2:0] | digital in | trim code of the MP3 array, static during operation |
-| G[1:0] | digital in | gain trim code of R_L, MPX and MP3, static during operation |
+| G[2:0] | digital in | gain trim code of R_L, MPX and MP3, static during operation |
 | RST_REF, RST_MEAS | digital in | discharge one hold capacitor before it samples |
 | EN_REF, EN_MEAS | digital in | close that hold's sampling switch; EN_MEAS also puts the mirror in measurement mode |
 | SEL_MEAS | digital in | mux select (0 passes the reference hold) |
