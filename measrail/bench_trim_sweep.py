@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from measrail import spice
+from measrail.bench_model import codes, measurement_mode, reference_mode
 from measrail.bench_trim_dc import BODY, FILES, check_same_circuit
 from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, NOISELESS_SOURCE, Reading,
                            TrimError, choose_gain, trim_at_gain)
@@ -37,23 +38,6 @@ def grid(nominal_ohm, low, high):
     """Resistances from low to high times the nominal, in steps of STEP times the nominal."""
     count = round((high - low) / STEP)
     return [nominal_ohm * (low + index * STEP) for index in range(count + 1)]
-
-
-def level(value, bit, vdd):
-    return vdd if value >> bit & 1 else 0
-
-
-def codes(gain, code, vdd):
-    lines = [f"alter vg{bit} dc={level(gain, bit, vdd)}" for bit in range(3)]
-    return lines + [f"alter vk{bit} dc={level(code, bit, vdd)}" for bit in range(3)]
-
-
-def reference_mode(vdd):
-    return ["alter ven_meas dc=0", f"alter ven_ref dc={vdd}", "alter vsel dc=0"]
-
-
-def measurement_mode(vdd):
-    return ["alter ven_ref dc=0", f"alter ven_meas dc={vdd}", f"alter vsel dc={vdd}"]
 
 
 def sweep(resistances, name):
