@@ -28,6 +28,7 @@ NETLISTS = {
     "step": "extracted front end and buffer",
     "trim": "extracted front end and buffer",
     "trim_dc": "extracted front end and buffer",
+    "trim_sweep": "extracted front end and buffer",
     "model": "model against extracted front end and buffer",
     "hold": "schematic holds and mux, extracted buffer",
     "mirror_offset": "schematic mirror",

@@ -54,6 +54,8 @@ TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be shor
 
 The trim forces 0.5 and 9.5 mA. It reads V_MEAS at every G with K at code 4 and picks the G whose span lies nearest 155 mV, then reads all eight K codes at that G and picks the code that leaves the most room inside 0.1 to 0.3 V. It fits the line of V_MEAS - V_REF against current through the two points and stores V_REF. The trim is `measrail/trim.py`, and `tests/test_trim.py` holds its tests with synthetic readings.
 
+The bench `trim_sweep` runs this trim on operating points of the whole macro at shunt resistances between the corners. It steps the shunt by 1 percent of its typical value wherever the span at G code 3 and K code 4 lies between 90 and 230 mV, which covers the untrimmed extremes of the five corners (94 and 220 mV), and so puts a point within 0.5 percent of every change of G. It prints the least and largest trimmed span, the least room of the held values inside 0.1 to 0.3 V, and the lowest and highest K. CI runs it at typical with 8 mismatch samples, against the plan's budgets of 135 to 175 mV, 10 mV of room and K codes 1 to 6.
+
 Each point that the trim reads (one G, one K and one current) is the mean of 16 readings, and the trim refuses a point with fewer. A point carries its count and its source. The ngspice benches enter one reading per point with the source `ngspice`, because ngspice's devices make no noise, and no other source may enter fewer than 16.
 
 To trim from a record of raw readings, run `python3 -m measrail.trim RECORD --out TRIM.json`. It averages each point, trims, and writes the chosen codes, the line, the stored V_REF, the span and the held values' extremes as JSON. When it refuses the record it exits with status 1 and writes nothing. A record is plain text, and `#` starts a comment:
@@ -86,32 +88,45 @@ A rail that is off holds both values near 12 mV, and a rail that is still rising
 
 ## Results
 
-Every figure below was printed by `signoff run --release signoff/measrail.toml` on this design, which ended in `SIGNOFF PASS`, and the CI run on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`) runs the same benches. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block from its schematic, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates.
+Every figure below was printed by the CI run of this design on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`), which ended in `SIGNOFF PASS` for all three. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block from its schematic, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
-| Span at G 1, K 4 | 120 to 190 mV at typical | 143.9 | | | | | chain, extracted |
-| 5 mA reading against the end-point line | at most 5 % | 1.02 | 1.01 | 1.26 | 0.74 | 1.11 | chain, extracted |
-| Supply current, taps included | at most 400 uA at typical | 224.9 | | | | | chain, extracted |
-| Held V_REF move over a load step | at most 2 mV | 0.80 | 0.77 | 0.93 | 0.49 | 1.50 | step, extracted |
-| First full sample after a step | at most 2 % of span | 0.0042 | 0.0024 | 0.0090 | 0.0032 | 0.0056 | step, extracted |
-| Trimmed span (chosen G, K) | 120 to 190 mV | 143.9 (1, 4) | 166.1 (1, 3) | 159.2 (2, 3) | 151.6 (3, 4) | 148.8 (0, 3) | trim, extracted |
-| Lowest held value | at least 0.1 V | 0.126 | 0.122 | 0.117 | 0.123 | 0.122 | trim, extracted |
-| Highest held value | at most 0.3 V | 0.270 | 0.289 | 0.277 | 0.274 | 0.271 | trim, extracted |
-| Residual error after trim | at most 2 % of span | 1.01 | 1.01 | 1.45 | 0.71 | 1.18 | trim, extracted |
-| Trimmed span, 8 mismatch samples | 120 to 190 mV | 142.0 to 147.1 | 162.3 to 168.8 | 157.4 to 165.1 | 150.6 to 158.6 | 147.0 to 151.8 | trim_dc, extracted |
-| Chosen G and K codes, 8 samples | | G 1, K 3 to 5 | G 1, K 1 to 4 | G 2, K 2 to 4 | G 3, K 2 to 5 | G 0, K 2 to 3 | trim_dc, extracted |
-| Lowest held value, 8 samples | at least 0.1 V | 0.120 | 0.111 | 0.115 | 0.114 | 0.120 | trim_dc, extracted |
-| Highest held value, 8 samples | at most 0.3 V | 0.278 | 0.289 | 0.284 | 0.286 | 0.278 | trim_dc, extracted |
+| Span at G 3, K 4 | 120 to 190 mV at typical | 147.0 | | | | | chain, extracted |
+| 5 mA reading against the end-point line | at most 5 % | 1.03 | 1.01 | 1.33 | 0.74 | 1.13 | chain, extracted |
+| Supply current, taps included | at most 400 uA at typical | 225.3 | | | | | chain, extracted |
+| Held V_REF move over a load step | at most 2 mV | 0.80 | 0.76 | 0.92 | 0.49 | 1.50 | step, extracted |
+| First full sample after a step | at most 2 % of span | 0.0034 | 0.0023 | 0.0089 | 0.0032 | 0.0055 | step, extracted |
+| Trimmed span (chosen G, K) | 120 to 190 mV | 147.0 (3, 4) | 150.6 (2, 4) | 159.2 (5, 4) | 154.5 (7, 3) | 148.8 (0, 3) | trim, extracted |
+| Lowest held value | at least 0.1 V | 0.121 | 0.123 | 0.118 | 0.120 | 0.122 | trim, extracted |
+| Highest held value | at most 0.3 V | 0.268 | 0.274 | 0.277 | 0.274 | 0.271 | trim, extracted |
+| Residual error after trim | at most 2 % of span | 1.02 | 1.02 | 1.44 | 0.71 | 1.18 | trim, extracted |
+| Trimmed span, 8 mismatch samples | 120 to 190 mV | 146.2 to 164.1 | 149.6 to 154.4 | 148.2 to 161.6 | 154.0 to 163.1 | 147.9 to 153.9 | trim_dc, extracted |
+| Chosen G and K codes, 8 samples | | G 3 or 4, K 3 to 5 | G 2, K 3 to 5 | G 4 or 5, K 3 to 5 | G 7, K 2 to 5 | G 0, K 2 to 4 | trim_dc, extracted |
+| V_REF at the chosen codes, 8 samples | | 0.190 to 0.214 V | 0.203 to 0.228 V | 0.164 to 0.189 V | 0.127 to 0.171 V | 0.219 to 0.239 V | trim_dc, extracted |
+| Lowest held value, 8 samples | at least 0.1 V | 0.116 | 0.118 | 0.113 | 0.112 | 0.122 | trim_dc, extracted |
+| Highest held value, 8 samples | at most 0.3 V | 0.281 | 0.280 | 0.285 | 0.282 | 0.280 | trim_dc, extracted |
 | Hold droop over 2 us | at most 1 mV | 0.012 | 0.002 | 0.283 | 0.013 | 0.058 | hold, schematic |
-| Mirror offset, sigma of 30 samples | at most 1 mV | 0.472 | | | | | mirror_offset, schematic |
+| Mirror offset, sigma of 30 samples | at most 1 mV | 0.468 | | | | | mirror_offset, schematic |
 | Buffer settling to 0.1 % into 2 pF | at most 100 ns | 37.0 | 46.2 | 34.3 | 41.9 | 34.5 | buffer_step, extracted |
 | Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.1 | 75.6 | 74.0 | 75.9 | 73.8 | buffer_loop, extracted |
 | Bias current after a 1 or 100 us ramp | at least 2 uA | 9.92 | 9.65 | 10.24 | 8.14 | 12.10 | startup, schematic |
 | Bias loop phase margin | at least 55 deg | 91.4 | 91.1 | 92.7 | 91.1 | 92.1 | bias_loop, schematic |
-| Model's trimmed span against the transistors' | at most 3 % | 0.76 | 0.83 | 0.66 | 1.90 | 0.91 | model, extracted blocks and the model |
-| Model's trimmed span (chosen G, K) | | 143.8 (1, 4) | 164.3 (1, 2) | 159.4 (2, 3) | 151.5 (3, 4) | 148.5 (0, 3) | model, real-number model |
-| Noise of one reading in mV rms, estimate from .noise | | 0.76 | 0.72 | 0.80 | 0.68 | 0.85 | model, extracted blocks |
+| Model's trimmed span against the transistors' | at most 3 % | 0.73 | 0.73 | 1.05 | 1.99 | 0.92 | model, extracted blocks and the model |
+| Model's trimmed span (chosen G, K) | | 146.9 (3, 4) | 150.6 (2, 4) | 158.9 (5, 4) | 154.4 (7, 3) | 148.5 (0, 3) | model, real-number model |
+| Share of 200 parts within 2 % of span, 16 readings a trim point | at least 0.997 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | model, noisy real-number model |
+| Mean and worst error of those parts, % of span | | 0.99, 1.25 | 1.02, 1.25 | 1.28, 1.54 | 0.55, 0.75 | 1.14, 1.40 | model, noisy real-number model |
+| Share within 2 % with one reading a trim point | | 1.000 | 1.000 | 0.965 | 1.000 | 0.985 | model, noisy real-number model |
+| Noise of one reading in mV rms, estimate from .noise | | 0.77 | 0.73 | 0.81 | 0.68 | 0.85 | model, extracted blocks |
+
+The trim sweep runs at typical only, with 8 mismatch samples, over 87 to 91 shunt resistances each (trim_sweep, extracted front end):
+
+| Row | Limit | Figure over 8 samples |
+|---|---|---|
+| Least trimmed span | at least 135 mV | 145.1 |
+| Largest trimmed span | at most 175 mV | 165.1 |
+| Least room inside 0.1 to 0.3 V | at least 10 mV | 12.6 |
+| Lowest and highest K | 1 to 6 | 2 and 6 |
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -122,9 +137,11 @@ Every figure below was printed by `signoff run --release signoff/measrail.toml` 
 | Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 41.73 ns | flow, OpenSTA on the routed design |
 | Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.123 ns | flow, OpenSTA on the routed design |
 
-The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
+The trim sweep, the averaged trim and the yield rows are the project's own, in `signoff/measrail.toml`, and the rest are the specification's. The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
 
-`signoff run --release` on `signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The four planted faults are all caught, as the CI run printed (`runs/release.md` holds the release runs):
+V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.127 and 0.239 V over the five corners and their mismatch samples, and it falls with G at cold_low_shunt, where the trim picks the top code. Both held values still stay inside the window with at least 12 mV to spare.
+
+`signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The five planted faults are all caught, as the CI run printed:
 
 | Fault | Caught by |
 |---|---|
@@ -132,14 +149,15 @@ The CI run takes the mirror offset at typical only, and it was not run at the ot
 | Bias loop's compensation capacitor on the wrong node | row bias_stability, 44.7 deg at cold_low_shunt |
 | Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling, 161.9 ns at slow_cold, four corners outside |
 | EN_MEAS window one tick too long | row logic_failures, 42 failed checks |
+| Out-of-range flag dropped from the conversion | `tests/test_trim.py`, which prints that a 30 mA reading is flagged valid |
 
-A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span at the three corners whose trim picks G 1 or G 2 (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
+A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span in the two-bit design (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
 
-The plan's trim budgets hold at every corner and mismatch sample of trim_dc: the span lies within 135 to 175 mV, both held values sit at least 11 mV inside the window, and the chosen K code is never 0 or 7.
+The plan's trim budgets hold at every corner and mismatch sample of trim_dc and over the trim sweep: the span lies within 135 to 175 mV, both held values sit at least 12 mV inside the window, and the chosen K code is never 0 or 7.
 
-The shortest bench of each block was also run at the three remaining crossing corners by `make crossings`, and the whole chain with the monitored rail at 0 V and ramping by `make rail`, outside CI. Both are recorded in `runs/crossings.md`. Every block meets its row there, and every frame taken while the rail is off or still rising is flagged invalid. `make record` ran the model over a synthetic record of 100,000 readings, recorded in `runs/record.md`.
+Outside CI, `make crossings` runs the shortest bench of each block at the three remaining crossing corners, `make rail` runs the whole chain with the monitored rail at 0 V and ramping, the trim sweep was run at the five corners without mismatch, and the cascode headroom was printed at slow_cold. All are recorded in `runs/crossings.md`. The trim sweep did not finish at hot_high_shunt, where its DC sweeps fall back to gmin stepping at every point. `make record` ran the model over a synthetic record of 100,000 readings, recorded in `runs/record.md`.
 
-Every row of the specification is met, and every part of it is built. `signoff/pending`, which CI prints, lists nothing that fails.
+Every row of the specification is met, and every part of it is built. `signoff/pending`, which CI prints, lists the planned temperature mode, power-down and drawn macro top, which are not built yet, and nothing that fails.
 
 ## Getting started
 
@@ -169,8 +187,8 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 | `layout/` | the Magic script that draws the front end and the buffer, one file per drawn cell, and the picture script |
 | `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
-| `benches/` | ngspice decks, the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `model`, `logic`, `flow`, `rail` and `linear_limit`, the record and the datasheet script |
+| `benches/` | ngspice decks (the cascode headroom deck among them, which runs outside CI), the bench environment (rail network, sequencer in d_cosim, fixture) |
+| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `trim_sweep`, `model`, `logic`, `flow`, `rail`, `linear_limit` and `overrange`, the record and the datasheet script |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
 | `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
@@ -178,4 +196,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run of this design on a clean clone with an empty HOME took 1208 s on 8 cores (earlier runs of the same circuits took 1205, 1303 and 1433 s) and ended in `SIGNOFF PASS` for all three configurations. Most of it is the transient trim at five corners on the extracted front end.
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. One whole CI run of this design on a clean clone with an empty HOME took 1967 s on 8 cores (244 CPU-minutes) and ended in `SIGNOFF PASS` for all three configurations. The two-bit design took 1208 s. Most of it is the transient trim at five corners on the extracted front end, which reads sixteen frames in its gain search since G has three bits.
