@@ -1,6 +1,8 @@
 # Release runs
 
-`signoff run --release CONFIG` holds every check to the release bars, with nothing allowed to stand open. It was run once on each configuration of this design, on the commit that added the real-number model, the sequencer's bench and flow and the datasheet, before the circuit fault of the model was moved to a shorter bench. The datasheet's tables and plots come from the run of `signoff/measrail.toml`.
+`signoff run --release CONFIG` holds every check to the release bars, with nothing allowed to stand open. It was run once on each configuration of the design with a two-bit gain trim, on the commit that added the real-number model, the sequencer's bench and flow and the datasheet, before the circuit fault of the model was moved to a shorter bench. The datasheet of that design took its tables and plots from the run of `signoff/measrail.toml`.
+
+The release bars have not been run on the design with the three-bit gain trim. Its CI run is described in the README.
 
 ## signoff/measrail.toml
 
