@@ -30,11 +30,11 @@ RANGE_MARGIN = 0.05
 RANGE_LOW_MA = LOW_MA - RANGE_MARGIN * (HIGH_MA - LOW_MA)
 RANGE_HIGH_MA = HIGH_MA + RANGE_MARGIN * (HIGH_MA - LOW_MA)
 
-# V_MEAS past 0.308 V leaves the line through the trim's ends by more than 1
+# V_MEAS past 0.306 V leaves the line through the trim's ends by more than 1
 # percent of span. The linear_limit bench of the crossing configuration found
-# 0.3084 V at fast_hot and 0.3120 V at slow_cold on operating points, at 11.1
-# and 11.3 mA, where MP3's curvature rather than a clip sets the departure.
-LINEAR_LIMIT_V = 0.308
+# 0.3068 V at slow_cold and 0.3093 V at fast_hot on operating points, at 11.3
+# and 11.1 mA, where MP3's curvature rather than a clip sets the departure.
+LINEAR_LIMIT_V = 0.306
 
 # Conversion results
 VALID = "valid"

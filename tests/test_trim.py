@@ -316,18 +316,18 @@ def test_reading_outside_the_trimmed_range_is_flagged(current, status):
 
 
 def test_linear_limit_lies_above_the_trimmed_range_of_both_corners():
-    # V_MEAS at 9.95 mA at the chosen codes: 0.2860 V at slow_cold, 0.2868 V at fast_hot
-    assert 0.2868 < LINEAR_LIMIT_V < 0.3084
+    # V_MEAS at 9.95 mA at the chosen codes: 0.2828 V at slow_cold, 0.2876 V at fast_hot
+    assert 0.2876 < LINEAR_LIMIT_V < 0.3068
 
 
 @pytest.mark.parametrize("vmeas_v, status", [
     (LINEAR_LIMIT_V + 0.0005, OUT_OF_RANGE), (LINEAR_LIMIT_V - 0.0005, VALID),
 ])
 def test_reading_past_the_linear_limit_is_flagged(vmeas_v, status):
-    # A stored V_REF of 0.2445 V puts 9 mA at 0.309 V, so the current alone lies in range
-    result = replace(centred(), vref_v=0.2445)
-    converted = result.convert(0.2445, vmeas_v, 0.2445)
-    assert 8.8 < result.line.current(vmeas_v - 0.2445) < 9.1
+    # A stored V_REF of 0.2425 V puts 9 mA at 0.307 V, so the current alone lies in range
+    result = replace(centred(), vref_v=0.2425)
+    converted = result.convert(0.2425, vmeas_v, 0.2425)
+    assert 8.8 < result.line.current(vmeas_v - 0.2425) < 9.1
     assert converted.status == status
     assert (converted.current_ma is None) is (status != VALID)
 

@@ -74,7 +74,7 @@ Each reading converts to one of three results:
 |---|---|---|
 | `valid` | its own V_REF and the V_REF of the frame before lie within 20 mV of the stored value, and the reading is in range | converted |
 | `invalid` | either V_REF lies outside that window, or V_MEAS is not a number | none |
-| `out_of_range` | a valid reading that converts to more than 5 percent of span outside the trimmed range (below 0.05 mA or above 9.95 mA), or whose V_MEAS lies above the linear limit of 0.308 V | none |
+| `out_of_range` | a valid reading that converts to more than 5 percent of span outside the trimmed range (below 0.05 mA or above 9.95 mA), or whose V_MEAS lies above the linear limit of 0.306 V | none |
 
 A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged invalid. A load far above the range clips V_S and the buffer and would otherwise convert to a wrong current that looks plausible. The linear limit is where V_MEAS leaves the trimmed line by 1 percent of span on operating points at slow_cold and fast_hot, found by `make linear-limit` and recorded in `runs/linear-limit.md`. `make overrange` reads loads of 12, 20 and 30 mA through the whole macro in transient at slow_cold and fast_hot, and `runs/overrange.md` gives the result of each frame.
 

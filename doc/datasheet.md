@@ -91,7 +91,7 @@ I = (V_MEAS - V_REF - intercept) / slope
 
 A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. Discard an invalid reading.
 
-A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.308 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
+A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.306 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
 
 ## Electrical characteristics
 

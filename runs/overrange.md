@@ -68,7 +68,7 @@ At fast_hot:
 
 ## What the figures show
 
-Every frame at 12, 20 and 30 mA is flagged out of range at both corners, and each would be flagged by either rule alone. The line reads at least 12.1 mA, above 9.95 mA, and V_MEAS lies at or above 0.3175 V, above the linear limit of 0.308 V.
+Every frame at 12, 20 and 30 mA is flagged out of range at both corners, and each would be flagged by either rule alone. The line reads at least 12.1 mA, above 9.95 mA, and V_MEAS lies at or above 0.3175 V, above the linear limit, 0.308 V when these runs were made and 0.306 V since the three-bit rerun of `runs/linear-limit.md`.
 
 At slow_cold V_MEAS rises by only 46 mV from 20 to 30 mA and stops near 0.50 V, so 30 mA reads as 23.29 mA on the line. That is the clip near 0.5 V that the third design review found in transient. Without the flag it would be a plausible current well short of the load. At fast_hot nothing clips up to 30 mA, where V_MEAS reaches 0.675 V and the line reads 31.87 mA.
 
