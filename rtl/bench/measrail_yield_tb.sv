@@ -63,10 +63,7 @@ module measrail_yield_tb;
     real current_read;
     int count_read;
     if (!$value$plusargs("points=%s", path)) $fatal(1, "no +points=FILE");
-    if (!$value$plusargs("analog=%f", analog_v)) $fatal(1, "no +analog=V");
-    if (!$value$plusargs("rail=%f", rail_v)) $fatal(1, "no +rail=V");
-    if (!$value$plusargs("tap_intercept=%f", tap_intercept_v)) $fatal(1, "no +tap_intercept=V");
-    if (!$value$plusargs("tap_slope=%f", tap_slope_v_per_ma)) $fatal(1, "no +tap_slope=V_PER_MA");
+    read_supplies();
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
     while ($fscanf(file, "%d %d %d %f %d\n", seed_read, gain_read, code_read, current_read,
@@ -89,23 +86,8 @@ module measrail_yield_tb;
     $display("points = %0d, frames = %0d", point_gain.size(), frames);
   endtask
 
-  // Change the levels in tick 0 of each frame
-  // EN_REF falls as tick 31 starts, so tick 0 of the next frame starts one tick
-  // later. Its step to 0 in reset is no window's end and is not counted.
-  int frame_now = 0;
-  bit ref_window = 1'b0;
-  always @(posedge en_ref) ref_window = 1'b1;
-  always @(negedge en_ref) if (ref_window) begin
-    ref_window = 1'b0;
-    frame_now++;
-    #(TICK_NS + CHANGE_NS) apply(frame_now);
-  end
-
-  // Pair the conversions
-  task automatic report_reading(input int frame, input real reference_v, input real measurement_v);
-    $display("reading %0d %.9f %.9f", frame, reference_v, measurement_v);
-  endtask
-  `include "measrail_readings.svh"
+  // Step the frames and pair the conversions
+  `include "measrail_frames.svh"
 
   // Run the frames
   // The model loads its parameters and its start seed at time 0, so the first
