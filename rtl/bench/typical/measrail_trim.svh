@@ -5,8 +5,8 @@
 // tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C
 gain = 3;
 code = 4;
-slope_v_per_ma = 0.0162744403;
-intercept_v = -0.0812155622;
-vref_v = 0.19448276;
+slope_v_per_ma = 0.0162302507;
+intercept_v = -0.0812834023;
+vref_v = 0.194471302;
 tap_intercept_v = 0.000407138889;
 tap_slope_v_per_ma = 0.00104047222;
