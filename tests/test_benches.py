@@ -17,15 +17,6 @@ def monitor_vmeas(gain, code, current):
     return 0.2 + scale * (-0.08 + 0.017 * (current - 0.5)) + 0.01 * (code - 5)
 
 
-@pytest.fixture
-def bench_environment(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "typical"),
-                        ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    return tmp_path
-
-
 def answer_operating_points(text, name):
     """Stand-in for ngspice that answers each echo of the operating-point deck."""
     lines = []

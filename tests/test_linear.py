@@ -104,13 +104,8 @@ def test_sweep_that_falls_across_the_range_fails():
 
 # The bench with a stand-in for ngspice
 
-@pytest.fixture
-def bench_environment(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "slow_cold"),
-                        ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    return tmp_path
+# Signoff's variables for the bench fixture
+BENCH_ENVIRONMENT = {"SIGNOFF_CORNER": "slow_cold"}
 
 
 def monitor_vmeas(gain, code, current):

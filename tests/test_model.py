@@ -688,14 +688,8 @@ def test_record_garbled_or_missing_sample_fails():
 
 # The bench's exit status
 
-@pytest.fixture
-def bench_environment(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_VCORE", "1.2"), ("SIGNOFF_TEMP", "27"),
-                        ("SIGNOFF_CORNER", "typical"), ("SIGNOFF_PROCESS", "tt"),
-                        ("SIGNOFF_HEADER", "header.spice"),
-                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    return tmp_path
+# Signoff's variables for the bench fixture
+BENCH_ENVIRONMENT = {"SIGNOFF_VCORE": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt"}
 
 
 def test_bench_exits_1_on_a_garbled_operating_point(bench_environment, monkeypatch, capsys):

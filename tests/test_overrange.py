@@ -34,13 +34,8 @@ def converted(readings):
     return bench_overrange.convert_frames(result, readings, 2)
 
 
-@pytest.fixture
-def bench_environment(tmp_path, monkeypatch):
-    for name, value in (("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "slow_cold"),
-                        ("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
-                        ("SIGNOFF_DIR", str(tmp_path))):
-        monkeypatch.setenv(name, value)
-    return tmp_path
+# Signoff's variables for the bench fixture
+BENCH_ENVIRONMENT = {"SIGNOFF_CORNER": "slow_cold"}
 
 
 def answer(text, name):
