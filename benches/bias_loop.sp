@@ -12,7 +12,9 @@ Bias loop gain
 Vsupply vdda 0 {vdd}
 
 * Bias under test
-Xbias vdda 0 imir ibuf bias
+Xbias vdda 0 imir ibuf itemp iped bias
+* Temperature string as the bias's ITEMP and IPED load
+Xtemperature vdda 0 itemp iped 0 vtemp temperature
 
 * Bias loads
 * IMIR feeds a diode of the sense mirror's reference input size, and IBUF the real buffer.

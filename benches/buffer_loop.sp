@@ -4,7 +4,9 @@ Vsupply vdda 0 {vdd}
 
 * Bias block
 * IBUF sinks the buffer's bias, and IMIR feeds the sense mirror's NMOS diode as at the top level.
-Xbias vdda 0 imir ibias bias
+Xbias vdda 0 imir ibias itemp iped bias
+* Temperature string as the bias's ITEMP and IPED load
+Xtemperature vdda 0 itemp iped 0 vtemp temperature
 Xsense imir imir 0 0 sg13_lv_nmos w=4u l=2u
 
 * Buffer supply probe

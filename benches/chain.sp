@@ -19,7 +19,9 @@ Vg2 g2 0 0
 Vg1 g1 0 {vdd}
 Vg0 g0 0 {vdd}
 
-Xfixture load vout sc k2 k1 k0 g2 g1 g0 fixture
+* No temperature frames
+Vtemp_req temp_req 0 0
+Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap fixture
 
 .control
 set num_threads=1

@@ -1,9 +1,13 @@
 * Constant-gm bias with flat mirror output
-.subckt bias VDDA VSSA IMIR IBUF
+.subckt bias VDDA VSSA IMIR IBUF ITEMP IPED
 
 * Core PMOS mirror
 * 4u/2u units sit in moderate inversion near 1 uA, for matching and a flat output curve
-Xmp1 cascode pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+Xmp1 p1drain pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
+* Cascode MP1, so that its V_SD no longer follows VDDA
+* Without it the core current rose 0.94 percent from 1.08 to 1.32 V, which reads
+* as 1.9 C at 125 C in the temperature mode. VCP holds V_SD near 0.27 V.
+Xmpc1 cascode vcp p1drain VDDA sg13_lv_pmos w=4u l=0.5u ng=1
 Xmp2 pgate pgate VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1
 
 * Core NMOS pair, ratio K = 8
@@ -52,6 +56,26 @@ Xcdrive drive VSSA cap_cmim w=10u l=10u
 * Four PTAT units and twice the CTAT diode sum to a current flat over temperature
 Xmpptat IMIR pgate VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
 Xmpctat IMIR ctatgate VDDA VDDA sg13_lv_pmos w=16u l=2u ng=4
+
+* PMOS cascode bias
+* One MN4 copy, about 1 uA, into a 1u/6u diode puts VCP about 0.8 V below VDDA,
+* which leaves the cascoded PTAT copies 0.19 to 0.34 V of V_SD at every corner.
+Xmncb vcp ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
+Xmpcb vcp vcp VDDA VDDA sg13_lv_pmos w=1u l=6u ng=1
+
+* ITEMP output, the temperature string's PTAT current
+* Five PTAT units, about 5 uA at 27 C and 3.9 uA at -40 C, so that the upper
+* tap settles within its sampling window. The cascode holds the copy's V_SD
+* as VDDA moves, and a short wide device keeps its V_SG near 0.35 V.
+Xmptemp tempsource pgate VDDA VDDA sg13_lv_pmos w=20u l=2u ng=5
+Xmpctemp ITEMP vcp tempsource VDDA sg13_lv_pmos w=10u l=0.5u ng=5
+
+* IPED output, the string's pedestal current
+* Six CTAT units, about 9 uA at 27 C, overturn the PTAT current that the
+* pedestal resistor also carries, so that the lower tap falls slightly with
+* temperature and the upper tap keeps its room at 125 C. The pedestal does not
+* enter the difference of the taps, so it needs no cascode.
+Xmpped IPED ctatgate VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6
 
 * Start-up
 * MPU holds STARTUP high while IBUFGATE is low and MS then pulls PGATE down and CASCODE

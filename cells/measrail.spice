@@ -1,17 +1,23 @@
 * measrail top level
 .subckt measrail VDDA VSSA TAP_HI TAP_LO K2 K1 K0 G2 G1 G0 RST_REF RST_MEAS EN_REF EN_MEAS SEL_MEAS
-+ VOUT
++ EN_TEMP TEMP_TAP VOUT
 
 * Bias
-Xbias VDDA VSSA imir ibuf bias
+Xbias VDDA VSSA imir ibuf itemp iped bias
+
+* Temperature string
+Xtemperature VDDA VSSA itemp iped TEMP_TAP vtemp temperature
 
 * Front end and output buffer
 Xfront_end VDDA VSSA TAP_HI TAP_LO imir K2 K1 K0 G2 G1 G0 RST_REF RST_MEAS EN_REF EN_MEAS SEL_MEAS
-+ vmux front_end
++ EN_TEMP vtemp vmux front_end
 Xbuffer VDDA VSSA vmux VOUT VOUT ibuf buffer
 
 * Estimated wire loads between blocks
 Cwire_imir imir VSSA 10f
 Cwire_ibuf ibuf VSSA 10f
 Cwire_vmux vmux VSSA 5f
+Cwire_itemp itemp VSSA 10f
+Cwire_iped iped VSSA 10f
+Cwire_vtemp vtemp VSSA 10f
 .ends measrail

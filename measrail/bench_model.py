@@ -303,7 +303,9 @@ Vk0 k0 0 0
 Vg2 g2 0 0
 Vg1 g1 0 0
 Vg0 g0 0 0
-Xbias vdda 0 imir ibuf bias
+Xbias vdda 0 imir ibuf itemp iped bias
+* Temperature string as the bias's ITEMP and IPED load
+Xtemperature vdda 0 itemp iped 0 vtemp temperature
 Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
 Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vmux
 + front_end
@@ -476,7 +478,9 @@ set num_threads=1
 # input on IMIR.
 BUFFER = """
 Vsupply vdda 0 {vdd}
-Xbias vdda 0 imir ibias bias
+Xbias vdda 0 imir ibias itemp iped bias
+* Temperature string as the bias's ITEMP and IPED load
+Xtemperature vdda 0 itemp iped 0 vtemp temperature
 Xsense imir imir 0 0 sg13_lv_nmos w=4u l=2u
 Vstep source 0 dc 0.12 ac 1 pwl(0 0.12 100n 0.12 101n 0.28 600n 0.28 601n 0.12 1100n 0.12)
 Xsource source drive 0 rppd w=0.5u l=9.6u
