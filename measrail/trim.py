@@ -6,7 +6,7 @@ import math
 import os
 import statistics
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 GAINS = range(8)
@@ -40,6 +40,11 @@ LINEAR_LIMIT_V = 0.306
 VALID = "valid"
 INVALID = "invalid"
 OUT_OF_RANGE = "out_of_range"
+
+# Temperature trim point
+REFERENCE_C = 27.0
+TAP_LOW_V = 0.0
+TAP_HIGH_V = 1.2
 
 # Spans whose distances to the target differ by less than 0.1 mV tie. That is
 # far below the reading's noise of about 0.65 mV rms and above the few uV that a
@@ -78,23 +83,51 @@ class Reading:
     least_count: int = field(default=LEAST_COUNT, kw_only=True, compare=False, repr=False)
 
     def __post_init__(self):
-        point = f"gain {self.gain}, code {self.code} and {self.current_ma} mA"
-        if not isinstance(self.source, str) or not self.source or len(self.source.split()) != 1:
-            raise TrimError(f"{point}: source {self.source!r} is not one word")
-        if not isinstance(self.count, int) or isinstance(self.count, bool) or self.count < 1:
-            raise TrimError(f"{point}: count {self.count!r} is not a whole number of readings")
-        if (not isinstance(self.least_count, int) or isinstance(self.least_count, bool)
-                or self.least_count < 1):
-            raise TrimError(f"{point}: least count {self.least_count!r} is not a whole number "
-                            "of readings")
-        if self.count < self.least_count and self.source != NOISELESS_SOURCE:
-            readings = "reading" if self.count == 1 else "readings"
-            raise TrimError(f"{point}: {self.count} {readings} from {self.source}, "
-                            f"a trim point needs at least {self.least_count}")
+        _check_count(f"gain {self.gain}, code {self.code} and {self.current_ma} mA",
+                     self.count, self.source, self.least_count)
 
     @property
     def difference_v(self):
         return self.vmeas_v - self.vref_v
+
+
+def _check_count(point, count, source, least_count):
+    """Refuse a trim point whose source, count or least count is not given properly."""
+    if not isinstance(source, str) or not source or len(source.split()) != 1:
+        raise TrimError(f"{point}: source {source!r} is not one word")
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise TrimError(f"{point}: count {count!r} is not a whole number of readings")
+    if not isinstance(least_count, int) or isinstance(least_count, bool) or least_count < 1:
+        raise TrimError(f"{point}: least count {least_count!r} is not a whole number "
+                        "of readings")
+    if count < least_count and source != NOISELESS_SOURCE:
+        readings = "reading" if count == 1 else "readings"
+        raise TrimError(f"{point}: {count} {readings} from {source}, "
+                        f"a trim point needs at least {least_count}")
+
+
+@dataclass(frozen=True)
+class RawTemperature:
+    """One temperature reading: the upper tap in one frame and the lower tap in the next."""
+    upper_v: float
+    lower_v: float
+
+
+@dataclass(frozen=True)
+class TemperaturePoint:
+    """The temperature trim point: the mean of count tap differences at 27 C."""
+    difference_v: float
+    count: int
+    source: str
+    least_count: int = field(default=LEAST_COUNT, kw_only=True, compare=False, repr=False)
+
+    def __post_init__(self):
+        point = f"temperature point at {REFERENCE_C:g} C"
+        _check_count(point, self.count, self.source, self.least_count)
+        if (not isinstance(self.difference_v, (int, float))
+                or not math.isfinite(self.difference_v) or self.difference_v <= 0):
+            raise TrimError(f"{point}: tap difference {self.difference_v!r} is not a positive "
+                            "number")
 
 
 @dataclass(frozen=True)
@@ -111,9 +144,14 @@ class Line:
 
 @dataclass(frozen=True)
 class Conversion:
-    """A converted reading, whose current_ma is None unless its status is valid."""
+    """A converted reading, whose current_ma is None unless its status is valid.
+
+    temperature_c is the die temperature that a temperature-corrected conversion
+    used, and None when there is none.
+    """
     status: str
     current_ma: float | None
+    temperature_c: float | None = None
 
     @property
     def valid(self):
@@ -147,6 +185,7 @@ class Trim:
     low_v: float
     high_v: float
     room_v: float
+    temperature: TemperaturePoint | None = field(default=None, kw_only=True)
 
     def convert(self, vref_v, vmeas_v, previous_vref_v):
         """Current of one reading, or a flag that carries no current.
@@ -193,17 +232,38 @@ def _fields(line, count, what, raw, line_number):
     return fields
 
 
-def parse_record(text):
-    """Source and raw readings of a record of trim readings.
+@dataclass(frozen=True)
+class Record:
+    """A parsed record: its source, the raw current readings and the raw temperature readings."""
+    source: str
+    raw: list
+    temperature: list
+
+
+def _tap(text, what, line_number):
+    value = _number(text, what, line_number)
+    if not TAP_LOW_V <= value <= TAP_HIGH_V:
+        raise TrimError(f"line {line_number}: {what} '{text}' lies outside "
+                        f"{TAP_LOW_V:g} to {TAP_HIGH_V:g} V")
+    return value
+
+
+def parse_record_text(text):
+    """Source, raw current readings and raw temperature readings of a record.
 
     The record names its source once, on a line 'source NAME' ahead of every
     point. A line 'point GAIN CODE CURRENT_MA' opens a trim point, and each line
-    'VREF_V VMEAS_V' under it is one raw reading of that point. '#' starts a
-    comment.
+    'VREF_V VMEAS_V' under it is one raw reading of that point. A line
+    'temperature' opens the temperature point at 27 C, and each line
+    'UPPER_V LOWER_V' under it is one temperature reading, the upper tap of one
+    frame and the lower tap of the next. '#' starts a comment.
     """
     source = None
     points = []
     raw = []
+    temperature = []
+    temperature_line = None
+    open_point = None
     for line_number, text_line in enumerate(text.splitlines(), start=1):
         line = text_line.split("#", 1)[0].strip()
         if not line:
@@ -215,7 +275,7 @@ def parse_record(text):
             name = _fields(line, 2, "'source NAME'", text_line, line_number)[1]
             if source is not None:
                 raise TrimError(f"line {line_number}: a second source line")
-            if points:
+            if points or temperature_line is not None:
                 raise TrimError(f"line {line_number}: the source must come before every point")
             source = name
 
@@ -230,30 +290,59 @@ def parse_record(text):
                         and math.isclose(first["current_ma"], current_ma)):
                     raise TrimError(f"line {line_number}: point at gain {gain}, code {code} and "
                                     f"{current_ma} mA repeats the point on line {first['line']}")
-            points.append({"line": line_number, "gain": gain, "code": code,
-                           "current_ma": current_ma, "count": 0})
+            open_point = {"line": line_number, "gain": gain, "code": code,
+                          "current_ma": current_ma, "count": 0}
+            points.append(open_point)
+
+        # Open the temperature point, once
+        elif keyword == "temperature":
+            _fields(line, 1, "'temperature'", text_line, line_number)
+            if temperature_line is not None:
+                raise TrimError(f"line {line_number}: temperature point repeats the point on "
+                                f"line {temperature_line}")
+            temperature_line = line_number
+            open_point = {"line": line_number, "temperature": True, "count": 0}
+            points.append(open_point)
+
+        # Add a raw temperature reading to the temperature point
+        elif open_point is not None and "temperature" in open_point:
+            fields = _fields(line, 2, "'UPPER_V LOWER_V'", text_line, line_number)
+            upper_v = _tap(fields[0], "upper tap", line_number)
+            lower_v = _tap(fields[1], "lower tap", line_number)
+            if upper_v <= lower_v:
+                raise TrimError(f"line {line_number}: upper tap {upper_v:g} V does not lie above "
+                                f"lower tap {lower_v:g} V")
+            temperature.append(RawTemperature(upper_v, lower_v))
+            open_point["count"] += 1
 
         # Add a raw reading to the open point
         else:
-            if not points:
+            if open_point is None:
                 raise TrimError(f"line {line_number}: reading before the first point: "
                                 f"'{text_line}'")
             fields = _fields(line, 2, "'VREF_V VMEAS_V'", text_line, line_number)
-            point = points[-1]
-            raw.append(RawReading(point["gain"], point["code"], point["current_ma"],
+            raw.append(RawReading(open_point["gain"], open_point["code"],
+                                  open_point["current_ma"],
                                   _number(fields[0], "V_REF", line_number),
                                   _number(fields[1], "V_MEAS", line_number)))
-            point["count"] += 1
+            open_point["count"] += 1
 
     # Refuse an empty point or record
     for point in points:
         if point["count"] == 0:
-            raise TrimError(f"line {point['line']}: point has no readings")
+            name = "temperature point" if "temperature" in point else "point"
+            raise TrimError(f"line {point['line']}: {name} has no readings")
     if source is None:
         raise TrimError("the record names no source")
     if not raw:
         raise TrimError("the record holds no readings")
-    return source, raw
+    return Record(source, raw, temperature)
+
+
+def parse_record(text):
+    """Source and raw current readings of a record, whose temperature lines are checked too."""
+    record = parse_record_text(text)
+    return record.source, record.raw
 
 
 def average(raw, source, least_count=LEAST_COUNT):
@@ -278,10 +367,29 @@ def average(raw, source, least_count=LEAST_COUNT):
             for (gain, code, current_ma), group in groups.items()]
 
 
+def average_temperature(raw, source, least_count=LEAST_COUNT):
+    """Temperature point from raw temperature readings, or None when there are none."""
+    if not raw:
+        return None
+    for reading in raw:
+        for value in (reading.upper_v, reading.lower_v):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TrimError(f"raw temperature reading {reading} holds a value that is not "
+                                "a number")
+    return TemperaturePoint(statistics.fmean(r.upper_v - r.lower_v for r in raw),
+                            count=len(raw), source=source, least_count=least_count)
+
+
 def read_record(text):
     """Trim points of a record."""
     source, raw = parse_record(text)
     return average(raw, source)
+
+
+def read_temperature(text):
+    """Temperature point of a record, or None when it holds no temperature lines."""
+    record = parse_record_text(text)
+    return average_temperature(record.temperature, record.source)
 
 
 def _check(reading):
@@ -428,7 +536,12 @@ def result_text(result, readings):
               "span_mv": result.span_mv,
               "low_v": result.low_v,
               "high_v": result.high_v,
-              "room_v": result.room_v}
+              "room_v": result.room_v,
+              "temperature_difference_v": None,
+              "temperature_count": None}
+    if result.temperature is not None:
+        values["temperature_difference_v"] = result.temperature.difference_v
+        values["temperature_count"] = result.temperature.count
     return json.dumps(values, indent=2) + "\n"
 
 
@@ -453,15 +566,23 @@ def main(arguments=None):
         text = options.record.read_text()
     except OSError as failure:
         raise TrimError(f"cannot read {options.record}: {failure.strerror}") from None
-    readings = read_record(text)
+    record = parse_record_text(text)
+    readings = average(record.raw, record.source)
+    temperature = average_temperature(record.temperature, record.source)
     counts = [reading.count for reading in readings]
     say(f"{options.record}: {len(readings)} points from {readings[0].source}, "
         f"{min(counts)} to {max(counts)} readings each")
 
     # Trim
-    result = trim(readings)
+    result = replace(trim(readings), temperature=temperature)
     say(f"chose gain {result.gain} and code {result.code}, span {result.span_mv:.1f} mV, "
         f"V_REF {result.vref_v:.4f} V")
+    if temperature is None:
+        say("no temperature point, so a conversion with temperature correction refuses "
+            "this trim")
+    else:
+        say(f"temperature point D27 {temperature.difference_v:.5f} V from "
+            f"{temperature.count} readings")
 
     # Write the result
     try:
