@@ -146,8 +146,8 @@ class Line:
 class Conversion:
     """A converted reading, whose current_ma is None unless its status is valid.
 
-    temperature_c is the die temperature that a temperature-corrected conversion
-    used, and None when there is none.
+    temperature_c is the die temperature of a temperature-corrected conversion,
+    from a pair that is neither garbled nor stale, and None otherwise.
     """
     status: str
     current_ma: float | None
@@ -262,7 +262,7 @@ def parse_record_text(text):
     points = []
     raw = []
     temperature = []
-    temperature_line = None
+    temperature_point = None
     open_point = None
     for line_number, text_line in enumerate(text.splitlines(), start=1):
         line = text_line.split("#", 1)[0].strip()
@@ -275,7 +275,7 @@ def parse_record_text(text):
             name = _fields(line, 2, "'source NAME'", text_line, line_number)[1]
             if source is not None:
                 raise TrimError(f"line {line_number}: a second source line")
-            if points or temperature_line is not None:
+            if points or temperature_point is not None:
                 raise TrimError(f"line {line_number}: the source must come before every point")
             source = name
 
@@ -297,15 +297,14 @@ def parse_record_text(text):
         # Open the temperature point, once
         elif keyword == "temperature":
             _fields(line, 1, "'temperature'", text_line, line_number)
-            if temperature_line is not None:
+            if temperature_point is not None:
                 raise TrimError(f"line {line_number}: temperature point repeats the point on "
-                                f"line {temperature_line}")
-            temperature_line = line_number
-            open_point = {"line": line_number, "temperature": True, "count": 0}
-            points.append(open_point)
+                                f"line {temperature_point['line']}")
+            temperature_point = {"line": line_number, "count": 0}
+            open_point = temperature_point
 
         # Add a raw temperature reading to the temperature point
-        elif open_point is not None and "temperature" in open_point:
+        elif open_point is not None and open_point is temperature_point:
             fields = _fields(line, 2, "'UPPER_V LOWER_V'", text_line, line_number)
             upper_v = _tap(fields[0], "upper tap", line_number)
             lower_v = _tap(fields[1], "lower tap", line_number)
@@ -328,9 +327,11 @@ def parse_record_text(text):
             open_point["count"] += 1
 
     # Refuse an empty point or record
-    for point in points:
+    if temperature_point is not None:
+        points.append(temperature_point)
+    for point in sorted(points, key=lambda point: point["line"]):
         if point["count"] == 0:
-            name = "temperature point" if "temperature" in point else "point"
+            name = "temperature point" if point is temperature_point else "point"
             raise TrimError(f"line {point['line']}: {name} has no readings")
     if source is None:
         raise TrimError("the record names no source")
