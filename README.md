@@ -65,8 +65,10 @@ To trim from a record of raw readings, run `python3 -m measrail.trim RECORD --ou
 | `source NAME` | the source of every reading, given once before the first point |
 | `point G K CURRENT_MA` | opens the point at gain code G, position code K and the forced current |
 | `VREF_V VMEAS_V` | one raw reading of the open point |
+| `temperature` | opens the temperature point at 27 C, once |
+| `UPPER_V LOWER_V` | one temperature reading of that point, the upper tap of one frame and the lower tap of the next |
 
-A record is refused when it names no source or two, holds a reading before the first point, a point with no readings, a point that repeats an earlier one, a field that is not a finite number, or a point of fewer than 16 readings from any source but `ngspice`.
+A record is refused when it names no source or two, holds a reading before the first point, a point with no readings, a point that repeats an earlier one, a field that is not a finite number, or a point of fewer than 16 readings from any source but `ngspice`. The temperature point follows the same rules, and a tap value must also lie within 0 to 1.2 V with the upper tap above the lower. A record with no temperature lines still trims the current, and its JSON result then gives null for `temperature_difference_v` and `temperature_count`.
 
 Each reading converts to one of three results:
 
@@ -77,6 +79,55 @@ Each reading converts to one of three results:
 | `out_of_range` | a valid reading that converts to more than 5 percent of span outside the trimmed range (below 0.05 mA or above 9.95 mA), or whose V_MEAS lies above the linear limit of 0.306 V | none |
 
 A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged invalid. A load far above the range clips V_S and the buffer and would otherwise convert to a wrong current that looks plausible. The linear limit is where V_MEAS leaves the trimmed line by 1 percent of span on operating points at slow_cold and fast_hot, found by `make linear-limit` and recorded in `runs/linear-limit.md`. `make overrange` reads loads of 12, 20 and 30 mA through the whole macro in transient at slow_cold and fast_hot, and `runs/overrange.md` gives the result of each frame.
+
+## Temperature correction
+
+A part trimmed once at 27 C drifts over temperature, because the shunt's metal rises by 3700 ppm/K and the mirror cancels only part of it. At 9.5 mA the reading is about 14 percent of span low at -40 C and 17 percent high at 125 C. The conversion therefore corrects each reading with the die's own temperature.
+
+On request the sequencer runs two consecutive temperature frames, marked for the reader by temp_frame high. The V_MEAS slot of the first carries the upper tap of a PTAT resistor string (temp_tap 1), and that of the second the lower tap (temp_tap 0). Their difference D is proportional to absolute temperature, and the hold, mux, buffer and ADC offsets cancel in it. V_REF is converted in every frame as usual. The trim stores D at 27 C as D27, the mean of 16 temperature readings.
+
+A current reading in frame n takes the last complete pair before it, the upper tap in frame f and the lower tap in frame f + 1. The conversion then works in three steps.
+
+| Step | Result |
+|---|---|
+| Raw temperature | T_raw = 300.15 K x D / D27 - 273.15 |
+| Die temperature | T = T_raw + c(T_raw), where c has terms of powers 1 to 3 in (T_raw - 27) and none of power 0 |
+| Current | I = (I_app - b(T) x 9 mA) / g(T), where I_app is the current of the 27 C line, g(T) = 1 + sum g_k (T - 27)^k and b(T) = sum b_k (T - 27)^k for k = 1 to 3 |
+
+The range flag applies to the corrected current, and the linear limit to V_MEAS. `measrail/temperature.py` holds the conversion. Give it the trim with its temperature point and the coefficients, then pass it each frame in turn.
+
+```
+from measrail.temperature import Frame, TemperatureConversion, load_coefficients
+conversion = TemperatureConversion(trim, load_coefficients())
+result = conversion.convert(Frame(vref_v, vmeas_v, temp_frame, temp_tap))
+```
+
+Each current reading converts to one of six results. The V_REF check comes first, then the temperature checks in the order of the table, then the range check.
+
+| Status | Condition | Current |
+|---|---|---|
+| `valid` | as in the 27 C conversion, on the corrected current | converted |
+| `invalid` | as in the 27 C conversion | none |
+| `out_of_range` | as in the 27 C conversion, on the corrected current | none |
+| `temperature_invalid` | the latest pair is garbled: a tap value that is not finite or lies outside 0 to 1.2 V, an upper tap not followed by a lower tap in the next frame, a lower tap first, two upper taps in a row, or T_raw outside -60 to 160 C | none |
+| `temperature_missing` | no complete pair yet | none |
+| `temperature_stale` | the pair's lower tap lies more than 1024 frames before the reading | none |
+
+A temperature frame itself gives the status `temperature` and no current. The result carries `temperature_c` whenever the frame has a pair that is neither garbled nor stale. A garbled pair hides the good pair before it until a new good pair arrives, so no current is ever corrected with a guessed temperature. The stale limit of 1024 frames is 2 ms. That is far longer than the request period of 64 frames, and short against the die's thermal time constant. A trim without a temperature point gives no temperature-corrected conversion at all.
+
+One set of coefficients serves every part. They live in `measrail/temperature_coefficients.toml`, which the characterisation bench writes from the corners tt, ss and ff at typical supplies, passives and shunt. Until that bench has run, the file is absent and `load_coefficients` refuses. The file's header names the command and make target that wrote it, and it holds these keys.
+
+| Key | Value |
+|---|---|
+| `temperature` | t1, t2, t3 of the temperature correction c |
+| `gain` | g1, g2, g3 of the gain g |
+| `offset` | b1, b2, b3 of the offset b, in shares of span |
+| `corners` | the processes of the fit |
+| `points` | the number of points in the fit |
+
+The loader refuses a file with a missing or unknown key, a list that does not hold three terms, a term that is not a finite number, or a gain that reaches zero between -60 and 160 C. The bench calls `fit_coefficients` with one point per reading, each with its process, true temperature, true current, apparent current from the part's own 27 C trim, D and D27. The fit returns the terms by least squares with the worst residuals through the whole conversion, and `coefficients_text` writes them with the header. The fit refuses points that do not fix every term, so it needs at least three temperatures besides 27 C and two currents.
+
+The macro does not yet make the PTAT value, which is on the pending list, so the conversion is tested on synthetic frames only, in `tests/test_temperature.py`.
 
 ## Model, sequencer and flow
 
@@ -188,7 +239,7 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 | `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | ngspice decks (the cascode headroom deck among them, which runs outside CI), the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim, the command benches `trim`, `trim_dc`, `trim_sweep`, `model`, `logic`, `flow`, `rail`, `linear_limit` and `overrange`, the record and the datasheet script |
+| `measrail/` | the trim, the temperature conversion, the command benches `trim`, `trim_dc`, `trim_sweep`, `model`, `logic`, `flow`, `rail`, `linear_limit` and `overrange`, the record and the datasheet script |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
 | `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
