@@ -64,7 +64,7 @@ Xmncb vcp ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xmpcb vcp vcp VDDA VDDA sg13_lv_pmos w=1u l=6u ng=1
 
 * ITEMP output, the temperature string's PTAT current
-* Five PTAT units, about 5 uA at 27 C and 3.9 uA at -40 C, so that the upper
+* Five PTAT units, about 4.7 uA at 27 C and 3.7 uA at -40 C, so that the upper
 * tap settles within its sampling window. The cascode holds the copy's V_SD
 * as VDDA moves, and a short wide device keeps its V_SG near 0.35 V.
 Xmptemp tempsource pgate VDDA VDDA sg13_lv_pmos w=20u l=2u ng=5
