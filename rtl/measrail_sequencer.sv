@@ -4,12 +4,16 @@
 module measrail_sequencer (
   input  logic clk,
   input  logic rst_n,
+  input  logic temp_req,
   output logic rst_ref,
   output logic en_ref,
   output logic rst_meas,
   output logic en_meas,
   output logic sel_meas,
-  output logic sc
+  output logic sc,
+  output logic en_temp,
+  output logic temp_tap,
+  output logic temp_frame
 );
 
   // Tick numbers of the 32-tick frame
@@ -26,6 +30,9 @@ module measrail_sequencer (
   localparam logic [4:0] SC_REF_TICK = 5'd2;
   localparam logic [4:0] SC_MEAS_TICK = 5'd18;
 
+  // Frames from the start of one temperature pair to the earliest next one
+  localparam logic [5:0] PAIR_WAIT_LAST = 6'd63;
+
   logic reset_first;
   logic reset_synchronised;
   logic [4:0] tick;
@@ -34,6 +41,15 @@ module measrail_sequencer (
   logic ref_sampled;
   logic next_meas_sampled;
   logic next_ref_sampled;
+  logic request_first;
+  logic request_synchronised;
+  logic request_pending;
+  logic [5:0] pair_wait;
+  logic frame_start;
+  logic pair_start;
+  logic next_temp_frame;
+  logic next_temp_tap;
+  logic measure_window;
 
   // Synchronise the release of reset
   // rst_n asserts at once but is released two clock edges later, so that its
@@ -52,10 +68,65 @@ module measrail_sequencer (
   // The counter rests at the last tick during reset, so the first clock edge
   // after the synchroniser's release starts tick 0 with a full EN_MEAS window ahead.
   assign next_tick = (tick == LAST_TICK) ? 5'd0 : tick + 5'd1;
+  assign frame_start = (next_tick == 5'd0);
 
   // Note each hold once its first full window has ended
   assign next_meas_sampled = meas_sampled || (tick == EN_MEAS_LAST);
   assign next_ref_sampled = ref_sampled || (tick == EN_REF_LAST);
+
+  // Start a temperature pair
+  // A pair waits for SC to be enabled, so the first frame after reset stays a
+  // normal frame, and for the rate limit of two temperature frames in 64.
+  assign pair_start = frame_start && request_pending && (pair_wait == PAIR_WAIT_LAST)
+                      && next_meas_sampled && next_ref_sampled;
+
+  // Follow frame A with frame B
+  always_comb begin
+    next_temp_frame = temp_frame;
+    next_temp_tap = temp_tap;
+    if (frame_start) begin
+      next_temp_frame = pair_start || (temp_frame && temp_tap);
+      next_temp_tap = pair_start;
+    end
+  end
+
+  assign measure_window = (next_tick >= EN_MEAS_FIRST) && (next_tick <= EN_MEAS_LAST);
+
+  // Take temperature requests through two registers
+  // temp_req comes from another clock domain. The request registers are held
+  // in reset with the phase registers, so a request during reset is dropped.
+  always_ff @(posedge clk or negedge reset_synchronised) begin
+    if (!reset_synchronised) begin
+      request_first <= 1'b0;
+      request_synchronised <= 1'b0;
+    end else begin
+      request_first <= temp_req;
+      request_synchronised <= request_first;
+    end
+  end
+
+  // Hold a request until its pair starts
+  // The start of a pair wins over a request seen on the same edge, so that a
+  // request pulse of one or two ticks gives one pair and no second one later.
+  always_ff @(posedge clk or negedge reset_synchronised) begin
+    if (!reset_synchronised)
+      request_pending <= 1'b0;
+    else if (pair_start)
+      request_pending <= 1'b0;
+    else if (request_synchronised)
+      request_pending <= 1'b1;
+  end
+
+  // Count frames since the last pair started
+  // The count rests at its end after reset, so a pair may start at once.
+  always_ff @(posedge clk or negedge reset_synchronised) begin
+    if (!reset_synchronised)
+      pair_wait <= PAIR_WAIT_LAST;
+    else if (pair_start)
+      pair_wait <= 6'd0;
+    else if (frame_start && pair_wait != PAIR_WAIT_LAST)
+      pair_wait <= pair_wait + 6'd1;
+  end
 
   // Register every output from the tick it starts
   always_ff @(posedge clk or negedge reset_synchronised) begin
@@ -69,17 +140,23 @@ module measrail_sequencer (
       en_ref <= 1'b0;
       sel_meas <= 1'b0;
       sc <= 1'b0;
+      en_temp <= 1'b0;
+      temp_tap <= 1'b0;
+      temp_frame <= 1'b0;
     end else begin
       tick <= next_tick;
       meas_sampled <= next_meas_sampled;
       ref_sampled <= next_ref_sampled;
       rst_meas <= (next_tick >= RST_MEAS_FIRST) && (next_tick <= RST_MEAS_LAST);
-      en_meas <= (next_tick >= EN_MEAS_FIRST) && (next_tick <= EN_MEAS_LAST);
+      en_meas <= measure_window && !next_temp_frame;
       rst_ref <= (next_tick >= RST_REF_FIRST) && (next_tick <= RST_REF_LAST);
       en_ref <= (next_tick >= EN_REF_FIRST) && (next_tick <= EN_REF_LAST);
       sel_meas <= (next_tick >= SEL_MEAS_FIRST);
       sc <= ((next_tick == SC_REF_TICK) || (next_tick == SC_MEAS_TICK))
             && next_meas_sampled && next_ref_sampled;
+      en_temp <= measure_window && next_temp_frame;
+      temp_tap <= next_temp_tap;
+      temp_frame <= next_temp_frame;
     end
   end
 
