@@ -1,28 +1,32 @@
 * Phase sequencer in d_cosim
-.subckt sequencer CLK RSTN VDD VSS RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+.subckt sequencer CLK RSTN TEMP_REQ VDD VSS RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
++ EN_TEMP TEMP_TAP TEMP_FRAME
 
-* Read the clock and reset
+* Read the clock, reset and temperature request
 * Both thresholds sit at half supply. A band between them would pass each
 * edge as 0, X, 1, which Icarus counts as two rising edges.
-Ainputs [CLK RSTN] [clock_digital reset_digital] sequencer_input
+Ainputs [CLK RSTN TEMP_REQ] [clock_digital reset_digital temp_req_digital] sequencer_input
 .model sequencer_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p)
 
 * Run the sequencer in Icarus
 * Icarus hands d_cosim the ports in their declaration order, so the output
-* list follows the port list of measrail_sequencer one for one. RSTN must fall
+* lists follow the port list of measrail_sequencer one for one. RSTN must fall
 * after time zero, or the clock must run while RSTN is low, because a reset
 * that is low from the start gives Icarus no edge and every output stays
 * unknown.
-Alogic [clock_digital reset_digital]
-+ [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital]
+Alogic [clock_digital reset_digital temp_req_digital]
++ [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital
++ en_temp_digital temp_tap_digital temp_frame_digital]
 + sequencer_logic
 .model sequencer_logic d_cosim(simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/measrail_sequencer.vvp"])
 
 * Convert the outputs
-Aoutputs [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital]
-+ [rst_ref_bridge en_ref_bridge rst_meas_bridge en_meas_bridge sel_meas_bridge sc_bridge]
+Aoutputs [rst_ref_digital en_ref_digital rst_meas_digital en_meas_digital sel_meas_digital sc_digital
++ en_temp_digital temp_tap_digital temp_frame_digital]
++ [rst_ref_bridge en_ref_bridge rst_meas_bridge en_meas_bridge sel_meas_bridge sc_bridge
++ en_temp_bridge temp_tap_bridge temp_frame_bridge]
 + sequencer_output
 .model sequencer_output dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=100p t_fall=100p)
@@ -41,4 +45,10 @@ Xsel_meas_1 sel_meas_b sel_meas_bridge VDD VSS sg13g2_inv_1
 Xsel_meas_2 SEL_MEAS sel_meas_b VDD VSS sg13g2_inv_2
 Xsc_1 sc_b sc_bridge VDD VSS sg13g2_inv_1
 Xsc_2 SC sc_b VDD VSS sg13g2_inv_2
+Xen_temp_1 en_temp_b en_temp_bridge VDD VSS sg13g2_inv_1
+Xen_temp_2 EN_TEMP en_temp_b VDD VSS sg13g2_inv_2
+Xtemp_tap_1 temp_tap_b temp_tap_bridge VDD VSS sg13g2_inv_1
+Xtemp_tap_2 TEMP_TAP temp_tap_b VDD VSS sg13g2_inv_2
+Xtemp_frame_1 temp_frame_b temp_frame_bridge VDD VSS sg13g2_inv_1
+Xtemp_frame_2 TEMP_FRAME temp_frame_b VDD VSS sg13g2_inv_2
 .ends sequencer
