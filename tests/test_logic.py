@@ -1,10 +1,11 @@
 """Tests of the logic bench and its count reader."""
 
+import re
 from pathlib import Path
 
 import pytest
 
-from measrail import bench_logic
+from measrail import bench_logic, spice
 from measrail.bench_logic import (RESET_TEST, SEQUENCER_BENCH, Bench, LogicError, read_figures,
                                   run_testbench)
 
@@ -68,7 +69,39 @@ def test_reset_test_passes_on_the_sequencer(tmp_path):
 
 def test_sequencer_bench_passes_with_its_own_trim(tmp_path):
     counts = run_testbench(SEQUENCER_BENCH, tmp_path, include_folder=SMOKE)
-    assert counts == {"failures": 0, "checks": 2508}
+    assert counts == {"failures": 0, "checks": 452908}
+    log = (tmp_path / "measrail_tb.log").read_text()
+    assert "frame 18: temperature frame, upper tap" in log
+    assert "frame 19: temperature frame, lower tap" in log
+    assert "at most 2 temperature frames in any 64" in log
+
+
+# Ports of the sequencer and its subcircuit
+
+PORTS = ["clk", "rst_n", "temp_req", "rst_ref", "en_ref", "rst_meas", "en_meas", "sel_meas", "sc",
+         "en_temp", "temp_tap", "temp_frame"]
+
+
+def sequencer_ports():
+    text = (spice.ROOT / "rtl/measrail_sequencer.sv").read_text()
+    header = text[text.index("module measrail_sequencer ("):text.index(");")]
+    return re.findall(r"(?:input|output)\s+logic\s+(\w+)", header)
+
+
+def bridge_lists(name):
+    text = (spice.ROOT / "benches/sequencer.spice").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return [group.split() for group in re.findall(r"\[([^\]]*)\]", line)]
+
+
+def test_sequencer_ports_in_their_order():
+    assert sequencer_ports() == PORTS
+
+
+def test_subcircuit_hands_over_the_ports_in_their_order():
+    inputs, outputs = bridge_lists("Alogic")
+    assert [port.removesuffix("_digital") for port in inputs] == ["clock", "reset", "temp_req"]
+    assert [port.removesuffix("_digital") for port in outputs] == PORTS[3:]
 
 
 def test_sequencer_bench_fails_a_wrong_slope(tmp_path):

@@ -1,15 +1,21 @@
 // Sequencer and model of the model benches
 // The including bench declares MODEL_SEED, TICK_NS and analog_v, the supply VDDA.
+// temp_req stays low unless the bench drives it. The model does not take the
+// temperature outputs yet.
 
 // Phase and model signals
 logic clk;
 logic rst_n;
+logic temp_req = 1'b0;
 logic rst_ref;
 logic en_ref;
 logic rst_meas;
 logic en_meas;
 logic sel_meas;
 logic sc;
+logic en_temp;
+logic temp_tap;
+logic temp_frame;
 logic [2:0] k;
 logic [2:0] g;
 real tap_hi;
@@ -17,9 +23,10 @@ real tap_lo;
 real vout;
 
 measrail_sequencer sequencer (
-  .clk(clk), .rst_n(rst_n),
+  .clk(clk), .rst_n(rst_n), .temp_req(temp_req),
   .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
-  .sel_meas(sel_meas), .sc(sc)
+  .sel_meas(sel_meas), .sc(sc),
+  .en_temp(en_temp), .temp_tap(temp_tap), .temp_frame(temp_frame)
 );
 
 measrail_model #(.SEED(MODEL_SEED)) model (

@@ -12,20 +12,26 @@ module measrail_reset_tb;
   // Sequencer
   logic clk;
   logic rst_n;
+  logic temp_req;
   logic rst_ref;
   logic en_ref;
   logic rst_meas;
   logic en_meas;
   logic sel_meas;
   logic sc;
+  logic en_temp;
+  logic temp_tap;
+  logic temp_frame;
 
   measrail_sequencer sequencer (
-    .clk(clk), .rst_n(rst_n),
+    .clk(clk), .rst_n(rst_n), .temp_req(temp_req),
     .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
-    .sel_meas(sel_meas), .sc(sc)
+    .sel_meas(sel_meas), .sc(sc),
+    .en_temp(en_temp), .temp_tap(temp_tap), .temp_frame(temp_frame)
   );
 
-  wire [5:0] outputs = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc};
+  wire [8:0] outputs = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap,
+                        temp_frame};
 
   // Count checks and compare with the plan's frame
   `include "measrail_checks.svh"
@@ -67,7 +73,8 @@ module measrail_reset_tb;
 
   // Check that a reset holds every output at its reset value
   task automatic check_held(input string name);
-    check(outputs === 6'b000000, $sformatf("%s: outputs %b, reset values 000000", name, outputs));
+    check(outputs === 9'b000000000, $sformatf("%s: outputs %b, reset values 000000000", name,
+                                              outputs));
   endtask
 
   // Hold reset for some ticks, checking the outputs in the middle of each
@@ -78,11 +85,22 @@ module measrail_reset_tb;
     end
   endtask
 
+  // Kind of a frame after the release, with a pair planned from pair_frame
+  function automatic int kind_of(input int frame, input int pair_frame);
+    if (pair_frame >= 0 && frame == pair_frame)
+      return UPPER_TAP_FRAME;
+    if (pair_frame >= 0 && frame == pair_frame + 1)
+      return LOWER_TAP_FRAME;
+    return NORMAL_FRAME;
+  endfunction
+
   // Release reset in the middle of a tick and follow the plan from there
   // The reset synchroniser takes the first two clock edges after the release,
   // and the third starts tick 0 of frame 0. Frame 0 converts nothing, because
-  // no hold has been sampled since the reset.
-  task automatic release_and_follow(input string name, input int frames);
+  // no hold has been sampled since the reset. A temperature pair planned at
+  // pair_frame fills that frame and the next, and a negative pair_frame plans none.
+  task automatic release_and_follow(input string name, input int frames, input int pair_frame);
+    logic [8:0] plan;
     rst_n = 1'b1;
     for (int edge_count = 0; edge_count < SYNCHRONISER_EDGES; edge_count++) begin
       @(negedge clk);
@@ -91,9 +109,10 @@ module measrail_reset_tb;
     for (int frame = 0; frame < frames; frame++)
       for (int tick = 0; tick < FRAME_TICKS; tick++) begin
         @(negedge clk);
-        check(outputs === planned(tick, frame >= 1),
+        plan = planned(tick, frame >= 1, kind_of(frame, pair_frame));
+        check(outputs === plan,
               $sformatf("%s, frame %0d, tick %0d: outputs %b, plan %b", name, frame, tick,
-                        outputs, planned(tick, frame >= 1)));
+                        outputs, plan));
       end
   endtask
 
@@ -117,9 +136,10 @@ module measrail_reset_tb;
   // Run the reset cases
   initial begin
     rst_n = 1'bx;
+    temp_req = 1'bx;
 
-    // Power-up reset with the clock still unknown
-    $display("power-up: clock and reset unknown");
+    // Power-up reset with the clock and the request still unknown
+    $display("power-up: clock, reset and temperature request unknown");
     #7;
     reset_now("power-up");
     watching = 1;
@@ -127,11 +147,13 @@ module measrail_reset_tb;
     check_held("power-up, clock unknown");
     clock_running = 1;
     hold_reset("power-up", 3);
+    temp_req = 1'b0;
+    hold_reset("power-up, request low", 1);
     close_window("power-up reset");
 
     // First run after power-up
     #20;
-    release_and_follow("after power-up", 3);
+    release_and_follow("after power-up", 3, -1);
 
     // Reset in the EN_MEAS window
     repeat (8) @(negedge clk);
@@ -142,7 +164,7 @@ module measrail_reset_tb;
     hold_reset("in EN_MEAS", 2);
     close_window("reset in EN_MEAS");
     #5;
-    release_and_follow("after the reset in EN_MEAS", 2);
+    release_and_follow("after the reset in EN_MEAS", 2, -1);
 
     // Reset in the EN_REF window, with SEL_MEAS high
     repeat (24) @(negedge clk);
@@ -154,7 +176,7 @@ module measrail_reset_tb;
     hold_reset("in EN_REF", 1);
     close_window("reset in EN_REF");
     #3;
-    release_and_follow("after the reset in EN_REF", 2);
+    release_and_follow("after the reset in EN_REF", 2, -1);
 
     // Reset pulse shorter than a tick, on an SC
     repeat (2) @(negedge clk);
@@ -165,8 +187,53 @@ module measrail_reset_tb;
     reset_now("short pulse on SC");
     @(negedge clk);
     #5;
-    release_and_follow("after the short reset on SC", 2);
+    release_and_follow("after the short reset on SC", 2, -1);
+
+    // Request that falls before the release
+    $display("request during reset, low again before the release");
+    repeat (5) @(negedge clk);
+    #9;
     close_window("after the short reset on SC");
+    reset_now("request falling in reset");
+    @(negedge clk);
+    #4 temp_req = 1'b1;
+    hold_reset("request high in reset", 3);
+    #6 temp_req = 1'b0;
+    hold_reset("request low again in reset", 1);
+    close_window("reset with a request that falls");
+    #5;
+    release_and_follow("after a request that fell in reset", 3, -1);
+
+    // Request that stays high through the release
+    // Frame 0 converts nothing, so the pair starts at frame 1.
+    $display("request during reset, high through the release");
+    repeat (3) @(negedge clk);
+    #13;
+    close_window("after a request that fell in reset");
+    reset_now("request standing in reset");
+    @(negedge clk);
+    #8 temp_req = 1'b1;
+    hold_reset("request high in reset", 2);
+    close_window("reset with a standing request");
+    #7;
+    release_and_follow("after a request that stood in reset", 2, 1);
+
+    // Reset in the EN_TEMP window of the lower tap frame
+    // The request was still high after the pair started and so is pending
+    // again. The reset clears it with the pair, and no pair follows the release.
+    repeat (8) @(negedge clk);
+    #19;
+    close_window("after a request that stood in reset");
+    check(en_temp === 1'b1 && temp_frame === 1'b1 && temp_tap === 1'b0,
+          $sformatf("EN_TEMP %b, TEMP_FRAME %b, TEMP_TAP %b before the reset in the lower tap frame",
+                    en_temp, temp_frame, temp_tap));
+    temp_req = 1'b0;
+    reset_now("in EN_TEMP");
+    hold_reset("in EN_TEMP", 2);
+    close_window("reset in EN_TEMP");
+    #6;
+    release_and_follow("after the reset in EN_TEMP", 3, -1);
+    close_window("after the reset in EN_TEMP");
 
     watching = 0;
     $display("output samples = %0d", samples);

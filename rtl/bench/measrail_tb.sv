@@ -21,13 +21,34 @@ module measrail_tb;
   localparam real ERROR_LIMIT_PCT = 2.0;
   localparam real VALID_WINDOW_V = 0.020;
 
-  // Frames after reset
+  // Frames read after reset
   // Frame 0 converts nothing and frame 11 has the rail off. Frame 12 is then
-  // invalid too, because its reading is bracketed by frame 11's V_REF.
-  localparam int FRAMES = 17;
+  // invalid too, because its reading is bracketed by frame 11's V_REF. A
+  // request in frame 17 makes frames 18 and 19 a temperature pair, whose
+  // V_MEAS slots carry a tap and are not read, and frames 20 and 21 are read
+  // again.
+  localparam int FRAMES = 22;
   localparam int RAIL_OFF_FRAME = 11;
   real frame_ma [0:FRAMES-1] = '{5.0, 0.5, 9.5, 1.5, 8.5, 2.5, 7.5, 3.5, 6.5,
-                                   4.5, 5.5, 5.0, 5.0, 0.5, 9.5, 2.0, 7.0};
+                                   4.5, 5.5, 5.0, 5.0, 0.5, 9.5, 2.0, 7.0,
+                                   3.0, 5.0, 5.0, 9.0, 1.0};
+
+  // Temperature requests
+  // A request rises in the middle of a tick. It passes two registers and the
+  // pending flag, so its pair starts at the next frame when it rises in ticks
+  // 0 to 28 and one frame later when it rises in ticks 29 to 31. The frames
+  // after the read ones check the phases and conversion points only, because
+  // a few thousand noisy readings would cross the error limit by chance.
+  localparam int LAST_PROMPT_TICK = 28;
+  localparam int PAIR_SPACING = 64;
+  localparam int PAIRS_IN_SPACING = 2;
+  localparam int PULSE_TICKS = 2;
+  localparam int SINGLE_FRAME = 17;
+  localparam int SINGLE_TICK = 9;
+  localparam int HELD_PAIRS = 4;
+  localparam int MAX_FRAMES = 4096;
+  int kind_planned [0:MAX_FRAMES-1];
+  bit temperature_seen [0:MAX_FRAMES-1];
 
   // Trim result and tap line
   `include "measrail_trim_result.svh"
@@ -58,6 +79,7 @@ module measrail_tb;
   realtime rst_meas_fell = -1.0e9;
   realtime en_ref_fell = -1.0e9;
   realtime en_meas_fell = -1.0e9;
+  realtime en_temp_fell = -1.0e9;
   realtime en_ref_rose = 0.0;
   realtime en_meas_rose = 0.0;
   bit ref_sampled = 0;
@@ -86,6 +108,9 @@ module measrail_tb;
     check(en_meas === 1'b0 && $realtime - en_meas_fell > EDGE_TOLERANCE_NS,
           $sformatf("EN_REF rose with EN_MEAS %b, %0.3f ns after it fell", en_meas,
                     $realtime - en_meas_fell));
+    check(en_temp === 1'b0 && $realtime - en_temp_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_REF rose with EN_TEMP %b, %0.3f ns after it fell", en_temp,
+                    $realtime - en_temp_fell));
   end
 
   always @(posedge en_meas) if (running) begin
@@ -95,15 +120,34 @@ module measrail_tb;
     check(en_ref === 1'b0 && $realtime - en_ref_fell > EDGE_TOLERANCE_NS,
           $sformatf("EN_MEAS rose with EN_REF %b, %0.3f ns after it fell", en_ref,
                     $realtime - en_ref_fell));
+    check(en_temp === 1'b0 && $realtime - en_temp_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_MEAS rose with EN_TEMP %b, %0.3f ns after it fell", en_temp,
+                    $realtime - en_temp_fell));
   end
+
+  always @(posedge en_temp) if (running) begin
+    check(rst_meas === 1'b0 && $realtime - rst_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("EN_TEMP rose %0.3f ns after RST_MEAS fell", $realtime - rst_meas_fell));
+    check(en_ref === 1'b0 && $realtime - en_ref_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_TEMP rose with EN_REF %b, %0.3f ns after it fell", en_ref,
+                    $realtime - en_ref_fell));
+    check(en_meas === 1'b0 && $realtime - en_meas_fell > EDGE_TOLERANCE_NS,
+          $sformatf("EN_TEMP rose with EN_MEAS %b, %0.3f ns after it fell", en_meas,
+                    $realtime - en_meas_fell));
+  end
+
+  always @(negedge en_temp) if (running) en_temp_fell = $realtime;
 
   always @(posedge rst_ref) if (running)
     check(en_ref === 1'b0 && $realtime - en_ref_fell >= TICK_NS - EDGE_TOLERANCE_NS,
           $sformatf("RST_REF rose %0.3f ns after EN_REF fell", $realtime - en_ref_fell));
 
-  always @(posedge rst_meas) if (running)
+  always @(posedge rst_meas) if (running) begin
     check(en_meas === 1'b0 && $realtime - en_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
           $sformatf("RST_MEAS rose %0.3f ns after EN_MEAS fell", $realtime - en_meas_fell));
+    check(en_temp === 1'b0 && $realtime - en_temp_fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("RST_MEAS rose %0.3f ns after EN_TEMP fell", $realtime - en_temp_fell));
+  end
 
   // Note each hold once a full window has closed on it
   always @(negedge en_ref) if (running) begin
@@ -137,46 +181,73 @@ module measrail_tb;
     check(ref_sampled && meas_sampled,
           $sformatf("SC before both holds were sampled (REF %0d, MEAS %0d)",
                     ref_sampled, meas_sampled));
+    check(temp_frame === (kind_planned[frame] != NORMAL_FRAME)
+          && temp_tap === (kind_planned[frame] == UPPER_TAP_FRAME),
+          $sformatf("frame %0d: SC with TEMP_FRAME %b and TEMP_TAP %b, plan kind %0d",
+                    frame, temp_frame, temp_tap, kind_planned[frame]));
   end
 
   // Check every output in the middle of each tick
   // The tick count locks to the plan's tick 16 at the first rise of SEL_MEAS.
   int tick = 0;
   bit locked = 0;
-  logic [5:0] earlier = '0;
+  logic [8:0] earlier = '0;
+  event tick_checked;
 
   always @(negedge clk) if (running) begin
-    logic [5:0] seen;
-    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc};
+    logic [8:0] seen;
+    logic [8:0] plan;
+    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap, temp_frame};
 
     check(!$isunknown(seen), $sformatf("unknown output %b", seen));
     check(!(en_ref === 1'b1 && en_meas === 1'b1), "EN_REF and EN_MEAS high together");
     check(!((en_ref === 1'b1 || en_meas === 1'b1) && (rst_ref === 1'b1 || rst_meas === 1'b1)),
           $sformatf("EN and reset high together (RST_REF %b, EN_REF %b, RST_MEAS %b, EN_MEAS %b)",
                     rst_ref, en_ref, rst_meas, en_meas));
+    check(!(en_temp === 1'b1 && (en_meas === 1'b1 || en_ref === 1'b1
+                                 || rst_meas === 1'b1 || rst_ref === 1'b1)),
+          $sformatf("EN_TEMP high with EN_MEAS %b, EN_REF %b, RST_MEAS %b, RST_REF %b",
+                    en_meas, en_ref, rst_meas, rst_ref));
 
     // Check that SEL_MEAS moved with both EN lines low on each side of its edge
-    if (seen[1] !== earlier[1])
-      check(seen[4] === 1'b0 && seen[2] === 1'b0 && earlier[4] === 1'b0 && earlier[2] === 1'b0,
+    if (seen[4] !== earlier[4]) begin
+      check(seen[7] === 1'b0 && seen[5] === 1'b0 && earlier[7] === 1'b0 && earlier[5] === 1'b0,
             $sformatf("SEL_MEAS changed with EN_REF %b then %b, EN_MEAS %b then %b",
-                      earlier[4], seen[4], earlier[2], seen[2]));
+                      earlier[7], seen[7], earlier[5], seen[5]));
+      check(seen[2] === 1'b0 && earlier[2] === 1'b0,
+            $sformatf("SEL_MEAS changed with EN_TEMP %b then %b", earlier[2], seen[2]));
+    end
 
     if (locked)
       tick = (tick + 1) % FRAME_TICKS;
-    else if (seen[1] === 1'b1) begin
+    else if (seen[4] === 1'b1) begin
       locked = 1;
       tick = 16;
     end
-    if (locked)
-      check(seen === planned(tick, ref_sampled && meas_sampled),
-            $sformatf("tick %0d: outputs %b, plan %b (rst_ref en_ref rst_meas en_meas sel_meas sc)",
-                      tick, seen, planned(tick, ref_sampled && meas_sampled)));
+
+    // Check that the temperature marks change only at a frame start
+    if (seen[1:0] !== earlier[1:0])
+      check(locked && tick == 0,
+            $sformatf("TEMP_TAP and TEMP_FRAME changed from %b to %b in tick %0d", earlier[1:0],
+                      seen[1:0], tick));
+
+    if (locked) begin
+      plan = planned(tick, ref_sampled && meas_sampled, kind_planned[frame]);
+      check(seen === plan,
+            $sformatf("frame %0d, tick %0d: outputs %b, plan %b (rst_ref en_ref rst_meas en_meas sel_meas sc en_temp temp_tap temp_frame)",
+                      frame, tick, seen, plan));
+      if (tick == 0)
+        temperature_seen[frame] = (temp_frame === 1'b1);
+      -> tick_checked;
+    end
     earlier = seen;
   end
 
   // Convert one frame's reading
   real vmeas_v [0:FRAMES-1];
   bit vmeas_taken [0:FRAMES-1];
+  bit vmeas_temperature [0:FRAMES-1];
+  bit vmeas_upper [0:FRAMES-1];
   real previous_vref_v = 0.0;
   bit previous_valid = 0;
   int readings = 0;
@@ -188,6 +259,8 @@ module measrail_tb;
   task automatic convert(input int number, input real vref);
     bit valid;
     real read_ma;
+    string tap_name;
+    string validity;
     valid = previous_valid && (vref - vref_v <= VALID_WINDOW_V) && (vref_v - vref <= VALID_WINDOW_V);
     readings++;
 
@@ -201,6 +274,13 @@ module measrail_tb;
       $display("frame %0d: after the rail was off, V_REF %0.4f V, %s", number, vref,
                valid ? "valid" : "invalid");
       check(!valid, "reading after the rail was off flagged valid");
+    end else if (vmeas_temperature[number]) begin
+      tap_name = vmeas_upper[number] ? "upper" : "lower";
+      validity = valid ? "valid" : "invalid";
+      $display("frame %0d: temperature frame, %s tap in the V_MEAS slot, V_REF %0.5f V, %s",
+               number, tap_name, vref, validity);
+      check(valid, $sformatf("temperature frame %0d flagged invalid (V_REF %0.4f V, before %0.4f V, stored %0.4f V)",
+                             number, vref, previous_vref_v, vref_v));
     end else begin
       check(vmeas_taken[number], $sformatf("no V_MEAS taken in frame %0d", number));
       read_ma = (vmeas_v[number] - vref - intercept_v) / slope_v_per_ma;
@@ -218,9 +298,13 @@ module measrail_tb;
 
   // Take the held values at each SC
   // V_MEAS comes at tick 18 of its own frame and V_REF at tick 2 of the next.
+  // The reader skips the V_MEAS slot of a frame that TEMP_FRAME marks.
   always @(posedge sc) if (running) begin
     if (sel_meas === 1'b1) begin
-      if (frame < FRAMES) begin
+      if (frame < FRAMES && temp_frame === 1'b1) begin
+        vmeas_temperature[frame] = 1;
+        vmeas_upper[frame] = (temp_tap === 1'b1);
+      end else if (frame < FRAMES) begin
         vmeas_v[frame] = vout;
         vmeas_taken[frame] = 1;
       end
@@ -232,25 +316,113 @@ module measrail_tb;
     end
   end
 
+  // Plan a temperature pair from one frame
+  task automatic plan_pair(input int number);
+    kind_planned[number] = UPPER_TAP_FRAME;
+    kind_planned[number + 1] = LOWER_TAP_FRAME;
+  endtask
+
+  // Wait for the middle of one tick of one frame
+  task automatic wait_tick(input int number, input int at_tick);
+    do @(tick_checked); while (!(frame == number && tick == at_tick));
+  endtask
+
+  // Raise a request for some ticks and plan the pair it starts
+  task automatic request_pulse(input int number, input int at_tick, input int pair_frame);
+    wait_tick(number, at_tick);
+    $display("request in frame %0d, tick %0d: pair planned at frames %0d and %0d", number,
+             at_tick, pair_frame, pair_frame + 1);
+    temp_req = 1'b1;
+    plan_pair(pair_frame);
+    repeat (PULSE_TICKS) @(tick_checked);
+    temp_req = 1'b0;
+  endtask
+
+  // Frame of a pair from a request that the limit does not block
+  function automatic int prompt_pair(input int number, input int at_tick);
+    return number + ((at_tick <= LAST_PROMPT_TICK) ? 1 : 2);
+  endfunction
+
+  // Count temperature frames in every window of 64 frames
+  task automatic check_windows(input int frames_run);
+    int count;
+    int worst;
+    worst = 0;
+    for (int first = 0; first + PAIR_SPACING <= frames_run; first++) begin
+      count = 0;
+      for (int number = first; number < first + PAIR_SPACING; number++)
+        count += temperature_seen[number];
+      if (count > worst)
+        worst = count;
+      check(count <= PAIRS_IN_SPACING,
+            $sformatf("%0d temperature frames in the 64 frames from frame %0d", count, first));
+    end
+    $display("temperature: at most %0d temperature frames in any 64 of %0d frames", worst,
+             frames_run);
+  endtask
+
   // Run the frames
   initial begin
+    int last_pair;
+    int number;
+
     load_trim();
     g = gain[2:0];
     k = code[2:0];
     $display("trim: G %0d, K %0d, %0.6f V/mA, intercept %0.6f V, stored V_REF %0.4f V",
              gain, code, slope_v_per_ma, intercept_v, vref_v);
     $display("taps: %0.6f V/mA, intercept %0.6f V", tap_slope_v_per_ma, tap_intercept_v);
-    for (int number = 0; number < FRAMES; number++)
+    for (int number = 0; number < FRAMES; number++) begin
       vmeas_taken[number] = 0;
+      vmeas_temperature[number] = 0;
+    end
+    for (int number = 0; number < MAX_FRAMES; number++) begin
+      kind_planned[number] = NORMAL_FRAME;
+      temperature_seen[number] = 0;
+    end
     drive_taps(frame_ma[0], 1);
 
     // Reset away from the clock edges
     reset_sequencer();
     running = 1;
 
-    // Stop after the last frame's V_REF
-    #((FRAMES + 0.5) * FRAME_NS);
+    // Raise a single request among the read frames
+    $display("temperature: single request");
+    last_pair = prompt_pair(SINGLE_FRAME, SINGLE_TICK);
+    request_pulse(SINGLE_FRAME, SINGLE_TICK, last_pair);
+
+    // Raise a request in each tick of a frame once the limit allows a pair
+    $display("temperature: a request in each tick of a frame");
+    for (int at_tick = 0; at_tick < FRAME_TICKS; at_tick++) begin
+      number = last_pair + PAIR_SPACING;
+      last_pair = prompt_pair(number, at_tick);
+      request_pulse(number, at_tick, last_pair);
+    end
+
+    // Raise a request that the limit blocks
+    $display("temperature: request while the limit blocks");
+    request_pulse(last_pair + 10, 5, last_pair + PAIR_SPACING);
+    last_pair += PAIR_SPACING;
+
+    // Hold a request high over three spacings
+    // The request still stands after the third held pair starts, so it is
+    // pending again and gives a fourth pair after it falls.
+    $display("temperature: request held high");
+    wait_tick(last_pair + 20, 12);
+    temp_req = 1'b1;
+    for (int pair = 1; pair <= HELD_PAIRS; pair++) begin
+      plan_pair(last_pair + pair * PAIR_SPACING);
+      $display("held request: pair planned at frames %0d and %0d", last_pair + pair * PAIR_SPACING,
+               last_pair + pair * PAIR_SPACING + 1);
+    end
+    wait_tick(last_pair + (HELD_PAIRS - 1) * PAIR_SPACING + 10, 12);
+    temp_req = 1'b0;
+    last_pair += HELD_PAIRS * PAIR_SPACING;
+
+    // Stop a spacing after the last pair
+    wait_tick(last_pair + PAIR_SPACING + 2, FRAME_TICKS - 1);
     running = 0;
+    check_windows(frame + 1);
     check(readings == FRAMES - 1, $sformatf("%0d readings converted, %0d expected", readings, FRAMES - 1));
     check(locked, "SEL_MEAS never rose");
     $display("checks = %0d", checks);
