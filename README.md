@@ -15,7 +15,7 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
                          +------- tg_mux --------+
                                      |
                                buffer --> VOUT -- ADC (2 pF)
- sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+ sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC, EN_TEMP TEMP_TAP TEMP_FRAME
 ```
 
 ## How it works
@@ -34,6 +34,17 @@ The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The
 | 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
 
 After reset the sequencer gives no SC until both holds have been sampled once.
+
+The sequencer also runs temperature frames on request. Its temperature ports go to the temperature path of the macro, which is not built yet, and to the ADC's reader.
+
+| Port | Direction | Function |
+|---|---|---|
+| TEMP_REQ | in | temperature request, asynchronous, taken through two registers |
+| EN_TEMP | out | closes the measurement hold onto a temperature tap in ticks 4 to 14 of a temperature frame, in place of EN_MEAS |
+| TEMP_TAP | out | tap of the temperature frame, 1 for the upper tap and 0 for the lower, static over the frame |
+| TEMP_FRAME | out | high over the whole of a temperature frame, so that the reader takes the conversion at tick 18 as a tap |
+
+A request sets a pending flag, and a pending request starts a pair of temperature frames at the next frame start that allows one. The first frame of the pair converts the upper tap in its V_MEAS slot and the second the lower tap, and both convert V_REF as usual. EN_MEAS stays low in both, and every other phase keeps its ticks. A request that rises in ticks 0 to 28 of a frame starts its pair at the next frame, and one that rises in ticks 29 to 31 starts it a frame later. A pair starts no sooner than 64 frames after the start of the one before, so a request held high gives two temperature frames in every 64. Reset drops a pending request, the first frame after reset is always a normal frame, and a request still high after reset gives a pair in frames 1 and 2.
 
 ## Pins
 
