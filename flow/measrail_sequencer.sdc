@@ -10,6 +10,13 @@ create_clock -name clk -period 62.5 [get_ports clk]
 set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
+# Time the temperature request into its synchroniser
+# temp_req is asynchronous and reaches the phase registers only through its
+# own two registers, so this check only bounds the wire into the first one.
+# A false path would leave that register's input an unconstrained endpoint.
+set_input_delay -max 20.0 -clock clk [get_ports temp_req]
+set_input_delay -min 0.0 -clock clk [get_ports temp_req]
+
 # Give the outside a third of the tick at each output
 set_output_delay -max 20.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
