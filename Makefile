@@ -86,6 +86,22 @@ bench-parameters: rtl
 	  sed '3a // Copied into rtl/bench/typical by make bench-parameters.' $(MODEL_RUN)/$$file > rtl/bench/typical/$$file || exit 1; \
 	done
 
+# Fit the temperature correction at tt, ss and ff and write its coefficients
+# The three corners run at typical supplies, passives and shunt. The file is
+# committed, and the five corners of the sign-off judge it in the drift rows.
+# SIM_OPTIONS passes options to signoff sim, such as --schematic.
+CHARACTERISE_CORNERS := typical slow_typical fast_typical
+
+.PHONY: temperature-coefficients
+temperature-coefficients: rtl
+	for corner in $(CHARACTERISE_CORNERS); do \
+	  signoff sim runs/characterisation.toml characterise --corner $$corner --samples 0 -j 1 \
+	    $(SIM_OPTIONS) --out build/sim/characterise_$$corner || exit 1; \
+	done
+	$(PYTHON) -m measrail.characterise fit \
+	  $(foreach corner,$(CHARACTERISE_CORNERS),build/sim/characterise_$(corner)/spec/characterise/$(corner)/points.json) \
+	  --out measrail/temperature_coefficients.toml
+
 # Take the sequencer through the kit's OpenROAD flow and time both corners
 .PHONY: flow
 flow:
