@@ -1,6 +1,9 @@
 """Drift of the corrected reading over temperature after one 27 C trim."""
 
+import json
+import os
 import sys
+from pathlib import Path
 
 from measrail import spice
 from measrail.bench_model import codes, measurement_mode, reference_mode
@@ -18,6 +21,7 @@ DRIFT_CELSIUS = (-40, 27, 125)
 DRIFT_CURRENTS_MA = (0.5, 5.0, 9.5)
 
 SPAN_MA = HIGH_MA - LOW_MA
+DATA_FILE = "drift.json"
 
 
 def condition(celsius, vdda, vcore):
@@ -47,12 +51,25 @@ def run_trim(name):
     text = spice.deck(f"{name} gain search", BODY % trim_control(groups), FILES)
     search = readings(groups, spice.run(text, f"{name}_gain"))
     gain = choose_gain(search)
+    result = run_code_search(gain, name)
+    check_same_circuit(search, result.readings, gain)
+    return result.trim
 
+
+class CodeSearch:
+    """The trim at one gain and the code search's readings that made it."""
+
+    def __init__(self, trim, found):
+        self.trim = trim
+        self.readings = found
+
+
+def run_code_search(gain, name):
+    """The code search and the line at a given gain, at 27 C and 1.2 V."""
     groups = [(gain, current, list(CODES)) for current in (LOW_MA, HIGH_MA)]
-    text = spice.deck(f"{name} code search", BODY % trim_control(groups), FILES)
-    found = readings(groups, spice.run(text, f"{name}_code"))
-    check_same_circuit(search, found, gain)
-    return trim_at_gain(found, gain)
+    text = spice.deck(f"{name} code search at gain {gain}", BODY % trim_control(groups), FILES)
+    found = readings(groups, spice.run(text, f"{name}_code_{gain}"))
+    return CodeSearch(trim_at_gain(found, gain), found)
 
 
 def reading_control(result, conditions, currents):
@@ -128,17 +145,19 @@ def main():
     # Convert every reading
     corrected = {}
     apparent = {}
+    measured = {}
     temperature_error = 0.0
     for celsius in DRIFT_CELSIUS:
         label = f"t{celsius}"
         raw_c = temperature.raw_temperature_c(difference_v(values, label), d27)
         measured_c = coefficients.temperature_c(raw_c)
+        measured[celsius] = measured_c
         temperature_error = max(temperature_error, abs(measured_c - celsius))
         spice.say(f"{celsius} C reads {measured_c:.2f} C")
         for current in DRIFT_CURRENTS_MA:
             apparent[(celsius, current)] = apparent_ma(result, values, label, current)
             corrected[(celsius, current)] = coefficients.current_ma(apparent[(celsius, current)],
-                                                                     measured_c)
+                                                                     measured_c, result.gain)
 
     # Compare each reading with its 27 C value and with the load
     drift = total = uncorrected = 0.0
@@ -152,6 +171,15 @@ def main():
             drift = max(drift, abs(change))
             total = max(total, abs(error))
             uncorrected = max(uncorrected, abs(raw))
+
+    # Keep every point for the datasheet's plots
+    table = [{"celsius": celsius, "current_ma": current,
+              "measured_c": measured[celsius],
+              "apparent_ma": apparent[(celsius, current)],
+              "corrected_ma": corrected[(celsius, current)]}
+             for celsius in DRIFT_CELSIUS for current in DRIFT_CURRENTS_MA]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / DATA_FILE).write_text(json.dumps(table, indent=1) + "\n")
 
     print(f"drift_pct = {drift:.4f}")
     print(f"total_error_pct = {total:.4f}")

@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from measrail import spice, temperature
-from measrail.bench_drift import TRIM_CELSIUS, apparent_ma, difference_v, run_readings, run_trim
+from measrail.bench_drift import (TRIM_CELSIUS, apparent_ma, difference_v, run_code_search,
+                                  run_readings, run_trim)
 from measrail.trim import TrimError, write_whole
 
 # Fit grid
@@ -16,6 +17,12 @@ from measrail.trim import TrimError, write_whole
 CELSIUS = (-40, -20, 0, 27, 50, 75, 100, 125)
 CURRENTS_MA = (0.5, 2.75, 5.0, 7.25, 9.5)
 POINTS_FILE = "points.json"
+
+# Gains beside the trimmed one
+# A part of another shunt trims to another G, and its zero drifts more at a
+# high G. Each process is therefore also trimmed at two G away from its own, at
+# the typical shunt, each with its own code search and 27 C line.
+GAIN_STEPS = (-2, 2)
 
 
 def points():
@@ -30,20 +37,31 @@ def points():
     result = run_trim("characterise_trim")
     spice.say(f"chose gain {result.gain} and code {result.code}, span {result.span_mv:.1f} mV")
 
-    # Read the grid at the corner's supplies
+    # Trim again at the gains beside it
+    trims = [result]
+    for step in GAIN_STEPS:
+        gain = result.gain + step
+        if gain in range(8):
+            trims.append(run_code_search(gain, "characterise_trim").trim)
+            spice.say(f"at gain {gain}: code {trims[-1].code}, span {trims[-1].span_mv:.1f} mV")
+
+    # Read the grid at the corner's supplies at each trim
     conditions = [("trim", TRIM_CELSIUS, 1.2, 1.2)]
     conditions += [(f"t{celsius}", celsius, vdda, vcore) for celsius in CELSIUS]
-    values = run_readings(result, conditions, CURRENTS_MA, "characterise_readings")
-    d27 = difference_v(values, "trim")
-
-    # Write one point for each temperature and current
     found = []
-    for celsius in CELSIUS:
-        label = f"t{celsius}"
-        for current in CURRENTS_MA:
-            found.append({"process": process, "temperature_c": celsius, "current_ma": current,
-                          "apparent_ma": apparent_ma(result, values, label, current),
-                          "difference_v": difference_v(values, label), "reference_v": d27})
+    for trimmed in trims:
+        values = run_readings(trimmed, conditions, CURRENTS_MA,
+                              f"characterise_readings_{trimmed.gain}")
+        d27 = difference_v(values, "trim")
+
+        # Write one point for each temperature and current
+        for celsius in CELSIUS:
+            label = f"t{celsius}"
+            for current in CURRENTS_MA:
+                found.append({"process": process, "gain_code": trimmed.gain,
+                              "temperature_c": celsius, "current_ma": current,
+                              "apparent_ma": apparent_ma(trimmed, values, label, current),
+                              "difference_v": difference_v(values, label), "reference_v": d27})
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     (folder / POINTS_FILE).write_text(json.dumps(found, indent=1) + "\n")
     spice.say(f"{len(found)} points in {folder / POINTS_FILE}")

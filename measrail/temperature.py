@@ -38,7 +38,10 @@ LOWER_TAP = 0
 COEFFICIENTS = Path(__file__).with_name("temperature_coefficients.toml")
 COMMAND = "python3 -m measrail.characterise"
 TARGET = "make temperature-coefficients"
-POLYNOMIAL_KEYS = ("temperature", "gain", "offset")
+POLYNOMIAL_KEYS = ("temperature", "gain", "offset", "gain_per_code", "offset_per_code")
+
+# Gain code about which the per-code terms are taken, the middle of G 0 to 7
+REFERENCE_CODE = 3.5
 KEYS = POLYNOMIAL_KEYS + ("corners", "points")
 
 
@@ -51,28 +54,36 @@ class Coefficients:
     """Characterised terms of powers 1 to 3 in (T - 27 C), one set for every part.
 
     temperature corrects the raw temperature, gain and offset give the apparent
-    current I_app = I g(T) + b(T) SPAN_MA of the 27 C line.
+    current I_app = I g(T, G) + b(T, G) SPAN_MA of the 27 C line, and the per-code
+    terms scale with the part's own gain code G less REFERENCE_CODE. A part's
+    zero drifts more at a high G, whose R_L and MP3 fingers are larger.
     """
     temperature: tuple
     gain: tuple
     offset: tuple
     corners: tuple = ()
     points: int = 0
+    gain_per_code: tuple = (0.0,) * TERMS
+    offset_per_code: tuple = (0.0,) * TERMS
 
     def temperature_c(self, raw_c):
         """Die temperature from the raw temperature of the one-point PTAT line."""
         return raw_c + _polynomial(self.temperature, raw_c - REFERENCE_C)
 
-    def gain_factor(self, temperature_c):
-        return 1 + _polynomial(self.gain, temperature_c - REFERENCE_C)
+    def gain_factor(self, temperature_c, code):
+        x = temperature_c - REFERENCE_C
+        return (1 + _polynomial(self.gain, x)
+                + (code - REFERENCE_CODE) * _polynomial(self.gain_per_code, x))
 
-    def offset_ma(self, temperature_c):
-        return _polynomial(self.offset, temperature_c - REFERENCE_C) * SPAN_MA
+    def offset_ma(self, temperature_c, code):
+        x = temperature_c - REFERENCE_C
+        return (_polynomial(self.offset, x)
+                + (code - REFERENCE_CODE) * _polynomial(self.offset_per_code, x)) * SPAN_MA
 
-    def current_ma(self, apparent_ma, temperature_c):
-        """Current from the apparent current of the 27 C line at a die temperature."""
-        return ((apparent_ma - self.offset_ma(temperature_c))
-                / self.gain_factor(temperature_c))
+    def current_ma(self, apparent_ma, temperature_c, code):
+        """Current from the apparent current of the 27 C line at a die temperature and G."""
+        return ((apparent_ma - self.offset_ma(temperature_c, code))
+                / self.gain_factor(temperature_c, code))
 
 
 def raw_temperature_c(difference_v, reference_v):
@@ -121,13 +132,15 @@ def parse_coefficients(text, name="coefficients"):
     if not isinstance(points, int) or isinstance(points, bool) or points < 1:
         raise TrimError(f"{name}: points must be a whole number of fit points, found {points!r}")
     coefficients = Coefficients(terms["temperature"], terms["gain"], terms["offset"],
-                                tuple(corners), points)
+                                tuple(corners), points, terms["gain_per_code"],
+                                terms["offset_per_code"])
 
     # Refuse a gain that reaches zero, since the correction divides by it
     for whole_c in range(int(RAW_LOW_C), int(RAW_HIGH_C) + 1):
-        if coefficients.gain_factor(whole_c) <= 0:
-            raise TrimError(f"{name}: gain factor {coefficients.gain_factor(whole_c):.4g} at "
-                            f"{whole_c} C is not positive")
+        for code in range(8):
+            if coefficients.gain_factor(whole_c, code) <= 0:
+                raise TrimError(f"{name}: gain factor {coefficients.gain_factor(whole_c, code):.4g}"
+                                f" at {whole_c} C and G {code} is not positive")
     return coefficients
 
 
@@ -169,6 +182,7 @@ class CharacterisationPoint:
     apparent_ma: float
     difference_v: float
     reference_v: float
+    gain_code: int
 
 
 @dataclass(frozen=True)
@@ -177,6 +191,8 @@ class Fit:
     temperature: tuple
     gain: tuple
     offset: tuple
+    gain_per_code: tuple
+    offset_per_code: tuple
     corners: tuple
     points: int
     worst_temperature_c: float
@@ -184,7 +200,8 @@ class Fit:
 
     @property
     def coefficients(self):
-        return Coefficients(self.temperature, self.gain, self.offset, self.corners, self.points)
+        return Coefficients(self.temperature, self.gain, self.offset, self.corners, self.points,
+                            self.gain_per_code, self.offset_per_code)
 
 
 def _characterisation_point(point):
@@ -198,6 +215,8 @@ def _characterisation_point(point):
     for name in ("temperature_c", "current_ma", "apparent_ma", "difference_v", "reference_v"):
         if not _finite(getattr(point, name)):
             raise TrimError(f"characterisation point {point}: {name} is not a finite number")
+    if point.gain_code not in range(8) or isinstance(point.gain_code, bool):
+        raise TrimError(f"characterisation point {point}: gain_code is not a code from 0 to 7")
     if point.difference_v <= 0 or point.reference_v <= 0:
         raise TrimError(f"characterisation point {point}: tap differences must be positive")
     return point
@@ -243,21 +262,31 @@ def fit_coefficients(points):
     temperature = _least_squares([distance ** k for k in powers], true_c - raw,
                                  "temperature correction")
 
-    # Fit gain and offset
+    # Fit gain and offset, each with its per-code terms
     distance = true_c - REFERENCE_C
+    code = numpy.array([p.gain_code for p in points]) - REFERENCE_CODE
     columns = ([current * distance ** k for k in powers]
-               + [SPAN_MA * distance ** k for k in powers])
+               + [SPAN_MA * distance ** k for k in powers]
+               + [current * code * distance ** k for k in powers]
+               + [SPAN_MA * code * distance ** k for k in powers])
+    if len(set(p.gain_code for p in points)) < 2:
+        raise TrimError("gain and offset: the points hold one gain code, so the per-code terms "
+                        "are not fixed; read at least two gain codes")
     terms = _least_squares(columns, apparent - current, "gain and offset")
-    gain, offset = terms[:TERMS], terms[TERMS:]
+    gain, offset = terms[:TERMS], terms[TERMS:2 * TERMS]
+    gain_per_code, offset_per_code = terms[2 * TERMS:3 * TERMS], terms[3 * TERMS:]
 
     # Run every point through the conversion
     corners = tuple(dict.fromkeys(p.process for p in points))
-    coefficients = Coefficients(temperature, gain, offset, corners, len(points))
+    coefficients = Coefficients(temperature, gain, offset, corners, len(points), gain_per_code,
+                                offset_per_code)
     measured = [coefficients.temperature_c(value) for value in raw]
-    corrected = [coefficients.current_ma(p.apparent_ma, t) for p, t in zip(points, measured)]
+    corrected = [coefficients.current_ma(p.apparent_ma, t, p.gain_code)
+                 for p, t in zip(points, measured)]
     worst_c = max(abs(t - p.temperature_c) for p, t in zip(points, measured))
     worst_pct = max(100 * abs(i - p.current_ma) / SPAN_MA for p, i in zip(points, corrected))
-    return Fit(temperature, gain, offset, corners, len(points), worst_c, worst_pct)
+    return Fit(temperature, gain, offset, gain_per_code, offset_per_code, corners, len(points),
+               worst_c, worst_pct)
 
 
 # Frames
@@ -362,7 +391,7 @@ class TemperatureConversion:
 
         # Correct the apparent current and flag it against the range
         apparent_ma = trim.line.current(frame.vmeas_v - frame.vref_v)
-        current_ma = self.coefficients.current_ma(apparent_ma, temperature_c)
+        current_ma = self.coefficients.current_ma(apparent_ma, temperature_c, trim.gain)
         if frame.vmeas_v > LINEAR_LIMIT_V or not RANGE_LOW_MA <= current_ma <= RANGE_HIGH_MA:
             return Conversion(OUT_OF_RANGE, None, temperature_c)
         return Conversion(VALID, current_ma, temperature_c)

@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from measrail import trim as trim_module
-from measrail.temperature import (RAW_HIGH_C, SPAN_MA, STALE_FRAMES, TEMPERATURE,
+from measrail.temperature import (RAW_HIGH_C, REFERENCE_CODE, SPAN_MA, STALE_FRAMES, TEMPERATURE,
                                   TEMPERATURE_INVALID, TEMPERATURE_MISSING, TEMPERATURE_STALE,
                                   CharacterisationPoint, Coefficients, Frame,
                                   TemperatureConversion, coefficients_text, convert_frames,
@@ -58,8 +58,8 @@ def trimmed():
 
 def vmeas_at(result, current_ma, temperature_c, coefficients=COEFFICIENTS):
     """V_MEAS of the synthetic part at a true current and temperature."""
-    apparent_ma = (current_ma * coefficients.gain_factor(temperature_c)
-                   + coefficients.offset_ma(temperature_c))
+    apparent_ma = (current_ma * coefficients.gain_factor(temperature_c, result.gain)
+                   + coefficients.offset_ma(temperature_c, result.gain))
     return VREF_V + result.line.value(apparent_ma)
 
 
@@ -390,7 +390,8 @@ def test_conversion_counts_frames_one_by_one():
 
 # Characterisation fit
 
-CHOSEN = Coefficients((0.004, -2e-5, 6e-8), (0.0018, 2e-6, -4e-9), (-3e-4, 5e-7, 2e-9))
+CHOSEN = Coefficients((0.004, -2e-5, 6e-8), (0.0018, 2e-6, -4e-9), (-3e-4, 5e-7, 2e-9),
+                      gain_per_code=(4e-5, -1e-7, 0.0), offset_per_code=(-2e-4, 1e-7, 1e-9))
 FIT_TEMPERATURES = (-40.0, -10.0, 27.0, 60.0, 95.0, 125.0)
 FIT_CURRENTS = (0.5, 2.75, 5.0, 7.25, 9.5)
 
@@ -400,24 +401,24 @@ def characterised(temperatures=FIT_TEMPERATURES, currents=FIT_CURRENTS, seed=Non
     """Points of three synthetic processes with the chosen coefficients."""
     generator = numpy.random.default_rng(seed)
     points = []
-    for process, reference_v in (("tt", 0.080), ("ss", 0.076), ("ff", 0.084)):
+    for process, reference_v, code in (("tt", 0.080, 3), ("ss", 0.076, 5), ("ff", 0.084, 1)):
         for temperature_c in temperatures:
             for current_ma in currents:
-                apparent = (current_ma * CHOSEN.gain_factor(temperature_c)
-                            + CHOSEN.offset_ma(temperature_c))
+                apparent = (current_ma * CHOSEN.gain_factor(temperature_c, code)
+                            + CHOSEN.offset_ma(temperature_c, code))
                 difference = difference_at(temperature_c, reference_v, CHOSEN)
                 if seed is not None:
                     apparent += generator.normal(0, sigma_ma)
                     difference += generator.normal(0, sigma_v)
                 points.append(CharacterisationPoint(process, temperature_c, current_ma,
-                                                    apparent, difference, reference_v))
+                                                    apparent, difference, reference_v, code))
     return points
 
 
 def test_fit_recovers_noiseless_coefficients():
     fit = fit_coefficients(characterised())
-    for key in ("temperature", "gain", "offset"):
-        assert getattr(fit, key) == pytest.approx(getattr(CHOSEN, key), rel=1e-6)
+    for key in ("temperature", "gain", "offset", "gain_per_code", "offset_per_code"):
+        assert getattr(fit, key) == pytest.approx(getattr(CHOSEN, key), rel=1e-6, abs=1e-15)
     assert fit.corners == ("tt", "ss", "ff")
     assert fit.points == 90
     assert fit.worst_temperature_c < 1e-6
@@ -435,9 +436,9 @@ def test_fit_recovers_seeded_noisy_coefficients():
         raw_c = raw_for(temperature_c, CHOSEN)
         assert fit.coefficients.temperature_c(raw_c) == pytest.approx(temperature_c, abs=0.1)
         for current_ma in (0.5, 9.5):
-            apparent = current_ma * CHOSEN.gain_factor(temperature_c) + CHOSEN.offset_ma(
-                temperature_c)
-            error = fit.coefficients.current_ma(apparent, temperature_c) - current_ma
+            apparent = (current_ma * CHOSEN.gain_factor(temperature_c, 3)
+                        + CHOSEN.offset_ma(temperature_c, 3))
+            error = fit.coefficients.current_ma(apparent, temperature_c, 3) - current_ma
             assert abs(error) / SPAN_MA * 100 < 0.1
     assert fit.gain[0] == pytest.approx(CHOSEN.gain[0], rel=0.02)
     assert fit.offset[0] == pytest.approx(CHOSEN.offset[0], rel=0.1)
@@ -455,8 +456,25 @@ def test_fit_refuses_too_few_temperatures():
 
 
 def test_fit_refuses_one_current():
-    with pytest.raises(TrimError, match="gain and offset: the points fix only 3 of 6 terms"):
+    with pytest.raises(TrimError, match="gain and offset: the points fix only 6 of 12 terms"):
         fit_coefficients(characterised(currents=(5.0,)))
+
+
+def test_fit_refuses_one_gain_code():
+    points = [replace(point, gain_code=3) for point in characterised()]
+    with pytest.raises(TrimError, match="the points hold one gain code"):
+        fit_coefficients(points)
+
+
+def test_per_code_terms_move_a_high_gain_part():
+    # A part at G 6 drifts by the per-code terms as well as the common ones
+    for temperature_c in (-40.0, 125.0):
+        common = CHOSEN.offset_ma(temperature_c, REFERENCE_CODE)
+        high = CHOSEN.offset_ma(temperature_c, 6)
+        expected = ((6 - REFERENCE_CODE) * SPAN_MA
+                    * sum(term * (temperature_c - 27) ** power
+                          for power, term in enumerate(CHOSEN.offset_per_code, start=1)))
+        assert high - common == pytest.approx(expected)
 
 
 def test_fit_refuses_points_at_27_c_alone():

@@ -4,5 +4,7 @@
 temperature = [0.002, -1.5e-5, 4e-8]
 gain = [0.00204, -2.29e-6, -2e-9]
 offset = [-0.0002, 3e-7, 1e-9]
+gain_per_code = [0.0, 0.0, 0.0]
+offset_per_code = [0.0, 0.0, 0.0]
 corners = ["tt", "ss", "ff"]
 points = 90
