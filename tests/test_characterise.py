@@ -93,7 +93,7 @@ def test_points_trim_only_at_a_gain_that_exists(chosen, beside, bench_environmen
     assert "points = 80" in out.splitlines()
 
 
-def test_points_readings_run_at_the_corner_supplies(bench_environment, monkeypatch, capsys):
+def test_points_trim_at_27_c_and_read_every_temperature(bench_environment, monkeypatch, capsys):
     status, _, err, stand_in = run_points(monkeypatch, capsys, 3)
     assert status == 0, err
     for name in ("characterise_trim_gain", "characterise_trim_code_1"):

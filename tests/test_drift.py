@@ -16,7 +16,7 @@ CHOSEN_GAIN = 3
 
 
 @pytest.fixture(autouse=True)
-def test_coefficients(monkeypatch):
+def synthetic_coefficients(monkeypatch):
     """Load the synthetic coefficients wherever the bench asks for the characterised ones."""
     load = temperature.load_coefficients
     monkeypatch.setattr(temperature, "load_coefficients", lambda path=COEFFICIENTS_FILE: load(path))
