@@ -80,7 +80,8 @@ def test_transient_drives_every_fixture_port():
     body = bench_trim.transient([(2, 5, 0.5)], 1.2)
     nodes = re.search(r"^Xfixture (.*) fixture$", body, re.M).group(1).split()
     assert [node.upper() for node in nodes] == ports
-    assert ports[-3:] == ["G2", "G1", "G0"]
+    assert ports[6:9] == ["G2", "G1", "G0"]
+    assert ports[-3:] == ["TEMP_REQ", "TEMP_FRAME", "TEMP_TAP"]
 
 
 def test_transient_sets_the_gain_bits_of_each_frame():
