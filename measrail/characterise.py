@@ -76,10 +76,14 @@ def fit(files, out):
     for path in files:
         spice.say(f"reading {path}")
         try:
-            found += json.loads(Path(path).read_text())
+            points = json.loads(Path(path).read_text())
         except (OSError, ValueError) as failure:
             raise TrimError(f"cannot read {path}: {failure}") from None
-    processes = sorted({point["process"] for point in found})
+        if not isinstance(points, list) or not all(isinstance(point, dict) and "process" in point
+                                                   for point in points):
+            raise TrimError(f"{path} is not a list of points that each name their process")
+        found += points
+    processes = sorted({str(point["process"]) for point in found})
     spice.say(f"fitting {len(found)} points of {', '.join(processes)}")
     result = temperature.fit_coefficients(found)
     spice.say(f"worst residuals {result.worst_temperature_c:.3f} C and "

@@ -192,9 +192,6 @@ def test_fit_exits_1_on_a_missing_or_garbled_file(text, message, tmp_path, monke
     assert message in err
 
 
-@pytest.mark.xfail(strict=True, reason="characterise fit takes each point's process before it "
-                   "checks the point, so a point without a process or a file that is not a list "
-                   "of points crashes with a KeyError or TypeError instead of exiting 1")
 @pytest.mark.parametrize("text", [one_point_less("process"), '{"process": "tt"}', "3",
                                   '["tt"]'])
 def test_fit_exits_1_on_a_file_that_is_not_a_list_of_points(text, tmp_path, monkeypatch, capsys):

@@ -103,7 +103,7 @@ A current reading in frame n takes the last complete pair before it, the upper t
 |---|---|
 | Raw temperature | T_raw = 300.15 K x D / D27 - 273.15 |
 | Die temperature | T = T_raw + c(T_raw), where c has terms of powers 1 to 3 in (T_raw - 27) and none of power 0 |
-| Current | I = (I_app - b(T) x 9 mA) / g(T), where I_app is the current of the 27 C line, g(T) = 1 + sum g_k (T - 27)^k and b(T) = sum b_k (T - 27)^k for k = 1 to 3 |
+| Current | I = (I_app - b(T, G) x 9 mA) / g(T, G), where I_app is the current of the 27 C line, g(T, G) = 1 + sum (g_k + (G - 3.5) h_k) (T - 27)^k and b(T, G) = sum (b_k + (G - 3.5) c_k) (T - 27)^k for k = 1 to 3, with G the part's own gain code |
 
 The range flag applies to the corrected current, and the linear limit to V_MEAS. `measrail/temperature.py` holds the conversion. Give it the trim with its temperature point and the coefficients, then pass it each frame in turn.
 
@@ -126,19 +126,21 @@ Each current reading converts to one of six results. The V_REF check comes first
 
 A temperature frame itself gives the status `temperature` and no current. The result carries `temperature_c` whenever the frame has a pair that is neither garbled nor stale. A garbled pair hides the good pair before it until a new good pair arrives, so no current is ever corrected with a guessed temperature. The stale limit of 1024 frames is 2 ms. That is far longer than the request period of 64 frames, and short against the die's thermal time constant. A trim without a temperature point gives no temperature-corrected conversion at all.
 
-One set of coefficients serves every part. They live in `measrail/temperature_coefficients.toml`, which the characterisation bench writes from the corners tt, ss and ff at typical supplies, passives and shunt. Until that bench has run, the file is absent and `load_coefficients` refuses. The file's header names the command and make target that wrote it, and it holds these keys.
+One set of coefficients serves every part. They live in `measrail/temperature_coefficients.toml`, which `make temperature-coefficients` writes. It runs the characterisation bench `characterise` of `runs/characterisation.toml` at the corners typical, slow_typical and fast_typical (tt, ss and ff at typical supplies, passives and shunt), then fits the points with `python3 -m measrail.characterise fit`. At each process the bench trims at 27 C and 1.2 V, trims again at the two gain codes two steps beside the chosen one, and reads every trim at eight temperatures from -40 to 125 C and five currents. The zero of a part drifts more at a high G, so the gain and offset terms each have a share per gain code. The file is generated and committed, and its header names the command and target that wrote it. It holds these keys.
 
 | Key | Value |
 |---|---|
 | `temperature` | t1, t2, t3 of the temperature correction c |
 | `gain` | g1, g2, g3 of the gain g |
 | `offset` | b1, b2, b3 of the offset b, in shares of span |
+| `gain_per_code` | h1, h2, h3, the change of the gain terms per gain code |
+| `offset_per_code` | c1, c2, c3, the change of the offset terms per gain code |
 | `corners` | the processes of the fit |
 | `points` | the number of points in the fit |
 
-The loader refuses a file with a missing or unknown key, a list that does not hold three terms, a term that is not a finite number, or a gain that reaches zero between -60 and 160 C. The bench calls `fit_coefficients` with one point per reading, each with its process, true temperature, true current, apparent current from the part's own 27 C trim, D and D27. The fit returns the terms by least squares with the worst residuals through the whole conversion, and `coefficients_text` writes them with the header. The fit refuses points that do not fix every term, so it needs at least three temperatures besides 27 C and two currents.
+The loader refuses a file with a missing or unknown key, a list that does not hold three terms, a term that is not a finite number, or a gain that reaches zero between -60 and 160 C. The bench calls `fit_coefficients` with one point per reading, each with its process, gain code, true temperature, true current, apparent current from the part's own 27 C trim, D and D27. The fit returns the terms by least squares with the worst residuals through the whole conversion, and `coefficients_text` writes them with the header. The fit refuses points that do not fix every term, so it needs at least three temperatures besides 27 C, two currents and two gain codes.
 
-The macro does not yet make the PTAT value, which is on the pending list, so the conversion is tested on synthetic frames only, in `tests/test_temperature.py`.
+The five corners of the sign-off judge the coefficients in the drift rows. They share their processes with the fit, so the drift rows show how far supplies, passives, shunt and mismatch move a part from the characterised shape, and not how far another process would.
 
 ## Model, sequencer and flow
 
