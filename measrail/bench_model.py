@@ -13,7 +13,10 @@ from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, RawReadin
                            TrimError, average, choose_gain, gain_spans, span_mv, trim_at_gain)
 
 BENCH = "python3 -m measrail.bench_model"
-FILES = ("cells/shunt.spice", "benches/rail.spice")
+# The temperature string is no cell of the bench's netlist, so its schematic is inlined
+STRING_FILES = ("cells/temperature.spice",)
+FILES = ("cells/shunt.spice", "benches/rail.spice") + STRING_FILES
+MACRO_FILES = bench_trim_dc.FILES + ("cells/temperature.spice",)
 MODEL = spice.ROOT / "rtl/measrail_model.sv"
 SEQUENCER = spice.ROOT / "rtl/measrail_sequencer.sv"
 TRIM_BENCH = spice.ROOT / "rtl/bench/measrail_trim_tb.sv"
@@ -303,12 +306,14 @@ Vk0 k0 0 0
 Vg2 g2 0 0
 Vg1 g1 0 0
 Vg0 g0 0 0
+Ven_temp en_temp 0 0
+Vtemp_tap temp_tap 0 0
 Xbias vdda 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
-Xtemperature vdda 0 itemp iped 0 vtemp temperature
+Xtemperature vdda 0 itemp iped temp_tap vtemp temperature
 Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
-Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas vmux
-+ front_end
+Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas
++ en_temp vtemp vmux front_end
 Cwire_imir imir 0 10f
 Cwire_ibuf ibuf 0 10f
 Cwire_vmux vmux 0 5f
@@ -914,7 +919,7 @@ def main():
 
     # Buffer
     spice.say("buffer operating points, input capacitance, noise and step")
-    lines = spice.run(spice.deck("model buffer", BUFFER), "model_buffer")
+    lines = spice.run(spice.deck("model buffer", BUFFER, STRING_FILES), "model_buffer")
     buffer, settle_ns = buffer_parameters(lines)
     values.update(buffer)
     buffer_input = buffer_input_capacitance(lines)
@@ -959,7 +964,7 @@ def main():
     # Read the whole macro at the model's codes
     spice.say(f"macro operating points at gain {chosen.gain}, code {chosen.code}")
     groups = [(chosen.gain, current, [chosen.code]) for current in (LOW_MA, HIGH_MA)]
-    macro = bench_trim_dc.simulate(groups, vdd, "model_macro")
+    macro = bench_trim_dc.simulate(groups, vdd, "model_macro", MACRO_FILES)
     transistor_mv = span_mv(macro, chosen.gain, chosen.code)
     mark = lap("macro", mark)
     compare(f"gain {chosen.gain} and code {chosen.code}",
