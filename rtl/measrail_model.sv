@@ -19,11 +19,17 @@ module measrail_model #(
   input  logic EN_REF,
   input  logic EN_MEAS,
   input  logic SEL_MEAS,
-  output real  VOUT
+  input  logic EN_TEMP,
+  input  logic TEMP_TAP,
+  output real  VOUT,
+  input  real  TEMPERATURE_C
 );
 
   // Time step of the output while it settles
   localparam real UPDATE_NS = 1.0;
+
+  // Temperature at which the taps' terms are taken
+  localparam real TAP_REFERENCE_C = 27.0;
 
   // Parameters of one corner, filled by measrail_parameters.svh
   real rail_on_v;
@@ -49,6 +55,13 @@ module measrail_model #(
   real buffer_offset_v;
   real buffer_tau_ns;
   real buffer_noise_v;
+  real corner_temperature_c;
+  real reference_drift_v [0:7][0:1];
+  real gain_drift [0:7][0:1];
+  real level_drift_v [0:7][0:1];
+  real tap_v [0:1];
+  real tap_slope_v_per_c [0:1];
+  real tap_curvature_v_per_c2 [0:1];
 
   // State of the two holds and the buffer
   real held_ref;
@@ -63,6 +76,7 @@ module measrail_model #(
   realtime output_start_ns;
   realtime busy_until_ns;
   logic loaded;
+  bit temperature_window = 1'b0;
   integer seed;
   event kick;
 
@@ -104,21 +118,38 @@ module measrail_model #(
     return TAP_HI - TAP_LO;
   endfunction
 
+  // Quadratic change from the corner's temperature, t = T - T_corner
+  function automatic real drift(input real slope, input real curvature);
+    real t;
+    t = TEMPERATURE_C - corner_temperature_c;
+    return slope * t + curvature * t * t;
+  endfunction
+
   // Mirror output V_S in either mode
-  // V_REF  = reference + slope * v
-  // V_MEAS = level + gain * v + curvature * v^2, each term plus one step per K bit that is set
+  // At the corner's temperature
+  //   V_REF  = reference + slope * v
+  //   V_MEAS = level + gain * v + curvature * v^2, each term plus one step per K bit that is set
+  // At another temperature
+  //   V_REF(T)  = V_REF + dref(T)
+  //   V_MEAS(T) = V_MEAS + dgain(T) * (V_MEAS - V_REF) + dlevel(T) + dref(T)
+  // so that V_MEAS - V_REF scales by 1 + dgain(T) and shifts by dlevel(T).
   function automatic real mirror_output(input logic measuring);
     real v;
     real level;
     real slope;
     real bow;
+    real reference;
+    real measurement;
+    real reference_change;
     int g;
     v = shunt_drop();
     g = gain_code();
     if (TAP_LO - VSSA < rail_on_v)
       return VSSA + rail_off_level_v;
+    reference = reference_v[g] + reference_slope[g] * v;
+    reference_change = drift(reference_drift_v[g][0], reference_drift_v[g][1]);
     if (!measuring)
-      return VSSA + reference_v[g] + reference_slope[g] * v;
+      return VSSA + reference + reference_change;
     level = level_v[g];
     slope = gain[g];
     bow = curvature_per_v[g];
@@ -129,7 +160,33 @@ module measrail_model #(
         bow += curvature_step_per_v[g][position];
       end
     end
-    return VSSA + level + slope * v + bow * v * v;
+    measurement = level + slope * v + bow * v * v;
+    return VSSA + measurement
+           + drift(gain_drift[g][0], gain_drift[g][1]) * (measurement - reference)
+           + drift(level_drift_v[g][0], level_drift_v[g][1]) + reference_change;
+  endfunction
+
+  // Temperature tap that TEMP_TAP selects onto VTEMP
+  // VTEMP = tap + slope * t + curvature * t^2, t = T - 27 C
+  function automatic real temperature_tap();
+    int tap;
+    real t;
+    tap = (TEMP_TAP === 1'b1) ? 1 : 0;
+    t = TEMPERATURE_C - TAP_REFERENCE_C;
+    return VSSA + tap_v[tap] + tap_slope_v_per_c[tap] * t + tap_curvature_v_per_c2[tap] * t * t;
+  endfunction
+
+  // Check for a closed switch on the measurement hold
+  function automatic bit measurement_tracking();
+    return EN_MEAS === 1'b1 || EN_TEMP === 1'b1;
+  endfunction
+
+  // Value that the measurement hold tracks
+  // EN_TEMP puts VTEMP on the hold in place of V_S.
+  function automatic real measurement_input();
+    if (EN_TEMP === 1'b1)
+      return temperature_tap();
+    return mirror_output(1'b1);
   endfunction
 
   // Draw one normal sample of a given rms
@@ -162,16 +219,28 @@ module measrail_model #(
   end
 
   // Measurement hold
-  // EN_MEAS also turns the mirror to MP3, so the hold samples V_MEAS.
-  always @(posedge EN_MEAS) begin
+  // EN_MEAS also turns the mirror to MP3, so the hold samples V_MEAS. EN_TEMP
+  // closes the temperature switch instead, of the same devices, so the hold
+  // samples the tap with the same pedestal and noise.
+  always @(posedge EN_MEAS, posedge EN_TEMP) begin
     meas_start_v = held_meas;
     meas_start_ns = $realtime;
   end
 
-  always @(negedge EN_MEAS) begin
-    held_meas = tracked(meas_start_v, meas_start_ns, mirror_output(1'b1))
+  task automatic open_measurement(input real target_v);
+    held_meas = tracked(meas_start_v, meas_start_ns, target_v)
                 + pedestal_v[gain_code()] + noise(measurement_noise_v);
     -> kick;
+  endtask
+
+  always @(negedge EN_MEAS) open_measurement(mirror_output(1'b1));
+
+  // The step of EN_TEMP from unknown to 0 at reset opens no window and draws no noise.
+  always @(posedge EN_TEMP) temperature_window = (EN_TEMP === 1'b1);
+
+  always @(negedge EN_TEMP) if (temperature_window) begin
+    temperature_window = 1'b0;
+    open_measurement(temperature_tap());
   end
 
   always @(RST_MEAS) if (RST_MEAS === 1'b1) begin
@@ -182,8 +251,8 @@ module measrail_model #(
   // Value that a hold shows now, tracking while its switch is closed
   function automatic real hold_now(input logic measurement);
     if (measurement)
-      return (EN_MEAS === 1'b1) ? tracked(meas_start_v, meas_start_ns, mirror_output(1'b1))
-                                : held_meas;
+      return measurement_tracking() ? tracked(meas_start_v, meas_start_ns, measurement_input())
+                                    : held_meas;
     return (EN_REF === 1'b1) ? tracked(ref_start_v, ref_start_ns, mirror_output(EN_MEAS))
                              : held_ref;
   endfunction
@@ -212,7 +281,7 @@ module measrail_model #(
   // newly selected hold shares its charge with it and takes the pass gates' step.
   // The buffer's noise is drawn once for each conversion.
   always @(SEL_MEAS) begin
-    if (SEL_MEAS === 1'b1 && EN_MEAS !== 1'b1)
+    if (SEL_MEAS === 1'b1 && !measurement_tracking())
       held_meas = held_meas + measurement_share * (hold_now(1'b0) - held_meas)
                   + measurement_select_v;
     else if (SEL_MEAS === 1'b0 && EN_REF !== 1'b1)
@@ -221,7 +290,8 @@ module measrail_model #(
     -> kick;
   end
 
-  always @(TAP_HI, TAP_LO, VSSA, K2, K1, K0, G2, G1, G0, EN_REF, EN_MEAS) -> kick;
+  always @(TAP_HI, TAP_LO, VSSA, K2, K1, K0, G2, G1, G0, EN_REF, EN_MEAS, EN_TEMP, TEMP_TAP,
+           TEMPERATURE_C) -> kick;
 
   // Keep the output moving until it has settled
   // A hold that tracks while the mux passes it keeps the output busy until its window ends.
@@ -232,7 +302,7 @@ module measrail_model #(
     @(kick);
     busy_until_ns = $realtime + 10.0 * buffer_tau_ns;
     while (loaded && ($realtime <= busy_until_ns
-                      || (SEL_MEAS === 1'b1 && EN_MEAS === 1'b1)
+                      || (SEL_MEAS === 1'b1 && measurement_tracking())
                       || (SEL_MEAS !== 1'b1 && EN_REF === 1'b1))) begin
       retarget();
       #(UPDATE_NS);

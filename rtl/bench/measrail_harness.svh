@@ -1,7 +1,8 @@
 // Sequencer and model of the model benches
 // The including bench declares MODEL_SEED, TICK_NS and analog_v, the supply VDDA.
-// temp_req stays low unless the bench drives it. The model does not take the
-// temperature outputs yet.
+// temp_req stays low unless the bench drives it. The die sits at the corner's
+// temperature once the model has loaded its parameters, and a bench that moves
+// it waits for die_ready first.
 
 // Phase and model signals
 logic clk;
@@ -21,6 +22,8 @@ logic [2:0] g;
 real tap_hi;
 real tap_lo;
 real vout;
+real die_c = 0.0;
+bit die_ready = 1'b0;
 
 measrail_sequencer sequencer (
   .clk(clk), .rst_n(rst_n), .temp_req(temp_req),
@@ -33,8 +36,16 @@ measrail_model #(.SEED(MODEL_SEED)) model (
   .VDDA(analog_v), .VSSA(0.0), .TAP_HI(tap_hi), .TAP_LO(tap_lo),
   .K2(k[2]), .K1(k[1]), .K0(k[0]), .G2(g[2]), .G1(g[1]), .G0(g[0]),
   .RST_REF(rst_ref), .RST_MEAS(rst_meas), .EN_REF(en_ref), .EN_MEAS(en_meas),
-  .SEL_MEAS(sel_meas), .VOUT(vout)
+  .SEL_MEAS(sel_meas), .EN_TEMP(en_temp), .TEMP_TAP(temp_tap), .VOUT(vout),
+  .TEMPERATURE_C(die_c)
 );
+
+// Put the die at the corner's temperature
+initial begin
+  wait (model.loaded === 1'b1);
+  die_c = model.corner_temperature_c;
+  die_ready = 1'b1;
+end
 
 // Clock at 16 MHz
 initial clk = 1'b0;
