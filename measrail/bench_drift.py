@@ -3,7 +3,8 @@
 import sys
 
 from measrail import spice
-from measrail.bench_model import codes, measurement_mode, reference_mode
+from measrail.bench_model import (codes, end_temperature_mode, measurement_mode, reference_mode,
+                                  temperature_mode)
 from measrail.bench_trim_dc import BODY, FILES, check_same_circuit, control, readings
 from measrail import temperature
 from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, TrimError, choose_gain,
@@ -23,16 +24,6 @@ SPAN_MA = HIGH_MA - LOW_MA
 def condition(celsius, vdda, vcore):
     """Control lines that set the temperature and both supplies."""
     return [f"option temp={celsius}", f"alter vanalog dc={vdda}", f"alter vcore dc={vcore}"]
-
-
-def temperature_mode(vdd, tap):
-    """A temperature frame's phases held: the measurement hold follows one tap."""
-    return ["alter ven_ref dc=0", "alter ven_meas dc=0", f"alter ven_temp dc={vdd}",
-            f"alter vsel dc={vdd}", f"alter vtemp_tap dc={vdd if tap else 0}"]
-
-
-def end_temperature_mode():
-    return ["alter ven_temp dc=0", "alter vtemp_tap dc=0"]
 
 
 def trim_control(groups):

@@ -9,8 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measrail import bench_trim, bench_trim_dc, spice
-from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, RawReading, Reading,
-                           TrimError, average, choose_gain, gain_spans, span_mv, trim_at_gain)
+from measrail.trim import (CODES, GAINS, HIGH_MA, LEAST_COUNT, LOW_MA, MIDDLE_CODE, REFERENCE_C,
+                           RawReading, RawTemperature, Reading, TrimError, average,
+                           average_temperature, choose_gain, gain_spans, span_mv, trim_at_gain)
 
 BENCH = "python3 -m measrail.bench_model"
 # The temperature string is no cell of the bench's netlist, so its schematic is inlined
@@ -30,6 +31,17 @@ MID_MA = 5.0
 CURRENTS_MA = (LOW_MA, MID_MA, HIGH_MA)
 BIT_CODES = (0, 1, 2, 4)
 NOISE_GAIN = 3
+
+# Temperatures of the drift terms and of the tap comparison
+DRIFT_C = (-40.0, 27.0, 125.0)
+
+# Frames of one temperature pair, upper tap then lower tap
+TAPS = ("upper", "lower")
+UPPER_TAP = 1
+LOWER_TAP = 0
+
+# A request held high gives a pair in frames 1 and 2 and then every 64 frames
+PAIR_SPACING = 64
 
 # Both selects are read at the lowest and the highest G, where the holds lie
 # furthest apart at 9.5 mA
@@ -156,6 +168,96 @@ def mirror_parameters(points):
     return fitted
 
 
+def drift_terms(temperatures, values, corner_c):
+    """Slope and curvature in (T - T_corner) of a change that is zero at the corner's temperature."""
+    _, slope, curvature = quadratic([t - corner_c for t in temperatures], values)
+    return [slope, curvature]
+
+
+def difference_line(points, gain):
+    """Level and gain of V_MEAS - V_REF against the shunt drop at one G, and the mean V_REF.
+
+    Reference and measurement points pair by their load current.
+    """
+    reference = {p.current_ma: p for p in points if p.mode == "ref" and p.gain == gain}
+    measured = sorted((p for p in points
+                       if p.mode == "meas" and p.gain == gain and p.code == MIDDLE_CODE),
+                      key=lambda p: p.current_ma)
+    if len(measured) != len(CURRENTS_MA) or set(reference) != {p.current_ma for p in measured}:
+        raise ModelError(f"no pair of reference and measurement points at every current, gain {gain}")
+    level, slope = line_fit([p.drop_v for p in measured],
+                            [p.vs_v - reference[p.current_ma].vs_v for p in measured])
+    return level, slope, sum(p.vs_v for p in reference.values()) / len(reference)
+
+
+def reading_drift(points_by_c, corner_c):
+    """Temperature terms of V_REF and of the gain and level of V_MEAS - V_REF at every G.
+
+    points_by_c holds the reference and code 4 points at each temperature of
+    DRIFT_C, the corner's own among them. At temperature T the difference is
+    (1 + dgain) times the corner's plus dlevel, and V_REF moves by dref.
+    """
+    temperatures = sorted(points_by_c)
+    fitted = {"reference_drift_v": [], "gain_drift": [], "level_drift_v": []}
+    for gain in GAINS:
+        level_c, slope_c, reference_c = difference_line(points_by_c[corner_c], gain)
+        changes = {"reference_drift_v": [], "gain_drift": [], "level_drift_v": []}
+        for celsius in temperatures:
+            level, slope, reference = difference_line(points_by_c[celsius], gain)
+            ratio = slope / slope_c
+            changes["reference_drift_v"].append(reference - reference_c)
+            changes["gain_drift"].append(ratio - 1)
+            changes["level_drift_v"].append(level - ratio * level_c)
+        for name, values in changes.items():
+            fitted[name].append(drift_terms(temperatures, values, corner_c))
+    return fitted
+
+
+def tap_line_drift(points_by_c, corner_c):
+    """Temperature terms of the tap line's intercept and slope, from the code 4 points."""
+    temperatures = sorted(points_by_c)
+    intercepts, slopes = [], []
+    for celsius in temperatures:
+        measured = [p for p in points_by_c[celsius] if p.mode == "meas"]
+        intercept, slope = tap_line(measured)
+        intercepts.append(intercept)
+        slopes.append(slope)
+    at_corner = temperatures.index(corner_c)
+    return {"tap_intercept_drift_v": drift_terms(temperatures, [i - intercepts[at_corner]
+                                                                 for i in intercepts], corner_c),
+            "tap_slope_drift_v_per_ma": drift_terms(temperatures, [s - slopes[at_corner]
+                                                                    for s in slopes], corner_c)}
+
+
+def tap_terms(taps):
+    """Value at 27 C, slope and curvature in (T - 27 C) of each tap, lower tap first.
+
+    taps maps each temperature of DRIFT_C to its (upper, lower) pair.
+    """
+    temperatures = sorted(taps)
+    fitted = {"tap_v": [], "tap_slope_v_per_c": [], "tap_curvature_v_per_c2": []}
+    for index in (LOWER_TAP, UPPER_TAP):
+        position = 0 if index == UPPER_TAP else 1
+        value, slope, curvature = quadratic([t - REFERENCE_C for t in temperatures],
+                                            [taps[t][position] for t in temperatures])
+        fitted["tap_v"].append(value)
+        fitted["tap_slope_v_per_c"].append(slope)
+        fitted["tap_curvature_v_per_c2"].append(curvature)
+    return fitted
+
+
+def tap_value(values, index, celsius):
+    t = celsius - REFERENCE_C
+    return (values["tap_v"][index] + values["tap_slope_v_per_c"][index] * t
+            + values["tap_curvature_v_per_c2"][index] * t * t)
+
+
+def difference_error_pct(model_v, transistor_v):
+    if transistor_v <= 0:
+        raise ModelError(f"transistor tap difference {transistor_v * 1e3:.3f} mV is not positive")
+    return 100 * abs(model_v - transistor_v) / transistor_v
+
+
 def tap_line(points):
     """Shunt drop between the taps against load current, intercept in V and slope in V/mA."""
     return line_fit([p.current_ma for p in points], [p.drop_v for p in points])
@@ -262,6 +364,79 @@ def mirror_points(lines):
     return [points[key] for key in expected]
 
 
+def drift_points(lines, temperatures):
+    """Points 'drift_point CELSIUS MODE G K MA V_S TAP_HI TAP_LO' for each temperature given.
+
+    Each holds V_REF at the middle code and V_MEAS at code 4 at every G and current.
+    """
+    points = {}
+    for row in spice.values(lines, "drift_point"):
+        if len(row) < 2 or row[1] not in ("ref", "meas"):
+            raise ModelError(f"garbled drift point line: {' '.join(row)}")
+        celsius, gain, code, current, vs, tap_hi, tap_lo = numbers(row[:1] + row[2:], 7,
+                                                                   "drift point")
+        if gain != int(gain) or code != int(code) or celsius not in temperatures:
+            raise ModelError(f"garbled drift point line: {' '.join(row)}")
+        key = (celsius, row[1], int(gain), current)
+        if key in points:
+            raise ModelError(f"two drift points for {key}")
+        points[key] = Point(row[1], int(gain), int(code), current, vs, tap_hi, tap_lo)
+    found = {}
+    for celsius in temperatures:
+        found[celsius] = []
+        for mode in ("ref", "meas"):
+            for gain in GAINS:
+                for current in CURRENTS_MA:
+                    if (celsius, mode, gain, current) not in points:
+                        raise ModelError(f"no drift point for {mode} at gain {gain}, "
+                                         f"{current} mA and {celsius:g} C")
+                    found[celsius].append(points[(celsius, mode, gain, current)])
+    return found
+
+
+def corner_points(points):
+    """The corner's reference points and its measurement points at code 4."""
+    return [p for p in points if p.mode == "ref" or p.code == MIDDLE_CODE]
+
+
+def tap_values(lines, tag, temperatures):
+    """(upper, lower) at each temperature from lines 'tag CELSIUS upper|lower V'."""
+    found = {}
+    for row in spice.values(lines, tag):
+        if len(row) != 3 or row[1] not in TAPS:
+            raise ModelError(f"garbled {tag} line: {' '.join(row)}")
+        celsius, value = numbers([row[0], row[2]], 2, tag)
+        if celsius not in temperatures or (celsius, row[1]) in found:
+            raise ModelError(f"unexpected or repeated {tag} line: {' '.join(row)}")
+        found[(celsius, row[1])] = value
+    taps = {}
+    for celsius in temperatures:
+        for name in TAPS:
+            if (celsius, name) not in found:
+                raise ModelError(f"no {name} {tag} at {celsius:g} C")
+        taps[celsius] = (found[(celsius, "upper")], found[(celsius, "lower")])
+        if taps[celsius][0] <= taps[celsius][1]:
+            raise ModelError(f"upper {tag} {taps[celsius][0]:.6f} V at {celsius:g} C does not "
+                             f"lie above the lower {taps[celsius][1]:.6f} V")
+    return taps
+
+
+def tap_pairs(lines, pairs, name):
+    """Pairs (upper, lower) of the model's lines 'tap SLOT TAP V', each upper tap followed by its lower."""
+    rows = spice.values(lines, "tap")
+    if len(rows) != 2 * pairs:
+        raise ModelError(f"{name}: expected {2 * pairs} taps, found {len(rows)}")
+    found = []
+    for first, second in zip(rows[::2], rows[1::2]):
+        upper_slot, upper_tap, upper_v = numbers(first, 3, f"{name} tap")
+        lower_slot, lower_tap, lower_v = numbers(second, 3, f"{name} tap")
+        if (upper_tap, lower_tap) != (UPPER_TAP, LOWER_TAP) or lower_slot != upper_slot + 1:
+            raise ModelError(f"{name}: taps '{' '.join(first)}' and '{' '.join(second)}' "
+                             "are no pair of consecutive frames")
+        found.append((upper_v, lower_v))
+    return found
+
+
 def rail_sweep(path):
     """(TAP_LO, V_REF) pairs from the sweep's data file."""
     if not path.exists():
@@ -336,7 +511,25 @@ set num_threads=1
 """
 
 
-def load_sweep(mode, gain, code):
+def temperature_mode(vdd, tap):
+    """A temperature frame's phases held: the measurement hold follows one tap."""
+    return ["alter ven_ref dc=0", "alter ven_meas dc=0", f"alter ven_temp dc={vdd}",
+            f"alter vsel dc={vdd}", f"alter vtemp_tap dc={vdd if tap else 0}"]
+
+
+def end_temperature_mode():
+    return ["alter ven_temp dc=0", "alter vtemp_tap dc=0"]
+
+
+def tap_control(vdd, node, tag, celsius):
+    """Both taps at one temperature, each echoed as 'tag CELSIUS upper|lower V'."""
+    lines = []
+    for tap, name in ((UPPER_TAP, "upper"), (LOWER_TAP, "lower")):
+        lines += [*temperature_mode(vdd, tap), "op", f'echo "{tag} {celsius:g} {name} $&v({node})"']
+    return lines + end_temperature_mode()
+
+
+def load_sweep(mode, gain, code, tag="point"):
     """Sweep the load over CURRENTS_MA and echo one operating point per current.
 
     Each point after the first starts from the one before, so a sweep costs
@@ -347,13 +540,13 @@ def load_sweep(mode, gain, code):
     for index, current in enumerate(CURRENTS_MA):
         for name, node in (("vs", "vmux"), ("hi", "tap_hi"), ("lo", "tap_lo")):
             lines.append(f"let {name}_{index} = v({node})[{index}]")
-        lines.append(f'echo "point {mode} {gain} {code} {current} $&vs_{index} $&hi_{index} '
+        lines.append(f'echo "{tag} {mode} {gain} {code} {current} $&vs_{index} $&hi_{index} '
                      f'$&lo_{index}"')
     return lines
 
 
-def mirror_control(vdd, vcore):
-    """V_REF and V_MEAS at every G and current, the rail terms, and the noise of each hold."""
+def mirror_control(vdd, vcore, corner_c):
+    """V_REF and V_MEAS at every G and current, the rail terms, the noise of each hold, and the temperature terms."""
     lines = []
     for gain in GAINS:
         lines += codes(gain, MIDDLE_CODE, vdd) + reference_mode(vdd)
@@ -380,7 +573,26 @@ def mirror_control(vdd, vcore):
     lines += ["noise v(xfront_end.vref) iload dec 10 1 10g", 'echo "noise ref $&onoise_total"']
     lines += measurement_mode(vdd)
     lines += ["noise v(xfront_end.vmeas) iload dec 10 1 10g", 'echo "noise meas $&onoise_total"']
-    return "\n".join(lines)
+    return "\n".join(lines + drift_control(vdd, corner_c))
+
+
+def drift_control(vdd, corner_c):
+    """V_REF and V_MEAS at code 4 at the temperatures of DRIFT_C other than the corner's, and both taps at all.
+
+    The temperature moves in the control block, and the corner's own
+    temperature is set again at the end.
+    """
+    lines = []
+    for celsius in DRIFT_C:
+        lines.append(f"option temp={celsius:g}")
+        if celsius != corner_c:
+            tag = f"drift_point {celsius:g}"
+            for gain in GAINS:
+                lines += codes(gain, MIDDLE_CODE, vdd) + reference_mode(vdd)
+                lines += load_sweep("ref", gain, MIDDLE_CODE, tag)
+                lines += measurement_mode(vdd) + load_sweep("meas", gain, MIDDLE_CODE, tag)
+        lines += codes(NOISE_GAIN, MIDDLE_CODE, vdd) + tap_control(vdd, "vmux", "tap_block", celsius)
+    return lines + [f"option temp={corner_c:g}"]
 
 
 def pwl(points):
@@ -623,9 +835,12 @@ ORDER = ("rail_on_v", "rail_off_level_v", "reference_v", "reference_slope", "lev
          "curvature_per_v", "level_step_v", "gain_step", "curvature_step_per_v", "sample_tau_ns",
          "pedestal_v", "reference_share", "reference_select_v", "measurement_share",
          "measurement_select_v", "reset_level_v", "reference_noise_v", "measurement_noise_v",
-         "buffer_gain", "buffer_offset_v", "buffer_tau_ns", "buffer_noise_v")
+         "buffer_gain", "buffer_offset_v", "buffer_tau_ns", "buffer_noise_v",
+         "corner_temperature_c", "reference_drift_v", "gain_drift", "level_drift_v", "tap_v",
+         "tap_slope_v_per_c", "tap_curvature_v_per_c2")
 TRIM_ORDER = ("gain", "code", "slope_v_per_ma", "intercept_v", "vref_v", "tap_intercept_v",
-              "tap_slope_v_per_ma")
+              "tap_slope_v_per_ma", "tap_intercept_drift_v", "tap_slope_drift_v_per_ma",
+              "temperature_difference_v", "temperature_count")
 
 
 def literal(value):
@@ -738,6 +953,15 @@ def model_readings(program, points, name, supplies, taps):
     found = bench_trim.readings(points, run_model(program, arguments, name), name)
     return [Reading(r.gain, r.code, r.current_ma, r.vref_v, r.vmeas_v, count=1, source="model",
                     least_count=1) for r in found]
+
+
+def model_taps(program, codes_chosen, celsius, pairs, supplies, taps, name):
+    """Temperature pairs of the quiet model with the die at celsius and a request held high."""
+    gain, code = codes_chosen
+    (program.parent / f"{name}.frames").write_text(frames_text([(gain, code, LOW_MA)]))
+    arguments = [f"+frames={name}.frames", f"+temperature_pairs={pairs}", f"+die={celsius:g}",
+                 *supply_arguments(supplies, taps)]
+    return tap_pairs(run_model(program, arguments, name), pairs, name)
 
 
 def model_trim(program, supplies, taps):
@@ -891,10 +1115,14 @@ def main():
     mark = started
 
     # Mirror
-    spice.say(f"mirror operating points at {corner}, every G, codes 0, 1, 2 and 4")
+    if temperature not in DRIFT_C:
+        raise ModelError(f"the corner's temperature {temperature:g} C is none of the drift "
+                         f"temperatures {', '.join(f'{c:g}' for c in DRIFT_C)} C")
+    spice.say(f"mirror operating points at {corner}, every G, codes 0, 1, 2 and 4, and at "
+              f"code 4 and both taps at {', '.join(f'{c:g}' for c in DRIFT_C)} C")
     rail_file = folder / "model_rail.txt"
     rail_file.unlink(missing_ok=True)
-    body = MIRROR % (BLOCKS % LOW_MA, mirror_control(vdd, vcore))
+    body = MIRROR % (BLOCKS % LOW_MA, mirror_control(vdd, vcore, temperature))
     lines = spice.run(spice.deck("model mirror", body, FILES), "model_mirror")
     points = mirror_points(lines)
     values = mirror_parameters(points)
@@ -915,6 +1143,19 @@ def main():
               f"(measurement)")
     spice.say(f"hold noise {noise['ref'][0] * 1e6:.1f} uV (reference) and "
               f"{noise['meas'][0] * 1e6:.1f} uV (measurement), kT/C share {ktc_uv:.1f} uV")
+
+    # Temperature terms of the readings, the tap line and the taps
+    values["corner_temperature_c"] = temperature
+    others = [celsius for celsius in DRIFT_C if celsius != temperature]
+    drifted = drift_points(lines, others) | {temperature: corner_points(points)}
+    values.update(reading_drift(drifted, temperature))
+    tap_drift = tap_line_drift(drifted, temperature)
+    block_taps = tap_values(lines, "tap_block", DRIFT_C)
+    values.update(tap_terms(block_taps))
+    for celsius in DRIFT_C:
+        upper, lower = block_taps[celsius]
+        spice.say(f"taps at {celsius:g} C on the front end: upper {upper:.6f} V, lower "
+                  f"{lower:.6f} V, difference {(upper - lower) * 1e3:.3f} mV")
     mark = lap("mirror", mark)
 
     # Buffer
@@ -954,10 +1195,24 @@ def main():
     chosen, readings = model_trim(program, (vdd, vcore), taps)
     spice.say(f"model chose code {chosen.code}, span {chosen.span_mv:.2f} mV, "
               f"V_REF {chosen.vref_v:.4f} V")
+
+    # Read the temperature point at 27 C and both taps at each drift temperature
+    spice.say(f"model taps at {', '.join(f'{c:g}' for c in DRIFT_C)} C, {LEAST_COUNT} pairs "
+              f"at {REFERENCE_C:g} C for the trim's temperature point")
+    model_pairs = {}
+    for celsius in DRIFT_C:
+        pairs = LEAST_COUNT if celsius == REFERENCE_C else 1
+        model_pairs[celsius] = model_taps(program, (chosen.gain, chosen.code), celsius, pairs,
+                                          (vdd, vcore), taps, f"model_taps_{celsius:g}")
+    point = average_temperature([RawTemperature(*pair) for pair in model_pairs[REFERENCE_C]],
+                                "model")
+    spice.say(f"model D27 {point.difference_v * 1e3:.4f} mV from {point.count} pairs")
     trim = {"gain": chosen.gain, "code": chosen.code,
             "slope_v_per_ma": chosen.line.slope_v_per_ma,
             "intercept_v": chosen.line.intercept_v, "vref_v": chosen.vref_v,
-            "tap_intercept_v": tap_intercept_v, "tap_slope_v_per_ma": tap_slope_v_per_ma}
+            "tap_intercept_v": tap_intercept_v, "tap_slope_v_per_ma": tap_slope_v_per_ma,
+            **tap_drift, "temperature_difference_v": point.difference_v,
+            "temperature_count": point.count}
     write_trim(folder / TRIM, trim, corner, conditions)
     mark = lap("model trim", mark)
 
@@ -966,9 +1221,25 @@ def main():
     groups = [(chosen.gain, current, [chosen.code]) for current in (LOW_MA, HIGH_MA)]
     macro = bench_trim_dc.simulate(groups, vdd, "model_macro", MACRO_FILES)
     transistor_mv = span_mv(macro, chosen.gain, chosen.code)
-    mark = lap("macro", mark)
     compare(f"gain {chosen.gain} and code {chosen.code}",
             [r for r in readings if r.code == chosen.code], macro)
+
+    # Read both taps of the whole macro at each drift temperature
+    control = codes(chosen.gain, chosen.code, vdd)
+    for celsius in DRIFT_C:
+        control += [f"option temp={celsius:g}"] + tap_control(vdd, "vout", "tap_macro", celsius)
+    text = spice.deck("model macro taps", bench_trim_dc.BODY % "\n".join(control), MACRO_FILES)
+    macro_taps = tap_values(spice.run(text, "model_macro_taps"), "tap_macro", DRIFT_C)
+    tap_errors = {}
+    for celsius in DRIFT_C:
+        model_upper, model_lower = model_pairs[celsius][0]
+        upper, lower = macro_taps[celsius]
+        tap_errors[celsius] = difference_error_pct(model_upper - model_lower, upper - lower)
+        spice.say(f"taps at {celsius:g} C, model: upper {model_upper:.6f} V, lower "
+                  f"{model_lower:.6f} V, D {(model_upper - model_lower) * 1e3:.4f} mV; "
+                  f"transistors: upper {upper:.6f} V, lower {lower:.6f} V, "
+                  f"D {(upper - lower) * 1e3:.4f} mV; D differs by {tap_errors[celsius]:.4f} %")
+    mark = lap("macro", mark)
 
     # Trim many parts on the noisy model and check each line against the quiet model
     noisy = compile_model(YIELD_BENCH, folder, folder / "model_yield.vvp")
@@ -986,9 +1257,14 @@ def main():
                                                 values["measurement_noise_v"],
                                                 values["buffer_noise_v"]),
                "ktc_uv": ktc_uv,
-               "settle_ns": settle_ns} | yields
+               "settle_ns": settle_ns,
+               "temperature_model_error_pct": max(tap_errors.values()),
+               "model_d27_mv": 1e3 * point.difference_v} | yields
     record = {"bench": BENCH, "corner": corner, "conditions": conditions,
               "parameters": {name: values[name] for name in ORDER},
+              "taps": {f"{celsius:g}": {"model": model_pairs[celsius][0],
+                                        "transistors": macro_taps[celsius]}
+                       for celsius in DRIFT_C},
               "trim": trim | {"span_mv": chosen.span_mv, "low_v": chosen.low_v,
                               "high_v": chosen.high_v, "room_v": chosen.room_v},
               "figures": figures}
@@ -1001,6 +1277,8 @@ def main():
     print(f"noise_uv = {figures['noise_uv']:.1f}")
     print(f"ktc_uv = {ktc_uv:.1f}")
     print(f"settle_ns = {settle_ns:.2f}")
+    print(f"temperature_model_error_pct = {figures['temperature_model_error_pct']:.4f}")
+    print(f"model_d27_mv = {figures['model_d27_mv']:.4f}")
     for count in YIELD_COUNTS:
         print(f"trim_yield_{count} = {yields[f'trim_yield_{count}']:.4f}")
         print(f"trim_error_mean_pct_{count} = {yields[f'trim_error_mean_pct_{count}']:.4f}")
