@@ -296,10 +296,46 @@ module measrail_tb;
     end
   endtask
 
+  // Check each temperature pair's difference against the model's taps
+  // Both taps take the hold's pedestal, select step and the buffer's offset, so
+  // the difference is the string's less the measurement hold's share, times the
+  // buffer's gain. The limit is about seven times the pair's noise at typical.
+  localparam real TAP_LIMIT_V = 0.005;
+  real upper_tap_v;
+  bit upper_taken = 0;
+  int pairs_checked = 0;
+
+  function automatic real tap_difference_v();
+    real t;
+    t = die_c - 27.0;
+    return model.buffer_gain * (1.0 - model.measurement_share)
+           * (model.tap_v[1] - model.tap_v[0]
+              + (model.tap_slope_v_per_c[1] - model.tap_slope_v_per_c[0]) * t
+              + (model.tap_curvature_v_per_c2[1] - model.tap_curvature_v_per_c2[0]) * t * t);
+  endfunction
+
+  task automatic check_tap(input bit upper, input real value);
+    if (upper) begin
+      upper_tap_v = value;
+      upper_taken = 1;
+      return;
+    end
+    check(upper_taken, "lower tap without an upper tap before it");
+    check(upper_tap_v - value - tap_difference_v() <= TAP_LIMIT_V
+          && tap_difference_v() - (upper_tap_v - value) <= TAP_LIMIT_V,
+          $sformatf("frame %0d: tap difference %0.5f V, model's %0.5f V", frame,
+                    upper_tap_v - value, tap_difference_v()));
+    upper_taken = 0;
+    pairs_checked++;
+  endtask
+
   // Take the held values at each SC
   // V_MEAS comes at tick 18 of its own frame and V_REF at tick 2 of the next.
-  // The reader skips the V_MEAS slot of a frame that TEMP_FRAME marks.
+  // The reader skips the V_MEAS slot of a frame that TEMP_FRAME marks for the
+  // current, and takes it as a tap.
   always @(posedge sc) if (running) begin
+    if (sel_meas === 1'b1 && temp_frame === 1'b1)
+      check_tap(temp_tap === 1'b1, vout);
     if (sel_meas === 1'b1) begin
       if (frame < FRAMES && temp_frame === 1'b1) begin
         vmeas_temperature[frame] = 1;
@@ -425,6 +461,9 @@ module measrail_tb;
     check_windows(frame + 1);
     check(readings == FRAMES - 1, $sformatf("%0d readings converted, %0d expected", readings, FRAMES - 1));
     check(locked, "SEL_MEAS never rose");
+    check(pairs_checked > 0, "no temperature pair was read");
+    $display("temperature: %0d pairs read, model's tap difference %0.5f V", pairs_checked,
+             tap_difference_v());
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
