@@ -11,7 +11,8 @@ from measrail.bench_model import (BIT_CODES, CURRENTS_MA, ORDER, SELECT_GAINS, M
                                   line_fit, mirror_parameters, mirror_points, quadratic, rail_on,
                                   rail_sweep, reading_noise, sample_time_constant,
                                   span_error_pct, write_parameters, write_trim)
-from measrail.trim import GAINS, Line, Reading, Trim, TrimError
+from measrail.temperature import Coefficients
+from measrail.trim import GAINS, Line, Reading, TemperaturePoint, Trim, TrimError
 
 
 # Synthetic mirror with known terms
@@ -280,6 +281,119 @@ def test_mirror_point_twice_fails():
         mirror_points(lines + lines[:1])
 
 
+def drift_lines(celsius, scale, shift, reference_shift, shunt_per_k=0.0):
+    """Drift points at one temperature: the difference scaled and shifted, V_REF moved.
+
+    The drop rises by shunt_per_k from 27 C.
+    """
+    lines = []
+    for gain in GAINS:
+        for current in CURRENTS_MA:
+            v = drop(current) * (1 + shunt_per_k * (celsius - 27))
+            reference = known_vref(gain, v)
+            measured = reference + scale * (known_vmeas(gain, 4, v) - reference) + shift
+            for mode, vs in (("ref", reference + reference_shift), ("meas", measured + reference_shift)):
+                lines.append(f"drift_point {celsius:g} {mode} {gain} 4 {current} {vs:.12f} 1.199 "
+                             f"{1.199 - v:.12f}")
+    return lines
+
+
+def test_drift_points_read_back_and_refuse_a_missing_one():
+    lines = drift_lines(-40, 1.0, 0.0, 0.0)
+    found = bench_model.drift_points(lines, [-40.0])
+    assert len(found[-40.0]) == 2 * len(GAINS) * len(CURRENTS_MA)
+    with pytest.raises(ModelError, match="no drift point for meas at gain 7, 9.5 mA and -40 C"):
+        bench_model.drift_points(lines[:-1], [-40.0])
+    with pytest.raises(ModelError, match="no drift point"):
+        bench_model.drift_points(lines, [-40.0, 125.0])
+    with pytest.raises(ModelError, match="two drift points"):
+        bench_model.drift_points(lines + lines[:1], [-40.0])
+
+
+def test_reading_drift_gives_back_known_terms():
+    # The gain of the difference changes by 0.2 %/K plus 1e-5 /K^2, its level by
+    # -20 uV/K, and V_REF by 30 uV/K, so each quadratic through three points is exact
+    def scale(t):
+        return 1 + 0.002 * t + 1e-5 * t * t
+
+    corner = [p for p in synthetic_points() if p.mode == "ref" or p.code == 4]
+    lines = []
+    for celsius in (-40, 125):
+        t = celsius - 27
+        lines += drift_lines(celsius, scale(t), -2e-5 * t, 3e-5 * t)
+    found = bench_model.drift_points(lines, [-40.0, 125.0]) | {27.0: corner}
+    fitted = bench_model.reading_drift(found, 27.0)
+    for gain in GAINS:
+        assert fitted["gain_drift"][gain] == pytest.approx([0.002, 1e-5], rel=1e-6)
+        assert fitted["level_drift_v"][gain] == pytest.approx([-2e-5, 0.0], abs=1e-11)
+        assert fitted["reference_drift_v"][gain] == pytest.approx([3e-5, 0.0], abs=1e-11)
+
+
+def test_tap_line_drift_follows_the_shunt():
+    corner = [p for p in synthetic_points() if p.mode == "ref" or p.code == 4]
+    lines = drift_lines(-40, 1.0, 0.0, 0.0, 0.0037) + drift_lines(125, 1.0, 0.0, 0.0, 0.0037)
+    found = bench_model.drift_points(lines, [-40.0, 125.0]) | {27.0: corner}
+    drift = bench_model.tap_line_drift(found, 27.0)
+    assert drift["tap_slope_drift_v_per_ma"][0] == pytest.approx(0.0037 * TAP_SLOPE_V_PER_MA,
+                                                                 rel=1e-6)
+    assert drift["tap_slope_drift_v_per_ma"][1] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_terms_are_zero_at_the_corner_temperature():
+    slope, curvature = bench_model.drift_terms([-40.0, 27.0, 125.0], [0.3, 0.0, -0.1], -40.0)
+    t = 67.0
+    assert slope * t + curvature * t * t == pytest.approx(0.0 - 0.3, abs=1e-12)
+    t = 165.0
+    assert slope * t + curvature * t * t == pytest.approx(-0.1 - 0.3, abs=1e-12)
+
+
+def test_tap_terms_give_back_a_quadratic_about_27_c():
+    def upper(celsius):
+        return 0.2387 + 4.07e-4 * (celsius - 27) + 1.6e-7 * (celsius - 27) ** 2
+
+    def lower(celsius):
+        return 0.1179 - 1.3e-5 * (celsius - 27)
+
+    lines = [f"tap_block {celsius:g} {name} {value(celsius):.12f}"
+             for celsius in (-40, 27, 125) for name, value in (("upper", upper), ("lower", lower))]
+    taps = bench_model.tap_values(lines, "tap_block", bench_model.DRIFT_C)
+    fitted = bench_model.tap_terms(taps)
+    assert fitted["tap_v"] == pytest.approx([0.1179, 0.2387], abs=1e-12)
+    assert fitted["tap_slope_v_per_c"] == pytest.approx([-1.3e-5, 4.07e-4], rel=1e-6)
+    assert fitted["tap_curvature_v_per_c2"][1] == pytest.approx(1.6e-7, rel=1e-4)
+    assert bench_model.tap_value(fitted, 1, 85.0) == pytest.approx(upper(85.0), abs=1e-12)
+
+
+def test_tap_values_refuse_a_missing_or_crossed_tap():
+    lines = [f"tap_macro {celsius:g} {name} {value}" for celsius in (-40, 27, 125)
+             for name, value in (("upper", 0.24), ("lower", 0.12))]
+    with pytest.raises(ModelError, match="no lower tap_macro at 125 C"):
+        bench_model.tap_values(lines[:-1], "tap_macro", bench_model.DRIFT_C)
+    crossed = lines[:4] + ["tap_macro 125 upper 0.11", "tap_macro 125 lower 0.12"]
+    with pytest.raises(ModelError, match="does not lie above"):
+        bench_model.tap_values(crossed, "tap_macro", bench_model.DRIFT_C)
+    with pytest.raises(ModelError, match="garbled"):
+        bench_model.tap_values(lines + ["tap_macro 27 middle 0.2"], "tap_macro",
+                               bench_model.DRIFT_C)
+
+
+def test_tap_pairs_need_an_upper_tap_then_the_lower_in_the_next_frame():
+    lines = ["tap 1 1 0.24", "tap 2 0 0.12", "tap 65 1 0.241", "tap 66 0 0.121"]
+    assert bench_model.tap_pairs(lines, 2, "taps") == [(0.24, 0.12), (0.241, 0.121)]
+    with pytest.raises(ModelError, match="expected 4 taps, found 3"):
+        bench_model.tap_pairs(lines[:3], 2, "taps")
+    with pytest.raises(ModelError, match="no pair"):
+        bench_model.tap_pairs(["tap 1 0 0.12", "tap 2 1 0.24"], 1, "taps")
+    with pytest.raises(ModelError, match="no pair"):
+        bench_model.tap_pairs(["tap 1 1 0.24", "tap 3 0 0.12"], 1, "taps")
+
+
+def test_difference_error_is_a_share_of_the_transistors_d():
+    assert bench_model.difference_error_pct(0.1194, 0.1200) == pytest.approx(0.5)
+    with pytest.raises(ModelError, match="not positive"):
+        bench_model.difference_error_pct(0.12, 0.0)
+
+
 def test_keyed_rejects_an_unknown_key_and_a_nan():
     with pytest.raises(ModelError, match="garbled"):
         keyed(["off ref 3e-6", "off other 3e-6"], "off", ("ref", "meas"), 1, "rail off")
@@ -290,6 +404,11 @@ def test_keyed_rejects_an_unknown_key_and_a_nan():
 # Parameter files
 
 REFERENCE_SHARE = 0.004
+LOWER_TAP_V = 0.12
+UPPER_TAP_V = 0.24
+LOWER_TAP_SLOPE = -1.3e-5
+UPPER_TAP_SLOPE = 4.1e-4
+UPPER_TAP_CURVATURE = 1.6e-7
 REFERENCE_SELECT_V = 0.0003
 MEASUREMENT_SHARE = 0.006
 MEASUREMENT_SELECT_V = -0.0002
@@ -307,7 +426,12 @@ def hand_parameters():
               "measurement_select_v": MEASUREMENT_SELECT_V,
               "reset_level_v": 0.0, "reference_noise_v": 0.0, "measurement_noise_v": 0.0,
               "buffer_gain": 0.98, "buffer_offset_v": 0.002, "buffer_tau_ns": 2.0,
-              "buffer_noise_v": 0.0}
+              "buffer_noise_v": 0.0, "corner_temperature_c": 27.0,
+              "tap_v": [LOWER_TAP_V, UPPER_TAP_V],
+              "tap_slope_v_per_c": [LOWER_TAP_SLOPE, UPPER_TAP_SLOPE],
+              "tap_curvature_v_per_c2": [0.0, UPPER_TAP_CURVATURE]}
+    for name in ("reference_drift_v", "gain_drift", "level_drift_v"):
+        values[name] = [[0.0, 0.0] for _ in GAINS]
     for name in ("level_v", "gain", "curvature_per_v", "level_step_v", "gain_step",
                  "curvature_step_per_v"):
         values[name] = []
@@ -355,17 +479,42 @@ def test_parameter_writer_refuses_a_missing_or_infinite_value():
         assignments(values, ORDER)
 
 
+TRIM_VALUES = {"gain": 2, "code": 5, "slope_v_per_ma": 0.0162, "intercept_v": -0.08,
+               "vref_v": 0.2015, "tap_intercept_v": 0.0004, "tap_slope_v_per_ma": 0.00104,
+               "tap_intercept_drift_v": [1.5e-6, 0.0], "tap_slope_drift_v_per_ma": [3.8e-6, 1e-9],
+               "temperature_difference_v": 0.1193, "temperature_count": 16}
+
+
 def test_trim_file_reads_back(tmp_path):
     path = tmp_path / "measrail_trim.svh"
-    write_trim(path, {"gain": 2, "code": 5, "slope_v_per_ma": 0.0162, "intercept_v": -0.08,
-                      "vref_v": 0.2015, "tap_intercept_v": 0.0004, "tap_slope_v_per_ma": 0.00104},
-               "typical", "tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C")
-    assert "gain = 2;" in path.read_text().splitlines()
+    write_trim(path, TRIM_VALUES, "typical", "tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C")
+    lines = path.read_text().splitlines()
+    assert "gain = 2;" in lines
+    assert "tap_slope_drift_v_per_ma[1] = 1e-09;" in lines
+    assert "temperature_count = 16;" in lines
     trim, supplies = record.read_trim(path)
     assert (trim.gain, trim.code) == (2, 5)
     assert trim.line == Line(0.0162, -0.08)
     assert trim.vref_v == 0.2015
+    assert trim.temperature == TemperaturePoint(0.1193, count=16, source="model")
     assert supplies == (1.2, 1.2)
+
+
+def test_trim_file_without_the_temperature_point_fails(tmp_path):
+    path = tmp_path / "measrail_trim.svh"
+    values = dict(TRIM_VALUES)
+    del values["temperature_difference_v"]
+    path.write_text("\n".join(assignments(values, [name for name in bench_model.TRIM_ORDER
+                                                   if name in values])) + "\n")
+    with pytest.raises(ModelError, match="sets no temperature_difference_v"):
+        record.read_trim(path)
+
+
+def test_trim_file_with_too_few_temperature_pairs_fails(tmp_path):
+    path = tmp_path / "measrail_trim.svh"
+    write_trim(path, TRIM_VALUES | {"temperature_count": 4}, "typical", "tt")
+    with pytest.raises(ModelError, match="4 readings from model"):
+        record.read_trim(path)
 
 
 def test_trim_file_without_the_tap_line_fails(tmp_path):
@@ -386,20 +535,25 @@ def hand_model(tmp_path, monkeypatch):
     return bench_model.compile_model(bench_model.TRIM_BENCH, tmp_path, tmp_path / "trim.vvp")
 
 
-def hand_readings(points):
+def hand_readings(points, gain_change=0.0, level_change=0.0, reference_change=0.0):
     """V_REF and V_MEAS at VOUT for frames 1 to N, from the equations of hand_parameters.
 
     Each hold is selected after it has sampled, and takes its share of the value
     that the other hold left on the mux output, plus its step. The reference hold
-    before frame 1 is taken at 0 V, which moves frame 1 by well under 1 nV.
+    before frame 1 is taken at 0 V, which moves frame 1 by well under 1 nV. Away
+    from the corner's temperature V_MEAS - V_REF scales by 1 + gain_change and
+    shifts by level_change, and V_REF moves by reference_change.
     """
     readings = []
     reference = 0.0
     for gain, code, current in points[:1] + points:
         v = drop(current)
-        measurement = known_vmeas(gain, code, v) - 0.001
+        at_corner = 0.2 + 0.001 * gain + 0.5 * v
+        measurement = known_vmeas(gain, code, v)
+        measurement += (gain_change * (measurement - at_corner) + level_change
+                        + reference_change - 0.001)
         measurement += MEASUREMENT_SHARE * (reference - measurement) + MEASUREMENT_SELECT_V
-        reference = 0.2 + 0.001 * gain + 0.5 * v - 0.001
+        reference = at_corner + reference_change - 0.001
         reference += REFERENCE_SHARE * (measurement - reference) + REFERENCE_SELECT_V
         readings.append((0.98 * reference + 0.002, 0.98 * measurement + 0.002))
     return readings[1:]
@@ -439,6 +593,79 @@ def test_model_reads_the_rail_off_level(hand_model, tmp_path):
                                              abs=1e-5)
     assert found[0].vref_v == pytest.approx(0.98 * (-0.001 + REFERENCE_SELECT_V) + 0.002,
                                             abs=1e-5)
+
+
+def die_readings(program, points, name, die_c):
+    """Readings of the trim harness with the die at die_c."""
+    (program.parent / f"{name}.frames").write_text(bench_model.frames_text(points))
+    arguments = [f"+frames={name}.frames", f"+die={die_c}", "+analog=1.2", "+rail=1.2",
+                 f"+tap_intercept={TAP_INTERCEPT_V}", f"+tap_slope={TAP_SLOPE_V_PER_MA}"]
+    return [[float(field) for field in row]
+            for row in spice.values(bench_model.run_model(program, arguments, name), "reading")]
+
+
+def drifting_parameters():
+    """hand_parameters with temperature terms at every G."""
+    values = hand_parameters()
+    values["gain_drift"] = [[0.002, 1e-5] for _ in GAINS]
+    values["level_drift_v"] = [[-2e-5, 1e-7] for _ in GAINS]
+    values["reference_drift_v"] = [[3e-5, -1e-7] for _ in GAINS]
+    return values
+
+
+def compile_trim(folder, values):
+    write_parameters(folder / "measrail_parameters.svh", values, "typical", "tt")
+    return bench_model.compile_model(bench_model.TRIM_BENCH, folder, folder / "trim.vvp")
+
+
+def test_model_does_not_move_at_the_corner_temperature(tmp_path, monkeypatch):
+    # The temperature terms are zero at 27 C, so the readings are those of the equations alone
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    program = compile_trim(tmp_path, drifting_parameters())
+    points = [(1, 4, 0.5), (6, 3, 9.5), (0, 7, 3.0)]
+    found = bench_model.model_readings(program, points, "corner", (1.2, 1.2),
+                                       (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA))
+    for reading, (vref, vmeas) in zip(found, hand_readings(points)):
+        assert reading.vmeas_v == pytest.approx(vmeas, abs=1e-7)
+        assert reading.vref_v == pytest.approx(vref, abs=1e-7)
+
+
+@pytest.mark.parametrize("die_c", [-40.0, 125.0])
+def test_die_temperature_moves_the_readings_by_their_terms(tmp_path, monkeypatch, die_c):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    program = compile_trim(tmp_path, drifting_parameters())
+    points = [(1, 4, 0.5), (6, 3, 9.5), (0, 7, 3.0)]
+    t = die_c - 27.0
+    expected = hand_readings(points, gain_change=0.002 * t + 1e-5 * t * t,
+                             level_change=-2e-5 * t + 1e-7 * t * t,
+                             reference_change=3e-5 * t - 1e-7 * t * t)
+    found = die_readings(program, points, "drift", die_c)
+    assert len(found) == len(points)
+    for (_, vref, vmeas), (reference, measurement) in zip(found, expected):
+        assert vmeas == pytest.approx(measurement, abs=1e-7)
+        assert vref == pytest.approx(reference, abs=1e-7)
+    # At 125 C the difference is about 1.3 times the corner's, so a missing term shows
+    corner = hand_readings(points)
+    assert abs((found[1][2] - found[1][1]) - (corner[1][1] - corner[1][0])) > 5e-3
+
+
+@pytest.mark.parametrize("die_c", [-40.0, 27.0, 125.0])
+def test_model_holds_the_selected_tap_in_a_temperature_frame(tmp_path, monkeypatch, die_c):
+    # Both taps take the same pedestal, select step and buffer offset, so their
+    # difference is the string's less the measurement hold's share, times the buffer's gain
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    program = compile_trim(tmp_path, hand_parameters())
+    pairs = bench_model.model_taps(program, (3, 4), die_c, 2, (1.2, 1.2),
+                                   (TAP_INTERCEPT_V, TAP_SLOPE_V_PER_MA), "taps")
+    t = die_c - 27.0
+    upper = UPPER_TAP_V + UPPER_TAP_SLOPE * t + UPPER_TAP_CURVATURE * t * t
+    lower = LOWER_TAP_V + LOWER_TAP_SLOPE * t
+    assert len(pairs) == 2
+    for upper_v, lower_v in pairs:
+        assert upper_v - lower_v == pytest.approx(0.98 * (1 - MEASUREMENT_SHARE) * (upper - lower),
+                                                  abs=2e-5)
+        assert lower_v == pytest.approx(0.98 * (lower - 0.001 + MEASUREMENT_SELECT_V) + 0.002,
+                                        abs=2e-3)
 
 
 def test_harness_refuses_a_garbled_frame_file(hand_model, tmp_path):
@@ -624,66 +851,115 @@ def test_record_takes_the_rail_off_for_ten_frames():
     assert back - first == pytest.approx(record.RAIL_OFF_FRAMES * record.FRAME_NS, abs=1)
 
 
-def test_record_samples_and_summary():
-    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
-                low_v=math.nan, high_v=math.nan, room_v=math.nan)
+# A trim with its temperature point, and coefficients that correct nothing
+D27_V = 0.12
+RECORD_TRIM = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
+                   low_v=math.nan, high_v=math.nan, room_v=math.nan,
+                   temperature=TemperaturePoint(D27_V, count=16, source="model"))
+FLAT = Coefficients((0.0, 0.0, 0.0), (0.0, 0.0, 0.0), (0.0, 0.0, 0.0), ("tt",), 1)
 
-    def line(frame, current, on=1, error_ma=0.0):
-        vref = 0.2 if on else 0.0
-        vmeas = vref + 0.016 * (current + error_ma) - 0.08 if on else 0.0
-        return f"reading {frame} {current} {on} {vref:.9f} {vmeas:.9f}"
-    lines = [line(1, 5.0), line(2, 0.5, error_ma=0.09), line(3, 9.5, error_ma=-0.045),
-             line(4, 0.0, on=0), line(5, 2.0), line(6, 3.0)]
-    found = record.samples(lines, 6)
-    summary = record.summarise(found, trim)
-    assert summary.readings == 6
-    assert summary.invalid_frames == [1, 4, 5]
+
+def reading_line(frame, current, on=1, reading_ma=None, die_c=27.0):
+    """A current frame's reading line, read as reading_ma (by default the true current)."""
+    reading_ma = current if reading_ma is None else reading_ma
+    vref = 0.2 if on else 0.0
+    vmeas = vref + 0.016 * reading_ma - 0.08 if on else 0.0
+    return f"reading {frame} {current} {on} {vref:.9f} {vmeas:.9f} 0 0 {die_c:.4f}"
+
+
+def pair_lines(first, die_c=27.0, measured_c=27.0, vref=0.0):
+    """A temperature pair in frames first and first + 1 whose D reads measured_c."""
+    difference = D27_V * (measured_c + 273.15) / 300.15
+    return [f"reading {first} 5.0 1 {vref:.9f} {0.12 + difference:.9f} 1 1 {die_c:.4f}",
+            f"reading {first + 1} 5.0 1 {vref:.9f} 0.120000000 1 0 {die_c:.4f}"]
+
+
+def test_record_samples_and_summary():
+    # The pair's V_REF at 0 V makes frame 3 invalid, as a first frame would be
+    lines = pair_lines(1) + [reading_line(3, 5.0), reading_line(4, 0.5, reading_ma=0.59),
+                             reading_line(5, 9.5, reading_ma=9.455), reading_line(6, 0.0, on=0),
+                             reading_line(7, 2.0), reading_line(8, 3.0)]
+    found = record.samples(lines, 8)
+    assert found[0].temp_frame and found[0].temp_tap == 1 and not found[1].temp_tap
+    summary = record.summarise(found, RECORD_TRIM, FLAT)
+    assert summary.readings == 8
+    assert summary.invalid_frames == [3, 6, 7]
+    assert summary.statuses["temperature"] == [1, 2]
     assert summary.valid == 3
     assert summary.worst_pct == pytest.approx(1.0, abs=1e-6)
-    assert summary.worst_frame == 2
+    assert summary.worst_frame == 4
     assert summary.mean_pct == pytest.approx(0.5 / 3, abs=1e-6)
-    assert record.expected_invalid(found) == {1, 3, 4, 5}
+    assert summary.temperature_errors_c == pytest.approx([0.0], abs=1e-6)
+    assert record.expected_invalid(found) == {1, 5, 6, 7}
     assert record.stretches([1, 4, 5, 6, 9]) == "1, 4-6, 9"
 
 
 def test_record_counts_out_of_range_apart_from_invalid():
-    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
-                low_v=math.nan, high_v=math.nan, room_v=math.nan)
-
-    def line(frame, current, reading_ma):
-        return f"reading {frame} {current} 1 0.2 {0.2 + 0.016 * reading_ma - 0.08:.9f}"
-    lines = [line(1, 5.0, 5.0), line(2, 12.0, 12.0), line(3, 5.0, 5.0), line(4, 0.5, 0.0),
-             line(5, 30.0, 21.24), line(6, 2.0, 2.0)]
-    summary = record.summarise(record.samples(lines, 6), trim)
-    assert summary.invalid_frames == [1]
-    assert summary.out_of_range_frames == [2, 4, 5]
+    lines = pair_lines(1) + [reading_line(3, 5.0), reading_line(4, 12.0),
+                             reading_line(5, 5.0), reading_line(6, 0.5, reading_ma=0.0),
+                             reading_line(7, 30.0, reading_ma=21.24), reading_line(8, 2.0)]
+    summary = record.summarise(record.samples(lines, 8), RECORD_TRIM, FLAT)
+    assert summary.invalid_frames == [3]
+    assert summary.out_of_range_frames == [4, 6, 7]
     assert summary.valid == 2
     assert summary.worst_pct == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+@pytest.mark.parametrize("order", [(4, 5), (5, 4)])
 def test_record_worst_follows_the_errors_not_their_frames(order):
-    trim = Trim(gain=1, code=4, line=Line(0.016, -0.08), vref_v=0.2, span_mv=math.nan,
-                low_v=math.nan, high_v=math.nan, room_v=math.nan)
-
     # The larger error of 0.18 mA sits in frame order[0], the smaller of 0.09 mA in order[1]
     errors = {order[0]: 0.18, order[1]: -0.09}
-    lines = []
-    for frame in range(1, 5):
-        reading = 5.0 + errors.get(frame, 0.0)
-        lines.append(f"reading {frame} 5.0 1 0.2 {0.2 + 0.016 * reading - 0.08:.9f}")
-    lines.append(f"reading 5 20.0 1 0.2 {0.2 + 0.016 * 20.0 - 0.08:.9f}")
-    summary = record.summarise(record.samples(lines, 5), trim)
-    assert summary.out_of_range_frames == [5]
+    lines = pair_lines(1)
+    for frame in range(3, 7):
+        lines.append(reading_line(frame, 5.0, reading_ma=5.0 + errors.get(frame, 0.0)))
+    lines.append(reading_line(7, 20.0))
+    summary = record.summarise(record.samples(lines, 7), RECORD_TRIM, FLAT)
+    assert summary.out_of_range_frames == [7]
     assert summary.worst_frame == order[0]
     assert summary.worst_pct == pytest.approx(2.0, abs=1e-6)
 
 
+def test_record_corrects_with_the_pair_and_flags_a_missing_one():
+    # Frames 1 and 2 come before any pair. The pair in frames 3 and 4 reads
+    # 85 C, where a gain of 1 + 0.01 x 58 makes the apparent 5.8 mA a true 3.67 mA.
+    gain = Coefficients((0.0, 0.0, 0.0), (0.01, 0.0, 0.0), (0.0, 0.0, 0.0), ("tt",), 1)
+    lines = ([reading_line(1, 5.0), reading_line(2, 5.0)]
+             + pair_lines(3, die_c=85.5, measured_c=85.0, vref=0.2)
+             + [reading_line(frame, 3.67, reading_ma=5.8, die_c=85.5) for frame in (5, 6)])
+    found = record.samples(lines, 6)
+    summary = record.summarise(found, RECORD_TRIM, gain)
+    assert summary.statuses["invalid"] == [1]
+    assert summary.statuses["temperature_missing"] == [2]
+    assert summary.valid == 2
+    assert summary.errors_pct == pytest.approx([100 * (5.8 / 1.58 - 3.67) / 9] * 2, abs=1e-6)
+    assert summary.temperature_errors_c == pytest.approx([-0.5], abs=1e-6)
+    assert summary.uncorrected_errors_pct == pytest.approx([0.0] + [100 * (5.8 - 3.67) / 9] * 2,
+                                                           abs=1e-6)
+    assert record.expected_missing(found) == {1, 2, 3}
+
+
 def test_record_garbled_or_missing_sample_fails():
     with pytest.raises(ModelError, match="expected 2 readings"):
-        record.samples(["reading 1 5.0 1 0.2 0.0"], 2)
+        record.samples([reading_line(1, 5.0)], 2)
     with pytest.raises(ModelError, match="garbled"):
-        record.samples(["reading 1 5.0 1 0.2 0.0", "reading 2 5.0 yes 0.2 0.0"], 2)
+        record.samples([reading_line(1, 5.0), "reading 2 5.0 yes 0.2 0.0 0 0 27.0"], 2)
+    with pytest.raises(ModelError, match="garbled"):
+        record.samples(["reading 1 5.0 1 0.2 0.0"], 1)
+    with pytest.raises(ModelError, match="garbled"):
+        record.samples(["reading 1 5.0 1 0.2 0.1 0 2 27.0"], 1)
+
+
+def test_ramp_runs_through_its_corners_in_steps():
+    steps = record.ramp(6400)
+    assert steps[0] == (record.RAMP_OFFSET_NS, 27.0)
+    celsius = [value for _, value in steps]
+    assert max(celsius) == pytest.approx(125.0, abs=0.5)
+    assert min(celsius) == pytest.approx(-40.0, abs=0.5)
+    assert celsius[-1] == pytest.approx(27.0, abs=1.0)
+    spacing = record.RAMP_STEP_FRAMES * record.FRAME_NS
+    assert all(b[0] - a[0] == pytest.approx(spacing) for a, b in zip(steps, steps[1:]))
+    assert record.ramp_celsius(0.15) == pytest.approx(76.0)
+    assert record.ramp_celsius(0.9) == pytest.approx(-6.5)
 
 
 # The bench's exit status
