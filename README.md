@@ -35,7 +35,7 @@ The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The
 
 After reset the sequencer gives no SC until both holds have been sampled once.
 
-The sequencer also runs temperature frames on request. Its temperature ports go to the temperature path of the macro, which is not built yet, and to the ADC's reader.
+The sequencer also runs temperature frames on request. Its temperature ports go to the temperature path of the macro and to the ADC's reader.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -138,11 +138,24 @@ One set of coefficients serves every part. They live in `measrail/temperature_co
 
 The loader refuses a file with a missing or unknown key, a list that does not hold three terms, a term that is not a finite number, or a gain that reaches zero between -60 and 160 C. The bench calls `fit_coefficients` with one point per reading, each with its process, true temperature, true current, apparent current from the part's own 27 C trim, D and D27. The fit returns the terms by least squares with the worst residuals through the whole conversion, and `coefficients_text` writes them with the header. The fit refuses points that do not fix every term, so it needs at least three temperatures besides 27 C and two currents.
 
-The macro does not yet make the PTAT value, which is on the pending list, so the conversion is tested on synthetic frames only, in `tests/test_temperature.py`.
+`tests/test_temperature.py` tests the conversion on synthetic frames, and `make record` runs it over the real-number model with the die moving (see `runs/record.md`).
 
 ## Model, sequencer and flow
 
 `rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose. It then trims 200 parts on the noisy model as the product does, once with 16 readings a trim point and once with one, and checks each part's line against the quiet model at ten currents from 0.5 to 9.5 mA. The row trim_yield asks that at least 99.7 percent of the parts trimmed with 16 readings stay within 2 percent of span, and the share with one reading, trim_yield_1, is printed only.
+
+The model also follows the die temperature, which its real input TEMPERATURE_C gives in C. In a temperature frame EN_TEMP takes the place of EN_MEAS, and the measurement hold tracks the tap that TEMP_TAP selects with the same time constant, reset, pedestal and noise as for V_S. Each tap is a quadratic in T - 27 C through the front end's taps at -40, 27 and 125 C. The readings change from their values at the corner's temperature T_c by quadratics in T - T_c, taken at K code 4 at every G from the same block simulations, and are unchanged when the die sits at T_c.
+
+| Parameter | Meaning |
+|---|---|
+| `corner_temperature_c` | T_c, the temperature of every other parameter |
+| `reference_drift_v[G]` | change of V_REF, slope and curvature |
+| `gain_drift[G]` | relative change of the gain of V_MEAS - V_REF, slope and curvature |
+| `level_drift_v[G]` | change of the level of V_MEAS - V_REF after the gain, slope and curvature |
+| `tap_v[TAP]` | tap at 27 C, lower tap first |
+| `tap_slope_v_per_c[TAP]`, `tap_curvature_v_per_c2[TAP]` | slope and curvature of each tap |
+
+V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dlevel(T), and V_REF moves by dref(T). The shunt lies outside the model, so the trim result carries the tap line's change with temperature as `tap_intercept_drift_v` and `tap_slope_drift_v_per_ma`, and a bench that moves the die moves the taps with it. The trim result also holds the temperature point, `temperature_difference_v` and `temperature_count`, which the model bench reads from 16 pairs of the quiet model at 27 C. The bench then reads both taps of the model and of the whole macro's operating points at -40, 27 and 125 C and prints the worst difference of D as a share of D, `temperature_model_error_pct`. The model's D carries the measurement hold's share of the mux output at each select, about 0.7 percent, which operating points do not have, and which the ratio D / D27 cancels.
 
 `rtl/measrail_sequencer.sv` makes the phases. Reset asserts at once and is released through a two-register synchroniser, so the first frame starts at the third clock edge after rst_n rises. `rtl/bench/measrail_tb.sv` checks the phases, the conversion points and the converted readings of the model at the typical corner, and `rtl/bench/measrail_reset_tb.sv` is the reset test with unknown inputs at power-up and a reset in the middle of a frame. Both run in Icarus through the bench `logic`. The typical corner's parameters and trim that they use sit beside them in `rtl/bench/typical/` and are remade by `make bench-parameters`.
 
