@@ -69,7 +69,7 @@ def test_reset_test_passes_on_the_sequencer(tmp_path):
 
 def test_sequencer_bench_passes_with_its_own_trim(tmp_path):
     counts = run_testbench(SEQUENCER_BENCH, tmp_path, include_folder=SMOKE)
-    assert counts == {"failures": 0, "checks": 452908}
+    assert counts == {"failures": 0, "checks": 452985}
     log = (tmp_path / "measrail_tb.log").read_text()
     assert "frame 18: temperature frame, upper tap" in log
     assert "frame 19: temperature frame, lower tap" in log

@@ -4,9 +4,15 @@
 // Copied into rtl/bench/typical by make bench-parameters.
 // tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C
 gain = 3;
-code = 4;
-slope_v_per_ma = 0.0162302507;
-intercept_v = -0.0812834023;
-vref_v = 0.194471302;
-tap_intercept_v = 0.000407138889;
-tap_slope_v_per_ma = 0.00104047222;
+code = 5;
+slope_v_per_ma = 0.0163627227;
+intercept_v = -0.0690189593;
+vref_v = 0.192978596;
+tap_intercept_v = 0.000405555556;
+tap_slope_v_per_ma = 0.00104030556;
+tap_intercept_drift_v[0] = 3.26398183e-07;
+tap_intercept_drift_v[1] = -4.78180116e-11;
+tap_slope_drift_v_per_ma[0] = 3.85537782e-06;
+tap_slope_drift_v_per_ma[1] = -5.1279369e-12;
+temperature_difference_v = 0.119263785;
+temperature_count = 16;
