@@ -1,6 +1,6 @@
 # Processor-current record
 
-`make record` runs the real-number model with the sequencer in Icarus over a long synthetic record of the current that the digital domain draws. It converts every frame with the product trim, as `measrail/trim.py` does, and compares each valid reading with the true current. CI does not run it.
+`make record` runs the real-number model with the sequencer in Icarus over a long synthetic record of the current that the digital domain draws. It converts every frame with the product trim and the temperature correction, as `measrail/temperature.py` does, and compares each valid reading with the true current and each temperature pair with the die temperature. CI does not run it.
 
 ## How to run it
 
@@ -81,4 +81,4 @@ The ten invalid readings are the first frame and the frames with the rail off an
 
 The 42 out-of-range frames all lie while the die is above about 110 C, at loads of 9.4 to 9.5 mA. There the uncorrected V_MEAS rises past the linear limit of 0.306 V (0.3060 to 0.3073 V), so the conversion flags them as it should. The record's check expects out-of-range frames only next to the rail being off, and so counts them as unexpected. Whether the linear limit or the record's expectation should change is open.
 
-Each pair is one temperature reading, and its D carries the noise of four held values and four conversions, about 0.8 mV rms on 119 mV. That is about 1.9 C rms at 27 C, the sigma of the temperature error. Through the gain correction it also moves the corrected current, and together with the reading noise it gives the worst corrected error of 4.0 percent of span. The 27 C line alone reads up to 16 percent of span off over the ramp.
+Each pair is one temperature reading, and its D carries the noise of two held values and two conversions, about 0.75 mV rms on 119 mV. That is about 1.9 C rms at 27 C, the sigma of the temperature error. Through the gain correction it also moves the corrected current, and together with the reading noise it gives the worst corrected error of 4.0 percent of span. The 27 C line alone reads up to 16 percent of span off over the ramp.
