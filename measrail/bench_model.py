@@ -14,10 +14,7 @@ from measrail.trim import (CODES, GAINS, HIGH_MA, LEAST_COUNT, LOW_MA, MIDDLE_CO
                            average_temperature, choose_gain, gain_spans, span_mv, trim_at_gain)
 
 BENCH = "python3 -m measrail.bench_model"
-# The temperature string is no cell of the bench's netlist, so its schematic is inlined
-STRING_FILES = ("cells/temperature.spice",)
-FILES = ("cells/shunt.spice", "benches/rail.spice") + STRING_FILES
-MACRO_FILES = bench_trim_dc.FILES + ("cells/temperature.spice",)
+FILES = ("cells/shunt.spice", "benches/rail.spice")
 MODEL = spice.ROOT / "rtl/measrail_model.sv"
 SEQUENCER = spice.ROOT / "rtl/measrail_sequencer.sv"
 TRIM_BENCH = spice.ROOT / "rtl/bench/measrail_trim_tb.sv"
@@ -1160,7 +1157,7 @@ def main():
 
     # Buffer
     spice.say("buffer operating points, input capacitance, noise and step")
-    lines = spice.run(spice.deck("model buffer", BUFFER, STRING_FILES), "model_buffer")
+    lines = spice.run(spice.deck("model buffer", BUFFER), "model_buffer")
     buffer, settle_ns = buffer_parameters(lines)
     values.update(buffer)
     buffer_input = buffer_input_capacitance(lines)
@@ -1219,7 +1216,7 @@ def main():
     # Read the whole macro at the model's codes
     spice.say(f"macro operating points at gain {chosen.gain}, code {chosen.code}")
     groups = [(chosen.gain, current, [chosen.code]) for current in (LOW_MA, HIGH_MA)]
-    macro = bench_trim_dc.simulate(groups, vdd, "model_macro", MACRO_FILES)
+    macro = bench_trim_dc.simulate(groups, vdd, "model_macro")
     transistor_mv = span_mv(macro, chosen.gain, chosen.code)
     compare(f"gain {chosen.gain} and code {chosen.code}",
             [r for r in readings if r.code == chosen.code], macro)
@@ -1228,7 +1225,7 @@ def main():
     control = codes(chosen.gain, chosen.code, vdd)
     for celsius in DRIFT_C:
         control += [f"option temp={celsius:g}"] + tap_control(vdd, "vout", "tap_macro", celsius)
-    text = spice.deck("model macro taps", bench_trim_dc.BODY % "\n".join(control), MACRO_FILES)
+    text = spice.deck("model macro taps", bench_trim_dc.BODY % "\n".join(control), bench_trim_dc.FILES)
     macro_taps = tap_values(spice.run(text, "model_macro_taps"), "tap_macro", DRIFT_C)
     tap_errors = {}
     for celsius in DRIFT_C:

@@ -95,8 +95,8 @@ def readings(groups, lines):
     return found
 
 
-def simulate(groups, vdd, name, files=FILES):
-    text = spice.deck(f"{name} operating points", BODY % control(groups, vdd), files)
+def simulate(groups, vdd, name):
+    text = spice.deck(f"{name} operating points", BODY % control(groups, vdd), FILES)
     return readings(groups, spice.run(text, name))
 
 
