@@ -10,8 +10,8 @@ from measrail.bench_model import (codes, end_temperature_mode, measurement_mode,
                                   temperature_mode)
 from measrail.bench_trim_dc import BODY, FILES, check_same_circuit, control, readings
 from measrail import temperature
-from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, TrimError, choose_gain,
-                           trim_at_gain)
+from measrail.trim import (CODES, GAINS, HIGH_MA, LINEAR_LIMIT_V, LOW_MA, MIDDLE_CODE,
+                           RANGE_HIGH_MA, RANGE_LOW_MA, TrimError, choose_gain, trim_at_gain)
 
 # Trim condition
 TRIM_CELSIUS = 27
@@ -163,6 +163,17 @@ def main():
             total = max(total, abs(error))
             uncorrected = max(uncorrected, abs(raw))
 
+    # Count the readings that the product conversion would flag
+    # The drift figures take every reading, and these say which of them the
+    # conversion refuses: past the linear limit or outside the range once corrected.
+    vmeas_high = max(values[("meas", f"t{celsius}", current)]
+                     for celsius in DRIFT_CELSIUS for current in DRIFT_CURRENTS_MA)
+    flagged = sum(values[("meas", f"t{celsius}", current)] > LINEAR_LIMIT_V
+                  or not RANGE_LOW_MA <= corrected[(celsius, current)] <= RANGE_HIGH_MA
+                  for celsius in DRIFT_CELSIUS for current in DRIFT_CURRENTS_MA)
+    spice.say(f"highest V_MEAS {vmeas_high:.4f} V, {flagged} readings past the linear limit "
+              "or the range")
+
     # Keep every point for the datasheet's plots
     table = [{"celsius": celsius, "current_ma": current,
               "measured_c": measured[celsius],
@@ -177,6 +188,8 @@ def main():
     print(f"temperature_error_c = {temperature_error:.4f}")
     print(f"uncorrected_drift_pct = {uncorrected:.4f}")
     print(f"d27_mv = {d27 * 1e3:.4f}")
+    print(f"vmeas_high_v = {vmeas_high:.5f}")
+    print(f"flagged_readings = {flagged}")
     return 0
 
 
