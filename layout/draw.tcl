@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] mirror_core.tcl]
 source [file join [file dirname [info script]] sense_mirror.tcl]
 source [file join [file dirname [info script]] sample_hold.tcl]
 source [file join [file dirname [info script]] tg_mux.tcl]
+source [file join [file dirname [info script]] temperature_switch.tcl]
 source [file join [file dirname [info script]] front_end.tcl]
 
 # Seed the generators' cell names so that every build names its device cells alike

@@ -45,9 +45,10 @@ proc front_end::drop {instance port y} {
 # The sense mirror fills the bottom, and the two holds stand side by side at the top, the
 # reference hold on the left and the measurement hold mirrored on the right, so both capacitors
 # and both switch rows meet at the middle. The mux sits between the holds' exits, above a channel
-# of metal3 tracks that carries the controls to the pins at the left edge. VS and VPARK rise
-# straight from the mirror's top edge to the holds' tracks. A column of metal4 lines at the left
-# edge joins the mirror's VDDA, VSSA and EN_MEAS to the holds and the channel.
+# of metal3 tracks that carries the controls to the pins at the left edge. The temperature switch
+# stands right of the mux and VS, under the measurement hold and next to its exit. VS and VPARK
+# rise straight from the mirror's top edge to the holds' tracks. A column of metal4 lines at the
+# left edge joins the mirror's VDDA, VSSA and EN_MEAS to the holds and the channel.
 proc front_end {} {
     variable front_end::column
     variable front_end::column_width
@@ -61,11 +62,13 @@ proc front_end {} {
     set vs_x [expr {$hold_x + 48.0}]
     set vssa_x [expr {$hold_x + 34.0}]
     set vdda_x [expr {$hold_x + 35.0}]
+    set temperature_x [expr {$vs_x + 1.5}]
 
     # Draw the subcells
     set mirror_height [lindex [front_end::subcell sense_mirror] 1]
     lassign [front_end::subcell sample_hold] hold_width
     lassign [front_end::subcell tg_mux] mux_width mux_height
+    front_end::subcell temperature_switch
     load front_end -silent
 
     # Place the mirror with its VS trunk at vs_x
@@ -77,7 +80,9 @@ proc front_end {} {
     set mirror_top $mirror_height
 
     # Set the tap lines and the channel tracks, bottom up, and the rows above them
-    set channel {RST_MEAS EN_MEAS SEL_MEAS RST_REF EN_REF}
+    # VTEMP runs between SEL_MEAS and RST_REF, which stay still while EN_TEMP closes its window,
+    # so the edge that ends the sample does not couple into the value that it samples.
+    set channel {RST_MEAS EN_MEAS EN_TEMP SEL_MEAS VTEMP RST_REF EN_REF}
     set tap_lo_y [expr {$mirror_top + 0.3 + $tap_width / 2.0}]
     set tap_hi_y [expr {$tap_lo_y + $tap_width + 0.5}]
     set channel_y [expr {$mirror_top + 1.5}]
@@ -91,6 +96,13 @@ proc front_end {} {
     set mux_x [layout::grid [expr {$hold_x + $hold_width - $mux_width / 2.0}]]
     front_end::place tg_mux mux $mux_x $mux_y
 
+    # Place the temperature switch with its supply tracks on the mux's
+    front_end::place temperature_switch temperature $temperature_x $mux_y
+    set lift [expr {[lindex [rows::terminal mux VSSA] 1] - [lindex [rows::terminal temperature VSSA] 1]}]
+    select cell temperature
+    move to $temperature_x [expr {$mux_y + $lift}]
+    select clear
+
     # Join each hold's VHOLD to its mux input
     foreach hold {hold_ref hold_meas} input {IN0 IN1} {
         set x1 [front_end::drop $hold VHOLD $jog_y]
@@ -98,6 +110,26 @@ proc front_end {} {
         track metal3 $x1 $jog_y $x2 $jog_y
         via via3 $x2 $jog_y
         track metal4 $x2 $y $x2 $jog_y
+    }
+
+    # Join the temperature switch's VHOLD to the measurement hold's exit
+    # The jog runs on past the mux input to the switch and crosses VS once.
+    set x1 [lindex [rows::terminal hold_meas VHOLD] 0]
+    lassign [rows::terminal temperature VHOLD] x2 y
+    track metal3 $x1 $jog_y $x2 $jog_y
+    via via3 $x2 $jog_y
+    track metal4 $x2 $y $x2 $jog_y
+
+    # Raise the temperature switch's VPARK to the measurement hold's VPARK track
+    lassign [rows::terminal temperature VPARK] x y1
+    set y2 [lindex [rows::terminal hold_meas VPARK] 1]
+    track metal4 $x $y1 $x $y2
+    via via3 $x $y2
+
+    # Join the temperature switch's supplies to the mux's
+    foreach net {VSSA VDDA} {
+        set y [lindex [rows::terminal mux $net] 1]
+        track metal3 [expr {$mux_x + $mux_width - 0.15}] $y [expr {$temperature_x + 0.15}] $y
     }
 
     # Join the mux supplies to the holds' supply tracks
@@ -112,7 +144,8 @@ proc front_end {} {
     # Run the channel tracks from the pins to the exits of the holds and the mux
     set ends [dict create \
         EN_REF {hold_ref EN} RST_REF {hold_ref RST} EN_MEAS {hold_meas EN} \
-        RST_MEAS {hold_meas RST} SEL_MEAS {mux SEL}]
+        RST_MEAS {hold_meas RST} SEL_MEAS {mux SEL} EN_TEMP {temperature EN_TEMP} \
+        VTEMP {temperature VTEMP}]
     set y $channel_y
     foreach net $channel {
         set x [front_end::drop {*}[dict get $ends $net] $y]
