@@ -177,7 +177,7 @@ The noise of one reading is the rms noise of V_MEAS - V_REF as the model bench e
 
 ## Layout
 
-The front end (sense mirror, both holds and the mux) is 79.5 um by 252 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
+The front end (sense mirror, both holds, the mux and the temperature switch) is 79.5 um by 253.6 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
 
 ![front_end layout](layout/front_end.png)
 

@@ -58,7 +58,7 @@ The buffer's settling on its extracted netlist, as `signoff run signoff/buffer.t
 
 | Corner | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt |
 |---|---|---|---|---|---|
-| Settling to 0.1 % into 2 pF (at most 100 ns) | 37.0 | 46.15 | 34.25 | 41.9 | 34.45 |
+| Settling to 0.1 % into 2 pF (at most 100 ns) | 37.5 | 46.85 | 34.5 | 42.7 | 34.7 |
 
 ## Front end
 
@@ -66,9 +66,11 @@ The buffer's settling on its extracted netlist, as `signoff run signoff/buffer.t
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 79.5 um x 252.0 um (20036 um2). It places one `sense_mirror`, two `sample_hold` and one `tg_mux` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 184.1 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of five metal3 tracks below it takes the hold and mux controls to the left edge.
+The front end measures 79.5 um x 253.6 um (20163 um2). It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 184.1 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
 
-VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 21.6 um rise couples 0.4 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and 36 and 38 um long, about 1.6 and 1.7 ohm. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds and the mux.
+The temperature switch stands under the measurement hold, right of the mux and of VS, and `layout/temperature_switch.tcl` holds its procedure. It follows the hold's row scheme, with the sample T-switch of the hold's own sizes at its left and its EN inverter at its right. Its VHOLD leaves at its top left corner, and the metal3 jog from the measurement hold's exit to the mux runs on 3.7 um past the exit to reach it, so that vmeas gains one crossing of VS and no wire near the reference hold. Its VPARK rises on metal4 to the measurement hold's VPARK track, and its supply tracks meet the mux's at the same heights. The two new channel tracks made the cell 1.6 um taller. VTEMP runs between SEL_MEAS and RST_REF, which stay still when EN_TEMP falls at the end of its window, so that the edge which ends the sample does not couple into the value sampled.
+
+VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 23.2 um rise, which passes between that exit and the temperature switch, couples 0.6 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and 36 and 38 um long, about 1.6 and 1.7 ohm. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds, the mux and the temperature switch.
 
 ### Sense mirror
 
@@ -93,10 +95,12 @@ Every port except VMUX is labelled at the left edge.
 | TAP_HI | metal5 | 0.5, 187.89, left end of its 2 um line |
 | RST_MEAS | metal3 | 0.5, 185.59, channel |
 | EN_MEAS | metal3 | 0.5, 186.39, channel, joined to the mirror by the column |
-| SEL_MEAS | metal3 | 0.5, 187.19, channel |
-| RST_REF | metal3 | 0.5, 187.99, channel |
-| EN_REF | metal3 | 0.5, 188.79, channel |
-| VMUX | metal4 | 42.1, 189.29, on the mux output |
+| EN_TEMP | metal3 | 0.5, 187.19, channel |
+| SEL_MEAS | metal3 | 0.5, 187.99, channel |
+| VTEMP | metal3 | 0.5, 188.79, channel |
+| RST_REF | metal3 | 0.5, 189.59, channel |
+| EN_REF | metal3 | 0.5, 190.39, channel |
+| VMUX | metal4 | 42.1, 190.89, on the mux output |
 
 ### Extracted results
 
@@ -104,22 +108,23 @@ VMUX stays on the mux's own exit, because a track to the edge would add about 7 
 
 | Net | Wiring capacitance (fF) | Largest share |
 |---|---|---|
-| vs | 36.1 | 7.0 to VSSA, 6.5 to vpark along the holds' tracks, 5.6 to SBK1 and 3.9 to SBK2 |
-| vpark | 62.1 | 11.2 to VSSA, 7.4 to y3, 7.0 to y2 |
+| vs | 36.4 | 6.8 to VSSA, 6.6 to vpark along the holds' tracks, 5.6 to SBK1 and 3.9 to SBK2 |
+| vpark | 64.3 | 11.9 to VSSA, 7.4 to y3, 7.0 to y2 |
 | vref | 14.9 | 9.2 to VSSA, 2.9 to vmeas |
-| vmeas | 15.0 | 9.2 to VSSA, 2.9 to vref |
+| vmeas | 16.5 | 9.5 to VSSA, 2.9 to vref, 0.6 to vs |
 | mirror G | 130.3 | 42.1 to TAP_HI, 20.4 to x1, 18.9 to x2 |
 | mirror F | 47.2 | 7.4 to y3, 7.0 to y2 |
 | VMUX | 2.9 | 0.9 to vref |
+| VTEMP | 9.6 | 3.6 to SEL_MEAS, 1.9 to VSSA, 1.5 to RST_REF, 0.8 to EN_TEMP |
 
-The VS trunk runs between the SBK1 and SBK2 lines, 1.4 and 2.0 um away centre to centre, from the cascode row down to R_L. Those lines are static while the macro runs and sit at VSSA or TAP_HI, so they load VS without driving it. The held V_REF moves by 0.78 mV over the load step at typical, against a limit of 2 mV.
+The VS trunk runs between the SBK1 and SBK2 lines, 1.4 and 2.0 um away centre to centre, from the cascode row down to R_L. Those lines are static while the macro runs and sit at VSSA or TAP_HI, so they load VS without driving it. The held V_REF moves by 0.77 mV over the load step at typical, against a limit of 2 mV.
 
 The step bench on the extracted front end, from the logs of `signoff run signoff/front_end.toml`, at position code 4 and gain code 3 (untrimmed):
 
 | Corner | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt |
 |---|---|---|---|---|---|
-| First full sample after the step, error from settled (% of span, at most 2) | 0.0041 | 0.0018 | 0.0089 | 0.0032 | 0.0050 |
-| Largest move of held V_REF (mV) | 0.78 | 0.74 | 0.92 | 0.48 | 1.50 |
-| Span, 0.5 to 9.5 mA (mV) | 147.0 | 170.7 | 124.3 | 94.8 | 220.1 |
+| First full sample after the step, error from settled (% of span, at most 2) | 0.0041 | 0.0024 | 0.0089 | 0.0032 | 0.0050 |
+| Largest move of held V_REF (mV) | 0.77 | 0.73 | 0.93 | 0.47 | 1.50 |
+| Span, 0.5 to 9.5 mA (mV) | 146.3 | 170.1 | 123.7 | 94.2 | 219.4 |
 
 The trim on the extracted front end at typical, from `signoff sim signoff/measrail.toml trim_dc --corner typical --samples 0`, picks gain code 3 and position code 4. The trimmed span is 148 mV, and the held values lie between 0.121 and 0.269 V.
