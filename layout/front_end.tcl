@@ -113,7 +113,7 @@ proc front_end {} {
     }
 
     # Join the temperature switch's VHOLD to the measurement hold's exit
-    # The jog runs on past the mux input to the switch and crosses VS once.
+    # The jog from the exit to the mux runs on the other way to the switch and crosses VS once.
     set x1 [lindex [rows::terminal hold_meas VHOLD] 0]
     lassign [rows::terminal temperature VHOLD] x2 y
     track metal3 $x1 $jog_y $x2 $jog_y
@@ -141,7 +141,7 @@ proc front_end {} {
         via via3 $x $y2
     }
 
-    # Run the channel tracks from the pins to the exits of the holds and the mux
+    # Run the channel tracks from the pins to the exits of the holds, the mux and the switch
     set ends [dict create \
         EN_REF {hold_ref EN} RST_REF {hold_ref RST} EN_MEAS {hold_meas EN} \
         RST_MEAS {hold_meas RST} SEL_MEAS {mux SEL} EN_TEMP {temperature EN_TEMP} \
