@@ -127,4 +127,4 @@ The step bench on the extracted front end, from the logs of `signoff run signoff
 | Largest move of held V_REF (mV) | 0.77 | 0.73 | 0.93 | 0.47 | 1.50 |
 | Span, 0.5 to 9.5 mA (mV) | 146.3 | 170.1 | 123.7 | 94.2 | 219.4 |
 
-The trim on the extracted front end at typical, from `signoff sim signoff/measrail.toml trim_dc --corner typical --samples 0`, picks gain code 3 and position code 4. The trimmed span is 148 mV, and the held values lie between 0.121 and 0.269 V.
+On the drawing before the temperature switch, the trim on the extracted front end at typical, from `signoff sim signoff/measrail.toml trim_dc --corner typical --samples 0`, picked gain code 3 and position code 4. The trimmed span was 148 mV, and the held values lay between 0.121 and 0.269 V. That bench has not been run on the front end with the temperature switch.
