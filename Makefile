@@ -57,6 +57,14 @@ overrange: rtl
 	    --out build/sim/overrange_$$corner || exit 1; \
 	done
 
+# Run a pair of temperature frames in the whole macro in transient, outside CI
+.PHONY: temperature-frame
+temperature-frame: rtl
+	for corner in typical hot_high_shunt; do \
+	  signoff sim runs/crossings.toml temperature_frame --corner $$corner --samples 0 -j 1 \
+	    --out build/sim/temperature_frame_$$corner || exit 1; \
+	done
+
 # Sweep the load to 40 mA at the trimmed codes for the linear limit, outside CI
 .PHONY: linear-limit
 linear-limit: rtl

@@ -149,7 +149,7 @@ The second review read the changed plan and the netlists as built, after the fir
 Third review and review of the revised plan
 -------------------------------------------
 
-The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 24, 25, 28 and 29 belong to parts that are planned and not built yet, and ``signoff/pending`` lists those parts.
+The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 28 and 29 are built with the temperature mode. Findings 24 and 25 belong to parts that are planned and not built yet, and ``signoff/pending`` lists those parts.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,8 @@ The third review ran the signed-off design between and beyond its corners. The r
    * - 23
      - One trim at 27 C does not hold the reading over temperature. At 9.5 mA the reading is 14.1 to 14.5 percent of span low at -40 C and 16.9 to 18.1 percent high at 125 C.
      - serious for the product
-     - Planned: a temperature mode whose PTAT value the trim stores at 27 C, and a conversion that corrects the span with characterised coefficients. Not built yet.
-     - Planned drift bench. Listed in ``signoff/pending``.
+     - A temperature mode. The cell temperature holds a PTAT string fed by a cascoded five-unit copy of the bias's PTAT current, with a pedestal of six CTAT units at its lower tap. The sequencer runs two temperature frames on request, the trim stores their difference at 27 C, and the conversion corrects the span with one set of coefficients that ``make temperature-coefficients`` fits at tt, ss and ff. Because a part's zero drifts further at a high G, the gain and offset terms each carry a share per gain code (failure note drift-zero-per-gain).
+     - Bench ``drift`` at the five corners and with 8 mismatch samples at typical (rows drift, drift_mismatch, drift_stretch, temperature_error, temperature_error_mismatch), and the transient pair of temperature frames of ``runs/temperature.md``. The five corners share their processes with the fit.
    * - 24
      - The assembled macro is not drawn, so a swap or short between bias, front end and buffer, and the coupling of the top's wires onto VMUX, escape every row. Entry A said otherwise.
      - serious
@@ -203,13 +203,13 @@ The third review ran the signed-off design between and beyond its corners. The r
    * - 28
      - A single-ended temperature value carries the buffer's and the ADC's offsets, 1.6 to 4.2 C at 125 C.
      - serious
-     - Planned: the temperature value is read as a difference of two taps through the same path, with a cascoded PTAT copy. Not built yet.
-     - Planned drift bench with mismatch and a supply change. Listed in ``signoff/pending``.
+     - The temperature value is the difference of two taps of one string, each converted in its own temperature frame through the measurement hold, the mux and the buffer, and the PTAT copy is cascoded. The bias core's MP1 is cascoded too, because its V_SD followed VDDA and moved the core current 0.94 percent over the supply range (failure note bias-core-supply). The threshold offset of the core pair, which the review did not count, adds a term that is not proportional to absolute temperature, and one 27 C point cannot remove it.
+     - Bench ``temperature`` at the five corners and with 8 mismatch samples at typical (rows temperature_low, temperature_high, temperature_slope, temperature_source and their mismatch rows), bench ``drift`` with the supplies moved to each corner's values after the 27 C point, and the planted fault of the copy on the CTAT gate line. The temperature error with mismatch misses its row, and ``signoff/pending`` lists it with its three attempts.
    * - 29
      - The budget of the reading over temperature did not close (3.9 to 4.4 percent against 3).
      - serious
-     - Planned: the drift row holds the change from the 27 C reading, whose terms close at 2.5 percent, and the total over temperature is printed beside it. Not built yet.
-     - Planned drift bench. Listed in ``signoff/pending``.
+     - The drift row holds the change from the 27 C reading at each corner's supplies, and the bench prints the total error, the temperature error and the uncorrected drift beside it.
+     - Bench ``drift`` (rows drift, drift_mismatch and the stretch row drift_stretch).
 
 Changes since the second review
 -------------------------------
@@ -222,4 +222,7 @@ The design departs from the plan of the second review in these places. They have
 - A reading converts only when the V_REF of the frame before is valid too, because a frame samples V_MEAS about 1 us before its own V_REF.
 - XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.
 - The sequencer releases its reset through a two-register synchroniser, so that the release is timed from the clock (failure note sequencer-reset-removal). The bench fixture releases RSTN two ticks earlier, which keeps every frame at its old time.
+- The bias core's MP1 has a PMOS cascode, MPC1, biased from VCP, which also serves the cascode of the temperature copy (failure note bias-core-supply).
+- The temperature correction has per-code terms beside the common ones, fitted with two extra trims at each process (failure note drift-zero-per-gain).
+- A part trimmed at 27 C reads its highest currents at 125 C with V_MEAS near or past the linear limit of 0.306 V, because its span grows by about 17 percent. The conversion then flags them out of range. The drift bench prints the highest V_MEAS and the number of such readings, and ``make record`` counts them.
 - In the hold bench, each hold is sampled while the mux already selects it, so that the droop figure shows leakage and not the charge shared when the mux connects a held value. That sharing is a linear error which the chain and trim benches include.
