@@ -1,6 +1,6 @@
 # measrail
 
-measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA that a 1.2 V digital domain draws, from the voltage across a 1 ohm segment of that domain's own supply rail. An unbalanced PMOS mirror reads the segment through Kelvin taps and turns the drop into a voltage V_S near ground. Two sample-and-holds keep a reference value and a measurement value, a transmission-gate mux picks one, and a PMOS-input Miller buffer drives a shared ADC, which converts both values once every 2 us. The reading is V_MEAS - V_REF. A production trim picks the gain code G and the position code K, fits slope and intercept, and stores V_REF, so that a reading from a rail that is off is flagged instead of converted.
+measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA that a 1.2 V digital domain draws, from the voltage across a 1 ohm segment of that domain's own supply rail, and its own temperature, from a PTAT resistor string, so that one trim at 27 C holds the reading from -40 to 125 C. An unbalanced PMOS mirror reads the segment through Kelvin taps and turns the drop into a voltage V_S near ground. Two sample-and-holds keep a reference value and a measurement value, a transmission-gate mux picks one, and a PMOS-input Miller buffer drives a shared ADC, which converts both values once every 2 us. The reading is V_MEAS - V_REF. A production trim picks the gain code G and the position code K, fits slope and intercept, and stores V_REF, so that a reading from a rail that is off is flagged instead of converted.
 
 ```
  VDD pad --R_pkg--+-------- shunt 1 ohm (TopMetal1) --------+-- digital domain (0.5..9.5 mA)
@@ -12,8 +12,8 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
                                      | V_S
                          +-----------+-----------+
                   sample_hold (REF)       sample_hold (MEAS)
-                         +------- tg_mux --------+
-                                     |
+                         +------- tg_mux --------+     temperature string (ITEMP, IPED)
+                                     |                  taps --TEMP_TAP--> VTEMP --EN_TEMP--> MEAS hold
                                buffer --> VOUT -- ADC (2 pF)
  sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC, EN_TEMP TEMP_TAP TEMP_FRAME
 ```
@@ -25,6 +25,8 @@ MP1 is a diode on TAP_LO fed by the cascoded sink MN1 (I1 = 30 uA). MP2 equals M
 The fold sink MN2 copies MPX, a replica of MP2 with about 0.8 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L, so V_REF is R_L times that share of I1, near 0.2 V. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17 at G code 3.
 
 The span still follows the shunt's sheet resistance, line width and temperature, so the three-bit gain trim G scales it. G is decoded into seven thermometer lines, and each line switches an R_L segment, an MPX finger and an MP3 finger together. R_L runs from about 27 kohm at G code 0 to 60 kohm at code 7 in eight straight segments, MPX grows so that R_L times the current share and with it V_REF stay near 0.2 V, and the MP3 finger keeps the K code that centres V_MEAS near the middle of its range. The MP3 fingers narrow from 0.5 um at the first step to 0.3 um at the last, because the centring slope falls as R_L grows. Each step scales the span by 1.13 to 1.14 times, 2.43 times over the eight codes (trim_dc at typical on the schematic printed spans of 100.6 to 244.1 mV at K code 4). The K fingers stay binary, so K moves V_MEAS by about 7 mV a step at G code 0 and 15 mV at code 7. Every finger switch on TAP_HI or TAP_LO takes its gate from a cross-coupled level shifter supplied by TAP_HI, so an off finger stays off with VDDA at 1.08 V under a rail at 1.32 V.
+
+The temperature path is a cell of its own, temperature. The bias gives it ITEMP, a cascoded copy of five PTAT units of its core (about 4.7 uA at 27 C), and IPED, six CTAT units (about 9 uA). ITEMP crosses R_A from the upper tap to the lower tap, and both currents cross R_P to VSSA. The difference of the taps is R_A / R_B times U_T ln 8, a resistor ratio times absolute temperature, near 120 mV at 27 C and 0.42 mV/K, and the pedestal holds the lower tap near 0.12 V, so both taps stay inside the buffer's 0.1 to 0.3 V. TEMP_TAP selects a tap onto the line VTEMP, and in a temperature frame EN_TEMP closes a T-switch in front_end that puts VTEMP onto the measurement hold in place of V_S. The bias core's MP1 is cascoded, so that the core current no longer follows VDDA.
 
 The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The buffer passes the reference in ticks 0 to 15 and the measurement in ticks 16 to 31, and SC asks the ADC to convert 125 ns after each select change.
 
@@ -57,6 +59,8 @@ A request sets a pending flag, and a pending request starts a pair of temperatur
 | RST_REF, RST_MEAS | digital in | discharge one hold capacitor before it samples |
 | EN_REF, EN_MEAS | digital in | close that hold's sampling switch; EN_MEAS also puts the mirror in measurement mode |
 | SEL_MEAS | digital in | mux select (0 passes the reference hold) |
+| EN_TEMP | digital in | close the temperature switch onto the measurement hold, in place of EN_MEAS in a temperature frame |
+| TEMP_TAP | digital in | tap of the temperature string on VTEMP, 1 for the upper tap |
 | VOUT | analog out | buffer output to the ADC input |
 
 TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. Every bench puts 5 ohm in series with each tap.
