@@ -43,7 +43,7 @@ The drift bench at the five corners without mismatch, schematic front end.
 | 1. one gain and one offset polynomial for every part (% of span) | 0.96 | 1.40 | 3.17 | 3.07 | 1.03 |
 | 2. with per-code terms (% of span) | 1.03 | 1.22 | 2.73 | 2.59 | 0.87 |
 
-The first set missed the row at fast_hot and cold_low_shunt, both at 0.5 mA and -40 C, where the part trims to G 6 on the low shunt. Runs at ff and tt with the low shunt at typical supplies gave 2.95 and 1.65 percent, so the drift follows G and the process rather than the supplies (failure note drift-zero-per-gain). The second set meets the row at every corner. With 8 mismatch samples at typical it gave 0.81 to 1.68 percent.
+The first set missed the row at fast_hot and cold_low_shunt, both at 0.5 mA and -40 C, where the part trims to G 6 on the low shunt. Runs at ff and tt with the low shunt at typical supplies gave 2.95 and 1.65 percent, so the drift follows G and the process rather than the supplies (failure note drift-zero-per-gain). The second set meets the row at every corner. With 8 mismatch samples at typical it gave 0.81 to 1.68 percent. After the front end was redrawn, the same runs on the extracted front end with the coefficients refitted there gave 1.02, 1.22, 2.73, 2.59 and 0.87 percent at the five corners, in the order of the table.
 
 ## Temperature error with mismatch: attempts
 
@@ -55,4 +55,4 @@ The row temperature_error_mismatch (at most 3 C, 8 samples at typical) is missed
 | 2 | core pair four times the area at 2 um length (MN1 20u/2u, MN2 160u/2u) | 5.24, 8.39, 11.29, 7.76, 2.94, 3.02, 7.28, 4.12 | 6.59 |
 | 3 | every PTAT-gate PMOS four times the area at 4 um length (MP1 and MP2 8u/4u and their copies) | 0.17, 3.28, 10.93, 9.51, 1.75, 3.16, 1.99, 3.33 | 3.58 |
 
-In sample 3 of attempt 1, D27 is 126.75 mV against 119.97 mV without mismatch, and the part reads -35.3 C at -40 C and 117.6 C at 125 C. That is the signature of an offset added to the PTAT voltage: the core pair's threshold difference divided by n adds to U_T ln 8 (53.7 mV at 27 C), and with MN1 at 2.5 um2 its sigma is about 2 mV, near 4 percent. The one-point trim takes any such offset for a gain, so the error grows with the distance from 27 C. The longer pair of attempt 2 lowered the pair's threshold, so MN1's diode fell to about 67 mV of V_DS at ff and 125 C, below 3 U_T, and the part's own curvature grew. Attempt 3 made the curvature worse in the same way through the PMOS mirror. A run of attempt 1 with the mismatch of MN1 and MN2 switched off (mm_ok=0) still gave up to 6.65 C, but switching two devices off changes the random draws of all the others, so it does not single out one pair. The row stays on the pending list with the best figure, attempt 1. A fix needs a core pair of far larger area at a V_DS that its diode keeps, for example behind a low-voltage cascode, or a dynamic swap of the pair's units.
+In sample 3 of attempt 1, D27 is 126.75 mV against 119.97 mV without mismatch, and the part reads -35.3 C at -40 C and 117.6 C at 125 C. That is the signature of an offset added to the PTAT voltage: the core pair's threshold difference divided by n adds to U_T ln 8 (53.7 mV at 27 C), and with MN1 at 2.5 um2 its sigma is about 2 mV, near 4 percent. The one-point trim takes any such offset for a gain, so the error grows with the distance from 27 C. The longer pair of attempt 2 lowered the pair's threshold, so MN1's diode fell to about 67 mV of V_DS at ff and 125 C, below 3 U_T, and the part's own curvature grew. Attempt 3 made the curvature worse in the same way through the PMOS mirror. A run of attempt 1 with the mismatch of MN1 and MN2 switched off (mm_ok=0) still gave up to 6.65 C, but switching two devices off changes the random draws of all the others, so it does not single out one pair. On the extracted front end, attempt 1 gave up to 7.58 C, in sample 3 again, with 3 of the 8 samples outside 3 C. The row stays on the pending list with the best figure, attempt 1. A fix needs a core pair of far larger area at a V_DS that its diode keeps, for example behind a low-voltage cascode, or a dynamic swap of the pair's units.
