@@ -4,14 +4,14 @@ import json
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
-from measrail import spice
+from measrail import spice, temperature
 from measrail.bench_model import (codes, end_temperature_mode, measurement_mode, reference_mode,
                                   temperature_mode)
 from measrail.bench_trim_dc import BODY, FILES, check_same_circuit, control, readings
-from measrail import temperature
 from measrail.trim import (CODES, GAINS, HIGH_MA, LINEAR_LIMIT_V, LOW_MA, MIDDLE_CODE,
-                           RANGE_HIGH_MA, RANGE_LOW_MA, TrimError, choose_gain, trim_at_gain)
+                           RANGE_HIGH_MA, RANGE_LOW_MA, Trim, TrimError, choose_gain, trim_at_gain)
 
 # Trim condition
 TRIM_CELSIUS = 27
@@ -47,12 +47,10 @@ def run_trim(name):
     return result.trim
 
 
-class CodeSearch:
+class CodeSearch(NamedTuple):
     """The trim at one gain and the code search's readings that made it."""
-
-    def __init__(self, trim, found):
-        self.trim = trim
-        self.readings = found
+    trim: Trim
+    readings: list
 
 
 def run_code_search(gain, name):
