@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -13,7 +14,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from matplotlib.lines import Line2D  # noqa: E402
+
 from measrail import bench_trim, spice  # noqa: E402
+from measrail.bench_drift import DATA_FILE, DRIFT_CELSIUS, DRIFT_CURRENTS_MA, SPAN_MA  # noqa: E402
 from measrail.trim import CODES, LOW_MA, HIGH_MA, TrimError, trim_at_gain  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +42,33 @@ NETLISTS = {
     "bias_loop": "schematic bias",
     "logic": "RTL and model in Icarus",
     "flow": "routed sequencer",
+    "temperature": "schematic bias and temperature string, extracted front end and buffer",
+    "drift": "schematic bias and temperature string, extracted front end and buffer",
 }
+
+# Fields of each point in the drift bench's drift.json
+DRIFT_FIELDS = ("celsius", "current_ma", "measured_c", "apparent_ma", "corrected_ma")
+
+# Temperature figures per corner: bench, log, printed name, description and unit
+# A deck bench prints into run.log and a command bench into command.log.
+TEMPERATURE_FIGURES = [
+    ("temperature", "run.log", "low_v", "Least converted temperature tap, every G", "V"),
+    ("temperature", "run.log", "high_v", "Largest converted temperature tap, every G", "V"),
+    ("temperature", "run.log", "slope_mv_k", "Least slope of the tap difference", "mV/K"),
+    ("temperature", "run.log", "source_ua", "Least PTAT current of the temperature string",
+     "uA"),
+    ("drift", "command.log", "drift_pct",
+     "Largest change of the corrected reading from its 27 C value", "% of span"),
+    ("drift", "command.log", "total_error_pct",
+     "Largest error of the corrected reading against the load", "% of span"),
+    ("drift", "command.log", "temperature_error_c", "Largest error of the temperature reading",
+     "C"),
+    ("drift", "command.log", "uncorrected_drift_pct",
+     "Largest change of the uncorrected reading from its 27 C value", "% of span"),
+    ("drift", "command.log", "vmeas_high_v", "Highest V_MEAS of the drift readings", "V"),
+    ("drift", "command.log", "flagged_readings",
+     "Drift readings that the conversion flags", ""),
+]
 
 # Step deck's load current in each frame, as listed at the top of benches/step.sp
 STEP_CURRENT_MA = {1: 0.5, 2: 0.5, 3: 9.5, 4: 9.5, 5: 9.5, 6: 0.5, 7: 0.5, 8: 9.5, 9: 9.5,
@@ -192,6 +222,87 @@ def plot_record(record, out):
     finish(fig, out, "make record, real-number model at typical")
 
 
+# Drift readings at each corner
+
+def drift_points(run, corner):
+    """Points of the drift bench's drift.json, each checked for every field."""
+    path = run / "drift" / corner / DATA_FILE
+    try:
+        points = json.loads(read(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}") from None
+    if not isinstance(points, list) or not points:
+        raise DatasheetError(f"{path} holds no list of points")
+    for number, point in enumerate(points, start=1):
+        if not isinstance(point, dict):
+            raise DatasheetError(f"{path}: point {number} is not an object")
+        for field in DRIFT_FIELDS:
+            value = point.get(field)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise DatasheetError(f"{path}: point {number} has no number for {field}")
+
+    # Check that every current was read at every temperature
+    for celsius in DRIFT_CELSIUS:
+        for current in DRIFT_CURRENTS_MA:
+            if not any(p["celsius"] == celsius and p["current_ma"] == current for p in points):
+                raise DatasheetError(f"{path} has no point at {celsius} C and {current} mA")
+    return points
+
+
+def measured_temperatures(points, path):
+    """The temperature reading at each true temperature, which every current shares."""
+    measured = {}
+    for point in points:
+        celsius = point["celsius"]
+        if measured.setdefault(celsius, point["measured_c"]) != point["measured_c"]:
+            raise DatasheetError(f"{path} gives two temperature readings at {celsius} C")
+    return measured
+
+
+def plot_drift(run, out):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
+    styles = dict(zip(DRIFT_CURRENTS_MA, ("-", "--", ":")))
+    colours = {}
+    for corner in CORNERS:
+        points = drift_points(run, corner)
+        for current in DRIFT_CURRENTS_MA:
+            chosen = sorted((p for p in points if p["current_ma"] == current),
+                            key=lambda p: p["celsius"])
+            celsius = [p["celsius"] for p in chosen]
+            for axis, field in ((left, "apparent_ma"), (right, "corrected_ma")):
+                errors = [100 * (p[field] - current) / SPAN_MA for p in chosen]
+                line, = axis.plot(celsius, errors, marker=".", linestyle=styles[current],
+                                  color=colours.get(corner))
+                colours.setdefault(corner, line.get_color())
+    left.set(xlabel="temperature (C)", ylabel="error against the load (% of span)",
+             title="uncorrected, 27 C line alone")
+    right.set(xlabel="temperature (C)", ylabel="error against the load (% of span)",
+              title="corrected")
+    left.legend([Line2D([], [], color=colours[c]) for c in CORNERS], CORNERS, fontsize=6)
+    right.legend([Line2D([], [], color="black", linestyle=styles[c]) for c in DRIFT_CURRENTS_MA],
+                 [f"{c:g} mA" for c in DRIFT_CURRENTS_MA], fontsize=6)
+    for axis in (left, right):
+        axis.grid(alpha=0.3)
+    finish(fig, out, "drift bench, extracted front end and buffer")
+
+
+def plot_temperature_error(run, out):
+    fig, axis = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    for corner in CORNERS:
+        path = run / "drift" / corner / DATA_FILE
+        measured = measured_temperatures(drift_points(run, corner), path)
+        celsius = sorted(measured)
+        axis.plot(celsius, [measured[c] - c for c in celsius], marker=".", label=corner)
+    axis.axhline(3, color="grey", linewidth=0.8)
+    axis.axhline(-3, color="grey", linewidth=0.8)
+    axis.set(xlabel="temperature (C)", ylabel="error (C)",
+             title="temperature reading after the 27 C point")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6)
+    finish(fig, out, "drift bench, extracted front end and buffer")
+
+
 def finish(fig, out, source):
     fig.text(0.99, 0.01, f"{source}; {STAMP}", fontsize=6, ha="right", va="bottom",
              color="grey")
@@ -258,6 +369,20 @@ def noise(run):
     return lines
 
 
+def temperature_figures(run):
+    """Figures of the temperature and drift benches at each corner."""
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " | Bench |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for bench, log, name, about, unit in TEMPERATURE_FIGURES:
+        values = []
+        for corner in CORNERS:
+            path = run / bench / corner / log
+            value = figure(read(path), name, path)
+            values.append(f"{value:.0f}" if name == "flagged_readings" else f"{value:.4g}")
+        lines.append(f"| {about} | {unit} | " + " | ".join(values) + f" | {bench} |")
+    return lines
+
+
 def write_tables(run, datasheet):
     text = read(datasheet)
     if BEGIN not in text or END not in text:
@@ -268,6 +393,8 @@ def write_tables(run, datasheet):
     block += span_drift(run)
     block += ["", "### Noise of one reading", ""]
     block += noise(run)
+    block += ["", "### Temperature figures at the five corners", ""]
+    block += temperature_figures(run)
     block += ["", END]
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
@@ -292,6 +419,8 @@ def main():
         plot_step(run, out / "step.png")
         plot_buffer(run, out / "buffer_settling.png")
         plot_record(Path(arguments.record), out / "record.png")
+        plot_drift(run, out / "drift.png")
+        plot_temperature_error(run, out / "temperature_error.png")
         write_tables(run, Path(arguments.datasheet))
     except DatasheetError as error:
         print(f"[datasheet] failed: {error}", file=sys.stderr)
