@@ -6,20 +6,28 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
 
 An unbalanced PMOS mirror reads the rail segment through Kelvin taps. MP1 and MP2 sit on the load end of the segment and MP3 on the supply end, smaller than MP1 by the position code K, so the current of MP3 grows with the drop across the segment. In the reference phase the mirror passes MP2's current to its output V_S, and in the measurement phase MP3's. A fold subtracts a replica current and passes the difference into the load resistor R_L, so V_S rests near 0.2 V in the reference phase and rises with the load current in the measurement phase. Two sample-and-holds keep V_REF and V_MEAS, a transmission-gate mux picks one, and a PMOS-input Miller buffer drives the ADC's 2 pF. A constant-gm bias with a temperature-flat output feeds every block.
 
+The bias also feeds a PTAT current into a resistor string with an upper and a lower tap, so that the difference of the taps is a resistor ratio times the absolute temperature of the die. In a temperature frame a T-switch puts the tap that TEMP_TAP selects onto the measurement hold in place of V_S, and the ADC converts it through the mux and the buffer as it converts V_MEAS.
+
 ```
  VDD pad --R_pkg--+-------- shunt 1 ohm (TopMetal1) --------+-- digital domain (0.5..9.5 mA)
                   | TAP_HI                           TAP_LO |
               +---+----------------------------------------+---+
               | sense_mirror   MP3 array (K<2:0>)   MP1  MP2   |
- bias ------->| MN1, MPX/MN2 fold, R_L (G<2:0>)  MS1..MS4    |
-              +----------------------+-------------------------+
-                                     | V_S
-                         +-----------+-----------+
-                  sample_hold (REF)       sample_hold (MEAS)
-                         +------- tg_mux --------+
-                                     |
-                               buffer --> VOUT -- ADC (2 pF)
- sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
+ bias --+---->| MN1, MPX/MN2 fold, R_L (G<2:0>)  MS1..MS4    |
+        |     +----------------------+-------------------------+
+        |                            | V_S
+        |                +-----------+-----------+
+        |                |                       |
+        |         sample_hold (REF)       sample_hold (MEAS) <-- temperature_switch (EN_TEMP)
+        |                |                       |                        ^ VTEMP
+        |                +------- tg_mux --------+                        |
+        |                            |                 temperature string, tap select (TEMP_TAP)
+        |                      buffer --> VOUT -- ADC (2 pF)              ^
+        +-----------------------------------------------------------------+ ITEMP, IPED
+ sequencer (SystemVerilog)
+   in:  TEMP_REQ
+   out: RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS EN_TEMP TEMP_TAP to the macro
+        SC TEMP_FRAME to the ADC and its reader
 ```
 
 The three-bit gain code G scales R_L, the matching fingers of the fold replica and one MP3 finger together, so that V_REF stays near 0.2 V while the span of V_MEAS changes by 1.13 to 1.14 times a step. K moves V_MEAS against V_REF by about 7 mV a step at G code 0 and 15 mV at code 7.
@@ -37,9 +45,11 @@ The three-bit gain code G scales R_L, the matching fingers of the fold replica a
 | EN_REF | digital in | close the reference hold's sampling switch |
 | EN_MEAS | digital in | put the mirror in measurement mode and close the measurement hold's sampling switch |
 | SEL_MEAS | digital in | mux select, 0 passes the reference hold |
+| EN_TEMP | digital in | close the temperature switch, which puts the selected tap onto the measurement hold, in place of EN_MEAS |
+| TEMP_TAP | digital in | tap select of the temperature string, 1 passes the upper tap, static over a temperature frame |
 | VOUT | analog out | buffer output to the ADC input |
 
-Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC output goes to the ADC and not into the macro.
+Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC and TEMP_FRAME outputs go to the ADC and its reader and not into the macro.
 
 ## Operating conditions
 
@@ -64,6 +74,26 @@ The sequencer divides the 16 MHz clock into frames of 32 ticks of 62.5 ns. The b
 | 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
 
 The ADC converts at each rising edge of SC, 125 ns after a select change. The conversion at tick 18 of a frame carries its V_MEAS and the conversion at tick 2 of the next frame its V_REF, and the two make one reading. After reset the sequencer gives no SC until both holds have been sampled once, so the first frame converts nothing.
+
+### Temperature frames
+
+To read the die's temperature, you raise TEMP_REQ. The sequencer then runs a pair of temperature frames, which the reader recognises by TEMP_FRAME.
+
+| Port | Direction | Function |
+|---|---|---|
+| TEMP_REQ | in | temperature request, asynchronous, taken through two registers |
+| EN_TEMP | out | to the macro's EN_TEMP, high in ticks 4 to 14 of a temperature frame |
+| TEMP_TAP | out | to the macro's TEMP_TAP, 1 in the first frame of a pair and 0 in the second |
+| TEMP_FRAME | out | to the reader, high over the whole of a temperature frame |
+
+A request is held as pending and starts its pair at the next frame start that allows one. A request that rises in ticks 0 to 28 starts the pair at the next frame, and one that rises in ticks 29 to 31 a frame later. In both frames of the pair EN_TEMP takes the place of EN_MEAS, which stays low, and every other phase keeps its ticks.
+
+| Ticks | SEL_MEAS | Mirror and hold | SC |
+|---|---|---|---|
+| 0 to 15 | 0 | RST_MEAS 1 to 2, EN_TEMP 4 to 14 | tick 2 |
+| 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
+
+The conversion at tick 18 of the first frame carries the upper tap and that of the second frame the lower tap. V_REF is sampled and converted in both frames as usual. A pair starts no sooner than 64 frames after the start of the one before, so a request held high gives at most two temperature frames in every 64. Reset drops a pending request, and the first frame after reset is always a normal frame.
 
 ## Trim
 
@@ -93,9 +123,37 @@ A reading is valid only when its own V_REF and the V_REF of the frame before bot
 
 A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.306 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
 
+### Converting a reading with temperature
+
+A part trimmed once at 27 C drifts over temperature, because the shunt's metal rises by 3700 ppm/K and the mirror cancels only part of that. You therefore correct each reading with the die's own temperature.
+
+The trim adds a temperature point at 27 C. You read 16 pairs of temperature frames there, and the trim stores the mean difference of the taps as D27. In operation the reader takes the tick-18 conversion of every frame with TEMP_FRAME high as a tap, the upper tap from the first frame of a pair and the lower tap from the second. Their difference D is proportional to absolute temperature, and the offsets of the hold, the mux, the buffer and the ADC cancel in it. A temperature frame gives no current reading.
+
+A current reading uses the last complete pair before it and converts in three steps.
+
+| Step | Result |
+|---|---|
+| Raw temperature | T_raw = 300.15 K x D / D27 - 273.15 |
+| Die temperature | T = T_raw + c(T_raw), where c has terms of powers 1 to 3 in (T_raw - 27) |
+| Current | I = (I_app - b(T, G) x 9 mA) / g(T, G), where I_app is the current of the 27 C line and g and b are polynomials of powers 1 to 3 in (T - 27) whose terms each have a share per gain code G |
+
+The range check applies to the corrected current and the linear limit to V_MEAS. The V_REF check comes first, then the temperature checks in the order below, and then the range check.
+
+| Status | Condition | Current |
+|---|---|---|
+| `valid`, `invalid`, `out_of_range` | as in the conversion at 27 C, with the range check on the corrected current | converted only when valid |
+| `temperature_invalid` | the latest pair is garbled: a tap that is not finite or lies outside 0 to 1.2 V, an upper tap not followed by a lower tap in the next frame, a lower tap first, two upper taps in a row, or T_raw outside -60 to 160 C | none |
+| `temperature_missing` | no complete pair yet | none |
+| `temperature_stale` | the pair's lower tap lies more than 1024 frames (2 ms) before the reading | none |
+| `temperature` | the frame is itself a temperature frame | none |
+
+A garbled pair hides the good pair before it until a new good pair arrives, so no current is ever corrected with a guessed temperature. The stale limit is far longer than the 64-frame request period and short against the die's thermal time constant. `TemperatureConversion` in `measrail/temperature.py` holds the conversion. You give it the trim with its temperature point and the coefficients, and then pass it each frame in turn.
+
+One set of coefficients serves every part. `make temperature-coefficients` fits them and writes `measrail/temperature_coefficients.toml`. The fit was made at the processes tt, ss and ff with typical supplies, passives and shunt, on the extracted front end. The five corners of the sign-off share their processes with the fit, so the drift rows show how far the supplies, the passives, the shunt and mismatch move a part from the characterised shape, and not how far another process would.
+
 ## Electrical characteristics
 
-Every figure below comes from one whole sign-off run, `signoff run signoff/measrail.toml` in the CI run of this design on a clean clone, which ended in `SIGNOFF PASS`. Minimum and maximum are taken over the five corners of the specification and every mismatch sample or condition that a row holds. Where a row holds several values at the typical corner (mismatch samples, both ends of the buffer's input window, or both supply ramps), the typical column gives their range. The Netlist column says what the row's bench simulated. The bias block is a schematic in every bench. The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+Every figure below comes from one whole sign-off run, `signoff run signoff/measrail.toml` in the CI run of this design on a clean clone. While the row temperature_error_mismatch stands on the pending list (see below), such a run ends in `SIGNOFF OPEN` at best and not in `SIGNOFF PASS`. Minimum and maximum are taken over the five corners of the specification and every mismatch sample or condition that a row holds. Where a row holds several values at the typical corner (mismatch samples, both ends of the buffer's input window, or both supply ramps), the typical column gives their range. The Netlist column says what the row's bench simulated. The bias block and the temperature string are schematics in every bench. The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 <!-- begin: generated by make datasheet (measrail/datasheet.py) -->
 
@@ -161,6 +219,10 @@ The span drift table holds the chain bench's span at G 3 and K 4, the codes that
 
 The noise of one reading is the rms noise of V_MEAS - V_REF as the model bench estimates it from `.noise`. It adds the track-mode noise of each hold, taken on the hold's own node with the hold capacitor on it and so including its kT/C, and the buffer's output noise for each of the two conversions. ngspice has no periodic noise analysis, so this is an estimate and not a simulated sampled noise.
 
+The temperature figures table holds what the temperature and drift benches print at each corner without mismatch. The temperature bench reads both taps through the measurement hold, the mux and the buffer on operating points at every G and at -40, 27 and 125 C. The drift bench trims the part at 27 C and 1.2 V, then reads 0.5, 5 and 9.5 mA and both taps at -40, 27 and 125 C at the corner's supplies, and converts every reading with the temperature correction. The drift and error figures are shares of the 9 mA span. The flagged readings are those that the conversion would refuse, above the linear limit or outside the range once corrected, which the drift figures still include.
+
+The temperature error with mismatch misses its row. With 8 mismatch samples at typical, the drift bench gave a worst temperature error of 7.38 C against the limit of 3 C (schematic front end, recorded in the temperature mode record, section Temperature error with mismatch: attempts). The threshold offset of the bias block's core pair adds a term to the PTAT voltage that is not proportional to absolute temperature, and the single point at 27 C takes it for a gain, so the error grows with the distance from 27 C. The row stays on `signoff/pending`, which CI prints.
+
 ## Curves
 
 ![Held V_MEAS and V_REF against load current at the trimmed codes, and the residual error after trim, at the five corners. Generated by make datasheet.](datasheet/transfer.png)
@@ -170,6 +232,10 @@ The noise of one reading is the rms noise of V_MEAS - V_REF as the model bench e
 ![Buffer output for a 160 mV input step into 2 pF at the five corners. Generated by make datasheet.](datasheet/buffer_settling.png)
 
 ![Reading error of the real-number model over a long synthetic processor-current record. Generated by make datasheet.](datasheet/record.png)
+
+![Error of the reading against the load at 0.5, 5 and 9.5 mA from -40 to 125 C after one trim at 27 C, through the 27 C line alone (left) and corrected with the die's temperature (right), in percent of the 9 mA span, at the five corners. Drift bench, extracted front end and buffer, schematic bias and temperature string. Generated by make datasheet.](datasheet/drift.png)
+
+![Error of the temperature reading from -40 to 125 C after the 27 C point, at the five corners. Drift bench, extracted front end and buffer, schematic bias and temperature string. Generated by make datasheet.](datasheet/temperature_error.png)
 
 ## Real-number model
 
@@ -185,4 +251,4 @@ The front end (sense mirror, both holds, the mux and the temperature switch) is 
 
 ## Making this datasheet
 
-`make datasheet` redraws every plot and the generated tables from the last whole sign-off run under `build/signoff/measrail/` and the last `make record` under `build/record/`. It fails when a run output that it needs is missing.
+`make datasheet` redraws every plot and the generated tables from the last whole sign-off run under `build/signoff/measrail/` and the last `make record` under `build/record/`. The drift and temperature error plots and the temperature figures come from the drift and temperature benches of that run, the plots from each corner's `drift.json`. It fails when a run output that it needs is missing.
