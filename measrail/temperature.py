@@ -25,6 +25,12 @@ RAW_HIGH_C = 160.0
 # requests have stopped, and short against the die's thermal time constant.
 STALE_FRAMES = 1024
 
+# The temperature of a reading is the mean of the last eight good pairs. One
+# pair carries about 0.75 mV rms of noise on D in the model, near 1.9 C, and
+# eight pairs at one request in 64 frames span about 1 ms, far shorter than the
+# die's thermal time constant.
+AVERAGE_PAIRS = 8
+
 # Results beside valid, invalid and out_of_range
 TEMPERATURE = "temperature"
 TEMPERATURE_MISSING = "temperature_missing"
@@ -307,9 +313,11 @@ class Frame:
 class TemperatureConversion:
     """Temperature-corrected conversion of consecutive frames.
 
-    A current reading in frame n takes the last complete pair before it, the
-    upper tap in frame f and the lower tap in frame f + 1. The temperature of
-    that pair rides on every result that has it, whatever the result's status.
+    A current reading in frame n takes the complete pairs before it, each the
+    upper tap in frame f and the lower tap in frame f + 1, and its temperature
+    comes from the mean difference of the last AVERAGE_PAIRS of them that are
+    not stale. That temperature rides on every result that has it, whatever the
+    result's status. A garbled pair clears the pairs before it.
     """
 
     def __init__(self, trim, coefficients):
@@ -321,7 +329,7 @@ class TemperatureConversion:
         self.frame = -1
         self.previous_vref_v = None
         self.upper = None
-        self.pair = None
+        self.pairs = []
         self.garbled = False
 
     def convert(self, frame):
@@ -339,6 +347,7 @@ class TemperatureConversion:
 
     def _garble(self):
         self.upper = None
+        self.pairs = []
         self.garbled = True
 
     def _take_tap(self, frame):
@@ -356,21 +365,24 @@ class TemperatureConversion:
         # Close the pair with the lower tap
         if frame.temp_tap == LOWER_TAP:
             if self.upper is not None and in_window:
-                raw_c = raw_temperature_c(self.upper - value, self.trim.temperature.difference_v)
+                difference_v = self.upper - value
+                raw_c = raw_temperature_c(difference_v, self.trim.temperature.difference_v)
                 self.upper = None
                 if RAW_LOW_C <= raw_c <= RAW_HIGH_C:
-                    temperature_c = self.coefficients.temperature_c(raw_c)
-                    self.pair = (self.frame, temperature_c)
+                    self.pairs = (self.pairs + [(self.frame, difference_v)])[-AVERAGE_PAIRS:]
                     self.garbled = False
-                    return Conversion(TEMPERATURE, None, temperature_c)
+                    return Conversion(TEMPERATURE, None, self._temperature_c())
         self._garble()
         return Conversion(TEMPERATURE, None)
 
     def _temperature_c(self):
-        """Temperature of a pair that is neither garbled nor stale, else None."""
-        if self.garbled or self.pair is None or self.frame - self.pair[0] > STALE_FRAMES:
+        """Temperature of the recent pairs, None when garbled, missing or stale."""
+        recent = [difference_v for frame, difference_v in self.pairs
+                  if self.frame - frame <= STALE_FRAMES]
+        if self.garbled or not recent:
             return None
-        return self.pair[1]
+        raw_c = raw_temperature_c(sum(recent) / len(recent), self.trim.temperature.difference_v)
+        return self.coefficients.temperature_c(raw_c)
 
     def _convert_current(self, frame):
         trim = self.trim
@@ -384,7 +396,7 @@ class TemperatureConversion:
         # Flag a temperature that is garbled, missing or stale
         if self.garbled:
             return Conversion(TEMPERATURE_INVALID, None)
-        if self.pair is None:
+        if not self.pairs:
             return Conversion(TEMPERATURE_MISSING, None)
         if temperature_c is None:
             return Conversion(TEMPERATURE_STALE, None)

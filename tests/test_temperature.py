@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from measrail import trim as trim_module
-from measrail.temperature import (RAW_HIGH_C, REFERENCE_CODE, SPAN_MA, STALE_FRAMES, TEMPERATURE,
+from measrail.temperature import (AVERAGE_PAIRS, RAW_HIGH_C, REFERENCE_CODE, SPAN_MA, STALE_FRAMES, TEMPERATURE,
                                   TEMPERATURE_INVALID, TEMPERATURE_MISSING, TEMPERATURE_STALE,
                                   CharacterisationPoint, Coefficients, Frame,
                                   TemperatureConversion, coefficients_text, convert_frames,
@@ -324,6 +324,40 @@ def test_new_pair_freshens_a_stale_reading():
     assert results[-4].status == TEMPERATURE_STALE
     assert results[-1].status == VALID
     assert results[-1].current_ma == pytest.approx(5.0, abs=1e-6)
+
+
+def test_temperature_is_the_mean_of_the_last_eight_pairs():
+    # Nine pairs, the first far off, so that the mean of the last eight shows
+    assert AVERAGE_PAIRS == 8
+    differences = [difference_at(celsius) for celsius in [125.0] + [27.0] * 4 + [85.0] * 4]
+    frames = []
+    for difference in differences:
+        frames += [Frame(VREF_V, LOWER_V + difference, True, 1), Frame(VREF_V, LOWER_V, True, 0)]
+    frames.append(reading(5.0, 27.0))
+    results = convert(frames)
+    mean = sum(differences[1:]) / AVERAGE_PAIRS
+    expected = COEFFICIENTS.temperature_c(300.15 * mean / D27_V - 273.15)
+    print(f"mean of the last eight pairs reads {results[-1].temperature_c:.3f} C")
+    assert results[-1].temperature_c == pytest.approx(expected, abs=1e-9)
+
+
+def test_stale_pairs_leave_the_mean():
+    frames = (pair(125.0) + [reading(5.0, 125.0)] * (STALE_FRAMES - 10)
+              + pair(-40.0) + [reading(5.0, -40.0)] * 20)
+    results = convert(frames)
+
+    # Both pairs are fresh at first, and the hot one then drops out
+    both = results[STALE_FRAMES - 10 + 3]
+    later = results[-1]
+    print(f"both pairs: {both.temperature_c:.2f} C, the cold pair alone: {later.temperature_c:.2f} C")
+    assert -40.0 < both.temperature_c < 125.0
+    assert later.temperature_c == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_garbled_pair_clears_the_pairs_before_it():
+    frames = pair(125.0) + [upper(0.25), upper(0.25)] + pair(27.0) + [reading(5.0, 27.0)]
+    results = convert(frames)
+    assert results[-1].temperature_c == pytest.approx(27.0, abs=1e-6)
 
 
 def upper(value_v):

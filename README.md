@@ -101,7 +101,7 @@ A part trimmed once at 27 C drifts over temperature, because the shunt's metal r
 
 On request the sequencer runs two consecutive temperature frames, marked for the reader by temp_frame high. The V_MEAS slot of the first carries the upper tap of a PTAT resistor string (temp_tap 1), and that of the second the lower tap (temp_tap 0). Their difference D is proportional to absolute temperature, and the hold, mux, buffer and ADC offsets cancel in it. V_REF is converted in every frame as usual. The trim stores D at 27 C as D27, the mean of 16 temperature readings.
 
-A current reading in frame n takes the last complete pair before it, the upper tap in frame f and the lower tap in frame f + 1. The conversion then works in three steps.
+A current reading in frame n takes the complete pairs before it, each the upper tap in frame f and the lower tap in frame f + 1, and uses the mean D of the last eight of them that are not stale. One pair carries about 0.75 mV rms of noise on D in the model, near 1.9 C, and eight pairs at one request in 64 frames span about 1 ms. A garbled pair clears the pairs before it. The conversion then works in three steps.
 
 | Step | Result |
 |---|---|

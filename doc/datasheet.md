@@ -129,7 +129,7 @@ A part trimmed once at 27 C drifts over temperature, because the shunt's metal r
 
 The trim adds a temperature point at 27 C. You read 16 pairs of temperature frames there, and the trim stores the mean difference of the taps as D27. In operation the reader takes the tick-18 conversion of every frame with TEMP_FRAME high as a tap, the upper tap from the first frame of a pair and the lower tap from the second. Their difference D is proportional to absolute temperature, and the offsets of the hold, the mux, the buffer and the ADC cancel in it. A temperature frame gives no current reading.
 
-A current reading uses the last complete pair before it and converts in three steps.
+A current reading uses the mean difference of the last eight complete pairs before it that are not stale, so that the noise of one pair, near 1.9 C in the model, falls by about three times. A garbled pair clears the pairs before it. The reading then converts in three steps.
 
 | Step | Result |
 |---|---|
