@@ -5,14 +5,14 @@
 // tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C
 gain = 3;
 code = 5;
-slope_v_per_ma = 0.0163627227;
-intercept_v = -0.0690189593;
-vref_v = 0.192978596;
+slope_v_per_ma = 0.016318493;
+intercept_v = -0.0691199715;
+vref_v = 0.192966549;
 tap_intercept_v = 0.000405555556;
 tap_slope_v_per_ma = 0.00104030556;
 tap_intercept_drift_v[0] = 3.26398183e-07;
 tap_intercept_drift_v[1] = -4.78180116e-11;
 tap_slope_drift_v_per_ma[0] = 3.85537782e-06;
 tap_slope_drift_v_per_ma[1] = -5.1279369e-12;
-temperature_difference_v = 0.119263785;
+temperature_difference_v = 0.119066464;
 temperature_count = 16;
