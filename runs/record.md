@@ -18,19 +18,19 @@ The true current of a frame is the load current as its measurement hold opens, w
 
 ## Typical corner
 
-The parameters are the typical corner's files committed in `rtl/bench/typical/`, which `make bench-parameters SIM_OPTIONS=--schematic` made from `signoff sim signoff/measrail.toml model --corner typical --samples 0 -j 2 --schematic` (tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C). That run simulated the bias, the front end and the buffer from their schematics, because the front end's layout is being redrawn. The files are to be remade on the extracted front end once the layout lands. The record run was `make record` with its defaults, seed 7, 100000 frames and 35225 level changes, on the real-number model.
+The parameters are the typical corner's files committed in `rtl/bench/typical/`, which `make bench-parameters` made without SIM_OPTIONS from `signoff sim signoff/measrail.toml model --corner typical --samples 0 -j 2` (tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C). That run simulated the front end and the buffer from their extracted layouts, with capacitance only, and the bias and the temperature string from their schematics. The record run was `make record` with its defaults, seed 7, 100000 frames and 35225 level changes, on the real-number model.
 
 | Model parameter | Value |
 |---|---|
 | V_REF at G 0 to 7 | 0.1998, 0.1972, 0.1953, 0.1925, 0.1897, 0.1862, 0.1829, 0.1787 V |
 | V_MEAS gain at K code 0, G 0 to 7 | 9.83, 11.20, 12.74, 14.41, 16.40, 18.60, 20.97, 23.77 |
 | V_MEAS level at K code 0, G 0 to 7 | 0.0745, 0.0705, 0.0676, 0.0641, 0.0602, 0.0561, 0.0521, 0.0489 V |
-| Sampling time constant, G 0 to 7 | 64.5, 67.0, 74.4, 83.4, 93.1, 104.2, 116.7, 130.8 ns |
-| Pedestal, G 0 to 7 | -0.39, -0.38, -0.36, -0.34, -0.32, -0.30, -0.28, -0.25 mV |
-| Share of the mux output taken on at a select, reference and measurement hold | 0.56 and 0.57 percent |
+| Sampling time constant, G 0 to 7 | 64.5, 67.8, 76.2, 85.1, 95.1, 106.5, 119.4, 133.8 ns |
+| Pedestal, G 0 to 7 | -0.422, -0.416, -0.408, -0.400, -0.393, -0.385, -0.376, -0.367 mV |
+| Share of the mux output taken on at a select, reference and measurement hold | 0.66 and 0.73 percent |
 | Rail on from TAP_LO | 1.009 V |
-| Noise of one held V_REF and V_MEAS | 476 and 464 uV rms |
-| Buffer gain, offset, time constant and noise | 0.9930, 2.1 mV, 5.16 ns, 262 uV rms |
+| Noise of one held V_REF and V_MEAS | 473 and 462 uV rms |
+| Buffer gain, offset, time constant and noise | 0.9930, 2.1 mV, 5.43 ns, 261 uV rms |
 | Upper tap at 27 C, slope and curvature | 0.23872 V, 0.4068 mV/K, 0.16 uV/K^2 |
 | Lower tap at 27 C, slope and curvature | 0.11789 V, -0.0133 mV/K, 0.03 uV/K^2 |
 | Change of the gain of V_MEAS - V_REF at G 3 | -0.168 percent/K, 4.0e-6 /K^2 |
@@ -38,10 +38,10 @@ The parameters are the typical corner's files committed in `rtl/bench/typical/`,
 | Trim | Value |
 |---|---|
 | G and K codes | 3 and 5 |
-| Slope | 16.363 mV/mA |
-| Intercept | -69.019 mV |
-| Stored V_REF | 0.19298 V |
-| D27, 16 pairs of the quiet model | 119.264 mV |
+| Slope | 16.318 mV/mA |
+| Intercept | -69.120 mV |
+| Stored V_REF | 0.19297 V |
+| D27, 16 pairs of the quiet model | 119.066 mV |
 
 It printed:
 
@@ -50,35 +50,37 @@ True current: the load current as the measurement hold opens (EN_MEAS falls)
 True temperature: the die temperature as the lower tap's hold opens (EN_TEMP falls)
 Error: corrected reading less true current, as a share of the 9 mA span
 readings = 100000
-valid = 96822
-error_mean_pct = -0.2198
-error_sigma_pct = 0.8268
-error_worst_pct = 4.0364 (frame 79512)
+valid = 96839
+error_mean_pct = -0.2146
+error_sigma_pct = 0.8109
+error_worst_pct = 3.9512 (frame 79512)
 temperature_pairs = 1563
-temperature_error_mean_c = 0.2931
-temperature_error_sigma_c = 1.8837
-temperature_error_worst_c = -6.1058
-uncorrected_error_mean_pct = -0.1911
-uncorrected_error_worst_pct = 16.0087
-valid = 96822
+temperature_error_mean_c = 0.3011
+temperature_error_sigma_c = 1.1731
+temperature_error_worst_c = 3.7089
+uncorrected_error_mean_pct = -0.1921
+uncorrected_error_worst_pct = 16.0060
+valid = 96839
 invalid = 10 (frames 1, 40004-40012)
-out_of_range = 42 (frames 28127-28128, 28376-28379, 28553, 28681-28682, 29167-29168, 29170, 29662-29665, 29810, 29812, 29865-29866, 30238-30239, 31083-31084, 31275, 31509-31510, 31681, 32105-32106, 32289-32291, 32306-32308, 32541, 32547, 33084, 33086, 33587, 34004)
+out_of_range = 25 (frames 28127-28128, 28376-28379, 28681-28682, 29167-29168, 29662-29665, 29865-29866, 30238-30239, 31084, 31509-31510, 31681, 32105, 32306, 32547)
 temperature_invalid = 0
 temperature_missing = 0
 temperature_stale = 0
 temperature = 3126
 rail off in frames 40004-40011; the first frame has no V_REF before it
 invalid_unexpected = 0
-out_of_range_unexpected = 42
+out_of_range_unexpected = 25
 temperature_missing_unexpected = 0
 temperature_garbled_or_stale = 0
 valid_with_rail_off = 0
 ```
 
-The whole run took about 3 min 5 s, and `make record` exited with status 1 because of the 42 out-of-range frames.
+The whole run took about 3 min, of which Icarus took 185 s. `make record` exited with status 1 because of the 25 out-of-range frames.
 
-The ten invalid readings are the first frame and the frames with the rail off and the one after them. Every current reading after the first pair had a temperature, and no pair was garbled or stale.
+The ten invalid readings are the first frame, which has no V_REF before it, and the frames with the rail off and the one after them. Every current reading after the first pair had a temperature. No pair was garbled or stale, so the conversion never had to clear its pairs.
 
-The 42 out-of-range frames all lie while the die is above about 110 C, at loads of 9.4 to 9.5 mA. There the uncorrected V_MEAS rises past the linear limit of 0.306 V (0.3060 to 0.3073 V), so the conversion flags them as it should. The record's check expects out-of-range frames only next to the rail being off, and so counts them as unexpected. Whether the linear limit or the record's expectation should change is open.
+The 25 out-of-range frames lie between frames 28127 and 32547, around the 125 C peak at 30 percent of the record. In all of them the die is above about 110 C and the load is at 9.4 to 9.5 mA. There the uncorrected V_MEAS rises past the linear limit of 0.306 V, so the conversion flags them as it should. The earlier run, with one pair per temperature on the schematic front end, flagged 42 frames in the same stretch, and the 25 are all among them. The record's check expects out-of-range frames only next to the rail being off, and so counts them as unexpected. Whether the linear limit or the record's expectation should change is open.
 
-Each pair is one temperature reading, and its D carries the noise of two held values and two conversions, about 0.75 mV rms on 119 mV. That is about 1.9 C rms at 27 C, the sigma of the temperature error. Through the gain correction it also moves the corrected current, and together with the reading noise it gives the worst corrected error of 4.0 percent of span. The 27 C line alone reads up to 16 percent of span off over the ramp.
+Each temperature is now the mean D of the last eight pairs, which spans about 1 ms at one request in 64 frames. The temperature error has a sigma of 1.17 C and a worst of 3.71 C, against 1.88 C and -6.11 C for one pair per temperature in the earlier run. Averaging cuts the noise of one pair by about three times, but the die in the record ramps about 330 K in 200 ms, far faster than a real die, and eight pairs lag that ramp by about 0.8 C. The lag reads low while the die heats and high while it cools. As the record spends about as long on each at about the same rate, the lag largely cancels in the mean of +0.30 C, which is close to the +0.29 C of the earlier run, and shows in the sigma instead. On a real die, which moves far more slowly, the lag would be much smaller.
+
+The temperature error moves the corrected current through the gain correction, and together with the reading noise it gives a mean corrected error of -0.21 percent of span, a sigma of 0.81 percent and a worst of 3.95 percent. The worst lies in frame 79512, near the cold end of the ramp, as in the earlier run. The 27 C line alone reads up to 16.0 percent of span off over the ramp.
