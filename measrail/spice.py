@@ -12,9 +12,10 @@ FAILURE = re.compile(r"\b(error|aborted|timestep too small|singular matrix|faile
 
 # ngspice tries gmin and source stepping first, warns as each gives up, and
 # moves on to the transient operating point, which is only a failure if that
-# fails too. A singular matrix inside gmin stepping is one of those warnings.
+# fails too. A singular matrix inside gmin stepping is one of those warnings,
+# and ngspice names one node or two in it.
 STEPPING = re.compile(r"^Warning: ((dynamic gmin|true gmin|gmin|source) stepping failed"
-                      r"|singular matrix: +check node \S+)$", re.I)
+                      r"|singular matrix: +check (node \S+|nodes \S+ and \S+))$", re.I)
 
 
 class SimulationError(RuntimeError):

@@ -251,6 +251,8 @@ def test_deck_needs_the_signoff_header(monkeypatch):
     ("Warning: Dynamic gmin stepping failed", True),
     ("Warning: source stepping failed", True),
     ("Warning: singular matrix:  check node xdut.xbuffer.zero", True),
+    ("Warning: singular matrix:  check nodes xdut.xfront_end.xmirror_vcg and vanalog#branch", True),
+    ("Warning: singular matrix:  check nodes xdut.vcg and", False),
     ("Error: singular matrix", False),
     ("Transient op failed", False),
 ])
