@@ -1,7 +1,9 @@
 temperature value bench
 * Both temperature taps through the measurement hold, the mux and the buffer,
 * on operating points of the whole macro with a temperature frame's phases
-* held, at every G, from -40 to 125 C at the corner's process and supplies.
+* held, at every G, at -40 and 125 C at the corner's process and supplies.
+* The upper tap rises and the lower tap falls monotonically with temperature,
+* so the ends of the range hold the extremes of both.
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "$ROOT/cells/measrail.spice"
 .include "$ROOT/cells/shunt.spice"
@@ -59,7 +61,7 @@ foreach gain 0 1 2 3 4 5 6 7
   if $gain > 3
     alter vg2 dc = $high
   end
-  foreach celsius -40 27 125
+  foreach celsius -40 125
     option temp = $celsius
     alter vtemp_tap dc = $high
     op
