@@ -221,7 +221,7 @@ The noise of one reading is the rms noise of V_MEAS - V_REF as the model bench e
 
 The temperature figures table holds what the temperature and drift benches print at each corner without mismatch. The temperature bench reads both taps through the measurement hold, the mux and the buffer on operating points at every G and at -40, 27 and 125 C. The drift bench trims the part at 27 C and 1.2 V, then reads 0.5, 5 and 9.5 mA and both taps at -40, 27 and 125 C at the corner's supplies, and converts every reading with the temperature correction. The drift and error figures are shares of the 9 mA span. The flagged readings are those that the conversion would refuse, above the linear limit or outside the range once corrected, which the drift figures still include.
 
-The temperature error with mismatch misses its row. With 8 mismatch samples at typical, the drift bench gave a worst temperature error of 7.38 C against the limit of 3 C (schematic front end, recorded in the temperature mode record, section Temperature error with mismatch: attempts). The threshold offset of the bias block's core pair adds a term to the PTAT voltage that is not proportional to absolute temperature, and the single point at 27 C takes it for a gain, so the error grows with the distance from 27 C. The row stays on `signoff/pending`, which CI prints.
+The temperature error with mismatch misses its row. With 8 mismatch samples at typical, the drift bench in the CI run gave a worst temperature error of 7.58 C against the limit of 3 C, with 3 of the 8 samples outside (extracted front end). The attempts to reduce it are in the temperature mode record, section Temperature error with mismatch: attempts. The threshold offset of the bias block's core pair adds a term to the PTAT voltage that is not proportional to absolute temperature, and the single point at 27 C takes it for a gain, so the error grows with the distance from 27 C. The row stays on `signoff/pending`, which CI prints.
 
 ## Curves
 
