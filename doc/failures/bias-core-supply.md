@@ -8,3 +8,5 @@ MP1 has a PMOS cascode, MPC1, whose gate VCP sits about 0.8 V below VDDA, set by
 
 ## Run
 Operating points of the bias with a matched copy and with the temperature string at tt, ss and ff from -40 to 125 C and 1.08 to 1.32 V (a design run outside the project's benches), then startup and bias_loop at the five corners.
+
+The cascode shifted the mirror's levels slightly, and the trim sweep's least room then fell to 9.81 mV in one sample. A run without the cascode gave 10.41 mV there, but the drift at cold_low_shunt rose to 3.19 percent of span, so the cascode stays (runs/sweep-room.md).
