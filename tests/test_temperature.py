@@ -9,7 +9,8 @@ import numpy
 import pytest
 
 from measrail import trim as trim_module
-from measrail.temperature import (AVERAGE_PAIRS, RAW_HIGH_C, REFERENCE_CODE, SPAN_MA, STALE_FRAMES, TEMPERATURE,
+from measrail.temperature import (AVERAGE_PAIRS, RAW_HIGH_C, REFERENCE_CODE, SPAN_MA,
+                                  STALE_FRAMES, TEMPERATURE,
                                   TEMPERATURE_INVALID, TEMPERATURE_MISSING, TEMPERATURE_STALE,
                                   CharacterisationPoint, Coefficients, Frame,
                                   TemperatureConversion, coefficients_text, convert_frames,
@@ -18,6 +19,7 @@ from measrail.temperature import (AVERAGE_PAIRS, RAW_HIGH_C, REFERENCE_CODE, SPA
 from measrail.trim import (INVALID, LEAST_COUNT, LINEAR_LIMIT_V, OUT_OF_RANGE, VALID,
                            RawTemperature, TemperaturePoint, TrimError, average_temperature,
                            parse_record_text, read_record, read_temperature, trim)
+from synthetic_part import raw_for
 
 CASES = Path(__file__).parent / "cases"
 COEFFICIENTS_FILE = CASES / "temperature_coefficients.toml"
@@ -28,17 +30,6 @@ COEFFICIENTS = load_coefficients(COEFFICIENTS_FILE)
 D27_V = 0.08
 LOWER_V = 0.17
 VREF_V = 0.2
-
-
-def raw_for(temperature_c, coefficients=COEFFICIENTS):
-    """T_raw that the correction takes to a true temperature, by Newton steps."""
-    raw_c = temperature_c
-    for _ in range(50):
-        step = 1e-3
-        slope = (coefficients.temperature_c(raw_c + step)
-                 - coefficients.temperature_c(raw_c - step)) / (2 * step)
-        raw_c -= (coefficients.temperature_c(raw_c) - temperature_c) / slope
-    return raw_c
 
 
 def difference_at(temperature_c, reference_v=D27_V, coefficients=COEFFICIENTS):
