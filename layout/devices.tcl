@@ -166,3 +166,19 @@ proc rows::tracks {tracks reach} {
         layout::track metal3 [lindex $xs 0] $y [lindex $xs end] $y
     }
 }
+
+# Run both supplies across a row cell on metal3, VSSA on the tap row and VDDA above it
+proc rows::supplies {width tap_y supply_y} {
+    foreach y [list $tap_y $supply_y] {
+        layout::track metal3 0.15 $y [expr {$width - 0.15}] $y
+    }
+}
+
+# Bring nets from their tracks to one edge of a row cell on metal4, each with its label
+proc rows::exits {tracks nets xs edge_y label_y} {
+    foreach net $nets x $xs {
+        layout::track metal4 $x [dict get $tracks $net] $x $edge_y
+        layout::via via3 $x [dict get $tracks $net]
+        layout::pin $net metal4 $x $label_y
+    }
+}

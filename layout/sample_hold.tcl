@@ -64,8 +64,7 @@ proc sample_hold {} {
     foreach x [list $x1 25.6 30.6 $x2] {stack $x $tap_y 1 3}
 
     # Run the supplies across the cell
-    track metal3 0.15 $tap_y [expr {$width - 0.15}] $tap_y
-    track metal3 0.15 $supply_y [expr {$width - 0.15}] $supply_y
+    rows::supplies $width $tap_y $supply_y
 
     # Place the capacitor
     # The generator clamps a side to 30 um unless its limits are raised. The kit allows a MIM of

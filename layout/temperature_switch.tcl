@@ -55,20 +55,11 @@ proc temperature_switch {} {
     foreach x [list $x1 $x2] {stack $x $tap_y 1 3}
 
     # Run the supplies across the cell
-    track metal3 0.15 $tap_y [expr {$width - 0.15}] $tap_y
-    track metal3 0.15 $supply_y [expr {$width - 0.15}] $supply_y
+    rows::supplies $width $tap_y $supply_y
 
     # Bring VHOLD and VPARK out at the top, VTEMP and EN_TEMP at the bottom
-    foreach net {VHOLD VPARK} x [list $hold_x $park_x] {
-        track metal4 $x [dict get $tracks $net] $x [expr {$top - 0.15}]
-        via via3 $x [dict get $tracks $net]
-        pin $net metal4 $x [expr {$top - 0.3}]
-    }
-    foreach net {VTEMP EN_TEMP} x [list $temp_x $enable_x] {
-        track metal4 $x 0.15 $x [dict get $tracks $net]
-        via via3 $x [dict get $tracks $net]
-        pin $net metal4 $x 0.3
-    }
+    rows::exits $tracks {VHOLD VPARK} [list $hold_x $park_x] [expr {$top - 0.15}] [expr {$top - 0.3}]
+    rows::exits $tracks {VTEMP EN_TEMP} [list $temp_x $enable_x] 0.15 0.3
 
     # Label the supplies
     pin VDDA metal3 [expr {$width - 0.5}] $supply_y

@@ -51,20 +51,11 @@ proc tg_mux {} {
     foreach x [list $x1 $x2] {stack $x $tap_y 1 3}
 
     # Run the supplies across the cell
-    track metal3 0.15 $tap_y [expr {$width - 0.15}] $tap_y
-    track metal3 0.15 $supply_y [expr {$width - 0.15}] $supply_y
+    rows::supplies $width $tap_y $supply_y
 
     # Bring IN0 and IN1 out at the top, SEL and OUT at the bottom
-    foreach net {IN0 IN1} x [list $in0_x $in1_x] {
-        track metal4 $x [dict get $tracks $net] $x [expr {$top - 0.15}]
-        via via3 $x [dict get $tracks $net]
-        pin $net metal4 $x [expr {$top - 0.3}]
-    }
-    foreach net {SEL OUT} x [list $sel_x $out_x] {
-        track metal4 $x 0.15 $x [dict get $tracks $net]
-        via via3 $x [dict get $tracks $net]
-        pin $net metal4 $x 0.3
-    }
+    rows::exits $tracks {IN0 IN1} [list $in0_x $in1_x] [expr {$top - 0.15}] [expr {$top - 0.3}]
+    rows::exits $tracks {SEL OUT} [list $sel_x $out_x] 0.15 0.3
 
     # Label the supplies
     pin VDDA metal3 1.2 $supply_y
