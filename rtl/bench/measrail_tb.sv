@@ -95,6 +95,21 @@ module measrail_tb;
       drive_taps(frame_ma[frame], frame != RAIL_OFF_FRAME);
   end
 
+  // Check that a line rises apart from another that must be low
+  task automatic check_apart(input string rising, input string other, input logic level,
+                             input realtime fell);
+    check(level === 1'b0 && $realtime - fell > EDGE_TOLERANCE_NS,
+          $sformatf("%s rose with %s %b, %0.3f ns after it fell", rising, other, level,
+                    $realtime - fell));
+  endtask
+
+  // Check that a line rises at least a tick after another fell
+  task automatic check_tick_after(input string rising, input string other, input logic level,
+                                  input realtime fell);
+    check(level === 1'b0 && $realtime - fell >= TICK_NS - EDGE_TOLERANCE_NS,
+          $sformatf("%s rose %0.3f ns after %s fell", rising, $realtime - fell, other));
+  endtask
+
   // Check the EN lines against their resets
   always @(negedge rst_ref) rst_ref_fell = $realtime;
   always @(negedge rst_meas) rst_meas_fell = $realtime;
@@ -103,50 +118,32 @@ module measrail_tb;
   // overlap, because the two would cross in the drivers.
   always @(posedge en_ref) if (running) begin
     en_ref_rose = $realtime;
-    check(rst_ref === 1'b0 && $realtime - rst_ref_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("EN_REF rose %0.3f ns after RST_REF fell", $realtime - rst_ref_fell));
-    check(en_meas === 1'b0 && $realtime - en_meas_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_REF rose with EN_MEAS %b, %0.3f ns after it fell", en_meas,
-                    $realtime - en_meas_fell));
-    check(en_temp === 1'b0 && $realtime - en_temp_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_REF rose with EN_TEMP %b, %0.3f ns after it fell", en_temp,
-                    $realtime - en_temp_fell));
+    check_tick_after("EN_REF", "RST_REF", rst_ref, rst_ref_fell);
+    check_apart("EN_REF", "EN_MEAS", en_meas, en_meas_fell);
+    check_apart("EN_REF", "EN_TEMP", en_temp, en_temp_fell);
   end
 
   always @(posedge en_meas) if (running) begin
     en_meas_rose = $realtime;
-    check(rst_meas === 1'b0 && $realtime - rst_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("EN_MEAS rose %0.3f ns after RST_MEAS fell", $realtime - rst_meas_fell));
-    check(en_ref === 1'b0 && $realtime - en_ref_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_MEAS rose with EN_REF %b, %0.3f ns after it fell", en_ref,
-                    $realtime - en_ref_fell));
-    check(en_temp === 1'b0 && $realtime - en_temp_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_MEAS rose with EN_TEMP %b, %0.3f ns after it fell", en_temp,
-                    $realtime - en_temp_fell));
+    check_tick_after("EN_MEAS", "RST_MEAS", rst_meas, rst_meas_fell);
+    check_apart("EN_MEAS", "EN_REF", en_ref, en_ref_fell);
+    check_apart("EN_MEAS", "EN_TEMP", en_temp, en_temp_fell);
   end
 
   always @(posedge en_temp) if (running) begin
-    check(rst_meas === 1'b0 && $realtime - rst_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("EN_TEMP rose %0.3f ns after RST_MEAS fell", $realtime - rst_meas_fell));
-    check(en_ref === 1'b0 && $realtime - en_ref_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_TEMP rose with EN_REF %b, %0.3f ns after it fell", en_ref,
-                    $realtime - en_ref_fell));
-    check(en_meas === 1'b0 && $realtime - en_meas_fell > EDGE_TOLERANCE_NS,
-          $sformatf("EN_TEMP rose with EN_MEAS %b, %0.3f ns after it fell", en_meas,
-                    $realtime - en_meas_fell));
+    check_tick_after("EN_TEMP", "RST_MEAS", rst_meas, rst_meas_fell);
+    check_apart("EN_TEMP", "EN_REF", en_ref, en_ref_fell);
+    check_apart("EN_TEMP", "EN_MEAS", en_meas, en_meas_fell);
   end
 
   always @(negedge en_temp) if (running) en_temp_fell = $realtime;
 
   always @(posedge rst_ref) if (running)
-    check(en_ref === 1'b0 && $realtime - en_ref_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("RST_REF rose %0.3f ns after EN_REF fell", $realtime - en_ref_fell));
+    check_tick_after("RST_REF", "EN_REF", en_ref, en_ref_fell);
 
   always @(posedge rst_meas) if (running) begin
-    check(en_meas === 1'b0 && $realtime - en_meas_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("RST_MEAS rose %0.3f ns after EN_MEAS fell", $realtime - en_meas_fell));
-    check(en_temp === 1'b0 && $realtime - en_temp_fell >= TICK_NS - EDGE_TOLERANCE_NS,
-          $sformatf("RST_MEAS rose %0.3f ns after EN_TEMP fell", $realtime - en_temp_fell));
+    check_tick_after("RST_MEAS", "EN_MEAS", en_meas, en_meas_fell);
+    check_tick_after("RST_MEAS", "EN_TEMP", en_temp, en_temp_fell);
   end
 
   // Note each hold once a full window has closed on it
