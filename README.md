@@ -171,7 +171,7 @@ V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dl
 
 ## Results
 
-Every figure below was printed by the CI run of this design on a clean clone (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF FAIL`, so the run failed. Two rows missed: the temperature error with mismatch, which stands on the pending list (see below), and the trim sweep's least room, which was met before the temperature mode and now misses by 0.19 mV in one sample (see the trim sweep below). The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
+Every figure below was printed by the CI run of this design on a clean clone at commit 6ad75e4 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF FAIL`, so the run failed. Two rows missed: the temperature error with mismatch, which stands on the pending list (see below), and the trim sweep's least room, which was met before the temperature mode and now misses by 0.19 mV in one sample (see the trim sweep below). The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
