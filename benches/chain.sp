@@ -26,7 +26,7 @@ Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap fixture
 .control
 set num_threads=1
 save v(vout) v(sc) v(load) v(xfixture.tap_hi) v(xfixture.tap_lo) v(xfixture.xrail.pad) i(v.xfixture.vanalog)
-tran 0.5n 11.7u
+tran 0.5n 11.7u 0 2n
 
 * Read the ADC at each conversion
 meas tran vmeas_low find v(vout) when v(sc)=0.5 rise=4

@@ -39,7 +39,7 @@ Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap fixture
 .control
 set num_threads=1
 save v(vout) v(sc)
-tran 0.5n 27.7u
+tran 0.5n 27.7u 0 2n
 
 * Read V_MEAS of frame f at edge 2f and V_REF at edge 2f+1
 meas tran vmeas_1 find v(vout) when v(sc)=0.5 rise=2

@@ -57,7 +57,7 @@ def transient(load, frames, vdd, rail_points=None):
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(frames + 1) + 0.2
-    lines.append(f"tran 0.5n {stop:.3f}u")
+    lines.append(f"tran 0.5n {stop:.3f}u 0 2n")
     for frame in range(1, frames + 1):
         meas_end = frame_start(frame) + MEAS_END_TICK * TICK_US
         ref_end = frame_start(frame) + REF_END_TICK * TICK_US

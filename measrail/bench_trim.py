@@ -50,7 +50,7 @@ def transient(points, vdd):
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2
-    lines += [".control", "set num_threads=1", "save v(vout) v(sc)", f"tran 0.5n {stop:.3f}u"]
+    lines += [".control", "set num_threads=1", "save v(vout) v(sc)", f"tran 0.5n {stop:.3f}u 0 2n"]
     for index in range(len(points)):
         frame = index + 1
         lines.append(f"meas tran vmeas_{frame} find v(vout) when v(sc)=0.5 rise={2 * frame}")
