@@ -57,21 +57,34 @@ XMP3b x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 XMP3c x3 G TAP_HI TAP_HI sg13_lv_pmos w=10u l=1u
 * fractional unit sets the level of code 0
 XMP3d x3 G TAP_HI TAP_HI sg13_lv_pmos w=3.4u l=1u
-* binary fingers, 8 mV of V_MEAS per LSB at G code 0 to 17 mV at G code 3
-XMP3k0 xk0 G TAP_HI TAP_HI sg13_lv_pmos w=0.33u l=1u
-XMP3k1 xk1 G TAP_HI TAP_HI sg13_lv_pmos w=0.66u l=1u
-XMP3k2 xk2 G TAP_HI TAP_HI sg13_lv_pmos w=1.32u l=1u
+* Binary K fingers in two parts, because the K step in V_MEAS grows with R_L. Below G code 4
+* both parts conduct, 8.4 to 12 mV a step. From G code 4 only the main part does, 10 to 15 mV,
+* where the whole finger gave 13 to 18 mV and left a span near 165 mV about 10 mV of room.
+* Widths are trimmed for equal steps, because the narrow fingers carry more current per um.
+* main parts, 0.78 of each finger
+XMP3k0 xk0 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1.2u
+XMP3k1 xk1 G TAP_HI TAP_HI sg13_lv_pmos w=0.54u l=1u
+XMP3k2 xk2 G TAP_HI TAP_HI sg13_lv_pmos w=1.18u l=1u
+* low-gain parts, long rather than under 0.3 um wide, where the generator's pads break M1.b
+XMP3h0 xh0 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=4.8u
+XMP3h1 xh1 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=2.3u
+XMP3h2 xh2 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
 * drain switches, on when their K bit is 1
 XMSK0 x3 SBK0 xk0 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK1 x3 SBK1 xk1 TAP_HI sg13_lv_pmos w=1u l=0.13u
 XMSK2 x3 SBK2 xk2 TAP_HI sg13_lv_pmos w=1u l=0.13u
+* low-gain part switches, on while G2 is 0, in series with the K switch
+XMSH0 xk0 ST4 xh0 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSH1 xk1 ST4 xh1 TAP_HI sg13_lv_pmos w=1u l=0.13u
+XMSH2 xk2 ST4 xh2 TAP_HI sg13_lv_pmos w=1u l=0.13u
 * G fingers, one per step of the gain code. Each is sized from the centring condition,
 * so that the condition which picks its G centres V_MEAS near K code 3.5. They taper
 * with G because the centring slope falls as R_L grows.
 XMP3g1 xg1 G TAP_HI TAP_HI sg13_lv_pmos w=0.5u l=1u
 XMP3g2 xg2 G TAP_HI TAP_HI sg13_lv_pmos w=0.46u l=1u
 XMP3g3 xg3 G TAP_HI TAP_HI sg13_lv_pmos w=0.41u l=1u
-XMP3g4 xg4 G TAP_HI TAP_HI sg13_lv_pmos w=0.37u l=1u
+* G finger 4 also carries the low-gain parts' share of code 3.5, so that code keeps its level
+XMP3g4 xg4 G TAP_HI TAP_HI sg13_lv_pmos w=0.63u l=1u
 XMP3g5 xg5 G TAP_HI TAP_HI sg13_lv_pmos w=0.34u l=1u
 XMP3g6 xg6 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u
 XMP3g7 xg7 G TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=1u

@@ -23,19 +23,19 @@ namespace eval mirror_core {
     # Ports and their edges
     variable ports {
         VDDA VSSA TAP_HI TAP_LO IREF EN_MEAS VS VPARK ENB SBK0 SBK1 SBK2
-        SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
+        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
     }
     variable top_ports {TAP_HI TAP_LO VS VPARK}
     variable bottom_ports {
         VDDA VSSA TAP_HI IREF EN_MEAS ENB SBK0 SBK1 SBK2
-        SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
+        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
     }
 
     # Widths of the trim fingers in um, as the schematic gives them
     # The rows below take these widths wherever a finger's width reads "-".
     variable trim_widths {
-        XMP3k0 0.33 XMP3k1 0.66 XMP3k2 1.32
-        XMP3g1 0.5 XMP3g2 0.46 XMP3g3 0.41 XMP3g4 0.37 XMP3g5 0.34 XMP3g6 0.3 XMP3g7 0.3
+        XMP3k0 0.3 XMP3k1 0.54 XMP3k2 1.18 XMP3h0 0.3 XMP3h1 0.3 XMP3h2 0.3
+        XMP3g1 0.5 XMP3g2 0.46 XMP3g3 0.41 XMP3g4 0.63 XMP3g5 0.34 XMP3g6 0.3 XMP3g7 0.3
         XMPXg1 1.04 XMPXg2 0.88 XMPXg3 0.8 XMPXg4 0.7 XMPXg5 0.63 XMPXg6 0.54 XMPXg7 0.48
     }
 
@@ -44,7 +44,7 @@ namespace eval mirror_core {
     variable logic_x {
         VSSA -4.65 VDDA -3.85 EN_MEAS -3.15 ENB -2.595
         T1B 4.605 T2B 8.205 T3B 12.355 T4B 16.505 T5B 19.455 T6B 24.805 T7B 29.605
-        SBK0 36.49 SBK1 39.89 SBK2 43.29 SBT1 46.69 SBT2 50.09 SBT3 53.49 SBT4 56.89
+        SBK0 36.49 SBK1 39.89 SBK2 43.29 SBT1 46.69 SBT2 50.09 SBT3 53.49 ST4 55.19 SBT4 56.89
         SBT5 60.29 SBT6 63.69 SBT7 67.09 TAP_HI 67.75
     }
 
@@ -98,12 +98,18 @@ proc mirror_core {{fixed ""}} {
         }
         fingers {
             {TAPB ntap - 1.5 - TAP_HI -}
-            {XMP3k0 pmos - 1 1 {TAP_HI xk0} G}
+            {XMP3k0 pmos - 1.2 1 {TAP_HI xk0} G}
             {XMSK0 pmos 1 0.13 1 {xk0 x3} SBK0}
+            {XMP3h0 pmos - 4.8 1 {TAP_HI xh0} G}
+            {XMSH0 pmos 1 0.13 1 {xh0 xk0} ST4}
             {XMP3k1 pmos - 1 1 {TAP_HI xk1} G}
             {XMSK1 pmos 1 0.13 1 {xk1 x3} SBK1}
+            {XMP3h1 pmos - 2.3 1 {TAP_HI xh1} G}
+            {XMSH1 pmos 1 0.13 1 {xh1 xk1} ST4}
             {XMP3k2 pmos - 1 1 {TAP_HI xk2} G}
             {XMSK2 pmos 1 0.13 1 {xk2 x3} SBK2}
+            {XMP3h2 pmos - 1 1 {TAP_HI xh2} G}
+            {XMSH2 pmos 1 0.13 1 {xh2 xk2} ST4}
             {XMP3g1 pmos - 1 1 {TAP_HI xg1} G}
             {XMSG31 pmos 1 0.13 1 {xg1 x3} SBT1}
             {XMP3g2 pmos - 1 1 {TAP_HI xg2} G}

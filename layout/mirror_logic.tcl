@@ -117,7 +117,8 @@ proc mirror_logic {} {
         T1B {XMD1D drain} T2B {XMD2C drain} T3B {XMD3E drain} T4B {XMD4B drain}
         T5B {XMD5D drain} T6B {XMD6C drain} T7B {XMD7D drain}
         SBK0 {XMLNK0 drain} SBK1 {XMLNK1 drain} SBK2 {XMLNK2 drain}
-        SBT1 {XMLNT1 drain} SBT2 {XMLNT2 drain} SBT3 {XMLNT3 drain} SBT4 {XMLNT4 drain}
+        SBT1 {XMLNT1 drain} SBT2 {XMLNT2 drain} SBT3 {XMLNT3 drain}
+        ST4 {XMLMT4 drain} SBT4 {XMLNT4 drain}
         SBT5 {XMLNT5 drain} SBT6 {XMLNT6 drain} SBT7 {XMLNT7 drain}
     }
 

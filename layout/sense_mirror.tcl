@@ -18,7 +18,7 @@ namespace eval sense_mirror {
     # Nets that mirror_logic and mirror_core share
     variable shared {
         VSSA VDDA EN_MEAS ENB T1B T2B T3B T4B T5B T6B T7B
-        SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 SBT4 SBT5 SBT6 SBT7 TAP_HI
+        SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 TAP_HI
     }
 
     # Logic inputs that leave the cell at its left edge
