@@ -198,7 +198,7 @@ The third review ran the signed-off design between and beyond its corners. The r
    * - 27
      - The plan's rule of two K steps per G step, wider at higher G, would push the centring code at cold_low_shunt to about -3.
      - serious
-     - Each MP3 finger is sized from the centring condition and narrows with G (0.5 um at the first step down to 0.3 um at the last). The K fingers are left binary, so the K step grows from about 7 mV at G 0 to 15 mV at G 7, and the room that this leaves is shown by the trim sweep.
+     - Each MP3 finger is sized from the centring condition and narrows with G (0.5 um at the first step down to 0.3 um at the last). Each K finger is split in two, and its low-gain part conducts only below G code 4, so the K step lies between 8.3 and 14.8 mV at every G where binary fingers gave 5 to 18 mV. The trim sweep shows the room and the K extremes.
      - ``trim_sweep`` K extremes and room, and ``trim_dc`` at cold_low_shunt.
    * - 28
      - A single-ended temperature value carries the buffer's and the ADC's offsets, 1.6 to 4.2 C at 125 C.

@@ -34,7 +34,8 @@ namespace eval mirror_core {
     # Widths of the trim fingers in um, as the schematic gives them
     # The rows below take these widths wherever a finger's width reads "-".
     variable trim_widths {
-        XMP3k0 0.3 XMP3k1 0.54 XMP3k2 1.18 XMP3h0 0.3 XMP3h1 0.3 XMP3h2 0.3
+        XMP3k0a 0.86 XMP3k0b 0.86 XMP3k0c 0.86 XMP3k1a 1.17 XMP3k1b 1.17 XMP3k2 1.18
+        XMP3h0 0.3 XMP3h1 0.3 XMP3h2 0.3
         XMP3g1 0.5 XMP3g2 0.46 XMP3g3 0.41 XMP3g4 0.63 XMP3g5 0.34 XMP3g6 0.3 XMP3g7 0.3
         XMPXg1 1.04 XMPXg2 0.88 XMPXg3 0.8 XMPXg4 0.7 XMPXg5 0.63 XMPXg6 0.54 XMPXg7 0.48
     }
@@ -72,7 +73,8 @@ proc mirror_core {{fixed ""}} {
     # The unit row reads MP1 MP2 MP3 MPX MP2 MP1 MPX' MP3 MP3' MP1 MP2 MPX MP3 MP2 MP1 between
     # two dummies, so that MP1, MP2, MP3 and MPX share their centre at XMP3b. The primes mark
     # the fractional units. Each trim finger stands beside its switch in the two rows below,
-    # MP3's K and G fingers in the first and MPX's G fingers in the second.
+    # MP3's K and G fingers in the first and MPX's G fingers in the second. The second row also
+    # ends with the low-gain parts of MP3's K fingers, which would widen the first past the logic.
     # SINK1 to SINK3 hold the fingers of XMN1 (n1), XMN2 (n2), XMNX (nxs), XMNR (nref), XMNB2
     # (VCP) and XMNB1 (npd), two to each drain, and XMPDE holds XMPD and XMPE.
     set rows {
@@ -98,18 +100,15 @@ proc mirror_core {{fixed ""}} {
         }
         fingers {
             {TAPB ntap - 1.5 - TAP_HI -}
-            {XMP3k0 pmos - 1.2 1 {TAP_HI xk0} G}
+            {XMP3k0a pmos - 1 1 {TAP_HI xk0a} G}
+            {XMP3k0b pmos - 1 1 {xk0a xk0b} G}
+            {XMP3k0c pmos - 1 1 {xk0b xk0} G}
             {XMSK0 pmos 1 0.13 1 {xk0 x3} SBK0}
-            {XMP3h0 pmos - 4.8 1 {TAP_HI xh0} G}
-            {XMSH0 pmos 1 0.13 1 {xh0 xk0} ST4}
-            {XMP3k1 pmos - 1 1 {TAP_HI xk1} G}
+            {XMP3k1a pmos - 1 1 {TAP_HI xk1a} G}
+            {XMP3k1b pmos - 1 1 {xk1a xk1} G}
             {XMSK1 pmos 1 0.13 1 {xk1 x3} SBK1}
-            {XMP3h1 pmos - 2.3 1 {TAP_HI xh1} G}
-            {XMSH1 pmos 1 0.13 1 {xh1 xk1} ST4}
             {XMP3k2 pmos - 1 1 {TAP_HI xk2} G}
             {XMSK2 pmos 1 0.13 1 {xk2 x3} SBK2}
-            {XMP3h2 pmos - 1 1 {TAP_HI xh2} G}
-            {XMSH2 pmos 1 0.13 1 {xh2 xk2} ST4}
             {XMP3g1 pmos - 1 1 {TAP_HI xg1} G}
             {XMSG31 pmos 1 0.13 1 {xg1 x3} SBT1}
             {XMP3g2 pmos - 1 1 {TAP_HI xg2} G}
@@ -141,6 +140,12 @@ proc mirror_core {{fixed ""}} {
             {XMSX6 pmos 1 0.13 1 {xx6 xs} SBT6}
             {XMPXg7 pmos - 1 1 {TAP_LO xx7} G}
             {XMSX7 pmos 1 0.13 1 {xx7 xs} SBT7}
+            {XMP3h0 pmos - 4.8 1 {TAP_HI xh0} G}
+            {XMSH0 pmos 1 0.13 1 {xh0 xk0} ST4}
+            {XMP3h1 pmos - 2.3 1 {TAP_HI xh1} G}
+            {XMSH1 pmos 1 0.13 1 {xh1 xk1} ST4}
+            {XMP3h2 pmos - 1 1 {TAP_HI xh2} G}
+            {XMSH2 pmos 1 0.13 1 {xh2 xk2} ST4}
         }
         cascodes {
             {TAPC ntap - 20 - TAP_HI -}
