@@ -66,7 +66,7 @@ The buffer's settling on its extracted netlist, as `signoff run signoff/buffer.t
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 79.5 um x 255.9 um (20342 um2). It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 186.4 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
+The front end measures 79.5 um x 259.5 um (20629 um2). It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 190.0 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
 
 The temperature switch stands under the measurement hold, right of the mux and of VS, and `layout/temperature_switch.tcl` holds its procedure. It follows the hold's row scheme, with the sample T-switch of the hold's own sizes at its left and its EN inverter at its right. Its VHOLD leaves at its top left corner, and the metal3 jog from the measurement hold's exit to the mux runs on 3.7 um past the exit to reach it, so that vmeas gains one crossing of VS and no wire near the reference hold. Its VPARK rises on metal4 to the measurement hold's VPARK track, and its supply tracks meet the mux's at the same heights. The two new channel tracks made the cell 1.6 um taller. VTEMP runs between SEL_MEAS and RST_REF, which stay still when EN_TEMP falls at the end of its window, so that the edge which ends the sample does not couple into the value sampled.
 
@@ -74,7 +74,7 @@ VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VI
 
 ### Sense mirror
 
-The core's rows run from the top down. The unit row holds MP1, MP2, MP3 and MPX in common centroid between two dummies. Below it, one row holds MP3's three K fingers, each followed by its low-gain part, and seven G fingers, and the next holds MPX's seven G fingers, each finger beside its drain switch. A low-gain part's switch joins its drain to the K finger's drain, ahead of the K switch. All three rows share one n-well on TAP_HI. The cascodes and steering switches, the NMOS cascodes and the three interdigitated sink rows follow. The seven R_L switches stand in one row above R_L, whose eight segments lie straight and 0.5 um wide like XRCG, XRL0 alone and XRL1 to XRL7 in two rows of four and three. The dump resistor ends the core.
+The core's rows run from the top down. The unit row holds MP1, MP2, MP3 and MPX in common centroid between two dummies. Below it, one row holds MP3's three K fingers and seven G fingers, and the next holds MPX's seven G fingers and then the three low-gain parts of the K fingers, each finger beside its drain switch. K0 and K1 are stacks of three and two devices. A low-gain part's switch joins its drain to the K finger's drain, ahead of the K switch, and the low-gain parts stand in the second row because they would widen the first past the logic. All three rows share one n-well on TAP_HI. The cascodes and steering switches, the NMOS cascodes and the three interdigitated sink rows follow. The seven R_L switches stand in one row above R_L, whose eight segments lie straight and 0.5 um wide like XRCG, XRL0 alone and XRL1 to XRL7 in two rows of four and three. The dump resistor ends the core.
 
 The trim fingers take their widths from `trim_widths` in `layout/mirror_core.tcl`, so a retuned finger is one number there. Check it against the schematic after every change, because the match passes a width that is off by less than 1 percent.
 
