@@ -4,15 +4,15 @@
 // Copied into rtl/bench/typical by make bench-parameters.
 // tt, VDDA 1.2 V, monitored rail 1.2 V, 27 C
 gain = 3;
-code = 5;
-slope_v_per_ma = 0.016318493;
-intercept_v = -0.0691199715;
-vref_v = 0.192966549;
-tap_intercept_v = 0.000405555556;
-tap_slope_v_per_ma = 0.00104030556;
-tap_intercept_drift_v[0] = 3.26398183e-07;
-tap_intercept_drift_v[1] = -4.78180116e-11;
-tap_slope_drift_v_per_ma[0] = 3.85537782e-06;
-tap_slope_drift_v_per_ma[1] = -5.1279369e-12;
-temperature_difference_v = 0.119066464;
+code = 4;
+slope_v_per_ma = 0.0162360117;
+intercept_v = -0.0739985418;
+vref_v = 0.192932839;
+tap_intercept_v = 0.000405277778;
+tap_slope_v_per_ma = 0.00104019444;
+tap_intercept_drift_v[0] = 3.2975711e-07;
+tap_intercept_drift_v[1] = -1.83323744e-10;
+tap_slope_drift_v_per_ma[0] = 3.85283513e-06;
+tap_slope_drift_v_per_ma[1] = 4.97409879e-11;
+temperature_difference_v = 0.119067709;
 temperature_count = 16;
