@@ -23,25 +23,25 @@ The parameters are the typical corner's files committed in `rtl/bench/typical/`,
 | Model parameter | Value |
 |---|---|
 | V_REF at G 0 to 7 | 0.1998, 0.1972, 0.1953, 0.1925, 0.1897, 0.1862, 0.1829, 0.1787 V |
-| V_MEAS gain at K code 0, G 0 to 7 | 9.83, 11.20, 12.74, 14.41, 16.40, 18.60, 20.97, 23.77 |
-| V_MEAS level at K code 0, G 0 to 7 | 0.0745, 0.0705, 0.0676, 0.0641, 0.0602, 0.0561, 0.0521, 0.0489 V |
-| Sampling time constant, G 0 to 7 | 64.5, 67.8, 76.2, 85.1, 95.1, 106.5, 119.4, 133.8 ns |
-| Pedestal, G 0 to 7 | -0.422, -0.416, -0.408, -0.400, -0.393, -0.385, -0.376, -0.367 mV |
+| V_MEAS gain at K code 0, G 0 to 7 | 9.83, 11.20, 12.74, 14.41, 16.54, 18.76, 21.15, 23.95 |
+| V_MEAS level at K code 0, G 0 to 7 | 0.0745, 0.0705, 0.0676, 0.0641, 0.0692, 0.0662, 0.0634, 0.0615 V |
+| Sampling time constant, G 0 to 7 | 64.3, 68.3, 76.6, 85.3, 95.2, 106.6, 119.6, 134.1 ns |
+| Pedestal, G 0 to 7 | -0.420, -0.413, -0.404, -0.397, -0.391, -0.384, -0.375, -0.366 mV |
 | Share of the mux output taken on at a select, reference and measurement hold | 0.66 and 0.73 percent |
 | Rail on from TAP_LO | 1.009 V |
-| Noise of one held V_REF and V_MEAS | 473 and 462 uV rms |
+| Noise of one held V_REF and V_MEAS | 473 and 465 uV rms |
 | Buffer gain, offset, time constant and noise | 0.9930, 2.1 mV, 5.43 ns, 261 uV rms |
 | Upper tap at 27 C, slope and curvature | 0.23872 V, 0.4068 mV/K, 0.16 uV/K^2 |
 | Lower tap at 27 C, slope and curvature | 0.11789 V, -0.0133 mV/K, 0.03 uV/K^2 |
-| Change of the gain of V_MEAS - V_REF at G 3 | -0.168 percent/K, 4.0e-6 /K^2 |
+| Change of the gain of V_MEAS - V_REF at G 3 | -0.169 percent/K, 4.0e-6 /K^2 |
 
 | Trim | Value |
 |---|---|
-| G and K codes | 3 and 5 |
-| Slope | 16.318 mV/mA |
-| Intercept | -69.120 mV |
-| Stored V_REF | 0.19297 V |
-| D27, 16 pairs of the quiet model | 119.066 mV |
+| G and K codes | 3 and 4 |
+| Slope | 16.236 mV/mA |
+| Intercept | -73.999 mV |
+| Stored V_REF | 0.19293 V |
+| D27, 16 pairs of the quiet model | 119.068 mV |
 
 It printed:
 
@@ -50,37 +50,37 @@ True current: the load current as the measurement hold opens (EN_MEAS falls)
 True temperature: the die temperature as the lower tap's hold opens (EN_TEMP falls)
 Error: corrected reading less true current, as a share of the 9 mA span
 readings = 100000
-valid = 96839
-error_mean_pct = -0.2146
-error_sigma_pct = 0.8109
-error_worst_pct = 3.9512 (frame 79512)
+valid = 96864
+error_mean_pct = -0.1565
+error_sigma_pct = 0.6853
+error_worst_pct = 3.5851 (frame 34004)
 temperature_pairs = 1563
-temperature_error_mean_c = 0.3011
-temperature_error_sigma_c = 1.1731
-temperature_error_worst_c = 3.7089
-uncorrected_error_mean_pct = -0.1921
-uncorrected_error_worst_pct = 16.0060
-valid = 96839
+temperature_error_mean_c = 0.3013
+temperature_error_sigma_c = 1.1753
+temperature_error_worst_c = 3.7163
+uncorrected_error_mean_pct = -0.1065
+uncorrected_error_worst_pct = 16.6645
+valid = 96864
 invalid = 10 (frames 1, 40004-40012)
-out_of_range = 25 (frames 28127-28128, 28376-28379, 28681-28682, 29167-29168, 29662-29665, 29865-29866, 30238-30239, 31084, 31509-31510, 31681, 32105, 32306, 32547)
+out_of_range = 0
 temperature_invalid = 0
 temperature_missing = 0
 temperature_stale = 0
 temperature = 3126
 rail off in frames 40004-40011; the first frame has no V_REF before it
 invalid_unexpected = 0
-out_of_range_unexpected = 25
+out_of_range_unexpected = 0
 temperature_missing_unexpected = 0
 temperature_garbled_or_stale = 0
 valid_with_rail_off = 0
 ```
 
-The whole run took about 3 min, of which Icarus took 185 s. `make record` exited with status 1 because of the 25 out-of-range frames.
+The whole run took 163 s, and `make record` exited with status 0.
 
 The ten invalid readings are the first frame, which has no V_REF before it, and the frames with the rail off and the one after them. Every current reading after the first pair had a temperature. No pair was garbled or stale, so the conversion never had to clear its pairs.
 
-The 25 out-of-range frames lie between frames 28127 and 32547, around the 125 C peak at 30 percent of the record. In all of them the die is above about 110 C and the load is at 9.4 to 9.5 mA. There the uncorrected V_MEAS rises past the linear limit of 0.306 V, so the conversion flags them as it should. The earlier run, with one pair per temperature on the schematic front end, flagged 42 frames in the same stretch, and the 25 are all among them. The record's check expects out-of-range frames only next to the rail being off, and so counts them as unexpected. Whether the linear limit or the record's expectation should change is open.
+No frame was out of range. The run before the K fingers were split, with G 3 and K 5, flagged 25 frames around the 125 C peak at 30 percent of the record, where the die was above about 110 C, the load at 9.4 to 9.5 mA and the uncorrected V_MEAS past the linear limit of 0.306 V. The trim now picks K 4, and the line's intercept lies 4.9 mV lower, which keeps the hot top of the range below that limit.
 
-Each temperature is now the mean D of the last eight pairs, which spans about 1 ms at one request in 64 frames. The temperature error has a sigma of 1.17 C and a worst of 3.71 C, against 1.88 C and -6.11 C for one pair per temperature in the earlier run. Averaging cuts the noise of one pair by about three times, but the die in the record ramps about 330 K in 200 ms, far faster than a real die, and eight pairs lag that ramp by about 0.8 C. The lag reads low while the die heats and high while it cools. As the record spends about as long on each at about the same rate, the lag largely cancels in the mean of +0.30 C, which is close to the +0.29 C of the earlier run, and shows in the sigma instead. On a real die, which moves far more slowly, the lag would be much smaller.
+Each temperature is now the mean D of the last eight pairs, which spans about 1 ms at one request in 64 frames. The temperature error has a sigma of 1.18 C and a worst of 3.72 C, against 1.88 C and -6.11 C for one pair per temperature in the earlier run. Averaging cuts the noise of one pair by about three times, but the die in the record ramps about 330 K in 200 ms, far faster than a real die, and eight pairs lag that ramp by about 0.8 C. The lag reads low while the die heats and high while it cools. As the record spends about as long on each at about the same rate, the lag largely cancels in the mean of +0.30 C, which is close to the +0.29 C of the earlier run, and shows in the sigma instead. On a real die, which moves far more slowly, the lag would be much smaller.
 
-The temperature error moves the corrected current through the gain correction, and together with the reading noise it gives a mean corrected error of -0.21 percent of span, a sigma of 0.81 percent and a worst of 3.95 percent. The worst lies in frame 79512, near the cold end of the ramp, as in the earlier run. The 27 C line alone reads up to 16.0 percent of span off over the ramp.
+The temperature error moves the corrected current through the gain correction, and together with the reading noise it gives a mean corrected error of -0.16 percent of span, a sigma of 0.69 percent and a worst of 3.59 percent. The worst lies in frame 34004, on the way down from the hot end of the ramp. The 27 C line alone reads up to 16.7 percent of span off over the ramp.
