@@ -223,7 +223,7 @@ The design departs from the plan of the second review in these places. They have
 - XRCG is drawn straight at the bent resistor's effective length, because Magic extracts the folded rppd with a wrong length and width.
 - The sequencer releases its reset through a two-register synchroniser, so that the release is timed from the clock (failure note sequencer-reset-removal). The bench fixture releases RSTN two ticks earlier, which keeps every frame at its old time.
 - The bias core's MP1 has a PMOS cascode, MPC1, biased from VCP, which also serves the cascode of the temperature copy (failure note bias-core-supply).
-- The trim sweep's least room fell to 9.81 mV in one mismatch sample, against 10 mV, after the bias core's MP1 got its cascode. At G 6 and 7 one K step is 15 to 16 mV, so a span near 164 mV leaves about 10 mV at the better end (failure note sweep-room-at-high-gain, ``runs/sweep-room.md``).
+- Each K finger is split into a main part and a low-gain part that conducts only below G code 4, through a switch on ST4, the other side of the T4 shifter. With binary fingers the trim sweep's least room had fallen to 9.81 mV in one mismatch sample, against 10 mV, because one K step reached 15 to 16 mV at G 6 and 7 (failure note sweep-room-at-high-gain, ``runs/sweep-room.md``). K0 and K1 are stacks of 1 um long devices, so that every K code drifts alike with temperature (failure note k-finger-temperature-share).
 - The temperature correction has per-code terms beside the common ones, fitted with two extra trims at each process (failure note drift-zero-per-gain).
-- A part trimmed at 27 C reads its highest currents at 125 C with V_MEAS near or past the linear limit of 0.306 V, because its span grows by about 17 percent. The conversion then flags them out of range. The drift bench prints the highest V_MEAS and the number of such readings, and ``make record`` counts them.
+- A part trimmed at 27 C reads its highest currents at 125 C with V_MEAS near the linear limit of 0.306 V, because its span grows by about 17 percent. The conversion flags a reading past it as out of range. The drift bench prints the highest V_MEAS and the number of such readings, and ``make record`` counts them.
 - In the hold bench, each hold is sampled while the mux already selects it, so that the droop figure shows leakage and not the charge shared when the mux connects a held value. That sharing is a linear error which the chain and trim benches include.

@@ -171,37 +171,37 @@ V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dl
 
 ## Results
 
-Every figure below was printed by the CI run of this design on a clean clone at commit 6ad75e4 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF FAIL`, so the run failed. Two rows missed: the temperature error with mismatch, which stands on the pending list (see below), and the trim sweep's least room, which was met before the temperature mode and now misses by 0.19 mV in one sample (see the trim sweep below). The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
+Every figure below was printed by the CI run of this design on a clean clone at commit 4fb7660 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF OPEN`, because its one missed row, the temperature error with mismatch, stands on the pending list (see below), so the run passed. It took 1950 s on 8 cores. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
-| Span at G 3, K 4 | 120 to 190 mV at typical | 146.3 | | | | | chain, extracted |
-| 5 mA reading against the end-point line | at most 5 % | 1.04 | 1.02 | 1.34 | 0.74 | 1.15 | chain, extracted |
-| Supply current, taps included | at most 400 uA at typical | 237.5 | | | | | chain, extracted |
-| Held V_REF move over a load step | at most 2 mV | 0.80 | 0.76 | 0.93 | 0.49 | 1.50 | step, extracted |
-| First full sample after a step | at most 2 % of span | 0.0034 | 0.0024 | 0.0089 | 0.0032 | 0.0055 | step, extracted |
-| Trimmed span (chosen G, K) | 120 to 190 mV | 147.9 (3, 5) | 150.1 (2, 4) | 158.5 (5, 4) | 154.4 (7, 4) | 149.4 (0, 4) | trim, extracted |
-| Lowest held value | at least 0.1 V | 0.131 | 0.122 | 0.117 | 0.124 | 0.128 | trim, extracted |
-| Highest held value | at most 0.3 V | 0.279 | 0.272 | 0.276 | 0.279 | 0.278 | trim, extracted |
-| Residual error after trim | at most 2 % of span | 1.01 | 1.02 | 1.45 | 0.71 | 1.16 | trim, extracted |
-| Trimmed span, 8 mismatch samples | 120 to 190 mV | 146.1 to 152.1 | 149.5 to 156.3 | 145.7 to 164.4 | 154.8 to 162.6 | 148.1 to 154.0 | trim_dc, extracted |
-| Chosen G and K codes, 8 samples | | G 3, K 3 to 6 | G 2, K 3 to 5 | G 4 or 5, K 3 to 5 | G 7, K 2 to 5 | G 0, K 2 to 5 | trim_dc, extracted |
-| V_REF at the chosen codes, 8 samples | | 0.176 to 0.206 V | 0.190 to 0.221 V | 0.151 to 0.182 V | 0.107 to 0.156 V | 0.213 to 0.234 V | trim_dc, extracted |
-| Lowest held value, 8 samples | at least 0.1 V | 0.117 | 0.119 | 0.113 | 0.107 | 0.120 | trim_dc, extracted |
-| Highest held value, 8 samples | at most 0.3 V | 0.279 | 0.281 | 0.284 | 0.289 | 0.280 | trim_dc, extracted |
+| Span at G 3, K 4 | 120 to 190 mV at typical | 147.2 |  |  |  |  | chain, extracted |
+| 5 mA reading against the end-point line | at most 5 % | 1.03 | 1.01 | 1.26 | 0.74 | 1.13 | chain, extracted |
+| Supply current, taps included | at most 400 uA at typical | 237.7 |  |  |  |  | chain, extracted |
+| Held V_REF move over a load step | at most 2 mV | 0.82 | 0.79 | 1.09 | 0.50 | 1.66 | step, extracted |
+| First full sample after a step | at most 2 % of span | 0.0041 | 0.0029 | 0.0096 | 0.0032 | 0.0054 | step, extracted |
+| Trimmed span (chosen G, K) | 120 to 190 mV | 147.2 (3, 4) | 150.9 (2, 4) | 159.3 (5, 4) | 153.6 (7, 3) | 148.6 (0, 3) | trim, extracted |
+| Lowest held value | at least 0.1 V | 0.126 | 0.127 | 0.122 | 0.117 | 0.123 | trim, extracted |
+| Highest held value | at most 0.3 V | 0.273 | 0.278 | 0.281 | 0.270 | 0.272 | trim, extracted |
+| Residual error after trim | at most 2 % of span | 1.02 | 1.02 | 1.39 | 0.72 | 1.19 | trim, extracted |
+| Trimmed span, 8 mismatch samples | 120 to 190 mV | 145.6 to 152.9 | 149.7 to 156.9 | 147.6 to 164.2 | 153.4 to 163.4 | 148.0 to 153.3 | trim_dc, extracted |
+| Chosen G and K codes, 8 samples |  | G 3, K 3 to 5 | G 2, K 3 to 5 | G 4 or 5, K 3 to 5 | G 7, K 1 to 5 | G 0, K 2 to 4 | trim_dc, extracted |
+| V_REF at the chosen codes, 8 samples |  | 0.182 to 0.200 V | 0.194 to 0.213 V | 0.154 to 0.175 V | 0.117 to 0.156 V | 0.216 to 0.227 V | trim_dc, extracted |
+| Lowest held value, 8 samples | at least 0.1 V | 0.120 | 0.120 | 0.115 | 0.112 | 0.120 | trim_dc, extracted |
+| Highest held value, 8 samples | at most 0.3 V | 0.277 | 0.281 | 0.288 | 0.285 | 0.278 | trim_dc, extracted |
 | Hold droop over 2 us | at most 1 mV | 0.012 | 0.002 | 0.282 | 0.012 | 0.058 | hold, schematic |
-| Mirror offset, sigma of 30 samples | at most 1 mV | 0.367 | | | | | mirror_offset, schematic |
+| Mirror offset, sigma of 30 samples | at most 1 mV | 0.401 | | | | | mirror_offset, schematic |
 | Buffer settling to 0.1 % into 2 pF | at most 100 ns | 37.5 | 46.9 | 34.5 | 42.7 | 34.7 | buffer_step, extracted |
 | Buffer phase margin, worse of 0.1 and 0.3 V | at least 55 deg | 75.0 | 75.5 | 73.9 | 75.7 | 73.7 | buffer_loop, extracted |
 | Bias current after a 1 or 100 us ramp | at least 2 uA | 9.84 | 9.59 | 10.16 | 8.06 | 12.02 | startup, schematic |
 | Bias loop phase margin | at least 55 deg | 91.3 | 91.0 | 92.4 | 91.0 | 91.9 | bias_loop, schematic |
-| Model's trimmed span against the transistors' | at most 3 % | 0.85 | 0.72 | 0.94 | 2.00 | 0.80 | model, extracted blocks and the model |
-| Model's trimmed span (chosen G, K) | | 147.7 (3, 5) | 150.1 (2, 4) | 158.3 (5, 4) | 154.3 (7, 4) | 148.2 (0, 3) | model, real-number model |
+| Model's trimmed span against the transistors' | at most 3 % | 0.87 | 0.74 | 0.99 | 1.98 | 0.81 | model, extracted blocks and the model |
+| Model's trimmed span (chosen G, K) |  | 147.0 (3, 4) | 150.9 (2, 4) | 159.1 (5, 4) | 153.5 (7, 3) | 148.5 (0, 3) | model, real-number model |
 | Share of 200 parts within 2 % of span, 16 readings a trim point | at least 0.997 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | model, noisy real-number model |
-| Mean and worst error of those parts, % of span | | 1.04, 1.27 | 1.02, 1.26 | 1.34, 1.59 | 0.55, 0.77 | 1.08, 1.36 | model, noisy real-number model |
-| Share within 2 % with one reading a trim point | | 1.000 | 1.000 | 0.955 | 1.000 | 0.990 | model, noisy real-number model |
-| Noise of one reading in mV rms, estimate from .noise | | 0.76 | 0.73 | 0.80 | 0.68 | 0.84 | model, extracted blocks |
-| Model's tap difference against the transistors' | | 0.95 % | 0.71 % | 1.88 % | 1.89 % | 1.54 % | model, extracted blocks and the model |
+| Mean and worst error of those parts, % of span |  | 1.04, 1.30 | 1.02, 1.25 | 1.30, 1.55 | 0.56, 0.76 | 1.16, 1.42 | model, noisy real-number model |
+| Share within 2 % with one reading a trim point |  | 1.000 | 1.000 | 0.965 | 1.000 | 0.985 | model, noisy real-number model |
+| Noise of one reading in mV rms, estimate from .noise |  | 0.76 | 0.73 | 0.80 | 0.68 | 0.85 | model, extracted blocks |
+| Model's tap difference against the transistors' |  | 0.94 % | 0.72 % | 1.87 % | 1.89 % | 1.53 % | model, extracted blocks and the model |
 
 The temperature mode's rows are the project's own, in `signoff/measrail.toml`. The temperature bench reads both taps through the hold, mux and buffer at every G, at -40 and 125 C, at each corner's process and supplies. The drift bench trims at 27 C and 1.2 V on both supplies, then reads at -40, 27 and 125 C at 0.5, 5 and 9.5 mA with the supplies at the corner's values. The coefficients it uses were fitted at tt, ss and ff with typical supplies, passives and shunt, so the five corners share their processes with the fit.
 
@@ -211,27 +211,27 @@ The temperature mode's rows are the project's own, in `signoff/measrail.toml`. T
 | Highest converted tap | at most 0.3 V | 0.280 | 0.283 | 0.274 | 0.268 | 0.292 | temperature, extracted |
 | Slope of the tap difference | at least 0.4 mV/K | 0.415 | 0.410 | 0.424 | 0.421 | 0.418 | temperature, extracted |
 | PTAT current of the string, least | at least 3 uA | 3.69 | 3.21 | 4.17 | 3.37 | 4.01 | temperature, schematic bias |
-| Taps with 8 mismatch samples | 0.1 to 0.3 V, 0.4 mV/K | 0.113 to 0.288 V, at least 0.409 mV/K | | | | | temperature, extracted |
-| Drift of the corrected reading | at most 3 % of span | 1.02 | 1.22 | 2.73 | 2.59 | 0.87 | drift, extracted |
-| Drift, 8 mismatch samples | at most 3 % of span | 1.05 to 2.35 | | | | | drift, extracted |
-| Drift within the stretch budget | at most 2 %, stretch | 1.02 | 1.22 | 2.73, missed | 2.59, missed | 0.87 | drift, extracted |
+| Taps with 8 mismatch samples | 0.1 to 0.3 V, 0.4 mV/K | 0.112 to 0.287 V, at least 0.410 mV/K | | | | | temperature, extracted |
+| Drift of the corrected reading | at most 3 % of span | 0.94 | 1.32 | 2.75 | 2.60 | 0.95 | drift, extracted |
+| Drift, 8 mismatch samples | at most 3 % of span | 0.95 to 2.84 | | | | | drift, extracted |
+| Drift within the stretch budget | at most 2 %, stretch | 0.94 | 1.32 | 2.75, missed | 2.60, missed | 0.95 | drift, extracted |
 | Temperature error after the 27 C point | at most 3 C | 1.16 | 2.22 | 1.06 | 0.93 | 2.05 | drift, extracted |
-| Temperature error, 8 mismatch samples | at most 3 C | 0.38 to 7.58, unmet, pending | | | | | drift, extracted |
-| Total error, drift and 27 C residual | | 1.03 | 1.85 | 2.81 | 2.62 | 1.24 | drift, extracted |
-| Drift of the 27 C line alone | | 17.2 | 17.2 | 14.7 | 14.2 | 17.1 | drift, extracted |
-| Highest V_MEAS over the drift readings | | 0.295 V | 0.307 V | 0.303 V | 0.306 V | 0.301 V | drift, extracted |
-| Readings that the conversion would flag | | 0 | 1 | 0 | 0 | 0 | drift, extracted |
+| Temperature error, 8 mismatch samples | at most 3 C | 0.35 to 7.46, unmet, pending | | | | | drift, extracted |
+| Total error, drift and 27 C residual | | 1.03 | 2.02 | 2.82 | 2.62 | 1.22 | drift, extracted |
+| Drift of the 27 C line alone | | 17.1 | 17.0 | 14.9 | 14.5 | 16.9 | drift, extracted |
+| Highest V_MEAS over the drift readings | | 0.302 V | 0.301 V | 0.295 V | 0.298 V | 0.294 V | drift, extracted |
+| Readings that the conversion would flag | | 0 | 0 | 0 | 0 | 0 | drift, extracted |
 
-The temperature error with mismatch misses its row. The bias core pair's threshold offset adds a term to the PTAT voltage that is not proportional to absolute temperature, and the one 27 C point takes it for a gain, so the error grows away from 27 C. Three attempts and their figures are in `runs/temperature.md`. At slow_cold a part trimmed at 27 C reads 9.5 mA at 125 C with V_MEAS at 0.307 V, past the linear limit of 0.306 V, and the conversion flags it out of range. Some operating points of the temperature bench converged only through ngspice's transient fallback (at slow_cold, hot_high_shunt and two mismatch samples), and their values agree with those of their neighbours at the other G codes to a few microvolts.
+The temperature error with mismatch misses its row. The bias core pair's threshold offset adds a term to the PTAT voltage that is not proportional to absolute temperature, and the one 27 C point takes it for a gain, so the error grows away from 27 C. Three attempts and their figures are in `runs/temperature.md`. No drift reading lies past the linear limit of 0.306 V. The highest, 0.302 V at typical, leaves 4 mV, so a part trimmed at 27 C reads its top current at 125 C close to the limit. Some operating points of the temperature bench converged only through ngspice's transient fallback (at slow_cold, hot_high_shunt and two mismatch samples), and their values agree with those of their neighbours at the other G codes to a few microvolts.
 
-The trim sweep runs at typical only, with 8 mismatch samples, over 87 to 91 shunt resistances each (trim_sweep, extracted front end). Its least room missed the row in sample 7 at 0.8132 ohm, where the trim chose G 6 and K 4 for a span of 164.0 mV and held values of 0.1098 to 0.2739 V. At G 6 one K step is about 16 mV, so a span near the top of its G leaves at most about 10 mV at each end, and where it falls depends on small shifts of the levels. Without the bias core's MP1 cascode the same sweep gave at least 10.41 mV, but the drift then read 3.19 percent of span at cold_low_shunt. The record of both runs is in `runs/sweep-room.md`.
+The trim sweep runs at typical only, with 8 mismatch samples, over 87 to 91 shunt resistances each (trim_sweep, extracted front end). Its least room is 11.52 mV, in sample 7. With binary K fingers it had missed the row at 9.81 mV, because a K step of about 16 mV at G 6 and 7 left a span near the top of its G about 10 mV at the better end. The split K fingers hold the step at 10.2 to 14.8 mV from G code 4 on. The runs are recorded in `runs/sweep-room.md`.
 
 | Row | Limit | Figure over 8 samples |
 |---|---|---|
-| Least trimmed span | at least 135 mV | 144.4 |
+| Least trimmed span | at least 135 mV | 143.3 |
 | Largest trimmed span | at most 175 mV | 166.4 |
-| Least room inside 0.1 to 0.3 V | at least 10 mV | 9.8, missed at sample 7 (10.1 to 14.9 in the others) |
-| Lowest and highest K | 1 to 6 | 2 and 6 |
+| Least room inside 0.1 to 0.3 V | at least 10 mV | 11.5 (11.5 to 14.7 over the samples) |
+| Lowest and highest K | 1 to 6 | 1 and 6 |
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -244,7 +244,7 @@ The trim sweep runs at typical only, with 8 mismatch samples, over 87 to 91 shun
 
 The trim sweep, the averaged trim, the yield and the temperature rows are the project's own, in `signoff/measrail.toml`, and the rest are the specification's. The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
 
-V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.107 and 0.234 V over the five corners and their mismatch samples, and it falls with G at cold_low_shunt, where the trim picks the top code. Both held values still stay inside the window with at least 7 mV to spare.
+V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.117 and 0.227 V over the five corners and their mismatch samples, and it falls with G at cold_low_shunt, where the trim picks the top code. Both held values still stay inside the window with at least 12 mV to spare.
 
 `signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The six planted faults are all caught, as the CI run printed:
 
@@ -259,11 +259,11 @@ V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.107 a
 
 A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span in the two-bit design (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
 
-The plan's trim budgets hold at every corner and mismatch sample of trim_dc and over the trim sweep, except the least room of the trim sweep: the span lies within 135 to 175 mV, both held values sit inside the window, and the chosen K code is never 0 or 7.
+The plan's trim budgets hold at every corner and mismatch sample of trim_dc and over the trim sweep: the span lies within 135 to 175 mV, both held values sit inside the window, and the chosen K code is never 0 or 7.
 
 Outside CI, `make crossings` runs the shortest bench of each block at the three remaining crossing corners, `make rail` runs the whole chain with the monitored rail at 0 V and ramping, the trim sweep was run at the five corners without mismatch, and the cascode headroom was printed at slow_cold. All are recorded in `runs/crossings.md` and come from the design before the temperature mode. `make temperature-frame` runs a pair of temperature frames in transient at typical and hot_high_shunt, and `make temperature-coefficients` fits the correction, both recorded in `runs/temperature.md`. `make record` ran the model over a synthetic record of 100,000 readings with the die ramped from -40 to 125 C, recorded in `runs/record.md`.
 
-`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, and the planned power-down and drawn macro top, which are not built yet. The trim sweep's least room has two recorded attempts and is not on the list, so CI fails on it.
+`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, and the planned power-down and drawn macro top, which are not built yet.
 
 ## Getting started
 
@@ -302,4 +302,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run of this design on a clean clone with an empty HOME took 2466 s on 8 cores and failed on the trim sweep's least room (see Results). That is over the budget of about 35 minutes. The design before the temperature mode took 1967 s (244 CPU-minutes), and the two-bit design 1208 s. Most of it is the transient trim, step and chain benches at five corners on the extracted front end, which run about 14 percent longer since the temperature mode (a whole chain at typical on the schematic took 76 s before and 86 s after, run alone). The new benches cost, summed over their runs in that CI run, 1053 s for drift (13 runs, about 81 s each) and 386 s for temperature (13 runs, at two temperatures each).
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run of this design on a clean clone with an empty HOME took 1950 s on 8 cores, within the budget of about 35 minutes. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
