@@ -4,7 +4,7 @@ This record gives the runs of the trim sweep's least room after the temperature 
 
 ## Runs
 
-Both runs are the bench trim_sweep of `signoff/measrail.toml` at typical with 8 mismatch samples.
+All three runs are the bench trim_sweep of `signoff/measrail.toml` at typical with 8 mismatch samples. The CI run of commit 4fb7660 printed the same figures as attempt 3.
 
 | Attempt | Design | Least room over the 8 samples | Other effect |
 |---|---|---|---|
