@@ -61,10 +61,11 @@ XMP3d x3 G TAP_HI TAP_HI sg13_lv_pmos w=3.4u l=1u
 * both parts conduct, 8.3 to 12 mV a step. From G code 4 only the main part does, 10 to 15 mV,
 * where the whole finger gave 13 to 18 mV and left a span near 165 mV about 10 mV of room.
 * Widths are trimmed for equal steps, because the narrow fingers carry more current per um.
-* main parts, 0.78 of each finger
-* The two small ones are stacks of 1 um long devices, because a narrow or long finger's share of
-* the unit current moves by up to 6 percent between 27 and 125 C at ff, and every K code would
+* K0 and K1 are stacks of 1 um long devices, because a narrow or long finger's share of the
+* unit current moves by up to 6 percent between 27 and 125 C at ff, and every K code would
 * then drift its own way. A stack moves by under 1 percent, like the 1.18 um finger.
+
+* main parts, 0.78 of each finger
 XMP3k0a xk0a G TAP_HI TAP_HI sg13_lv_pmos w=0.86u l=1u
 XMP3k0b xk0b G xk0a TAP_HI sg13_lv_pmos w=0.86u l=1u
 XMP3k0c xk0 G xk0b TAP_HI sg13_lv_pmos w=0.86u l=1u

@@ -15,9 +15,10 @@
 #   G2       input     6.65         SBT1     output  51.69
 #   G1       input     7.85         SBT2     output  55.09
 #   G0       input     9.05         SBT3     output  58.49
-#   T1B      output    9.605        SBT4     output  61.89
-#   T2B      output   13.205        SBT5     output  65.29
-#   T3B      output   17.355        SBT6     output  68.69
+#   T1B      output    9.605        ST4      output  60.19
+#   T2B      output   13.205        SBT4     output  61.89
+#   T3B      output   17.355        SBT5     output  65.29
+#                                   SBT6     output  68.69
 #                                   SBT7     output  72.09
 #                                   TAP_HI   supply  72.75
 #

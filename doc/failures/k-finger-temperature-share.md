@@ -6,7 +6,7 @@ After the K fingers were split for the trim sweep's room, the drift row missed a
 
 ## Fix
 
-K0 and K1 are now stacks of 1 um long devices, three of 0.86 um and two of 1.17 um, whose share moves by under 1 percent at ff, as K2's does. With the earlier coefficients the drift read 2.58 percent at fast_hot and 2.42 percent at cold_low_shunt.
+K0 and K1 are now stacks of 1 um long devices, three of 0.86 um and two of 1.17 um, whose share moves by under 1 percent at ff, as K2's does. With the earlier coefficients the drift read 2.58 percent at fast_hot and 2.42 percent at cold_low_shunt. With coefficients fitted again it read 2.75 and 2.60 percent. The low-gain parts stay single long fingers, whose share moves by up to 9.5 percent at ff, because they conduct only below G code 4, where the corners drift by at most 1.32 percent (CI run of commit 4fb7660).
 
 ## Run
 
