@@ -4,7 +4,7 @@ import math
 import sys
 
 from measrail import spice
-from measrail.bench_trim import CHANGE_US, FILES, frame_start
+from measrail.bench_trim import CHANGE_US, FILES, frame_start, tran
 from measrail.trim import frame_valid
 
 # Codes of the run, as in the chain bench
@@ -57,7 +57,7 @@ def transient(load, frames, vdd, rail_points=None):
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(frames + 1) + 0.2
-    lines.append(f"tran 0.5n {stop:.3f}u 0 2n")
+    lines.append(tran(stop))
     for frame in range(1, frames + 1):
         meas_end = frame_start(frame) + MEAS_END_TICK * TICK_US
         ref_end = frame_start(frame) + REF_END_TICK * TICK_US

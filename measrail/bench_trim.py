@@ -21,6 +21,15 @@ CHANGE_US = 0.015
 LINEARITY_MA = [LOW_MA + step * (HIGH_MA - LOW_MA) / 9 for step in range(10)]
 
 
+def tran(stop_us):
+    """Transient printed every 0.5 ns with steps of up to 2 ns.
+
+    The largest step must be given, because ngspice otherwise takes the print
+    step for it and spends 2000 points on every microsecond of a still hold.
+    """
+    return f"tran 0.5n {stop_us:.3f}u 0 2n"
+
+
 def frame_start(frame):
     return FIRST_FRAME_US + frame * FRAME_US
 
@@ -50,7 +59,7 @@ def transient(points, vdd):
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2
-    lines += [".control", "set num_threads=1", "save v(vout) v(sc)", f"tran 0.5n {stop:.3f}u 0 2n"]
+    lines += [".control", "set num_threads=1", "save v(vout) v(sc)", tran(stop)]
     for index in range(len(points)):
         frame = index + 1
         lines.append(f"meas tran vmeas_{frame} find v(vout) when v(sc)=0.5 rise={2 * frame}")
