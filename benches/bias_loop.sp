@@ -12,14 +12,14 @@ Bias loop gain
 Vsupply vdda 0 {vdd}
 
 * Bias under test
-Xbias vdda 0 imir ibuf itemp iped bias
+Xbias vdda 0 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped 0 vtemp temperature
 
 * Bias loads
 * IMIR feeds a diode of the sense mirror's reference input size, and IBUF the real buffer.
 Xmirror_input imir imir 0 0 sg13_lv_nmos w=10u l=4u ng=4
-Xbuffer vdda 0 buffer_in vout vout ibuf buffer
+Xbuffer vdda 0 0 buffer_in vout vout ibuf buffer
 Vbuffer_in buffer_in 0 0.2
 Xadc vout 0 cap_cmim w=36.5u l=36.5u
 

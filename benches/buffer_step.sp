@@ -4,7 +4,7 @@ Vsupply vdda 0 {vdd}
 
 * Bias block
 * IBUF sinks the buffer's bias, and IMIR feeds the sense mirror's NMOS diode as at the top level.
-Xbias vdda 0 imir ibias itemp iped bias
+Xbias vdda 0 0 imir ibias itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped 0 vtemp temperature
 Xsense imir imir 0 0 sg13_lv_nmos w=4u l=2u
@@ -19,7 +19,7 @@ Xsource source drive 0 rppd w=0.5u l=9.6u
 Vprobe drive in 0
 
 * Device under test in unity gain
-Xdut vbuffer 0 in out out ibias buffer
+Xdut vbuffer 0 0 in out out ibias buffer
 
 * ADC load
 * cap_cmim of 36.5 um square, 2.0 pF at typical

@@ -27,7 +27,7 @@ Vrst_ref rst_ref 0 0
 Vrst_meas rst_meas 0 0
 Ven_temp en_temp 0 0
 Vtemp_tap temp_tap 0 0
-Xdut vdda 0 tap_hi tap_lo k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas en_temp temp_tap vout
+Xdut vdda 0 tap_hi tap_lo k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas en_temp temp_tap 0 vout
 + measrail
 Xadc vout 0 cap_cmim w=36.5u l=36.5u
 

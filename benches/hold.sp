@@ -75,11 +75,11 @@ Cwire_out MUX_OUT 0 5f
 
 * Bias, output buffer and ADC input
 * A diode-connected NMOS stands in for the sense mirror's input on IMIR.
-Xbias VDDA_BUFFER 0 IMIR IBIAS itemp iped bias
+Xbias VDDA_BUFFER 0 0 IMIR IBIAS itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature VDDA_BUFFER 0 itemp iped 0 vtemp temperature
 XNmirror_diode IMIR IMIR 0 0 sg13_lv_nmos w=10u l=1u ng=1
-Xbuffer VDDA_BUFFER 0 MUX_OUT VOUT VOUT IBIAS buffer
+Xbuffer VDDA_BUFFER 0 0 MUX_OUT VOUT VOUT IBIAS buffer
 XCadc VOUT 0 cap_cmim w=36.5u l=36.5u
 
 * Start the holds at the park level

@@ -12,7 +12,7 @@ Xrail core tap_hi tap_lo load rail
 Iload load 0 0
 
 * Bias with the buffer's diode as its second load
-Xbias vdda 0 imir ibuf itemp iped bias
+Xbias vdda 0 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped 0 vtemp temperature
 XMbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=4u l=2u

@@ -4,7 +4,7 @@ Bias start-up from a supply ramp
 Vsupply vdda 0 PWL(0 0 {ramp_us*1u} {vdd})
 
 * Bias under test
-Xbias vdda 0 imir ibuf itemp iped bias
+Xbias vdda 0 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped 0 vtemp temperature
 

@@ -1,5 +1,5 @@
 * Constant-gm bias with flat mirror output
-.subckt bias VDDA VSSA IMIR IBUF ITEMP IPED
+.subckt bias VDDA VSSA PD IMIR IBUF ITEMP IPED
 
 * Core PMOS mirror
 * 4u/2u units sit in moderate inversion near 1 uA, for matching and a flat output curve
@@ -81,11 +81,32 @@ Xmpped IPED ctatgate VDDA VDDA sg13_lv_pmos w=24u l=2u ng=6
 * MPU holds STARTUP high while IBUFGATE is low and MS then pulls PGATE down and CASCODE
 * up. Once the core runs, MNX pulls STARTUP low, MS turns off with a negative V_GS, and
 * the 60 um pull-up draws under 0.1 uA.
-Xmpu startup ibufgate VDDA VDDA sg13_lv_pmos w=0.15u l=60u ng=1
+Xmpu startup ibufgate pullup VDDA sg13_lv_pmos w=0.15u l=60u ng=1
+* cuts the pull-up in power-down, so that the held start-up node draws nothing
+Xmpus pullup PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Same as MN4, so it sinks up to 1 uA once the core runs
 Xmnx startup ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 * Short device for a high threshold and low leakage when off
 Xms pgate startup cascode VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* Power-down
+* PD high holds every PMOS gate line at VDDA and every NMOS gate line at VSSA, so no
+* branch conducts more than its leakage. The switches are minimum devices at 0.3 um,
+* because their leakage while running takes about a thousandth of a 1 uA core unit at
+* fast_hot, and the short length has the highest threshold.
+XMpdn pdb PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMpdp pdb PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* core and CTAT diodes off
+XMoffp pgate pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMoffc ctatgate pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The follower MQ would otherwise run from the held CTAT diode into R_2, about 1.7 uA.
+XMoffd drive PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+* start-up node held low, so MS cannot join the held PGATE to the core
+XMoffs startup PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMoffi ibufgate PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+* outputs: the mirror's input at VSSA, the buffer's bias diode at VDDA
+XMoffm IMIR PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMoffb IBUF pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Wire loads (estimate)
 Cwire_pgate pgate VSSA 5f

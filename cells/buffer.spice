@@ -1,5 +1,5 @@
 * Output buffer
-.subckt buffer VDDA VSSA VIN VFB VOUT IBIAS
+.subckt buffer VDDA VSSA PD VIN VFB VOUT IBIAS
 
 * Bias diode and current sources
 * Every source is counted in 2 um x 0.5 um fingers of the diode, one finger per 4 uA. The short
@@ -31,4 +31,9 @@ XMdrive VOUT stage VSSA VSSA sg13_lv_nmos w=120u l=0.5u ng=15
 XRzero stage zero VSSA rppd w=1u l=10u
 * cap_cmim 18 um square, 0.49 pF, bottom plate on the driven output
 XCmiller zero VOUT cap_cmim w=18u l=18u
+
+* Power-down
+* The bias holds IBIAS at VDDA in power-down, so every source here is off. This
+* switch then takes VOUT and the ADC's 2 pF to VSSA within a few tens of ns.
+XMoff VOUT PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 .ends buffer

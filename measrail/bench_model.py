@@ -480,7 +480,7 @@ Vg1 g1 0 0
 Vg0 g0 0 0
 Ven_temp en_temp 0 0
 Vtemp_tap temp_tap 0 0
-Xbias vdda 0 imir ibuf itemp iped bias
+Xbias vdda 0 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped temp_tap vtemp temperature
 Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
@@ -692,14 +692,14 @@ set num_threads=1
 # input on IMIR.
 BUFFER = """
 Vsupply vdda 0 {vdd}
-Xbias vdda 0 imir ibias itemp iped bias
+Xbias vdda 0 0 imir ibias itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped 0 vtemp temperature
 Xsense imir imir 0 0 sg13_lv_nmos w=4u l=2u
 Vstep source 0 dc 0.12 ac 1 pwl(0 0.12 100n 0.12 101n 0.28 600n 0.28 601n 0.12 1100n 0.12)
 Xsource source drive 0 rppd w=0.5u l=9.6u
 Vprobe drive in 0
-Xdut vdda 0 in out out ibias buffer
+Xdut vdda 0 0 in out out ibias buffer
 Xload out 0 cap_cmim w=36.5u l=36.5u
 .control
 set num_threads=1
