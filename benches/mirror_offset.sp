@@ -25,7 +25,7 @@ Ven en_meas 0 0
 Vg2 g2 0 0
 Vg1 g1 0 {vdd}
 Vg0 g0 0 {vdd}
-Xmirror vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 en_meas vs vpark sense_mirror
+Xmirror vdda 0 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 en_meas vs vpark sense_mirror
 Xhold vs 0 cap_cmim w=36.5u l=36.5u
 
 .control

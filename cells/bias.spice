@@ -25,7 +25,9 @@ Xmc2 pgate cascode m2drain VSSA sg13_lv_nmos w=80u l=1u ng=8
 
 * R_B, about 64 kohm
 * Sets I0 = n U_T ln(K) / R_B, about 1 uA at 27 C
-Xrb rbtop VSSA VSSA rppd w=0.5u l=126u b=0
+Xrb rbtop rbfoot VSSA rppd w=0.5u l=126u b=0
+* ground switch opens the core in power-down. About 40 ohm, under a thousandth of R_B.
+Xmsb rbfoot pdb VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=8
 
 * IBUF copy
 * A diode in moderate inversion (1u/4u) copies far better than the weak-inversion core,
@@ -33,7 +35,9 @@ Xrb rbtop VSSA VSSA rppd w=0.5u l=126u b=0
 Xmp4 ibufgate pgate VDDA VDDA sg13_lv_pmos w=3.75u l=2u ng=1
 Xmn4 ibufgate ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 * Four units of MN4
-Xmnbuf IBUF ibufgate VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4
+Xmnbuf ibufsink ibufgate VSSA VSSA sg13_lv_nmos w=4u l=4u ng=4
+* output switch, under 10 mV at 16 uA
+Xmsbuf IBUF pdb ibufsink VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 
 * V_GS over R_2 loop
 * MN5 carries one PTAT unit and sets V_CTAT = V_GS5 across R_2. The follower MQ feeds
@@ -44,7 +48,9 @@ Xmn5 drive ctat VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1
 * Wide follower keeps V_GS small, for headroom at 1.08 V
 Xmq ctatgate drive ctat VSSA sg13_lv_nmos w=10u l=1u ng=1
 * R_2, about 90 kohm, sets the CTAT share
-Xr2 ctat VSSA VSSA rppd w=0.5u l=176u b=0
+Xr2 ctat r2foot VSSA rppd w=0.5u l=176u b=0
+* ground switch, like R_B's
+Xmsr r2foot pdb VSSA VSSA sg13_lv_nmos w=20u l=0.13u ng=8
 * Two units at about 2.9 uA
 Xmd ctatgate ctatgate VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2
 * Compensate the loop at its high-impedance node. About 150 fF puts the crossover
@@ -90,10 +96,12 @@ Xmnx startup ibufgate VSSA VSSA sg13_lv_nmos w=1u l=4u ng=1
 Xms pgate startup cascode VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * Power-down
-* PD high holds every PMOS gate line at VDDA and every NMOS gate line at VSSA, so no
-* branch conducts more than its leakage. The switches are minimum devices at 0.3 um,
-* because their leakage while running takes about a thousandth of a 1 uA core unit at
-* fast_hot, and the short length has the highest threshold.
+* PD high holds every PMOS gate line at VDDA and every NMOS gate line at VSSA. A wide
+* NMOS leaks about 40 nA/um at fast_hot with its gate at VSSA, so the branches that
+* would still see the whole supply (the core, R_2's follower and the IBUF sink) also get
+* a switch in series, and then leak through a stack of off devices. The gate-line
+* switches are minimum devices, because their leakage while running takes a part of
+* a 1 uA core unit, and the short length has the highest threshold.
 XMpdn pdb PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMpdp pdb PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 * core and CTAT diodes off

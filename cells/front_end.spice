@@ -1,9 +1,9 @@
 * Front end from taps to mux
-.subckt front_end VDDA VSSA TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 RST_REF RST_MEAS EN_REF EN_MEAS
+.subckt front_end VDDA VSSA PD TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 RST_REF RST_MEAS EN_REF EN_MEAS
 + SEL_MEAS EN_TEMP VTEMP VMUX
 
 * Sense mirror
-Xmirror VDDA VSSA TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 EN_MEAS vs vpark sense_mirror
+Xmirror VDDA VSSA PD TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 EN_MEAS vs vpark sense_mirror
 
 * Hold capacitors
 Xhold_ref VDDA VSSA vs EN_REF RST_REF vpark vref sample_hold

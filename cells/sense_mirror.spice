@@ -2,7 +2,7 @@
 * Reference mode is the idle state: MP2 feeds the fold unless EN_MEAS is high,
 * so V_S rests at the reference level between windows and EN_REF only closes
 * the reference hold. The dump node sits near 0.2 V and is the park level VPARK.
-.subckt sense_mirror VDDA VSSA TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 EN_MEAS VS VPARK
+.subckt sense_mirror VDDA VSSA PD TAP_HI TAP_LO IREF K2 K1 K0 G2 G1 G0 EN_MEAS VS VPARK
 
 * Reference input with its cascode
 * Fingers of 2.5 um everywhere on the NMOS side, because this model's current is not linear in W.
@@ -282,5 +282,26 @@ XMLNT7 SBT7 T7 VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLMT7 ST7 T7B VSSA VSSA sg13_lv_nmos w=1u l=0.13u
 XMLPT7 ST7 SBT7 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
 XMLQT7 SBT7 ST7 TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+
+* Power-down
+* The bias holds IREF at VSSA, so every sink here is off, but the 30 um sinks still
+* leak about 0.3 uA each at fast_hot. VCN goes to VSSA, so the cascode stacks leak far
+* less, and the mirror gate G goes to TAP_LO, so MP1, MP2, MP3 and MPX are off rather
+* than copying MN1's leakage. MN1's own 0.24 uA then comes from TAP_LO, which feeds
+* less leakage than TAP_HI.
+XMIN9 PDB PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMIP9 PDB PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMOFFN VCN PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+* power-down shifter, SPD high in power-down and SBPD its complement
+XMLNPD SBPD PD VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLMPD SPD PDB VSSA VSSA sg13_lv_nmos w=1u l=0.13u
+XMLPPD SPD SBPD TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+XMLQPD SBPD SPD TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=0.5u
+* With VDDA off the shifter's inputs are both low and it would keep any state. This weak
+* pull-up then sets SPD high, so that G is held and the rail feeds only leakage.
+XMLVPD SPD VDDA TAP_HI TAP_HI sg13_lv_pmos w=0.3u l=2u
+XMLRPD SBPD SPD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u
+* mirror gate hold
+XMOFFG G SBPD TAP_LO TAP_HI sg13_lv_pmos w=1u l=0.13u
 
 .ends sense_mirror

@@ -484,7 +484,7 @@ Xbias vdda 0 0 imir ibuf itemp iped bias
 * Temperature string as the bias's ITEMP and IPED load
 Xtemperature vdda 0 itemp iped temp_tap vtemp temperature
 Xbuffer_diode ibuf ibuf vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1
-Xfront_end vdda 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas
+Xfront_end vdda 0 0 tap_hi tap_lo imir k2 k1 k0 g2 g1 g0 rst_ref rst_meas en_ref en_meas sel_meas
 + en_temp vtemp vmux front_end
 Cwire_imir imir 0 10f
 Cwire_ibuf ibuf 0 10f
