@@ -5,7 +5,7 @@
 * and frame f starts at 1.5 us + f x 2 us. Frame 0 converts nothing. The
 * ADC samples VOUT at each rising edge of SC: edge 2f carries the V_MEAS of
 * frame f and edge 2f+1 its V_REF.
-.subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0 TEMP_REQ TEMP_FRAME TEMP_TAP
+.subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0 TEMP_REQ TEMP_FRAME TEMP_TAP PD
 
 * Supplies
 Vanalog vdda 0 pwl(0 0 1u {vdd})
@@ -23,6 +23,6 @@ Xsequencer clk rstn TEMP_REQ vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC 
 
 * Macro and the ADC's 2 pF
 Xdut vdda 0 tap_hi tap_lo K2 K1 K0 G2 G1 G0 rst_ref rst_meas en_ref en_meas sel_meas en_temp TEMP_TAP
-+ VOUT measrail
++ PD VOUT measrail
 Xadc VOUT 0 cap_cmim w=36.5u l=36.5u
 .ends fixture

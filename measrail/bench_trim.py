@@ -54,8 +54,8 @@ def transient(points, vdd):
         lines.append(f"Vk{bit} k{bit} 0 {pwl([vdd if code >> bit & 1 else 0 for code in codes])}")
     for bit in range(3):
         lines.append(f"Vg{bit} g{bit} 0 {pwl([vdd if gain >> bit & 1 else 0 for gain in gains])}")
-    lines += ["Vtemp_req temp_req 0 0",
-              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap fixture"]
+    lines += ["Vtemp_req temp_req 0 0", "Vpd pd 0 0",
+              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd fixture"]
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2
