@@ -10,6 +10,13 @@ create_clock -name clk -period 62.5 [get_ports clk]
 set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
+# Leave the power-down port untimed
+# pd is asynchronous as well. It shares the reset synchroniser with rst_n and
+# reaches RST_REF and RST_MEAS through gates alone, and neither path has a clock
+# edge to meet. The input delay again only marks the port as constrained.
+set_input_delay 0.0 -clock clk [get_ports pd]
+set_false_path -from [get_ports pd]
+
 # Time the temperature request into its synchroniser
 # temp_req is asynchronous and reaches the phase registers only through its
 # own two registers, so this check only bounds the wire into the first one.
