@@ -2,7 +2,12 @@
 `timescale 1ns/1ps
 
 module measrail_model #(
-  parameter int SEED = 1
+  parameter int SEED = 1,
+  // Start-up of the bias after PD falls
+  // The design review found about 1 us at ss and -40 C, the slowest case. Every
+  // corner of the model takes it, so that no bench wakes the model faster than
+  // the slowest part.
+  parameter real STARTUP_NS = 1000.0
 ) (
   input  real  VDDA,
   input  real  VSSA,
@@ -21,6 +26,7 @@ module measrail_model #(
   input  logic SEL_MEAS,
   input  logic EN_TEMP,
   input  logic TEMP_TAP,
+  input  logic PD,
   output real  VOUT,
   input  real  TEMPERATURE_C
 );
@@ -77,6 +83,10 @@ module measrail_model #(
   realtime busy_until_ns;
   logic loaded;
   bit temperature_window = 1'b0;
+  bit asleep = 1'b0;
+  bit bias_ready = 1'b1;
+  int wakes = 0;
+  int started = 0;
   integer seed;
   event kick;
 
@@ -125,7 +135,13 @@ module measrail_model #(
     return slope * t + curvature * t * t;
   endfunction
 
+  // Check that PD is low and the bias has started
+  function automatic bit biased();
+    return PD !== 1'b1 && bias_ready;
+  endfunction
+
   // Mirror output V_S in either mode
+  // With the bias off no current reaches R_L, and V_S = VSSA.
   // At the corner's temperature
   //   V_REF  = reference + slope * v
   //   V_MEAS = level + gain * v + curvature * v^2, each term plus one step per K bit that is set
@@ -144,6 +160,8 @@ module measrail_model #(
     int g;
     v = shunt_drop();
     g = gain_code();
+    if (!biased())
+      return VSSA;
     if (TAP_LO - VSSA < rail_on_v)
       return VSSA + rail_off_level_v;
     reference = reference_v[g] + reference_slope[g] * v;
@@ -167,10 +185,12 @@ module measrail_model #(
   endfunction
 
   // Temperature tap that TEMP_TAP selects onto VTEMP
-  // VTEMP = tap + slope * t + curvature * t^2, t = T - 27 C
+  // VTEMP = tap + slope * t + curvature * t^2, t = T - 27 C, and VSSA with the bias off
   function automatic real temperature_tap();
     int tap;
     real t;
+    if (!biased())
+      return VSSA;
     tap = (TEMP_TAP === 1'b1) ? 1 : 0;
     t = TEMPERATURE_C - TAP_REFERENCE_C;
     return VSSA + tap_v[tap] + tap_slope_v_per_c[tap] * t + tap_curvature_v_per_c2[tap] * t * t;
@@ -207,7 +227,8 @@ module measrail_model #(
     ref_start_ns = $realtime;
   end
 
-  always @(negedge EN_REF) begin
+  // A window that PD cuts leaves its hold reset.
+  always @(negedge EN_REF) if (!asleep) begin
     held_ref = tracked(ref_start_v, ref_start_ns, mirror_output(EN_MEAS))
                + pedestal_v[gain_code()] + noise(reference_noise_v);
     -> kick;
@@ -233,14 +254,15 @@ module measrail_model #(
     -> kick;
   endtask
 
-  always @(negedge EN_MEAS) open_measurement(mirror_output(1'b1));
+  always @(negedge EN_MEAS) if (!asleep) open_measurement(mirror_output(1'b1));
 
   // The step of EN_TEMP from unknown to 0 at reset opens no window and draws no noise.
   always @(posedge EN_TEMP) temperature_window = (EN_TEMP === 1'b1);
 
   always @(negedge EN_TEMP) if (temperature_window) begin
     temperature_window = 1'b0;
-    open_measurement(temperature_tap());
+    if (!asleep)
+      open_measurement(temperature_tap());
   end
 
   always @(RST_MEAS) if (RST_MEAS === 1'b1) begin
@@ -264,8 +286,17 @@ module measrail_model #(
   endfunction
 
   // Take a new buffer target on every change of its input
+  // With the bias off the buffer pulls VOUT to VSSA and relaxes from there once
+  // the bias has started.
   task automatic retarget;
     real target;
+    if (!biased()) begin
+      output_start_v = VSSA;
+      output_start_ns = $realtime;
+      output_target_v = VSSA;
+      VOUT = VSSA;
+      return;
+    end
     target = VSSA + buffer_gain * (hold_now(SEL_MEAS === 1'b1) - VSSA) + buffer_offset_v
              + output_noise_v;
     if (target != output_target_v) begin
@@ -287,6 +318,39 @@ module measrail_model #(
     else if (SEL_MEAS === 1'b0 && EN_REF !== 1'b1)
       held_ref = held_ref + reference_share * (hold_now(1'b1) - held_ref) + reference_select_v;
     output_noise_v = noise(buffer_noise_v);
+    -> kick;
+  end
+
+  // Power down
+  // PD resets both holds and pulls VOUT to VSSA at once. The bias starts
+  // STARTUP_NS after PD falls, unless PD rises again before.
+  always @(PD) if (loaded && (PD === 1'b1) != asleep) begin
+    asleep = (PD === 1'b1);
+    if (asleep) begin
+      bias_ready = 1'b0;
+      held_ref = VSSA + reset_level_v;
+      held_meas = VSSA + reset_level_v;
+    end else begin
+      wakes++;
+      started <= #(STARTUP_NS) wakes;
+    end
+    retarget();
+    -> kick;
+  end
+
+  // Start the bias
+  // A hold that tracks across the start turns from VSSA towards V_S, so its
+  // window starts again from the value it has reached.
+  always @(started) if (started == wakes && PD !== 1'b1) begin
+    if (EN_REF === 1'b1) begin
+      ref_start_v = tracked(ref_start_v, ref_start_ns, VSSA);
+      ref_start_ns = $realtime;
+    end
+    if (measurement_tracking()) begin
+      meas_start_v = tracked(meas_start_v, meas_start_ns, VSSA);
+      meas_start_ns = $realtime;
+    end
+    bias_ready = 1'b1;
     -> kick;
   end
 
