@@ -9,10 +9,14 @@ module measrail_reset_tb;
   localparam int SYNCHRONISER_EDGES = 2;
   localparam real SAMPLE_NS = 1.0;
 
+  // Power-down at every tick, held over more than a frame
+  localparam int POWER_DOWN_TICKS = 40;
+
   // Sequencer
   logic clk;
   logic rst_n;
   logic temp_req;
+  logic pd;
   logic rst_ref;
   logic en_ref;
   logic rst_meas;
@@ -22,16 +26,17 @@ module measrail_reset_tb;
   logic en_temp;
   logic temp_tap;
   logic temp_frame;
+  logic wake_frame;
 
   measrail_sequencer sequencer (
-    .clk(clk), .rst_n(rst_n), .temp_req(temp_req),
+    .clk(clk), .rst_n(rst_n), .temp_req(temp_req), .pd(pd),
     .rst_ref(rst_ref), .en_ref(en_ref), .rst_meas(rst_meas), .en_meas(en_meas),
     .sel_meas(sel_meas), .sc(sc),
-    .en_temp(en_temp), .temp_tap(temp_tap), .temp_frame(temp_frame)
+    .en_temp(en_temp), .temp_tap(temp_tap), .temp_frame(temp_frame), .wake_frame(wake_frame)
   );
 
-  wire [8:0] outputs = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap,
-                        temp_frame};
+  wire [9:0] outputs = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap,
+                        temp_frame, wake_frame};
 
   // Count checks and compare with the plan's frame
   `include "measrail_checks.svh"
@@ -62,6 +67,16 @@ module measrail_reset_tb;
   always #(SAMPLE_NS) sample_outputs();
   always @(outputs) sample_outputs();
 
+  // Check that a hold reset never rises while that hold samples
+  // The check runs at the reset's own edge, so it sees the order of two changes
+  // in one time step, as when power-down clears an EN line and raises a reset.
+  always @(posedge rst_ref) if (watching)
+    check(en_ref === 1'b0, $sformatf("RST_REF rose with EN_REF %b", en_ref));
+
+  always @(posedge rst_meas) if (watching)
+    check(en_meas === 1'b0 && en_temp === 1'b0,
+          $sformatf("RST_MEAS rose with EN_MEAS %b, EN_TEMP %b", en_meas, en_temp));
+
   // Close one stretch of the test
   task automatic close_window(input string name);
     $display("%s: %0d samples, %0d unknown", name, window_samples, window_unknown);
@@ -73,8 +88,14 @@ module measrail_reset_tb;
 
   // Check that a reset holds every output at its reset value
   task automatic check_held(input string name);
-    check(outputs === 9'b000000000, $sformatf("%s: outputs %b, reset values 000000000", name,
-                                              outputs));
+    check(outputs === 10'b0000000000, $sformatf("%s: outputs %b, reset values 0000000000", name,
+                                                outputs));
+  endtask
+
+  // Check that power-down resets both holds and holds every other output low
+  task automatic check_powered_down(input string name);
+    check(outputs === POWER_DOWN_LEVELS,
+          $sformatf("%s: outputs %b, power-down values %b", name, outputs, POWER_DOWN_LEVELS));
   endtask
 
   // Hold reset for some ticks, checking the outputs in the middle of each
@@ -82,6 +103,14 @@ module measrail_reset_tb;
     for (int count = 0; count < ticks; count++) begin
       @(negedge clk);
       check_held($sformatf("%s, tick %0d of reset", name, count));
+    end
+  endtask
+
+  // Hold power-down for some ticks, checking the outputs in the middle of each
+  task automatic hold_power_down(input string name, input int ticks);
+    for (int count = 0; count < ticks; count++) begin
+      @(negedge clk);
+      check_powered_down($sformatf("%s, tick %0d of power-down", name, count));
     end
   endtask
 
@@ -94,14 +123,14 @@ module measrail_reset_tb;
     return NORMAL_FRAME;
   endfunction
 
-  // Release reset in the middle of a tick and follow the plan from there
-  // The reset synchroniser takes the first two clock edges after the release,
-  // and the third starts tick 0 of frame 0. Frame 0 converts nothing, because
-  // no hold has been sampled since the reset. A temperature pair planned at
-  // pair_frame fills that frame and the next, and a negative pair_frame plans none.
-  task automatic release_and_follow(input string name, input int frames, input int pair_frame);
-    logic [8:0] plan;
-    rst_n = 1'b1;
+  // Follow the plan from a release in the middle of a tick
+  // The reset synchroniser takes the first two clock edges after the release of
+  // rst_n or pd, and the third starts tick 0 of frame 0. Frame 0 converts
+  // nothing, because no hold has been sampled since the release, and frame 1
+  // converts with WAKE_FRAME high. A temperature pair planned at pair_frame
+  // fills that frame and the next, and a negative pair_frame plans none.
+  task automatic follow_release(input string name, input int frames, input int pair_frame);
+    logic [9:0] plan;
     for (int edge_count = 0; edge_count < SYNCHRONISER_EDGES; edge_count++) begin
       @(negedge clk);
       check_held($sformatf("%s, synchroniser edge %0d", name, edge_count));
@@ -109,11 +138,28 @@ module measrail_reset_tb;
     for (int frame = 0; frame < frames; frame++)
       for (int tick = 0; tick < FRAME_TICKS; tick++) begin
         @(negedge clk);
-        plan = planned(tick, frame >= 1, kind_of(frame, pair_frame));
+        plan = planned(tick, frame >= 1, kind_of(frame, pair_frame), frame == 1);
         check(outputs === plan,
               $sformatf("%s, frame %0d, tick %0d: outputs %b, plan %b", name, frame, tick,
                         outputs, plan));
       end
+  endtask
+
+  // Release reset in the middle of a tick and follow the plan from there
+  task automatic release_and_follow(input string name, input int frames, input int pair_frame);
+    rst_n = 1'b1;
+    follow_release(name, frames, pair_frame);
+  endtask
+
+  // Follow the first ticks of a later frame, which converts and carries no wake mark
+  task automatic follow_ticks(input string name, input int ticks, input int kind);
+    logic [9:0] plan;
+    for (int tick = 0; tick < ticks; tick++) begin
+      @(negedge clk);
+      plan = planned(tick, 1'b1, kind, 1'b0);
+      check(outputs === plan,
+            $sformatf("%s, tick %0d: outputs %b, plan %b", name, tick, outputs, plan));
+    end
   endtask
 
   // Assert reset between two clock edges and check that it acts at once
@@ -121,6 +167,13 @@ module measrail_reset_tb;
     rst_n = 1'b0;
     #0.001;
     check_held($sformatf("%s, 1 ps after reset", name));
+  endtask
+
+  // Enter power-down between two clock edges and check that it acts at once
+  task automatic power_down_now(input string name);
+    pd = 1'b1;
+    #0.001;
+    check_powered_down($sformatf("%s, 1 ps after power-down", name));
   endtask
 
   // Clock, unknown until it starts
@@ -137,10 +190,14 @@ module measrail_reset_tb;
   initial begin
     rst_n = 1'bx;
     temp_req = 1'bx;
+    pd = 1'bx;
 
     // Power-up reset with the clock and the request still unknown
-    $display("power-up: clock, reset and temperature request unknown");
+    // pd must be driven from power-up, because it reaches the hold resets
+    // through gates alone.
+    $display("power-up: clock, reset and temperature request unknown, power-down low");
     #7;
+    pd = 1'b0;
     reset_now("power-up");
     watching = 1;
     #40;
@@ -234,6 +291,123 @@ module measrail_reset_tb;
     #6;
     release_and_follow("after the reset in EN_TEMP", 3, -1);
     close_window("after the reset in EN_TEMP");
+
+    // Power-down entered at every tick of a frame
+    // Each case follows a converting frame up to the middle of one tick, enters
+    // power-down between the clock edges, holds it over more than a frame and
+    // releases it between the clock edges. Entry and release move within the
+    // tick from case to case.
+    $display("power-down at every tick of a frame");
+    for (int at_tick = 0; at_tick < FRAME_TICKS; at_tick++) begin
+      string name;
+      name = $sformatf("power-down at tick %0d", at_tick);
+      follow_ticks(name, at_tick + 1, NORMAL_FRAME);
+      #(5.0 + 3.0 * (at_tick % 8));
+      power_down_now(name);
+      hold_power_down(name, POWER_DOWN_TICKS);
+      close_window(name);
+      #(4.0 + 2.0 * (at_tick % 11));
+      pd = 1'b0;
+      follow_release($sformatf("after the %s", name), 2, -1);
+      close_window($sformatf("after the %s", name));
+    end
+
+    // Power-down during reset, outlasting it
+    $display("power-down during reset");
+    follow_ticks("before the reset under power-down", 6, NORMAL_FRAME);
+    #9;
+    reset_now("reset before power-down");
+    hold_reset("reset before power-down", 2);
+    #11;
+    power_down_now("power-down in reset");
+    hold_power_down("power-down in reset", 3);
+    #13 rst_n = 1'b1;
+    hold_power_down("reset released in power-down", 4);
+    close_window("power-down during reset");
+    #8 pd = 1'b0;
+    follow_release("after the power-down that outlasted reset", 3, -1);
+    close_window("after the power-down that outlasted reset");
+
+    // Reset during power-down, outlasting it
+    $display("reset during power-down");
+    follow_ticks("before the reset in power-down", 23, NORMAL_FRAME);
+    #14;
+    power_down_now("power-down before reset");
+    hold_power_down("power-down before reset", 2);
+    #6 rst_n = 1'b0;
+    #0.001;
+    check_powered_down("reset in power-down, 1 ps after reset");
+    hold_power_down("reset in power-down", 3);
+    #10 pd = 1'b0;
+    #0.001;
+    check_held("power-down released in reset, 1 ps after the release");
+    hold_reset("power-down released in reset", 3);
+    close_window("reset during power-down");
+    #7;
+    release_and_follow("after the reset that outlasted power-down", 3, -1);
+    close_window("after the reset that outlasted power-down");
+
+    // Power-down pulse shorter than a tick, on an SC
+    $display("power-down pulse shorter than a tick");
+    follow_ticks("before the short power-down", 18, NORMAL_FRAME);
+    @(posedge clk);
+    #0.5;
+    check(sc === 1'b1, $sformatf("SC %b before the short power-down", sc));
+    power_down_now("short power-down on SC");
+    @(negedge clk);
+    check_powered_down("short power-down on SC, middle of the tick");
+    #5 pd = 1'b0;
+    follow_release("after the short power-down on SC", 2, -1);
+    close_window("short power-down on SC");
+
+    // Request pending at power-down
+    // The request rises in tick 9 and is pending from tick 12, and power-down in
+    // tick 19 comes before the frame start that would begin its pair.
+    $display("request pending at power-down");
+    follow_ticks("request before power-down", 10, NORMAL_FRAME);
+    #4 temp_req = 1'b1;
+    repeat (2) @(negedge clk);
+    #4 temp_req = 1'b0;
+    repeat (8) @(negedge clk);
+    #10;
+    check(sequencer.request_pending === 1'b1, "no request pending before the power-down");
+    close_window("request before power-down");
+    power_down_now("power-down with a request pending");
+    hold_power_down("power-down with a request pending", 5);
+    close_window("power-down with a request pending");
+    #9 pd = 1'b0;
+    follow_release("after the power-down that dropped a request", 3, -1);
+    close_window("after the power-down that dropped a request");
+
+    // Request high through power-down
+    // The request gives a pair in frames 1 and 2, and frame 1 carries both marks.
+    $display("request high through power-down");
+    follow_ticks("before the power-down with a standing request", 4, NORMAL_FRAME);
+    #12;
+    power_down_now("power-down with a standing request");
+    #3 temp_req = 1'b1;
+    hold_power_down("power-down with a standing request", 6);
+    close_window("power-down with a standing request");
+    #15 pd = 1'b0;
+    follow_release("after the power-down with a standing request", 2, 1);
+    close_window("after the power-down with a standing request");
+
+    // Power-down in the EN_TEMP window of the lower tap frame
+    // The request is pending again after its pair started. It falls in
+    // power-down, which drops it with the pair, so no pair follows the release.
+    follow_ticks("lower tap frame before power-down", 9, LOWER_TAP_FRAME);
+    #7;
+    check(en_temp === 1'b1 && temp_frame === 1'b1 && temp_tap === 1'b0,
+          $sformatf("EN_TEMP %b, TEMP_FRAME %b, TEMP_TAP %b before the power-down in the lower tap frame",
+                    en_temp, temp_frame, temp_tap));
+    power_down_now("power-down in EN_TEMP");
+    hold_power_down("power-down in EN_TEMP", 2);
+    temp_req = 1'b0;
+    hold_power_down("power-down in EN_TEMP, request low", 3);
+    close_window("power-down in EN_TEMP");
+    #11 pd = 1'b0;
+    follow_release("after the power-down in EN_TEMP", 3, -1);
+    close_window("after the power-down in EN_TEMP");
 
     watching = 0;
     $display("output samples = %0d", samples);

@@ -21,13 +21,24 @@ module measrail_tb;
   localparam real ERROR_LIMIT_PCT = 2.0;
   localparam real VALID_WINDOW_V = 0.020;
 
+  // Range of a valid reading, as in the trim's conversion
+  localparam real RANGE_LOW_MA = LOW_MA - 0.05 * (HIGH_MA - LOW_MA);
+  localparam real RANGE_HIGH_MA = HIGH_MA + 0.05 * (HIGH_MA - LOW_MA);
+  localparam real LINEAR_LIMIT_V = 0.306;
+
+  // Results of a conversion
+  localparam int VALID = 0;
+  localparam int INVALID = 1;
+  localparam int OUT_OF_RANGE = 2;
+
   // Frames read after reset
-  // Frame 0 converts nothing and frame 11 has the rail off. Frame 12 is then
-  // invalid too, because its reading is bracketed by frame 11's V_REF. A
-  // request in frame 17 makes frames 18 and 19 a temperature pair, whose
-  // V_MEAS slots carry a tap and are not read, and frames 20 and 21 are read
-  // again.
+  // Frame 0 converts nothing, and frame 1 carries the wake mark, so it is
+  // flagged invalid. Frame 11 has the rail off. Frame 12 is then invalid too,
+  // because its reading is bracketed by frame 11's V_REF. A request in frame 17
+  // makes frames 18 and 19 a temperature pair, whose V_MEAS slots carry a tap
+  // and are not read, and frames 20 and 21 are read again.
   localparam int FRAMES = 22;
+  localparam int MARKED_FRAME = 1;
   localparam int RAIL_OFF_FRAME = 11;
   real frame_ma [0:FRAMES-1] = '{5.0, 0.5, 9.5, 1.5, 8.5, 2.5, 7.5, 3.5, 6.5,
                                    4.5, 5.5, 5.0, 5.0, 0.5, 9.5, 2.0, 7.0,
@@ -50,6 +61,31 @@ module measrail_tb;
   int kind_planned [0:MAX_FRAMES-1];
   bit temperature_seen [0:MAX_FRAMES-1];
 
+  // Power-down at every tick of a frame
+  // Each case enters power-down in one tick of the fourth frame after the
+  // release before, holds it over more than a frame and releases it between
+  // clock edges. The reading of every frame after a release is checked, and the
+  // load changes every frame, so that a held value from another frame reads
+  // far from its own load.
+  localparam int POWER_DOWN_TICKS = 45;
+  localparam int CASE_FRAMES = 5;
+  localparam int SYNCHRONISER_EDGES = 2;
+  localparam int WAKE_LIMIT_FRAMES = 10;
+
+  // Limit of a wrong reading after a wake
+  // A reading that a power-down spoils lies tens of percent of span away, since
+  // neighbouring frames differ by at least 4 mA and a wiped hold reads several
+  // mA below zero. The model reads mid-range loads about 1 percent of span low with
+  // 0.5 to 0.7 percent rms of noise, so a valid reading counts as wrong only
+  // past 5 percent of span. The first valid reading after each wake is held to
+  // the 2 percent that the read frames meet, as the Modes section of the
+  // architecture asks.
+  localparam real WRONG_LIMIT_PCT = 5.0;
+
+  // Loads of the power-down cases, one for each frame in turn
+  localparam int SWEEP_LOADS = 6;
+  real sweep_ma [0:SWEEP_LOADS-1] = '{0.5, 9.5, 3.0, 7.0, 1.5, 8.5};
+
   // Trim result and tap line
   `include "measrail_trim_result.svh"
 
@@ -60,6 +96,11 @@ module measrail_tb;
 
   // Count checks and compare with the plan's frame
   `include "measrail_checks.svh"
+
+  // Load of one frame
+  function automatic real load_ma(input int number);
+    return (number < FRAMES) ? frame_ma[number] : sweep_ma[number % SWEEP_LOADS];
+  endfunction
 
   // Drive the taps at one load current
   task automatic drive_taps(input real current_ma, input bit rail_on);
@@ -87,13 +128,22 @@ module measrail_tb;
   realtime select_changed = 0.0;
   bit conversion_due = 0;
   int conversions = 0;
+  bit sweeping = 0;
+  int release_checks = 0;
+  bit wake_planned = 0;
+  bit wake_given = 0;
+  bit sc_since_release = 0;
+  int first_sc_frame = 0;
 
-  // Start the next frame at each fall of SEL_MEAS
-  always @(negedge sel_meas) if (running) begin
+  // Start the next frame in the middle of its tick 0
+  // The frame after a release carries the wake mark once both holds have been sampled.
+  task automatic start_frame;
     frame++;
-    if (frame < FRAMES)
-      drive_taps(frame_ma[frame], frame != RAIL_OFF_FRAME);
-  end
+    if (frame < FRAMES || sweeping)
+      drive_taps(load_ma(frame), frame != RAIL_OFF_FRAME);
+    wake_planned = ref_sampled && meas_sampled && !wake_given;
+    wake_given = wake_given || wake_planned;
+  endtask
 
   // Check that a line rises apart from another that must be low
   task automatic check_apart(input string rising, input string other, input logic level,
@@ -138,12 +188,22 @@ module measrail_tb;
 
   always @(negedge en_temp) if (running) en_temp_fell = $realtime;
 
-  always @(posedge rst_ref) if (running)
-    check_tick_after("RST_REF", "EN_REF", en_ref, en_ref_fell);
+  // Power-down raises a reset as soon as the EN lines of its hold are low.
+  always @(posedge rst_ref) if (running) begin
+    if (pd === 1'b1)
+      check(en_ref === 1'b0, $sformatf("RST_REF rose in power-down with EN_REF %b", en_ref));
+    else
+      check_tick_after("RST_REF", "EN_REF", en_ref, en_ref_fell);
+  end
 
   always @(posedge rst_meas) if (running) begin
-    check_tick_after("RST_MEAS", "EN_MEAS", en_meas, en_meas_fell);
-    check_tick_after("RST_MEAS", "EN_TEMP", en_temp, en_temp_fell);
+    if (pd === 1'b1) begin
+      check(en_meas === 1'b0 && en_temp === 1'b0,
+            $sformatf("RST_MEAS rose in power-down with EN_MEAS %b, EN_TEMP %b", en_meas, en_temp));
+    end else begin
+      check_tick_after("RST_MEAS", "EN_MEAS", en_meas, en_meas_fell);
+      check_tick_after("RST_MEAS", "EN_TEMP", en_temp, en_temp_fell);
+    end
   end
 
   // Note each hold once a full window has closed on it
@@ -169,6 +229,17 @@ module measrail_tb;
     conversions = 0;
   end
 
+  // Close a half frame that power-down cuts
+  // At most the planned conversion has come, and the next half frame starts
+  // with nothing due.
+  task automatic cut_half_frame;
+    check(conversions <= (conversion_due ? 1 : 0),
+          $sformatf("%0d SC pulses in the half frame that power-down cut, %0d planned", conversions,
+                    conversion_due ? 1 : 0));
+    conversions = 0;
+    conversion_due = 0;
+  endtask
+
   // Check each SC against the select change and the sampled holds
   always @(posedge sc) if (running) begin
     conversions++;
@@ -182,19 +253,33 @@ module measrail_tb;
           && temp_tap === (kind_planned[frame] == UPPER_TAP_FRAME),
           $sformatf("frame %0d: SC with TEMP_FRAME %b and TEMP_TAP %b, plan kind %0d",
                     frame, temp_frame, temp_tap, kind_planned[frame]));
+
+    // Check that the first frame with SC after a release carries the wake mark, and no other
+    if (!sc_since_release) begin
+      sc_since_release = 1;
+      first_sc_frame = frame;
+    end
+    check(wake_frame === (frame == first_sc_frame),
+          $sformatf("frame %0d: SC with WAKE_FRAME %b, first frame with SC after the release %0d",
+                    frame, wake_frame, first_sc_frame));
   end
 
   // Check every output in the middle of each tick
   // The tick count locks to the plan's tick 16 at the first rise of SEL_MEAS.
+  // In power-down every output holds its power-down level and VOUT sits at
+  // VSSA. After a release the synchroniser's two clock edges hold every output
+  // low, and the third starts tick 0 of a new frame.
   int tick = 0;
   bit locked = 0;
-  logic [8:0] earlier = '0;
+  logic [9:0] earlier = '0;
   event tick_checked;
 
   always @(negedge clk) if (running) begin
-    logic [8:0] seen;
-    logic [8:0] plan;
-    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap, temp_frame};
+    logic [9:0] seen;
+    logic [9:0] plan;
+    bit compare;
+    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap, temp_frame,
+            wake_frame};
 
     check(!$isunknown(seen), $sformatf("unknown output %b", seen));
     check(!(en_ref === 1'b1 && en_meas === 1'b1), "EN_REF and EN_MEAS high together");
@@ -207,31 +292,51 @@ module measrail_tb;
                     en_meas, en_ref, rst_meas, rst_ref));
 
     // Check that SEL_MEAS moved with both EN lines low on each side of its edge
-    if (seen[4] !== earlier[4]) begin
-      check(seen[7] === 1'b0 && seen[5] === 1'b0 && earlier[7] === 1'b0 && earlier[5] === 1'b0,
+    // Power-down clears every line at once and is left out.
+    if (seen[5] !== earlier[5] && pd !== 1'b1) begin
+      check(seen[8] === 1'b0 && seen[6] === 1'b0 && earlier[8] === 1'b0 && earlier[6] === 1'b0,
             $sformatf("SEL_MEAS changed with EN_REF %b then %b, EN_MEAS %b then %b",
-                      earlier[7], seen[7], earlier[5], seen[5]));
-      check(seen[2] === 1'b0 && earlier[2] === 1'b0,
-            $sformatf("SEL_MEAS changed with EN_TEMP %b then %b", earlier[2], seen[2]));
+                      earlier[8], seen[8], earlier[6], seen[6]));
+      check(seen[3] === 1'b0 && earlier[3] === 1'b0,
+            $sformatf("SEL_MEAS changed with EN_TEMP %b then %b", earlier[3], seen[3]));
     end
 
-    if (locked)
+    // Follow the tick count
+    compare = 0;
+    if (pd === 1'b1) begin
+      check(seen === POWER_DOWN_LEVELS,
+            $sformatf("frame %0d, power-down: outputs %b, power-down values %b", frame, seen,
+                      POWER_DOWN_LEVELS));
+      check(vout == 0.0, $sformatf("frame %0d, power-down: VOUT %0.6f V", frame, vout));
+    end else if (release_checks > 0) begin
+      check(seen === '0, $sformatf("frame %0d, synchroniser edge: outputs %b, reset values 0",
+                                   frame, seen));
+      release_checks--;
+      if (release_checks == 0) begin
+        locked = 1;
+        tick = FRAME_TICKS - 1;
+      end
+    end else if (locked) begin
       tick = (tick + 1) % FRAME_TICKS;
-    else if (seen[4] === 1'b1) begin
+      if (tick == 0)
+        start_frame();
+      compare = 1;
+    end else if (seen[5] === 1'b1) begin
       locked = 1;
       tick = 16;
+      compare = 1;
     end
 
-    // Check that the temperature marks change only at a frame start
-    if (seen[1:0] !== earlier[1:0])
-      check(locked && tick == 0,
-            $sformatf("TEMP_TAP and TEMP_FRAME changed from %b to %b in tick %0d", earlier[1:0],
-                      seen[1:0], tick));
+    // Check that the marks change only at a frame start or in power-down
+    if (seen[2:0] !== earlier[2:0])
+      check(pd === 1'b1 || (compare && tick == 0),
+            $sformatf("TEMP_TAP, TEMP_FRAME and WAKE_FRAME changed from %b to %b in tick %0d",
+                      earlier[2:0], seen[2:0], tick));
 
-    if (locked) begin
-      plan = planned(tick, ref_sampled && meas_sampled, kind_planned[frame]);
+    if (compare) begin
+      plan = planned(tick, ref_sampled && meas_sampled, kind_planned[frame], wake_planned);
       check(seen === plan,
-            $sformatf("frame %0d, tick %0d: outputs %b, plan %b (rst_ref en_ref rst_meas en_meas sel_meas sc en_temp temp_tap temp_frame)",
+            $sformatf("frame %0d, tick %0d: outputs %b, plan %b (rst_ref en_ref rst_meas en_meas sel_meas sc en_temp temp_tap temp_frame wake_frame)",
                       frame, tick, seen, plan));
       if (tick == 0)
         temperature_seen[frame] = (temp_frame === 1'b1);
@@ -241,27 +346,69 @@ module measrail_tb;
   end
 
   // Convert one frame's reading
-  real vmeas_v [0:FRAMES-1];
-  bit vmeas_taken [0:FRAMES-1];
-  bit vmeas_temperature [0:FRAMES-1];
-  bit vmeas_upper [0:FRAMES-1];
+  // The reader follows the trim's conversion. A frame that WAKE_FRAME marks is
+  // invalid, any other frame is valid only when its own V_REF and the V_REF
+  // before it lie within the window, and a valid reading outside the range or
+  // past the linear limit is out of range.
   real previous_vref_v = 0.0;
   bit previous_valid = 0;
   int readings = 0;
+
+  // Power-down cases
+  int sweep_first_frame = MAX_FRAMES;
+  realtime pd_fell = 0.0;
+  int wake_case = -1;
+  int wake_cases = 0;
+  bit first_valid_taken = 1;
+  real slowest_wake_us = 0.0;
+  real worst_first_pct = 0.0;
+  real worst_valid_pct = 0.0;
+  int sweep_readings = 0;
+  int sweep_valid = 0;
 
   function automatic real error_pct(input real read_ma, input real forced_ma);
     return 100.0 * (read_ma - forced_ma) / (HIGH_MA - LOW_MA);
   endfunction
 
-  task automatic convert(input int number, input real vref);
+  function automatic bit frame_valid(input real vref, input bit wake);
+    return !wake && previous_valid && (vref - vref_v <= VALID_WINDOW_V)
+           && (vref_v - vref <= VALID_WINDOW_V);
+  endfunction
+
+  function automatic int reading_status(input real vref, input real vmeas, input bit wake,
+                                        input real read_ma);
+    if (!frame_valid(vref, wake))
+      return INVALID;
+    if (vmeas > LINEAR_LIMIT_V || read_ma < RANGE_LOW_MA || read_ma > RANGE_HIGH_MA)
+      return OUT_OF_RANGE;
+    return VALID;
+  endfunction
+
+  function automatic string status_name(input int status);
+    case (status)
+      VALID: return "valid";
+      INVALID: return "invalid";
+      default: return "out of range";
+    endcase
+  endfunction
+
+  // Convert a frame read after reset
+  task automatic convert(input int number, input real vref, input real vmeas, input bit wake,
+                         input bit temperature, input bit upper);
     bit valid;
+    int status;
     real read_ma;
     string tap_name;
     string validity;
-    valid = previous_valid && (vref - vref_v <= VALID_WINDOW_V) && (vref_v - vref <= VALID_WINDOW_V);
+    valid = frame_valid(vref, wake);
     readings++;
 
-    if (number == RAIL_OFF_FRAME) begin
+    if (number == MARKED_FRAME) begin
+      $display("frame %0d: first frame after reset, WAKE_FRAME %0d, V_REF %0.4f V, %s", number,
+               wake, vref, valid ? "valid" : "invalid");
+      check(wake, $sformatf("frame %0d converted without the wake mark", number));
+      check(!valid, "first frame after reset flagged valid");
+    end else if (number == RAIL_OFF_FRAME) begin
       $display("frame %0d: rail off, V_REF %0.4f V, %s", number, vref, valid ? "valid" : "invalid");
       check(vref - vref_v > VALID_WINDOW_V || vref_v - vref > VALID_WINDOW_V,
             $sformatf("V_REF %0.4f V with the rail off, within %0.3f V of the stored %0.4f V",
@@ -271,25 +418,72 @@ module measrail_tb;
       $display("frame %0d: after the rail was off, V_REF %0.4f V, %s", number, vref,
                valid ? "valid" : "invalid");
       check(!valid, "reading after the rail was off flagged valid");
-    end else if (vmeas_temperature[number]) begin
-      tap_name = vmeas_upper[number] ? "upper" : "lower";
+    end else if (temperature) begin
+      tap_name = upper ? "upper" : "lower";
       validity = valid ? "valid" : "invalid";
       $display("frame %0d: temperature frame, %s tap in the V_MEAS slot, V_REF %0.5f V, %s",
                number, tap_name, vref, validity);
       check(valid, $sformatf("temperature frame %0d flagged invalid (V_REF %0.4f V, before %0.4f V, stored %0.4f V)",
                              number, vref, previous_vref_v, vref_v));
     end else begin
-      check(vmeas_taken[number], $sformatf("no V_MEAS taken in frame %0d", number));
-      read_ma = (vmeas_v[number] - vref - intercept_v) / slope_v_per_ma;
+      read_ma = (vmeas - vref - intercept_v) / slope_v_per_ma;
+      status = reading_status(vref, vmeas, wake, read_ma);
       $display("frame %0d: %0.3f mA forced, V_MEAS %0.5f V, V_REF %0.5f V, %0.3f mA read, error %0.3f %% of span",
-               number, frame_ma[number], vmeas_v[number], vref, read_ma,
-               error_pct(read_ma, frame_ma[number]));
-      check(valid, $sformatf("frame %0d flagged invalid (V_REF %0.4f V, before %0.4f V, stored %0.4f V)",
-                             number, vref, previous_vref_v, vref_v));
+               number, frame_ma[number], vmeas, vref, read_ma, error_pct(read_ma, frame_ma[number]));
+      check(status == VALID,
+            $sformatf("frame %0d flagged %s (V_REF %0.4f V, before %0.4f V, stored %0.4f V)",
+                      number, status_name(status), vref, previous_vref_v, vref_v));
       check(error_pct(read_ma, frame_ma[number]) <= ERROR_LIMIT_PCT
             && error_pct(read_ma, frame_ma[number]) >= -ERROR_LIMIT_PCT,
             $sformatf("frame %0d read %0.4f mA for %0.4f mA forced, %0.3f %% of span",
                       number, read_ma, frame_ma[number], error_pct(read_ma, frame_ma[number])));
+    end
+  endtask
+
+  // Convert a frame of the power-down cases
+  // A wrong reading may be flagged invalid or out of range, but never valid.
+  task automatic convert_after_wake(input int number, input real vref, input real vmeas,
+                                    input bit wake);
+    int status;
+    real read_ma;
+    real error;
+    real wake_us;
+    string mark;
+    read_ma = (vmeas - vref - intercept_v) / slope_v_per_ma;
+    status = reading_status(vref, vmeas, wake, read_ma);
+    error = error_pct(read_ma, load_ma(number));
+    mark = wake ? ", wake frame" : "";
+    sweep_readings++;
+    $display("frame %0d: %0.3f mA forced, V_MEAS %0.5f V, V_REF %0.5f V, %0.3f mA read, error %0.3f %% of span, %s%s",
+             number, load_ma(number), vmeas, vref, read_ma, error, status_name(status), mark);
+    if (wake)
+      check(status == INVALID, $sformatf("frame %0d: wake frame flagged %s", number,
+                                         status_name(status)));
+    if (status != VALID)
+      return;
+    sweep_valid++;
+    if (error > worst_valid_pct || -error > worst_valid_pct)
+      worst_valid_pct = (error > 0.0) ? error : -error;
+    check(error <= WRONG_LIMIT_PCT && error >= -WRONG_LIMIT_PCT,
+          $sformatf("frame %0d: wrong reading flagged valid, %0.4f mA read for %0.4f mA forced, %0.3f %% of span",
+                    number, read_ma, load_ma(number), error));
+
+    // Time the first valid reading after the release
+    if (!first_valid_taken) begin
+      first_valid_taken = 1;
+      wake_us = ($realtime - pd_fell) / 1000.0;
+      if (wake_us > slowest_wake_us)
+        slowest_wake_us = wake_us;
+      if (error > worst_first_pct || -error > worst_first_pct)
+        worst_first_pct = (error > 0.0) ? error : -error;
+      $display("power-down at tick %0d: first valid reading in frame %0d, %0.2f us after PD fell, error %0.3f %% of span",
+               wake_case, number, wake_us, error);
+      check($realtime - pd_fell <= WAKE_LIMIT_FRAMES * FRAME_NS,
+            $sformatf("power-down at tick %0d: first valid reading %0.2f us after PD fell",
+                      wake_case, wake_us));
+      check(error <= ERROR_LIMIT_PCT && error >= -ERROR_LIMIT_PCT,
+            $sformatf("power-down at tick %0d: first valid reading %0.3f %% of span from its load",
+                      wake_case, error));
     end
   endtask
 
@@ -329,21 +523,42 @@ module measrail_tb;
   // Take the held values at each SC
   // V_MEAS comes at tick 18 of its own frame and V_REF at tick 2 of the next.
   // The reader skips the V_MEAS slot of a frame that TEMP_FRAME marks for the
-  // current, and takes it as a tap.
+  // current, and takes it as a tap. The first SC after a release converts a
+  // V_REF at tick 2 with WAKE_FRAME high, and a V_MEAS that still waits for its
+  // V_REF there is dropped.
+  bit waiting = 0;
+  int waiting_frame = 0;
+  real waiting_v = 0.0;
+  bit waiting_wake = 0;
+  bit waiting_temperature = 0;
+  bit waiting_upper = 0;
+
   always @(posedge sc) if (running) begin
-    if (sel_meas === 1'b1 && temp_frame === 1'b1)
-      check_tap(temp_tap === 1'b1, vout);
     if (sel_meas === 1'b1) begin
-      if (frame < FRAMES && temp_frame === 1'b1) begin
-        vmeas_temperature[frame] = 1;
-        vmeas_upper[frame] = (temp_tap === 1'b1);
-      end else if (frame < FRAMES) begin
-        vmeas_v[frame] = vout;
-        vmeas_taken[frame] = 1;
+      if (temp_frame === 1'b1)
+        check_tap(temp_tap === 1'b1, vout);
+      waiting = 1;
+      waiting_frame = frame;
+      waiting_v = vout;
+      waiting_wake = (wake_frame === 1'b1);
+      waiting_temperature = (temp_frame === 1'b1);
+      waiting_upper = (temp_tap === 1'b1);
+    end else begin
+      if (waiting && wake_frame === 1'b1) begin
+        $display("frame %0d: V_MEAS dropped at the wake in frame %0d", waiting_frame, frame);
+        waiting = 0;
       end
-    end else if (frame >= 1 && frame <= FRAMES) begin
-      if (frame >= 2)
-        convert(frame - 1, vout);
+      if (waiting) begin
+        check(waiting_frame == frame - 1,
+              $sformatf("V_MEAS of frame %0d paired with the V_REF at tick 2 of frame %0d",
+                        waiting_frame, frame));
+        if (waiting_frame < FRAMES)
+          convert(waiting_frame, vout, waiting_v, waiting_wake, waiting_temperature,
+                  waiting_upper);
+        else if (waiting_frame >= sweep_first_frame)
+          convert_after_wake(waiting_frame, vout, waiting_v, waiting_wake);
+        waiting = 0;
+      end
       previous_vref_v = vout;
       previous_valid = (vout - vref_v <= VALID_WINDOW_V) && (vref_v - vout <= VALID_WINDOW_V);
     end
@@ -376,6 +591,44 @@ module measrail_tb;
     return number + ((at_tick <= LAST_PROMPT_TICK) ? 1 : 2);
   endfunction
 
+  // Check that the case before gave a valid reading
+  task automatic check_first_valid;
+    if (wake_case >= 0)
+      check(first_valid_taken, $sformatf("power-down at tick %0d: no valid reading after the release",
+                                         wake_case));
+  endtask
+
+  // Enter power-down in the middle of a tick, hold it and release it
+  // Entry and release move within the tick from case to case, and both stay
+  // clear of the clock edges. Every output and VOUT must change at once.
+  task automatic power_down(input int at_tick);
+    logic [9:0] seen;
+    check_first_valid();
+    #(10.0 + 2.0 * (at_tick % 8));
+    pd = 1'b1;
+    locked = 0;
+    cut_half_frame();
+    ref_sampled = 0;
+    meas_sampled = 0;
+    wake_given = 0;
+    wake_planned = 0;
+    sc_since_release = 0;
+    #0.001;
+    seen = {rst_ref, en_ref, rst_meas, en_meas, sel_meas, sc, en_temp, temp_tap, temp_frame,
+            wake_frame};
+    check(seen === POWER_DOWN_LEVELS && vout == 0.0,
+          $sformatf("power-down at tick %0d, 1 ps after: outputs %b, VOUT %0.6f V", at_tick, seen,
+                    vout));
+    repeat (POWER_DOWN_TICKS) @(negedge clk);
+    #(4.0 + 2.0 * (at_tick % 11));
+    pd = 1'b0;
+    pd_fell = $realtime;
+    release_checks = SYNCHRONISER_EDGES;
+    wake_case = at_tick;
+    wake_cases++;
+    first_valid_taken = 0;
+  endtask
+
   // Count temperature frames in every window of 64 frames
   task automatic check_windows(input int frames_run);
     int count;
@@ -405,10 +658,6 @@ module measrail_tb;
     $display("trim: G %0d, K %0d, %0.6f V/mA, intercept %0.6f V, stored V_REF %0.4f V",
              gain, code, slope_v_per_ma, intercept_v, vref_v);
     $display("taps: %0.6f V/mA, intercept %0.6f V", tap_slope_v_per_ma, tap_intercept_v);
-    for (int number = 0; number < FRAMES; number++) begin
-      vmeas_taken[number] = 0;
-      vmeas_temperature[number] = 0;
-    end
     for (int number = 0; number < MAX_FRAMES; number++) begin
       kind_planned[number] = NORMAL_FRAME;
       temperature_seen[number] = 0;
@@ -452,15 +701,37 @@ module measrail_tb;
     temp_req = 1'b0;
     last_pair += HELD_PAIRS * PAIR_SPACING;
 
-    // Stop a spacing after the last pair
+    // Read every frame from a spacing after the last pair
     wait_tick(last_pair + PAIR_SPACING + 2, FRAME_TICKS - 1);
+    sweeping = 1;
+    sweep_first_frame = frame + 1;
+
+    // Enter power-down at every tick of a frame
+    $display("power-down: at every tick of a frame");
+    number = sweep_first_frame + CASE_FRAMES - 2;
+    for (int at_tick = 0; at_tick < FRAME_TICKS; at_tick++) begin
+      wait_tick(number, at_tick);
+      $display("power-down in frame %0d, tick %0d", number, at_tick);
+      power_down(at_tick);
+      number += CASE_FRAMES;
+    end
+    wait_tick(number, 3);
+    check_first_valid();
+
+    // Stop
     running = 0;
     check_windows(frame + 1);
     check(readings == FRAMES - 1, $sformatf("%0d readings converted, %0d expected", readings, FRAMES - 1));
     check(locked, "SEL_MEAS never rose");
     check(pairs_checked > 0, "no temperature pair was read");
+    check(wake_cases == FRAME_TICKS, $sformatf("%0d power-down cases, %0d expected", wake_cases,
+                                               FRAME_TICKS));
     $display("temperature: %0d pairs read, model's tap difference %0.5f V", pairs_checked,
              tap_difference_v());
+    $display("power-down: %0d cases, %0d readings after the first power-down, %0d valid, first valid reading at most %0.2f us after PD fell",
+             wake_cases, sweep_readings, sweep_valid, slowest_wake_us);
+    $display("power-down: worst first valid reading %0.3f %% of span, worst valid reading %0.3f %% of span",
+             worst_first_pct, worst_valid_pct);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
