@@ -302,12 +302,15 @@ class Frame:
     """One frame's V_REF and the value in its V_MEAS slot, with the sequencer's marks.
 
     In a temperature frame (temp_frame high) the V_MEAS slot holds the upper tap
-    when temp_tap is 1 and the lower tap when it is 0.
+    when temp_tap is 1 and the lower tap when it is 0. wake_frame marks the first
+    frame that converts after a power-down or a reset, whose current reading is
+    invalid as in the 27 C conversion.
     """
     vref_v: float
     vmeas_v: float
     temp_frame: bool = False
     temp_tap: int = LOWER_TAP
+    wake_frame: bool = False
 
 
 class TemperatureConversion:
@@ -389,7 +392,8 @@ class TemperatureConversion:
         temperature_c = self._temperature_c()
 
         # Check both V_REF samples first, as the 27 C conversion does
-        if not (frame_valid(frame.vref_v, self.previous_vref_v, trim.vref_v)
+        previous_vref_v = None if frame.wake_frame else self.previous_vref_v
+        if not (frame_valid(frame.vref_v, previous_vref_v, trim.vref_v)
                 and _finite(frame.vmeas_v)):
             return Conversion(INVALID, None, temperature_c)
 

@@ -187,16 +187,25 @@ class Trim:
     room_v: float
     temperature: TemperaturePoint | None = field(default=None, kw_only=True)
 
-    def convert(self, vref_v, vmeas_v, previous_vref_v):
+    def convert(self, vref_v, vmeas_v, previous_vref_v, *, wake=False):
         """Current of one reading, or a flag that carries no current.
 
         A monitored rail that is off or ramping holds both values near 0 V, and
         their zero difference would convert to a plausible current, so such a
-        reading is flagged invalid. A reading more than 5 percent of span outside
-        the trimmed range, or with V_MEAS past LINEAR_LIMIT_V, is flagged out of
-        range, because the line is only known inside it and a load far above it
-        clips V_S and the buffer.
+        reading is flagged invalid. wake is the sequencer's WAKE_FRAME at the
+        frame's V_MEAS conversion, which marks the first frame that converts
+        after a power-down or a reset. The reader holds no V_REF from before the
+        release, and the marked frame's earlier V_REF was sampled within about
+        2 us of it, while the bias may still be starting, so that frame is
+        flagged invalid as well. A reading more than 5 percent of span
+        outside the trimmed range, or with V_MEAS past LINEAR_LIMIT_V, is flagged
+        out of range, because the line is only known inside it and a load far
+        above it clips V_S and the buffer.
         """
+        # Drop the V_REF before a marked frame
+        if wake:
+            previous_vref_v = None
+
         if not (frame_valid(vref_v, previous_vref_v, self.vref_v) and math.isfinite(vmeas_v)):
             return Conversion(INVALID, None)
         current_ma = self.line.current(vmeas_v - vref_v)

@@ -280,6 +280,14 @@ def test_reference_check_comes_first():
     assert_flagged(results[1], INVALID)
 
 
+def test_marked_frame_is_invalid_with_a_temperature_at_hand():
+    frames = pair(27.0) + [replace(reading(5.0, 27.0), wake_frame=True), reading(5.0, 27.0)]
+    results = convert(frames)
+    assert_flagged(results[2], INVALID)
+    assert results[2].temperature_c == pytest.approx(27.0, abs=1e-9)
+    assert results[3].status == VALID
+
+
 def test_temperature_frames_carry_no_current():
     results = convert(pair(60.0))
     assert [r.status for r in results] == [TEMPERATURE, TEMPERATURE]

@@ -288,6 +288,42 @@ def test_reading_that_is_not_a_number_is_invalid():
     assert converted.current_ma is None
 
 
+# Power-down and wake
+
+def test_wiped_measurement_hold_is_flagged_out_of_range():
+    # A power-down in ticks 15 to 17 reset the measurement hold, and the SC at
+    # tick 18 converted 0 V against good V_REF values on both sides
+    result = centred()
+    assert result.line.current(0.0 - 0.2) == pytest.approx(-6.6, abs=0.05)
+    converted = result.convert(0.2, 0.0, 0.2)
+    assert converted.status == OUT_OF_RANGE
+    assert converted.current_ma is None
+
+
+@pytest.mark.parametrize("vmeas_v", [0.12 + 0.017 * 4.5, 0.0, 0.12])
+def test_marked_frame_is_invalid_whatever_it_holds(vmeas_v):
+    # A good 5 mA reading, a wiped hold and a 0.5 mA reading
+    converted = centred().convert(0.2, vmeas_v, 0.2, wake=True)
+    assert converted.status == INVALID
+    assert converted.current_ma is None
+
+
+def test_reading_after_the_marked_frame_converts_again():
+    result = centred()
+    frames = [(0.201, 0.12 + 0.017 * 4.5, True), (0.199, 0.12 + 0.017 * 1.5, False)]
+    statuses = []
+    previous_vref_v = None
+    for vref_v, vmeas_v, wake in frames:
+        statuses.append(result.convert(vref_v, vmeas_v, previous_vref_v, wake=wake).status)
+        previous_vref_v = vref_v
+    assert statuses == [INVALID, VALID]
+
+
+def test_wake_is_given_by_name():
+    with pytest.raises(TypeError):
+        centred().convert(0.2, 0.12, 0.2, True)
+
+
 # Range flags
 
 def vmeas_at(current_ma):
