@@ -21,12 +21,12 @@ def case(name):
 
 def test_sequencer_output_gives_its_counts():
     assert read_figures(case("logic_sequencer.log"), SEQUENCER_BENCH.figures) == {
-        "failures": 0, "checks": 2510}
+        "failures": 0, "checks": 496857}
 
 
 def test_reset_output_gives_its_counts():
     assert read_figures(case("logic_reset.log"), RESET_TEST.figures) == {
-        "failures": 0, "checks": 316, "unknown_outputs": 0}
+        "failures": 0, "checks": 5682, "unknown_outputs": 0}
 
 
 # Outputs that must fail
@@ -65,21 +65,30 @@ def test_reset_test_passes_on_the_sequencer(tmp_path):
     assert counts["failures"] == 0
     assert counts["unknown_outputs"] == 0
     assert counts["checks"] >= 50
+    log = (tmp_path / "measrail_reset_tb.log").read_text()
+    for tick in range(32):
+        assert f"power-down at tick {tick}: " in log
+    assert "request pending at power-down" in log
 
 
 def test_sequencer_bench_passes_with_its_own_trim(tmp_path):
     counts = run_testbench(SEQUENCER_BENCH, tmp_path, include_folder=SMOKE)
-    assert counts == {"failures": 0, "checks": 452985}
+    assert counts == {"failures": 0, "checks": 496857}
     log = (tmp_path / "measrail_tb.log").read_text()
+    assert "frame 1: first frame after reset, WAKE_FRAME 1" in log
     assert "frame 18: temperature frame, upper tap" in log
     assert "frame 19: temperature frame, lower tap" in log
     assert "at most 2 temperature frames in any 64" in log
+    for tick in range(32):
+        assert f"power-down at tick {tick}: first valid reading" in log
+    assert "power-down: 32 cases" in log
 
 
 # Ports of the sequencer and its subcircuit
 
-PORTS = ["clk", "rst_n", "temp_req", "rst_ref", "en_ref", "rst_meas", "en_meas", "sel_meas", "sc",
-         "en_temp", "temp_tap", "temp_frame"]
+INPUTS = ["clk", "rst_n", "temp_req", "pd"]
+PORTS = INPUTS + ["rst_ref", "en_ref", "rst_meas", "en_meas", "sel_meas", "sc", "en_temp",
+                  "temp_tap", "temp_frame", "wake_frame"]
 
 
 def sequencer_ports():
@@ -100,8 +109,23 @@ def test_sequencer_ports_in_their_order():
 
 def test_subcircuit_hands_over_the_ports_in_their_order():
     inputs, outputs = bridge_lists("Alogic")
-    assert [port.removesuffix("_digital") for port in inputs] == ["clock", "reset", "temp_req"]
-    assert [port.removesuffix("_digital") for port in outputs] == PORTS[3:]
+    assert [port.removesuffix("_digital") for port in inputs] == ["clock", "reset", "temp_req", "pd"]
+    assert [port.removesuffix("_digital") for port in outputs] == PORTS[len(INPUTS):]
+
+
+def test_subcircuit_pins_follow_the_fixture_order():
+    text = (spice.ROOT / "benches/sequencer.spice").read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.startswith(".subckt sequencer "))
+    assert line.split()[2:] == ["CLK", "RSTN", "TEMP_REQ", "PD", "VDD", "VSS", "RST_REF", "EN_REF",
+                                "RST_MEAS", "EN_MEAS", "SEL_MEAS", "SC", "EN_TEMP", "TEMP_TAP",
+                                "TEMP_FRAME", "WAKE_FRAME"]
+
+
+def test_every_output_passes_two_inverters():
+    text = (spice.ROOT / "benches/sequencer.spice").read_text()
+    for port in PORTS[len(INPUTS):]:
+        assert f"X{port}_1 {port}_b {port}_bridge VDD VSS sg13g2_inv_1" in text
+        assert f"X{port}_2 {port.upper()} {port}_b VDD VSS sg13g2_inv_2" in text
 
 
 def test_sequencer_bench_fails_a_wrong_slope(tmp_path):
