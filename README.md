@@ -15,7 +15,7 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
                          +------- tg_mux --------+     temperature string (ITEMP, IPED)
                                      |                  taps --TEMP_TAP--> VTEMP --EN_TEMP--> MEAS hold
                                buffer --> VOUT -- ADC (2 pF)
- sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC, EN_TEMP TEMP_TAP TEMP_FRAME
+ sequencer (SystemVerilog): RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC, EN_TEMP TEMP_TAP TEMP_FRAME, WAKE_FRAME
 ```
 
 ## How it works
@@ -37,14 +37,16 @@ The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The
 
 After reset the sequencer gives no SC until both holds have been sampled once.
 
-The sequencer also runs temperature frames on request. Its temperature ports go to the temperature path of the macro and to the ADC's reader.
+The sequencer also runs temperature frames on request, and it follows the power-down input. These ports go to the temperature path of the macro and to the ADC's reader.
 
 | Port | Direction | Function |
 |---|---|---|
 | TEMP_REQ | in | temperature request, asynchronous, taken through two registers |
+| PD | in | power-down, asynchronous, acts at once like reset and is released through the reset synchroniser. While it is high, RST_REF and RST_MEAS are high and every other output is low |
 | EN_TEMP | out | closes the measurement hold onto a temperature tap in ticks 4 to 14 of a temperature frame, in place of EN_MEAS |
 | TEMP_TAP | out | tap of the temperature frame, 1 for the upper tap and 0 for the lower, static over the frame |
 | TEMP_FRAME | out | high over the whole of a temperature frame, so that the reader takes the conversion at tick 18 as a tap |
+| WAKE_FRAME | out | high over the first frame that converts after reset or power-down, so that the reader restarts there and flags that frame invalid |
 
 A request sets a pending flag, and a pending request starts a pair of temperature frames at the next frame start that allows one. The first frame of the pair converts the upper tap in its V_MEAS slot and the second the lower tap, and both convert V_REF as usual. EN_MEAS stays low in both, and every other phase keeps its ticks. A request that rises in ticks 0 to 28 of a frame starts its pair at the next frame, and one that rises in ticks 29 to 31 starts it a frame later. A pair starts no sooner than 64 frames after the start of the one before, so a request held high gives two temperature frames in every 64. Reset drops a pending request, the first frame after reset is always a normal frame, and a request still high after reset gives a pair in frames 1 and 2.
 
@@ -89,11 +91,11 @@ Each reading converts to one of three results:
 
 | Status | Condition | Current |
 |---|---|---|
-| `valid` | its own V_REF and the V_REF of the frame before lie within 20 mV of the stored value, and the reading is in range | converted |
-| `invalid` | either V_REF lies outside that window, or V_MEAS is not a number | none |
+| `valid` | its own V_REF and the V_REF of the frame before lie within 20 mV of the stored value, the frame carries no wake mark, and the reading is in range | converted |
+| `invalid` | either V_REF lies outside that window, WAKE_FRAME marks the frame, or V_MEAS is not a number | none |
 | `out_of_range` | a valid reading that converts to more than 5 percent of span outside the trimmed range (below 0.05 mA or above 9.95 mA), or whose V_MEAS lies above the linear limit of 0.306 V | none |
 
-A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged invalid. A load far above the range clips V_S and the buffer and would otherwise convert to a wrong current that looks plausible. The linear limit is where V_MEAS leaves the trimmed line by 1 percent of span on operating points at slow_cold and fast_hot, found by `make linear-limit` and recorded in `runs/linear-limit.md`. `make overrange` reads loads of 12, 20 and 30 mA through the whole macro in transient at slow_cold and fast_hot, and `runs/overrange.md` gives the result of each frame.
+A rail that is off holds both values near 12 mV, and a rail that is still rising gives a V_MEAS taken about 1 us before its V_REF, so both are flagged invalid. Pass the WAKE_FRAME level at the frame's V_MEAS conversion as `wake` to `Trim.convert`. The first SC after a release converts a V_REF, and a V_MEAS that still waits for its V_REF there was held before the release and is dropped. A load far above the range clips V_S and the buffer and would otherwise convert to a wrong current that looks plausible. The linear limit is where V_MEAS leaves the trimmed line by 1 percent of span on operating points at slow_cold and fast_hot, found by `make linear-limit` and recorded in `runs/linear-limit.md`. `make overrange` reads loads of 12, 20 and 30 mA through the whole macro in transient at slow_cold and fast_hot, and `runs/overrange.md` gives the result of each frame.
 
 ## Temperature correction
 
@@ -114,7 +116,7 @@ The range flag applies to the corrected current, and the linear limit to V_MEAS.
 ```
 from measrail.temperature import Frame, TemperatureConversion, load_coefficients
 conversion = TemperatureConversion(trim, load_coefficients())
-result = conversion.convert(Frame(vref_v, vmeas_v, temp_frame, temp_tap))
+result = conversion.convert(Frame(vref_v, vmeas_v, temp_frame, temp_tap, wake_frame))
 ```
 
 Each current reading converts to one of six results. The V_REF check comes first, then the temperature checks in the order of the table, then the range check.
@@ -150,7 +152,7 @@ The five corners of the sign-off judge the coefficients in the drift rows. They 
 
 ## Model, sequencer and flow
 
-`rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose. It then trims 200 parts on the noisy model as the product does, once with 16 readings a trim point and once with one, and checks each part's line against the quiet model at ten currents from 0.5 to 9.5 mA. The row trim_yield asks that at least 99.7 percent of the parts trimmed with 16 readings stay within 2 percent of span, and the share with one reading, trim_yield_1, is printed only.
+`rtl/measrail_model.sv` is a real-number SystemVerilog model of the macro with its pins, for records too long for ngspice. V_REF and V_MEAS are functions of the tap drop at each G, with one term per K bit, a hold settles towards V_S through R_L with its own time constant and opens with a pedestal, the mux shares charge between the holds at each select, and the buffer has its gain, offset and settling. Each held sample and each conversion draws a seeded noise term whose size comes from `.noise`. PD resets both holds and pulls VOUT to VSSA, and V_S and the taps stay at VSSA until the bias starts 1 us after PD falls (the parameter `STARTUP_NS`, the start-up that the review of the revised plan found at ss and -40 C). The model bench (`measrail/bench_model.py`) simulates the mirror, the holds and the buffer each alone at the corner it runs at, with the front end and the buffer extracted, writes the parameters into its run folder, runs the product trim on the model in Icarus, and compares the model's trimmed span with the whole macro's operating points at the codes that the trim chose. It then trims 200 parts on the noisy model as the product does, once with 16 readings a trim point and once with one, and checks each part's line against the quiet model at ten currents from 0.5 to 9.5 mA. The row trim_yield asks that at least 99.7 percent of the parts trimmed with 16 readings stay within 2 percent of span, and the share with one reading, trim_yield_1, is printed only.
 
 The model also follows the die temperature, which its real input TEMPERATURE_C gives in C. In a temperature frame EN_TEMP takes the place of EN_MEAS, and the measurement hold tracks the tap that TEMP_TAP selects with the same time constant, reset, pedestal and noise as for V_S. Each tap is a quadratic in T - 27 C through the front end's taps at -40, 27 and 125 C. The readings change from their values at the corner's temperature T_c by quadratics in T - T_c, taken at K code 4 at every G from the same block simulations, and are unchanged when the die sits at T_c.
 
@@ -165,7 +167,7 @@ The model also follows the die temperature, which its real input TEMPERATURE_C g
 
 V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dlevel(T), and V_REF moves by dref(T). The shunt lies outside the model, so the trim result carries the tap line's change with temperature as `tap_intercept_drift_v` and `tap_slope_drift_v_per_ma`, and a bench that moves the die moves the taps with it. The trim result also holds the temperature point, `temperature_difference_v` and `temperature_count`, which the model bench reads from 16 pairs of the quiet model at 27 C. The bench then reads both taps of the model and of the whole macro's operating points at -40, 27 and 125 C and prints the worst difference of D as a share of D, `temperature_model_error_pct`. The model's D carries the measurement hold's share of the mux output at each select, about 0.7 percent, which operating points do not have, and which the ratio D / D27 cancels.
 
-`rtl/measrail_sequencer.sv` makes the phases. Reset asserts at once and is released through a two-register synchroniser, so the first frame starts at the third clock edge after rst_n rises. `rtl/bench/measrail_tb.sv` checks the phases, the conversion points and the converted readings of the model at the typical corner, and `rtl/bench/measrail_reset_tb.sv` is the reset test with unknown inputs at power-up and a reset in the middle of a frame. Both run in Icarus through the bench `logic`. The typical corner's parameters and trim that they use sit beside them in `rtl/bench/typical/` and are remade by `make bench-parameters`.
+`rtl/measrail_sequencer.sv` makes the phases. Reset asserts at once and is released through a two-register synchroniser, so the first frame starts at the third clock edge after rst_n rises. `rtl/bench/measrail_tb.sv` checks the phases, the conversion points and the converted readings of the model at the typical corner, and `rtl/bench/measrail_reset_tb.sv` is the reset test with unknown inputs at power-up and a reset in the middle of a frame. Both enter power-down at every tick of a frame, and the sequencer bench converts every frame after each wake. Both run in Icarus through the bench `logic`. The typical corner's parameters and trim that they use sit beside them in `rtl/bench/typical/` and are remade by `make bench-parameters`.
 
 `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) with its 16 MHz clock, repairs it at the slow and fast corners, and times the routed design with OpenSTA at each corner alone with a 5 percent derate. The bench `flow` prints its routing violations and worst slacks.
 

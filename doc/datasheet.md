@@ -25,9 +25,9 @@ The bias also feeds a PTAT current into a resistor string with an upper and a lo
         |                      buffer --> VOUT -- ADC (2 pF)              ^
         +-----------------------------------------------------------------+ ITEMP, IPED
  sequencer (SystemVerilog)
-   in:  TEMP_REQ
+   in:  TEMP_REQ PD
    out: RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS EN_TEMP TEMP_TAP to the macro
-        SC TEMP_FRAME to the ADC and its reader
+        SC TEMP_FRAME WAKE_FRAME to the ADC and its reader
 ```
 
 The three-bit gain code G scales R_L, the matching fingers of the fold replica and one MP3 finger together, so that V_REF stays near 0.2 V while the span of V_MEAS changes by 1.13 to 1.14 times a step. K moves V_MEAS against V_REF by about 7 mV a step at G code 0 and 15 mV at code 7.
@@ -49,7 +49,7 @@ The three-bit gain code G scales R_L, the matching fingers of the fold replica a
 | TEMP_TAP | digital in | tap select of the temperature string, 1 passes the upper tap, static over a temperature frame |
 | VOUT | analog out | buffer output to the ADC input |
 
-Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC and TEMP_FRAME outputs go to the ADC and its reader and not into the macro.
+Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC, TEMP_FRAME and WAKE_FRAME outputs go to the ADC and its reader and not into the macro.
 
 ## Operating conditions
 
@@ -74,6 +74,13 @@ The sequencer divides the 16 MHz clock into frames of 32 ticks of 62.5 ns. The b
 | 16 to 31 | 1 | RST_REF 17 to 18, EN_REF 20 to 30 | tick 18 |
 
 The ADC converts at each rising edge of SC, 125 ns after a select change. The conversion at tick 18 of a frame carries its V_MEAS and the conversion at tick 2 of the next frame its V_REF, and the two make one reading. After reset the sequencer gives no SC until both holds have been sampled once, so the first frame converts nothing.
+
+The sequencer also takes the power-down input, and it marks the first frame that converts after a release for the reader.
+
+| Port | Direction | Function |
+|---|---|---|
+| PD | in | power-down, asynchronous, acts at once like reset and is released through the reset synchroniser. While it is high, RST_REF and RST_MEAS are high and every other output is low |
+| WAKE_FRAME | out | to the reader, high over the first frame that converts after reset or power-down |
 
 ### Temperature frames
 
@@ -119,9 +126,9 @@ A reading converts to a current as
 I = (V_MEAS - V_REF - intercept) / slope
 ```
 
-A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. Discard an invalid reading.
+A reading is valid only when its own V_REF and the V_REF of the frame before both lie within 20 mV of the stored V_REF. A monitored rail that is off holds both values near 0 V, and their zero difference would otherwise convert to a plausible current near 5 mA. A rail that is still rising gives a V_MEAS taken about 1 us before its own V_REF, which the check of the previous frame catches. A frame that WAKE_FRAME marks is invalid as well. The reader restarts there, since the first conversion after a release is a V_REF, and you drop any V_MEAS that still waits for its V_REF at that point. Discard an invalid reading.
 
-A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.306 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
+A valid reading is out of range when it converts to more than 5 percent of span below 0.5 mA or above 9.5 mA (below 0.05 mA or above 9.95 mA), or when its V_MEAS lies above 0.306 V. Above that voltage V_MEAS leaves the trimmed line by more than 1 percent of span, and far above the range V_S and the buffer clip, so a large load would otherwise read as a smaller one. Treat an out-of-range reading as a load outside the monitor's range, not as a fault of the rail. `Trim.convert` in `measrail/trim.py` applies both checks, takes the WAKE_FRAME level at the frame's V_MEAS conversion as `wake`, and returns the status `valid`, `invalid` or `out_of_range`, with a current only for a valid reading.
 
 ### Converting a reading with temperature
 
