@@ -4,9 +4,9 @@
 module measrail_model #(
   parameter int SEED = 1,
   // Start-up of the bias after PD falls
-  // The design review found about 1 us at ss and -40 C, the slowest case. Every
-  // corner of the model takes it, so that no bench wakes the model faster than
-  // the slowest part.
+  // The review of the revised plan found about 1 us at ss and -40 C, the slowest
+  // case. Every corner of the model takes it, so that no bench wakes the model
+  // faster than the slowest part.
   parameter real STARTUP_NS = 1000.0
 ) (
   input  real  VDDA,
