@@ -23,7 +23,7 @@ Vg0 g0 0 {vdd}
 Vtemp_req temp_req 0 0
 * Never powered down
 Vpd pd 0 0
-Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd fixture
+Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_frame fixture
 
 .control
 set num_threads=1

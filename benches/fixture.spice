@@ -4,8 +4,9 @@
 * edge at 1.4375 us, so tick 0 of frame 0 starts at the edge at 1.5 us
 * and frame f starts at 1.5 us + f x 2 us. Frame 0 converts nothing. The
 * ADC samples VOUT at each rising edge of SC: edge 2f carries the V_MEAS of
-* frame f and edge 2f+1 its V_REF.
-.subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0 TEMP_REQ TEMP_FRAME TEMP_TAP PD
+* frame f and edge 2f+1 its V_REF. PD drives the macro and the sequencer
+* together, and WAKE_FRAME marks the first frame that converts after a release.
+.subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0 TEMP_REQ TEMP_FRAME TEMP_TAP PD WAKE_FRAME
 
 * Supplies
 Vanalog vdda 0 pwl(0 0 1u {vdd})
@@ -13,13 +14,17 @@ Vcore core 0 pwl(0 0 1u {vcore})
 Vdigital vdig 0 pwl(0 0 1u {vdd})
 
 * Monitored rail
-Xrail core tap_hi tap_lo LOAD rail
+* The zero-volt sources meter each tap's current, which power-down leaves at a
+* fraction of a microampere, far below what the 5 ohm tap wires would show.
+Xrail core rail_hi rail_lo LOAD rail
+Vtap_hi rail_hi tap_hi 0
+Vtap_lo rail_lo tap_lo 0
 
 * Clock at 16 MHz and reset
 Vclock clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
 Vreset rstn 0 pwl(0 0 1.354u 0 1.355u {vdd})
-Xsequencer clk rstn TEMP_REQ vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC en_temp TEMP_TAP
-+ TEMP_FRAME sequencer
+Xsequencer clk rstn TEMP_REQ PD vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC en_temp TEMP_TAP
++ TEMP_FRAME WAKE_FRAME sequencer
 
 * Macro and the ADC's 2 pF
 Xdut vdda 0 tap_hi tap_lo K2 K1 K0 G2 G1 G0 rst_ref rst_meas en_ref en_meas sel_meas en_temp TEMP_TAP

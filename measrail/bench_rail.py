@@ -49,7 +49,7 @@ def transient(load, frames, vdd, rail_points=None):
     pairs; without it the rail rises with VDDA as in every other bench.
     """
     lines = [load, *controls(vdd), "Vtemp_req temp_req 0 0", "Vpd pd 0 0",
-             "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd fixture",
+             "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_frame fixture",
              ".control", "set num_threads=1", "save v(vout) v(sc) v(xfixture.tap_hi)"]
     if rail_points is not None:
         points = " ".join(f"{time_us:.4f}u {volts:.6g}" for time_us, volts in rail_points)

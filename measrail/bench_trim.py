@@ -55,7 +55,7 @@ def transient(points, vdd):
     for bit in range(3):
         lines.append(f"Vg{bit} g{bit} 0 {pwl([vdd if gain >> bit & 1 else 0 for gain in gains])}")
     lines += ["Vtemp_req temp_req 0 0", "Vpd pd 0 0",
-              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd fixture"]
+              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_frame fixture"]
 
     # Convert one frame past the last, for its V_REF
     stop = frame_start(len(points) + 1) + 0.2

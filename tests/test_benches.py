@@ -81,7 +81,7 @@ def test_transient_drives_every_fixture_port():
     nodes = re.search(r"^Xfixture (.*) fixture$", body, re.M).group(1).split()
     assert [node.upper() for node in nodes] == ports
     assert ports[6:9] == ["G2", "G1", "G0"]
-    assert ports[-4:] == ["TEMP_REQ", "TEMP_FRAME", "TEMP_TAP", "PD"]
+    assert ports[-5:] == ["TEMP_REQ", "TEMP_FRAME", "TEMP_TAP", "PD", "WAKE_FRAME"]
 
 
 def test_transient_sets_the_gain_bits_of_each_frame():
