@@ -44,6 +44,7 @@ NETLISTS = {
     "flow": "routed sequencer",
     "temperature": "schematic bias and temperature string, extracted front end and buffer",
     "drift": "schematic bias and temperature string, extracted front end and buffer",
+    "power_down": "schematic bias and temperature string, extracted front end and buffer",
 }
 
 # Fields of each point in the drift bench's drift.json
