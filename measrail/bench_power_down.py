@@ -5,13 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-from measrail import spice
+from measrail import bench_trim_dc, spice
 from measrail.bench_trim import CHANGE_US, FILES, FRAME_US, frame_start, tran
-from measrail.trim import HIGH_MA, LOW_MA, VALID, Line, Trim
-
-# Codes of the run, as in the chain bench
-GAIN = 3
-CODE = 4
+from measrail.trim import (CODES, GAINS, HIGH_MA, LOW_MA, MIDDLE_CODE, VALID, Line, Trim,
+                           TrimError, choose_gain, trim_at_gain)
 
 # Tick of the 16 MHz bench clock, in us
 TICK_US = 0.0625
@@ -90,20 +87,32 @@ def load_source():
             f"{change:.4f}u {HIGH_MA}m)")
 
 
-def controls(vdd):
-    lines = [f"Vk{bit} k{bit} 0 {vdd if CODE >> bit & 1 else 0}" for bit in range(3)]
-    lines += [f"Vg{bit} g{bit} 0 {vdd if GAIN >> bit & 1 else 0}" for bit in range(3)]
+def controls(vdd, gain, code):
+    lines = [f"Vk{bit} k{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(3)]
+    lines += [f"Vg{bit} g{bit} 0 {vdd if gain >> bit & 1 else 0}" for bit in range(3)]
     return lines
+
+
+def trimmed_codes(vdd, corner):
+    """G and K of the product trim on operating points, so that V_MEAS stays in range."""
+    spice.say(f"gain search at {corner}, code {MIDDLE_CODE}")
+    groups = [(gain, current, [MIDDLE_CODE]) for current in (LOW_MA, HIGH_MA) for gain in GAINS]
+    gain = choose_gain(bench_trim_dc.simulate(groups, vdd, "power_down_gain"))
+    spice.say(f"code search at gain {gain}")
+    groups = [(gain, current, list(CODES)) for current in (LOW_MA, HIGH_MA)]
+    result = trim_at_gain(bench_trim_dc.simulate(groups, vdd, "power_down_code"), gain)
+    spice.say(f"chose gain {gain} and code {result.code}")
+    return gain, result.code
 
 
 WAVES = ("v(vout)", "v(sc)", "v(wake_frame)", "v(xfixture.sel_meas)", "v(pd)")
 
 
-def wake_deck(vdd, cases, stop):
+def wake_deck(vdd, codes, cases, stop):
     """Deck body of the power-down cases, which writes the waves for the readings."""
     first_fall = cases[0][2]
     start = first_fall - CURRENT_WINDOW_US
-    lines = [load_source(), *controls(vdd), "Vtemp_req temp_req 0 0", pd_source(cases),
+    lines = [load_source(), *controls(vdd, *codes), "Vtemp_req temp_req 0 0", pd_source(cases),
              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_frame"
              " fixture",
              ".control", "set num_threads=1",
@@ -126,10 +135,10 @@ def wake_deck(vdd, cases, stop):
     return "\n".join(lines)
 
 
-def off_deck(vdd):
+def off_deck(vdd, codes):
     """Deck body with VDDA and the logic supply off and the rail on."""
     start = OFF_STOP_US - CURRENT_WINDOW_US
-    lines = [f"Iload load 0 {LOW_MA}m", *controls(vdd), "Vtemp_req temp_req 0 0", "Vpd pd 0 0",
+    lines = [f"Iload load 0 {LOW_MA}m", *controls(vdd, *codes), "Vtemp_req temp_req 0 0", "Vpd pd 0 0",
              "Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_frame"
              " fixture",
              ".control", "set num_threads=1",
@@ -254,11 +263,14 @@ def main():
     corner = spice.environment("SIGNOFF_CORNER")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     cases, stop = schedule()
+    codes = trimmed_codes(vdd, corner)
+    print(f"gain = {codes[0]}")
+    print(f"code = {codes[1]}")
 
     # Run the power-down cases
     spice.say(f"power-down at {corner}: PD at ticks {', '.join(map(str, ENTRY_TICKS))}, "
               f"{stop:.1f} us")
-    text = spice.deck("power_down transient", wake_deck(vdd, cases, stop), FILES)
+    text = spice.deck("power_down transient", wake_deck(vdd, codes, cases, stop), FILES)
     lines = spice.run(text, "power_down")
     down = currents(lines, "pd", ("vdda", "tap_hi", "tap_lo"))
     rows = read_waves(folder / "power_down_waves.txt")
@@ -285,7 +297,7 @@ def main():
     slope = span_v / (HIGH_MA - LOW_MA)
     line = Line(slope, low_v - slope * LOW_MA)
     values = [stored[2], settled[2]]
-    trim = Trim(GAIN, CODE, line, stored_vref_v, span_v * 1e3, min(values), max(values),
+    trim = Trim(*codes, line, stored_vref_v, span_v * 1e3, min(values), max(values),
                 min(min(values) - 0.1, 0.3 - max(values)))
 
     # Read each case after its wake
@@ -317,7 +329,7 @@ def main():
 
     # Run with VDDA off and the rail on
     spice.say("VDDA and the logic supply off, rail on")
-    text = spice.deck("power_down VDDA off", off_deck(vdd), FILES)
+    text = spice.deck("power_down VDDA off", off_deck(vdd, codes), FILES)
     off = currents(spice.run(text, "power_down_off"), "off", ("tap_hi", "tap_lo"))
 
     for name in ("tap_hi", "tap_lo"):
@@ -332,7 +344,7 @@ def main():
 
 
 def command():
-    return spice.exit_status(main, "power_down", PowerDownError)
+    return spice.exit_status(main, "power_down", PowerDownError, TrimError)
 
 
 if __name__ == "__main__":
