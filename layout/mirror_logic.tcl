@@ -1,29 +1,31 @@
 # Sense mirror logic
 
-# The cell mirror_logic is 73.35 um wide and 8.8 um high, with its origin at the lower left
+# The cell mirror_logic is 80.755 um wide and 10.03 um high, with its origin at the lower left
 # corner. The procedure draws it into the cell being edited. Every port is a metal4 line 0.3 um
-# wide that ends at the top edge, y 8.8, with its label at y 8.65. The x of each line's centre:
+# wide that ends at the top edge, y 10.03, with its label at y 9.88. The x of each line's centre:
 #
 #   Port     Kind     x (um)        Port     Kind     x (um)
 #   VSSA     supply    0.35         T4B      output  21.505
 #   VDDA     supply    1.15         T5B      output  24.455
 #   EN_MEAS  input     1.85         T6B      output  29.805
 #   ENB      output    2.405        T7B      output  34.605
-#   K0       input     3.05         SBK0     output  41.49
-#   K1       input     4.25         SBK1     output  44.89
-#   K2       input     5.45         SBK2     output  48.29
-#   G2       input     6.65         SBT1     output  51.69
-#   G1       input     7.85         SBT2     output  55.09
-#   G0       input     9.05         SBT3     output  58.49
-#   T1B      output    9.605        ST4      output  60.19
-#   T2B      output   13.205        SBT4     output  61.89
-#   T3B      output   17.355        SBT5     output  65.29
-#                                   SBT6     output  68.69
-#                                   SBT7     output  72.09
-#                                   TAP_HI   supply  72.75
+#   K0       input     3.05         PD       input   36.45
+#   K1       input     4.25         SBK0     output  42.69
+#   K2       input     5.45         SBK1     output  46.09
+#   G2       input     6.65         SBK2     output  49.49
+#   G1       input     7.85         SBT1     output  52.89
+#   G0       input     9.05         SBT2     output  56.29
+#   T1B      output    9.605        SBT3     output  59.69
+#   T2B      output   13.205        ST4      output  61.39
+#   T3B      output   17.355        SBT4     output  63.09
+#                                   SBT5     output  66.49
+#                                   SBT6     output  69.89
+#                                   SBT7     output  73.29
+#                                   SBPD     output  79.495
+#                                   TAP_HI   supply  80.155
 #
 # Metal1 to metal4 are in use all over the cell, and metal5 and above are free. The VDDA well
-# spans x 0.55 to 36.45 and the TAP_HI well x 38.35 to 73.35, both from y 3.15 to 5.9. A well
+# spans x 0.55 to 37.65 and the TAP_HI well x 39.55 to 80.755, both from y 3.15 to 5.9. A well
 # of another net must stay 1.8 um from them, and N+ Activ 0.31 um.
 
 namespace eval mirror_logic {
@@ -38,7 +40,7 @@ namespace eval mirror_logic {
 }
 
 # Draw the sense mirror's logic into the cell being edited
-# The NMOS of the inverters, the G decode and the ten level shifters form the bottom row over
+# The NMOS of the inverters, the G decode and the eleven level shifters form the bottom row over
 # VSSA. Above it the inverters' and the decode's PMOS share an n-well on VDDA, and the shifters'
 # PMOS loads sit in their own n-well on TAP_HI, 1.8 um away. Each column stacks an NMOS under a
 # PMOS, so that a shared gate or drain is one metal2 line. Every net runs on its own metal3 track,
@@ -48,7 +50,10 @@ proc mirror_logic {} {
     # Each column holds an NMOS and a PMOS as name, w, l, source, gate and drain. The source is
     # the left strip and the drain the right one. A series device's source faces the drain of
     # the device before it. XMD3D and XMD5A stand turned, with the supply on the right, so that
-    # they share that node with their neighbour's drain.
+    # they share that node with their neighbour's drain. The power-down inverter ends the logic,
+    # and the power-down shifter ends the shifters, where the tracks are free for SPD and SBPD.
+    # Its weak pull-up XMLVPD stands turned under the same rule and shares SPD with XMLPPD, so
+    # that XMLRPD below it has the column's only drain line.
     set logic {
         {XMIN0 0.5 0.13 VSSA EN_MEAS ENB}    {XMIP0 1 0.13 VDDA EN_MEAS ENB}
         {XMIN1 0.5 0.13 VSSA K0 KB0}         {XMIP1 1 0.13 VDDA K0 KB0}
@@ -77,6 +82,7 @@ proc mirror_logic {} {
         {XMD7E 1.5 0.13 nand7b G1 nand7a}    {XMD7B 1 0.13 VDDA G1 T7B}
         {XMD7D 1.5 0.13 nand7a G2 T7B}       {XMD7A 1 0.13 VDDA G2 T7B}
         {XMDI7N 0.5 0.13 VSSA T7B T7}        {XMDI7P 1 0.13 VDDA T7B T7}
+        {XMIN9 0.5 0.13 VSSA PD PDB}         {XMIP9 1 0.13 VDDA PD PDB}
     }
     set shifters {
         {XMLMK0 1 0.13 VSSA KB0 SK0}         {XMLPK0 0.3 0.5 TAP_HI SBK0 SK0}
@@ -99,6 +105,9 @@ proc mirror_logic {} {
         {XMLNT6 1 0.13 VSSA T6 SBT6}         {XMLQT6 0.3 0.5 TAP_HI ST6 SBT6}
         {XMLMT7 1 0.13 VSSA T7B ST7}         {XMLPT7 0.3 0.5 TAP_HI SBT7 ST7}
         {XMLNT7 1 0.13 VSSA T7 SBT7}         {XMLQT7 0.3 0.5 TAP_HI ST7 SBT7}
+        {XMLMPD 1 0.13 VSSA PDB SPD}         {XMLPPD 0.3 0.5 TAP_HI SBPD SPD}
+        {XMLRPD 0.3 0.13 VSSA SPD SBPD}      {XMLVPD 0.3 2 SPD VDDA TAP_HI}
+        {XMLNPD 1 0.13 VSSA PD SBPD}         {XMLQPD 0.3 0.5 TAP_HI SPD SBPD}
     }
 
     # Rows, rails and supply pins
@@ -121,6 +130,7 @@ proc mirror_logic {} {
         SBT1 {XMLNT1 drain} SBT2 {XMLNT2 drain} SBT3 {XMLNT3 drain}
         ST4 {XMLMT4 drain} SBT4 {XMLNT4 drain}
         SBT5 {XMLNT5 drain} SBT6 {XMLNT6 drain} SBT7 {XMLNT7 drain}
+        PD {XMIN9 gate} SBPD {XMLNPD drain}
     }
 
     # Place the logic columns and then the shifter columns
@@ -138,15 +148,28 @@ proc mirror_logic {} {
     set logic_end $x
     set shifter_x [expr {$logic_end + $mirror_logic::well_gap}]
     set x $shifter_x
+    set previous {}
     foreach {nmos pmos} $shifters {
+        if {$previous ne ""} {
+            set x [expr {$x + [mirror_logic::pitch $previous [list $nmos $pmos]]}]
+        }
         lappend devices {*}[mirror_logic::column $x $nmos $pmos $nmos_y $pmos_y]
-        set x [expr {$x + $mirror_logic::shifter_pitch}]
+        set previous [list $nmos $pmos]
     }
-    set shifter_end [expr {$x - $mirror_logic::shifter_pitch}]
+    set shifter_end $x
 
-    # Wire the strips and gates, then run every net on its own track
+    # Wire the strips and gates
     set terminals [mirror_logic::strips $devices $vssa_y $rail_y]
     lappend terminals {*}[mirror_logic::gates $devices]
+
+    # Tap the VDDA rail for XMLVPD's gate
+    # The rail runs on past the last logic column to a via clear of that column's lines.
+    set vdda_tap [expr {$logic_end + 1.0}]
+    track metal1 [expr {$logic_end + 0.3}] $rail_y $vdda_tap $rail_y
+    via via1 $vdda_tap $rail_y
+    lappend terminals [list VDDA $vdda_tap $rail_y rail tap]
+
+    # Run every net on its own track
     set tracks [mirror_logic::tracks $terminals $vssa_y]
     set well_top [expr {$rail_y + 0.55}]
     set well_bottom [expr {$pmos_y - 0.5}]
@@ -236,6 +259,32 @@ proc mirror_logic::place {type x bottom name w l source gate drain} {
     return [dict create name $name x $x bottom $bottom w $w l $l strip $strip pad $pad \
         side $side source $source gate $gate drain $drain \
         gate_x [expr {$x - $strip - 0.045}] landing [expr {$pad + 0.25 * $side}]]
+}
+
+# Give the distance from one shifter column to the next
+# Columns stand shifter_pitch apart. A long load moves its neighbours further off, so that the
+# metal2 lines keep their pitch and the Activ of the two columns keeps 0.21 um (Act.b).
+proc mirror_logic::pitch {left right} {
+    variable shifter_pitch
+    lassign [reach {*}$left] - drain - edge
+    lassign [reach {*}$right] gate - other_edge
+    set pitch [expr {max($shifter_pitch, $drain - $gate + 0.51, $edge - $other_edge + 0.21)}]
+    return [expr {ceil($pitch / 0.005 - 1e-6) * 0.005}]
+}
+
+# Give a column's reach from its x: its leftmost line, its drain line and its Activ edges
+# The offsets follow column and place.
+proc mirror_logic::reach {nmos pmos} {
+    variable gate_offset
+    set ln [lindex $nmos 2]
+    set lp [lindex $pmos 2]
+    set centre [expr {($lp - $ln) / 2.0}]
+    set gate [expr {$centre - $ln / 2.0 - 0.235}]
+    if {[lindex $pmos 4] ne [lindex $nmos 4]} {set gate [expr {$gate - $gate_offset}]}
+    set drain [expr {$lp / 2.0 + 0.19}]
+    set left [expr {min(-$lp / 2.0, $centre - $ln / 2.0) - 0.34}]
+    set right [expr {max($lp / 2.0, $centre + $ln / 2.0) + 0.34}]
+    return [list $gate $drain $left $right]
 }
 
 # Draw one n-well from its edges
