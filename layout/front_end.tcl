@@ -6,7 +6,7 @@ namespace eval front_end {
     variable column_width 3.5
 
     # Ports of the sense mirror that leave front_end at the left edge on metal3
-    variable mirror_ports {IREF VSSA VDDA EN_MEAS K2 K1 K0 G2 G1 G0}
+    variable mirror_ports {PD IREF VSSA VDDA EN_MEAS K2 K1 K0 G2 G1 G0}
 
     # Width of the tap lines to the left edge
     variable tap_width 2.0

@@ -23,12 +23,12 @@ namespace eval mirror_core {
     # Ports and their edges
     variable ports {
         VDDA VSSA TAP_HI TAP_LO IREF EN_MEAS VS VPARK ENB SBK0 SBK1 SBK2
-        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
+        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B PD SBPD
     }
     variable top_ports {TAP_HI TAP_LO VS VPARK}
     variable bottom_ports {
         VDDA VSSA TAP_HI IREF EN_MEAS ENB SBK0 SBK1 SBK2
-        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B
+        SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 T1B T2B T3B T4B T5B T6B T7B PD SBPD
     }
 
     # Widths of the trim fingers in um, as the schematic gives them
@@ -40,13 +40,13 @@ namespace eval mirror_core {
         XMPXg1 1.04 XMPXg2 0.88 XMPXg3 0.8 XMPXg4 0.7 XMPXg5 0.63 XMPXg6 0.54 XMPXg7 0.48
     }
 
-    # Trunk x of the nets shared with mirror_logic, as its header lists them less the 5 um by
+    # Trunk x of the nets shared with mirror_logic, as its header lists them less the 6.2 um by
     # which sense_mirror moves the logic left, for drawing the cell alone
     variable logic_x {
-        VSSA -4.65 VDDA -3.85 EN_MEAS -3.15 ENB -2.595
-        T1B 4.605 T2B 8.205 T3B 12.355 T4B 16.505 T5B 19.455 T6B 24.805 T7B 29.605
+        VSSA -5.85 VDDA -5.05 EN_MEAS -4.35 ENB -3.795
+        T1B 3.405 T2B 7.005 T3B 11.155 T4B 15.305 T5B 18.255 T6B 23.605 T7B 28.405 PD 30.25
         SBK0 36.49 SBK1 39.89 SBK2 43.29 SBT1 46.69 SBT2 50.09 SBT3 53.49 ST4 55.19 SBT4 56.89
-        SBT5 60.29 SBT6 63.69 SBT7 67.09 TAP_HI 67.75
+        SBT5 60.29 SBT6 63.69 SBT7 67.09 SBPD 73.295 TAP_HI 73.955
     }
 
     # Devices, tracks, the x that meets each track and the trunks, filled in while drawing
@@ -76,7 +76,9 @@ proc mirror_core {{fixed ""}} {
     # MP3's K and G fingers in the first and MPX's G fingers in the second. The second row also
     # ends with the low-gain parts of MP3's K fingers, which would widen the first past the logic.
     # SINK1 to SINK3 hold the fingers of XMN1 (n1), XMN2 (n2), XMNX (nxs), XMNR (nref), XMNB2
-    # (VCP) and XMNB1 (npd), two to each drain, and XMPDE holds XMPD and XMPE.
+    # (VCP) and XMNB1 (npd), two to each drain, and XMPDE holds XMPD and XMPE. The power-down
+    # switches stand where their nets' tracks already run: XMOFFG beside XMPB, over the G and
+    # TAP_LO tracks of the channel below, and XMOFFN beside XMNCB's VCN strip.
     set rows {
         units {
             {TAPA ntap - 10 - TAP_HI -}
@@ -154,6 +156,7 @@ proc mirror_core {{fixed ""}} {
             {XMPC3 pmos 20 0.5 1 {x3 y3} VCP}
             {XMPCX pmos 20 0.5 1 {xs nx} VCP}
             {XMPB pmos 2 3 1 {TAP_LO VCP} VCP}
+            {XMOFFG pmos 1 0.13 1 {TAP_LO G} SBPD}
             {XMS2 pmos 5 0.13 2 {F y2 F} EN_MEAS}
             {XMS4 pmos 5 0.13 2 {VPARK y2 VPARK} ENB}
             {XMS1 pmos 5 0.13 2 {F y3 F} ENB}
@@ -171,6 +174,7 @@ proc mirror_core {{fixed ""}} {
             {XMNXC nmos 2.5 1 10 {nx nxs nx nxs nx nxs nx nxs nx nxs nx} VCN}
             {XMNC2 nmos 2.5 1 10 {F n2 F n2 F n2 F n2 F n2 F} VCN}
             {XMNRC nmos 2.5 1 4 {IREF nref IREF nref IREF} VCN}
+            {XMOFFN nmos 0.5 0.13 1 {VSSA VCN} PD}
             {XMNCB nmos 2 8 1 {VCN VCG} VCN}
         }
         sinks_top {
@@ -221,7 +225,7 @@ proc mirror_core {{fixed ""}} {
     # Wells and their devices
     set wells {
         {units fingers replica_fingers}
-        {TAPC XMPC1 XMPC2 XMPC3 XMPCX XMPB XMS2 XMS4 XMS1 XMS3}
+        {TAPC XMPC1 XMPC2 XMPC3 XMPCX XMPB XMOFFG XMS2 XMS4 XMS1 XMS3}
         {TAPF XMCG}
         {TAPV XMPDE}
     }

@@ -11,21 +11,22 @@ namespace eval sense_mirror {
     variable gap_space 0.6
     variable track_pitch 0.7
 
-    # The logic is some 10 um wider than the core's rows, so it stands this far to the left and
-    # the mirror stays within the width of the holds above it.
-    variable logic_shift 5.0
+    # The logic is some 17 um wider than the core's rows. It stands this far to the left, as far
+    # as the front end's column of metal4 lines at the left edge allows, and reaches past the
+    # holds above it on the right.
+    variable logic_shift 6.2
 
     # Nets that mirror_logic and mirror_core share
     variable shared {
-        VSSA VDDA EN_MEAS ENB T1B T2B T3B T4B T5B T6B T7B
-        SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 TAP_HI
+        VSSA VDDA EN_MEAS ENB T1B T2B T3B T4B T5B T6B T7B PD
+        SBK0 SBK1 SBK2 SBT1 SBT2 SBT3 ST4 SBT4 SBT5 SBT6 SBT7 SBPD TAP_HI
     }
 
     # Logic inputs that leave the cell at its left edge
     variable inputs {K2 K1 K0 G2 G1 G0}
 
     # Ports on the left edge, from the top of the channel down
-    variable left_ports {IREF VSSA VDDA EN_MEAS K2 K1 K0 G2 G1 G0}
+    variable left_ports {PD IREF VSSA VDDA EN_MEAS K2 K1 K0 G2 G1 G0}
 }
 
 # Draw the sense mirror from its logic and its analog core
