@@ -66,11 +66,11 @@ The buffer's settling on its extracted netlist, as `signoff run signoff/buffer.t
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 79.5 um x 259.5 um (20629 um2). It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 190.0 um, with its logic under its core. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
+The front end measures 83.8 um x 262.6 um (21995 um2), as the LVS of `signoff run signoff/front_end.toml` reports it for the drawing of commit be5cca3. It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 193.1 um, with its logic under its core, and its logic reaches 4.3 um past the holds on the right. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
 
 The temperature switch stands under the measurement hold, right of the mux and of VS, and `layout/temperature_switch.tcl` holds its procedure. It follows the hold's row scheme, with the sample T-switch of the hold's own sizes at its left and its EN inverter at its right. Its VHOLD leaves at its top left corner, and the metal3 jog from the measurement hold's exit to the mux runs on 3.7 um past the exit to reach it, so that vmeas gains one crossing of VS and no wire near the reference hold. Its VPARK rises on metal4 to the measurement hold's VPARK track, and its supply tracks meet the mux's at the same heights. The two new channel tracks made the cell 1.6 um taller. VTEMP runs between SEL_MEAS and RST_REF, which stay still when EN_TEMP falls at the end of its window, so that the edge which ends the sample does not couple into the value sampled.
 
-VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 23.2 um rise, which passes between that exit and the temperature switch, couples 0.6 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and 36 and 38 um long, about 1.6 and 1.7 ohm. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds, the mux and the temperature switch.
+VS and VPARK rise on metal4 straight from the mirror's top edge to the holds' VIN and VPARK tracks, which run across both holds. VS rises right of the mux, 1.8 um from the measurement hold's exit, and its 23.2 um rise, which passes between that exit and the temperature switch, couples 0.6 fF to vmeas and 0.1 fF to vref. The Kelvin taps leave the mirror's top edge next to its middle unit and run to the left edge as metal5 lines 2 um wide and 34 and 36 um long, about 1.5 and 1.6 ohm. A column of metal4 lines at the left edge joins the mirror's VDDA, VSSA and EN_MEAS ports to the holds' supply tracks and to the channel. The mirror's current leaves through the VSSA pin at its own port, so the column carries only the switching current of the holds, the mux and the temperature switch.
 
 ### Sense mirror
 
@@ -78,7 +78,15 @@ The core's rows run from the top down. The unit row holds MP1, MP2, MP3 and MPX 
 
 The trim fingers take their widths from `trim_widths` in `layout/mirror_core.tcl`, so a retuned finger is one number there. Check it against the schematic after every change, because the match passes a width that is off by less than 1 percent.
 
-The logic under the core is 73.35 um wide, about 10 um wider than the core's rows, so it stands 5 um left of the core and the mirror stays within the width of the holds. From the left, it holds the local inverters, the decode of G into the seven thermometer lines T1B to T7B and their complements, and the ten level shifters that make SBK0 to SBK2 and SBT1 to SBT7. The shifter of T4 also hands its other side, ST4, to the core, where it gates the low-gain parts of the K fingers. The inverters and the decode share an n-well on VDDA, and the shifters' loads sit in an n-well on TAP_HI 1.9 um away.
+The logic under the core is 80.8 um wide, about 17 um wider than the core's rows. It stands 6.2 um left of the core, as far as the front end's column of metal4 lines at the left edge allows, and reaches past the holds on the right. From the left, it holds the local inverters, the decode of G into the seven thermometer lines T1B to T7B and their complements, the PD inverter, and the eleven level shifters that make SBK0 to SBK2, SBT1 to SBT7 and SBPD. The shifter of T4 also hands its other side, ST4, to the core, where it gates the low-gain parts of the K fingers. The inverters and the decode share an n-well on VDDA, and the shifters' loads sit in an n-well on TAP_HI 1.9 um away.
+
+### Power-down parts
+
+The PD inverter (XMIN9 and XMIP9) is the last column of the logic's VDDA well and makes PDB. The power-down shifter stands after the shifter of T7 at the right end of the logic, where the metal3 tracks are free for SPD and SBPD. It has the sizes and column style of the other shifters, and a third column holds XMLRPD under the 2 um long pull-up XMLVPD, which shares SPD with XMLPPD. XMLVPD takes its gate from a stub of the VDDA rail past the PD inverter. PD, PDB and that VDDA line cross the middle of the logic, where all 21 tracks were taken, so the logic gained three tracks.
+
+In the core, XMOFFG stands in the cascode row beside XMPB, so its drain and source drop to the G and TAP_LO tracks where those run already. XMOFFN stands in the NMOS cascode row next to XMNCB's VCN strip. PD and SBPD rise from the logic on straight metal4 trunks like the other shared nets, PD to a track below the cascode row and SBPD to a track above it. PD leaves the front end at the top of the mirror's ports on the left edge.
+
+The power-down parts made the front end 4.3 um wider and 3.1 um taller. The logic gained 7.4 um of width, 1.2 um for the inverter and 6.2 um for the shifter. Of that, 3.2 um fit within the holds' width: the 1.0 um that the logic had to spare, 1.2 um by which it moved further left, and 1.0 um by which the whole mirror moved left with its VS trunk. The three logic tracks added 1.23 um, the PD track in the mirror's channel 0.7 um and the PD and SBPD tracks in the core 1.2 um.
 
 ### Ports
 
@@ -86,45 +94,47 @@ Every port except VMUX is labelled at the left edge.
 
 | Port | Metal | Place (um) |
 |---|---|---|
-| VDDA | metal3 | 0.5, 14.62, on the mirror's supply track |
-| VSSA | metal3 | 0.5, 15.32, on the mirror's ground track |
-| IREF | metal3 | 0.5, 16.02 |
-| K2, K1, K0 | metal3 | 0.5, 13.22, 12.52 and 11.82 |
-| G2, G1, G0 | metal3 | 0.5, 11.12, 10.42 and 9.72 |
-| TAP_LO | metal5 | 0.5, 185.39, left end of its 2 um line |
-| TAP_HI | metal5 | 0.5, 187.89, left end of its 2 um line |
-| RST_MEAS | metal3 | 0.5, 185.59, channel |
-| EN_MEAS | metal3 | 0.5, 186.39, channel, joined to the mirror by the column |
-| EN_TEMP | metal3 | 0.5, 187.19, channel |
-| SEL_MEAS | metal3 | 0.5, 187.99, channel |
-| VTEMP | metal3 | 0.5, 188.79, channel |
-| RST_REF | metal3 | 0.5, 189.59, channel |
-| EN_REF | metal3 | 0.5, 190.39, channel |
-| VMUX | metal4 | 42.1, 190.89, on the mux output |
+| PD | metal3 | 0.5, 17.95 |
+| VDDA | metal3 | 0.5, 15.85, on the mirror's supply track |
+| VSSA | metal3 | 0.5, 16.55, on the mirror's ground track |
+| IREF | metal3 | 0.5, 17.25 |
+| K2, K1, K0 | metal3 | 0.5, 14.45, 13.75 and 13.05 |
+| G2, G1, G0 | metal3 | 0.5, 12.35, 11.65 and 10.95 |
+| TAP_LO | metal5 | 0.5, 194.38, left end of its 2 um line |
+| TAP_HI | metal5 | 0.5, 196.88, left end of its 2 um line |
+| RST_MEAS | metal3 | 0.5, 194.58, channel |
+| EN_MEAS | metal3 | 0.5, 195.38, channel, joined to the mirror by the column |
+| EN_TEMP | metal3 | 0.5, 196.18, channel |
+| SEL_MEAS | metal3 | 0.5, 196.98, channel |
+| VTEMP | metal3 | 0.5, 197.78, channel |
+| RST_REF | metal3 | 0.5, 198.58, channel |
+| EN_REF | metal3 | 0.5, 199.38, channel |
+| VMUX | metal4 | 42.1, 199.88, on the mux output |
 
 ### Extracted results
 
-VMUX stays on the mux's own exit, because a track to the edge would add about 7 fF to the 10 fF budget of the mux and the buffer input. The wiring capacitance of the sensitive nets in the extracted netlist of `signoff run signoff/front_end.toml`, the hold capacitors aside:
+VMUX stays on the mux's own exit, because a track to the edge would add about 7 fF to the 10 fF budget of the mux and the buffer input. The wiring capacitance of the sensitive nets in the extracted netlist of `signoff run signoff/front_end.toml` on the drawing of commit be5cca3, the hold capacitors aside:
 
 | Net | Wiring capacitance (fF) | Largest share |
 |---|---|---|
-| vs | 36.4 | 6.8 to VSSA, 6.6 to vpark along the holds' tracks, 5.6 to SBK1 and 3.9 to SBK2 |
-| vpark | 64.3 | 11.9 to VSSA, 7.4 to y3, 7.0 to y2 |
+| vs | 40.0 | 9.8 to SBK2, 6.8 to VSSA, 6.6 to vpark along the holds' tracks, 3.2 to SBK1 |
+| vpark | 61.2 | 12.1 to VSSA, 7.4 to y3, 7.0 to y2 |
 | vref | 14.9 | 9.2 to VSSA, 2.9 to vmeas |
 | vmeas | 16.5 | 9.5 to VSSA, 2.9 to vref, 0.6 to vs |
-| mirror G | 130.3 | 42.1 to TAP_HI, 20.4 to x1, 18.9 to x2 |
-| mirror F | 47.2 | 7.4 to y3, 7.0 to y2 |
+| mirror G | 135.7 | 58.7 to TAP_HI, 10.2 to VSSA, 8.5 to TAP_LO, 7.6 to x1 |
+| mirror F | 48.2 | 7.4 to y3, 7.0 to y2 |
+| mirror VCN | 60.0 | 29.7 to VSSA, 5.7 to VCG, 4.1 to PD |
 | VMUX | 2.9 | 0.9 to vref |
 | VTEMP | 9.6 | 3.6 to SEL_MEAS, 1.9 to VSSA, 1.5 to RST_REF, 0.8 to EN_TEMP |
 
-The VS trunk runs between the SBK1 and SBK2 lines, 1.4 and 2.0 um away centre to centre, from the cascode row down to R_L. Those lines are static while the macro runs and sit at VSSA or TAP_HI, so they load VS without driving it. The held V_REF moves by 0.77 mV over the load step at typical, against a limit of 2 mV.
+The VS trunk runs between the SBK1 and SBK2 trunks, 2.4 and 1.0 um away centre to centre, from the finger rows down to R_L. XMOFFG moved XMCG, and with it the VS trunk, 1 um towards SBK2, which raised VS's share on SBK2 from 4.1 fF, in the extraction of the drawing of commit 7010dd0, to 9.8 fF. Those lines are static while the macro runs and sit at VSSA or TAP_HI, so they load VS without driving it. The held V_REF moves by 0.80 mV over the load step at typical, against a limit of 2 mV.
 
-The step bench on the extracted front end, from the logs of `signoff run signoff/front_end.toml`, at position code 4 and gain code 3 (untrimmed):
+The step bench on the extracted front end, from the logs of `signoff run signoff/front_end.toml` on the drawing of commit be5cca3, at position code 4 and gain code 3 (untrimmed):
 
 | Corner | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt |
 |---|---|---|---|---|---|
-| First full sample after the step, error from settled (% of span, at most 2) | 0.0041 | 0.0024 | 0.0089 | 0.0032 | 0.0050 |
-| Largest move of held V_REF (mV) | 0.77 | 0.73 | 0.93 | 0.47 | 1.50 |
-| Span, 0.5 to 9.5 mA (mV) | 146.3 | 170.1 | 123.7 | 94.2 | 219.4 |
+| First full sample after the step, error from settled (% of span, at most 2) | 0.0041 | 0.0029 | 0.0096 | 0.0032 | 0.0054 |
+| Largest move of held V_REF (mV) | 0.80 | 0.76 | 1.08 | 0.49 | 1.66 |
+| Span, 0.5 to 9.5 mA (mV) | 147.2 | 171.1 | 124.5 | 95.0 | 220.5 |
 
 On the drawing before the temperature switch, the trim on the extracted front end at typical, from `signoff sim signoff/measrail.toml trim_dc --corner typical --samples 0`, picked gain code 3 and position code 4. The trimmed span was 148 mV, and the held values lay between 0.121 and 0.269 V. That bench has not been run on the front end with the temperature switch.
