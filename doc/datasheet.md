@@ -270,7 +270,7 @@ The temperature error with mismatch misses its row. With 8 mismatch samples at t
 
 ## Layout
 
-The front end (sense mirror, both holds, the mux and the temperature switch) is 79.5 um by 259.5 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
+The front end (sense mirror, both holds, the mux and the temperature switch) is 83.8 um by 262.6 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
 
 ![front_end layout](layout/front_end.png)
 
