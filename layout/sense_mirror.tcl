@@ -11,9 +11,10 @@ namespace eval sense_mirror {
     variable gap_space 0.6
     variable track_pitch 0.7
 
-    # The logic is some 17 um wider than the core's rows. It stands this far to the left, as far
-    # as the front end's column of metal4 lines at the left edge allows, and reaches past the
-    # holds above it on the right.
+    # The logic is some 17 um wider than the core's rows. It stands this far to the left, where
+    # its VSSA line keeps 0.25 um from the front end's column of metal4 lines at the left edge,
+    # and reaches past the holds above it on the right. The front end places the mirror by its
+    # VS trunk, so a core change that moves VS right moves this line towards the column.
     variable logic_shift 6.2
 
     # Nets that mirror_logic and mirror_core share
