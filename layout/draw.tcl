@@ -180,6 +180,27 @@ proc buffer {} {
     set y [expr {$zero_y + 5.24}]
     stack $zero_x $y 2 6
     track metal6 $zero_x $y 29.0 $y 1.64
+
+    # Place the power-down switch right of the driver, drain on VOUT and source on VSSA
+    # Its gate contact hangs below the finger. PD leaves to the left below the drain and drops
+    # to the bottom edge on metal4.
+    set off_x 23.4
+    device off sg13_lv_nmos $off_x $nmos_y w 1 l 0.13 nf 1 topc 0 botc 1 viagate 0
+    set drain [strip $off_x 0.13 1 0]
+    set source [strip $off_x 0.13 1 1]
+    track metal3 $out_x $nmos_y $drain $nmos_y
+    via via2 $drain $nmos_y
+    set y [expr {$nmos_y - 2.5}]
+    track metal2 $source [expr {$y - 0.1}] $source $nmos_y 0.2
+    via via2 $source $y
+    lassign [rows::terminal off G] gate_x gate_y
+    set y [expr {$gate_y - 0.7}]
+    set x [expr {$drain - 0.6}]
+    track metal1 $gate_x [expr {$gate_y - 0.03}] $gate_x $y 0.2
+    track metal1 $x $y $gate_x $y 0.2
+    stack $x $y 1 4
+    track metal4 $x 0.3 $x $y
+    pin PD metal4 $x 0.45
 }
 
 # Draw one cell and write its GDS
