@@ -118,7 +118,7 @@ flow:
 # Draw the layouts in Magic, then add the rppd layer that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/buffer.gds build/layout/front_end.gds
+LAYOUTS := build/layout/buffer.gds build/layout/front_end.gds build/layout/bias.gds
 
 .PHONY: layout pictures
 layout:

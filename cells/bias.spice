@@ -115,9 +115,4 @@ XMoffi ibufgate PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 * outputs: the mirror's input at VSSA, the buffer's bias diode at VDDA
 XMoffm IMIR PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMoffb IBUF pdb VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* Wire loads (estimate)
-Cwire_pgate pgate VSSA 5f
-Cwire_ctatgate ctatgate VSSA 3f
-Cwire_ibufgate ibufgate VSSA 3f
 .ends bias

@@ -9,6 +9,7 @@ source [file join [file dirname [info script]] sample_hold.tcl]
 source [file join [file dirname [info script]] tg_mux.tcl]
 source [file join [file dirname [info script]] temperature_switch.tcl]
 source [file join [file dirname [info script]] front_end.tcl]
+source [file join [file dirname [info script]] bias.tcl]
 
 # Seed the generators' cell names so that every build names its device cells alike
 random seed 1
@@ -215,7 +216,7 @@ proc draw {cell} {
 }
 
 # Draw every cell, and stop with an error if one fails
-foreach cell {buffer front_end} {
+foreach cell {buffer front_end bias} {
     if {[catch {draw $cell} message]} {
         puts stderr "draw: $cell failed: $message"
         exit 1
