@@ -6,7 +6,8 @@ Bias loop gain
 * back the same current with its gate on the test signal. Both replicas see
 * MN5's exact terminal voltages at DC, so the closed loop's operating point is
 * kept, CTAT still carries MN5's real gate, and DRIVE still carries MN5's real
-* drain.
+* drain. The bench reaches MN5 only through the nets CTAT and DRIVE, because the
+* extracted bias numbers its devices anew.
 
 * Supply
 Vsupply vdda 0 {vdd}
@@ -33,8 +34,8 @@ Egate gate_copy 0 xbias.ctat 0 1
 Edrain drain_copy 0 xbias.drive 0 1
 
 * Cancelling replica
-* Same size as MN5 in the bias cell. The bench checks at the operating point
-* that it carries MN5's current, so a resized MN5 stops the run.
+* Same size as MN5 in the bias cell. The bench checks at 1 Hz that it cancels
+* MN5, so a resized MN5 stops the run.
 Vcancel drain_copy cancel_drain 0
 Xcancel cancel_drain gate_copy 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Fcancel 0 xbias.drive Vcancel 1
@@ -48,29 +49,53 @@ Vtest drain_copy test_drain 0
 Xtest test_drain test_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1
 Ftest xbias.drive 0 Vtest 1
 
+* Exactness probe
+* A current into CTAT with the test signal off reaches DRIVE only through what
+* the cancelling replica leaves of MN5, so the break is exact if DRIVE stays still.
+Iprobe 0 xbias.ctat dc 0 ac 0
+
 .control
 set num_threads=1
 let ok = 1
 
 * Check the operating point
+* The replicas see MN5's terminal voltages, so each carries MN5's current if it is MN5's size.
 op
-let mn5_na = 1e9*@n.xbias.xmn5.nsg13_lv_nmos[ids]
 let cancel_na = 1e9*i(vcancel)
 let test_na = 1e9*i(vtest)
 let ctat_v = v(xbias.ctat)
 let drive_v = v(xbias.drive)
-echo "bias loop: MN5 $&mn5_na nA, replicas $&cancel_na and $&test_na nA, CTAT $&ctat_v V, DRIVE $&drive_v V"
-if mn5_na < 100
-  echo "bias loop: MN5 carries under 100 nA, the bias has not started"
+echo "bias loop: replicas $&cancel_na and $&test_na nA, CTAT $&ctat_v V, DRIVE $&drive_v V"
+if cancel_na < 100
+  echo "bias loop: MN5's replica carries under 100 nA, the bias has not started"
   let ok = 0
 end
-if abs(cancel_na - mn5_na) > 1e-3*mn5_na | abs(test_na - mn5_na) > 1e-3*mn5_na
-  echo "bias loop: the replicas do not carry MN5's current, the break is not exact"
-  let ok = 0
-end
+set started = "$&ok"
+
+* Check that the break is exact
+* At 1 Hz the test signal reaches DRIVE through the test replica alone, and the probe
+* current through what is left of MN5 once its replica cancels it. The ratio of the
+* two transfers to DRIVE is the replica's relative error from MN5.
+ac lin 1 1 1
+let through_test = abs(v(xbias.drive)/v(test_gate))
+set through_test = "$&through_test"
+alter @vinject[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 1 1 1
+let left_of_mn5 = abs(v(xbias.drive)/v(xbias.ctat))
+let break_error = left_of_mn5/$through_test
+set break_error = "$&break_error"
+echo "bias loop: break error $break_error at 1 Hz"
+alter @vinject[acmag] = 1
+alter @iprobe[acmag] = 0
 
 * Sweep the loop gain
 ac dec 40 1 10g
+let ok = $started
+if $break_error > 1e-3
+  echo "bias loop: the replicas do not cancel MN5, the break is not exact"
+  let ok = 0
+end
 let loop = -v(xbias.ctat)/v(test_gate)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)

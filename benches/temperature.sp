@@ -66,7 +66,9 @@ foreach gain 0 1 2 3 4 5 6 7
     alter vtemp_tap dc = $high
     op
     let upper = v(vout)
-    let source = abs(@n.xdut.xbias.xmptemp.nsg13_lv_pmos[ids]) * 1e6
+    * The PTAT current is read in R_A, which carries all of ITEMP at DC: the
+    * extracted bias numbers its devices anew, so its copy cannot be probed by name.
+    let source = abs(@n.xdut.xtemperature.xra.nr1[ibody]) * 1e6
     set upper_v = "$&upper"
     set source_now = "$&source"
     alter vtemp_tap dc = 0
