@@ -38,6 +38,10 @@ namespace eval bias {
     # Ports, in the order in which their trunks are placed
     variable ports {VDDA VSSA PD IMIR IBUF ITEMP IPED}
 
+    # Inner nets that the bias loop bench probes, labelled on their trunks so that a layout
+    # fault keeps their names
+    variable labelled {ctat drive}
+
     # Devices, channels, trunks and edges, filled in while drawing
     variable placed {}
     variable rows {}
@@ -713,6 +717,12 @@ proc bias::draw_trunks {} {
         if {$port} {set y2 $top}
         area metal4 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
         if {$port} {layout::pin $net metal4 $x [expr {$top - 0.15}]}
+        if {$net in $bias::labelled} {
+            set y [layout::grid [expr {($y1 + $y2) / 2.0}]]
+            box values [layout::grid [expr {$x - 0.05}]] [expr {$y - 0.05}] \
+                [layout::grid [expr {$x + 0.05}]] [expr {$y + 0.05}]
+            label $net c metal4
+        }
     }
 }
 
