@@ -173,6 +173,10 @@ proc bias {} {
     }
     bias::draw_tracks
     bias::draw_trunks
+    foreach trunk $bias::trunks {
+        lassign $trunk net x width port
+        if {$port} {puts [format "bias: port %-5s on metal4 at x %.3f, top edge" $net $x]}
+    }
     bias::capacitor XCDRIVE
 
     select top cell
