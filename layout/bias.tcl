@@ -142,6 +142,12 @@ proc bias {} {
         VSSA [layout::grid [expr {$x2 + 0.9}]]]
     for {set channel 0} {$channel <= [dict size $rows]} {incr channel} {
         bias::pack $channel
+        set count 0
+        foreach line [dict get $bias::channels $channel lines] {
+            incr count [llength [lindex $line 2]]
+        }
+        puts [format "bias: channel %d, %d tracks on %d lines" $channel $count \
+            [llength [dict get $bias::channels $channel lines]]]
     }
     set bias::top [bias::height]
 
