@@ -270,11 +270,13 @@ The temperature error with mismatch misses its row. With 8 mismatch samples at t
 
 ## Layout
 
-The front end (sense mirror, both holds, the mux and the temperature switch) is 79.5 um by 259.5 um and the buffer 47.9 um by 23.1 um. Both are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The bias block stays a schematic.
+The front end (sense mirror, both holds, the mux and the temperature switch) is 79.5 um by 259.5 um, the buffer 47.9 um by 23.15 um with its power-down switch, and the bias 178.06 um by 40.64 um, as wide as its 176 um R_2. All three are drawn by `make layout`, and the buffer and the bias pass DRC and LVS in their own sign-off configurations. The figures above come from the CI run of commit 4fb7660, which simulated the bias from its schematic.
 
 ![front_end layout](layout/front_end.png)
 
 ![buffer layout](layout/buffer.png)
+
+![bias layout](layout/bias.png)
 
 ## Making this datasheet
 
