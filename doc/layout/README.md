@@ -75,7 +75,7 @@ The bias measures 178.06 um x 40.64 um (7236 um2), and `layout/bias.tcl` holds i
 
 The rows follow the sense mirror core's scheme. Source and drain strips drop on metal2 to the upper metal3 tracks of the channel below, and gates rise on metal2 to the lower tracks of the channel above. Nets whose spans do not overlap share a track, so the channel between the two rows holds its 24 tracks on 12 lines and the one below the NMOS row its 18 tracks on 10. Every net that meets more than one channel, and every port, has a vertical metal4 trunk. The trunks of ctat and drive, the bias loop's inner nets, carry labels, which are not ports, so that the loop bench still finds them under a layout fault. The script draws in two passes. The first places each row along x. The trunks and tracks follow from that, and the second pass moves each row to its height and wires it.
 
-The PMOS row holds all 18 PMOS in one n-well on VDDA, with its tap along the row's bottom edge. From the left come the VCP diode, the PTAT units (MP4, MP5, MP1 and MP2 side by side, then the IMIR and ITEMP copies), the CTAT diode MD with its IMIR and IPED copies, the cascodes MPC1 and MPCTEMP, and the power-down switches. Every mirror unit is a 2 um long finger of 4 um, or 3.75 um for MP4. The NMOS row has a substrate tap along its bottom edge and begins with the core pair: MN2 stands as two halves of four fingers on either side of MN1, so the pair shares one centre, and MC2's halves stand around MC1 in the same way. Then come R_B's ground switch, the follower MQ and MN5, and the compensation capacitor (cap_cmim, 10 um square). Its top plate reaches the drive trunk on its left by TopMetal1, and its bottom plate the VSSA trunk on its right by metal5. R_2's switch, the moderate-inversion diode MN4 beside its copies MNBUF and MNCB, the IBUF switch and the power-down switches follow. The start-up devices stand at the right end of their rows. These are the pull-up XMPU (0.15 um by 60 um) and its power-down switch XMPUS in the PMOS row, from x = 114.2 um, and XMNX, XMS and XMOFFS in the NMOS row, from x = 169.8 um, while the core pair ends at x = 11.4 um. R_B (126 um) and R_2 (176 um) each lie alone in a row, straight, 0.5 um wide and on their side, at the width and in the orientation of R_L's segments in the sense mirror.
+The PMOS row holds all 18 PMOS in one n-well on VDDA, with its tap along the row's bottom edge. From the left come the VCP diode, the PTAT units (MP4, MP5, MP1 and MP2 side by side, then the IMIR and ITEMP copies), the CTAT diode MD with its IMIR and IPED copies, the cascodes MPC1 and MPCTEMP, and the power-down switches. Every mirror unit is a 2 um long finger of 4 um, or 3.75 um for MP4. The NMOS row has a substrate tap along its bottom edge and begins with the core pair: MN2 stands as two halves of four fingers on either side of MN1, so the pair shares one centre, and MC2's halves stand around MC1 in the same way. Then come R_B's ground switch, the follower MQ and MN5, the compensation capacitor (cap_cmim, 10 um square) and drive's power-down switch XMOFFD. The capacitor's top plate reaches the drive trunk on its left by TopMetal1, and its bottom plate the VSSA trunk on its right by metal5. R_2's switch, the moderate-inversion diode MN4 beside its copies MNBUF and MNCB, the IBUF switch and the other power-down switches follow. The start-up devices stand at the right end of their rows. These are the pull-up XMPU (0.15 um by 60 um) and its power-down switch XMPUS in the PMOS row, from x = 114.2 um, and XMNX, XMS and XMOFFS in the NMOS row, from x = 169.8 um, while the core pair ends at x = 11.4 um. R_B (126 um) and R_2 (176 um) each lie alone in a row, straight, 0.5 um wide and on their side, at the width and in the orientation of R_L's segments in the sense mirror.
 
 All ports are metal4 trunks that end at the top edge, y = 40.64 um, with their labels 0.15 um inside. VDDA and VSSA are 1 um wide and the others 0.3 um.
 
