@@ -12,8 +12,8 @@
 # and the compensation capacitor. R_B and R_2 follow, each alone in its row, straight, 0.5 um
 # wide and on its side like R_L's segments in the sense mirror. R_2, 176 um long, sets the
 # cell's width. The core's matched devices stand at the left end of their rows and the start-up
-# devices (XMPU and XMPUS, XMNX, XMS and XMOFFS) at the right end, so that the width of the cell
-# lies between them and the core pair.
+# devices (XMPU and XMPUS, XMNX, XMS and XMOFFS) at the right end, so that more than 100 um lie
+# between them and the core pair.
 #
 # The cell is drawn in two passes. The first generates every device and places it along its
 # row, which gives the x of every strip and gate. The trunks and the channels' tracks follow
@@ -56,12 +56,12 @@ proc bias {} {
     # Rows of devices, top to bottom, with sizes from the schematic
     # Each device is name, kind, w of one finger, l, fingers, strip nets from left to right, gate
     # nets and any further generator parameters. A gate list with one net serves every finger,
-    # which the generator then joins on metal1. A tap's length stands in its l, and a space's
-    # width in its w. XMN2 and XMC2 are each drawn as two halves of four fingers on either side
-    # of their unit partner, XMN1 and XMC1, so that each pair shares its centre; the match merges
-    # the halves again. XMPU's gate contacts cover the middle fifth of its 60 um gate, because at
-    # 0.15 um width a contact along the whole gate ends 0.15 um from the source and drain pads
-    # (M1.b).
+    # which the generator then joins on metal1. A tap's length stands in its l, and a space
+    # stretches so that the devices after it end at the right end of the widest row. XMN2 and
+    # XMC2 are each drawn as two halves of four fingers on either side of their unit partner,
+    # XMN1 and XMC1, so that each pair shares its centre; the match merges the halves again.
+    # XMPU's gate contacts cover the middle fifth of its 60 um gate, because at 0.15 um width a
+    # contact along the whole gate ends 0.15 um from the source and drain pads (M1.b).
     set rows {
         pmos {
             {TAPP ntap - 3 - VDDA -}
