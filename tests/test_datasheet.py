@@ -213,6 +213,6 @@ def test_tables_go_between_the_markers(tmp_path):
     assert "earlier table" not in block
     assert "### Temperature figures at the five corners" in block
     assert ("| Least converted temperature tap from -40 to 125 C at every G | 0.1108 | 0.1182 | "
-            "0.1182 | V | at least 0.1 | schematic bias and temperature string, extracted front "
+            "0.1182 | V | at least 0.1 | schematic temperature string, extracted bias, front "
             "end and buffer |") in block
     assert text.startswith("# Head\n") and text.endswith("\n\n## Tail\n")
