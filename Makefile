@@ -6,10 +6,11 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIG := signoff/measrail.toml
 SEQUENCER := build/rtl/measrail_sequencer.vvp
+LEF := build/lef/measrail.lef
 
 .PHONY: all rtl test chain signoff crossings clean
 
-all: rtl layout
+all: rtl layout lef
 
 # Compile the sequencer for d_cosim
 rtl: $(SEQUENCER)
@@ -19,7 +20,8 @@ $(SEQUENCER): rtl/measrail_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # Run the trim and measurement tests
-test:
+# The LEF test reads the macro's abstract, so a fresh clone draws it first.
+test: $(LEF)
 	$(PYTHON) -m pytest -v tests
 
 # Run the whole chain at one corner and print its held readings
@@ -118,13 +120,28 @@ flow:
 # Draw the layouts in Magic, then add the rppd layer that Magic leaves out
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/buffer.gds build/layout/front_end.gds build/layout/bias.gds
+LAYOUTS := build/layout/buffer.gds build/layout/front_end.gds build/layout/bias.gds \
+  build/layout/measrail.gds
 
 .PHONY: layout pictures
 layout:
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null
 	$(PYTHON_EXE) layout/extblock.py $(LAYOUTS)
+
+# Draw the layouts when a target needs the top and none is built yet
+build/layout/measrail.gds:
+	$(MAKE) layout
+
+# Write the macro's LEF abstract from the drawn top
+# A failed run leaves no LEF behind, so the next make tries again.
+.PHONY: lef
+lef: $(LEF)
+
+$(LEF): build/layout/measrail.gds layout/lef.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	test -s $@
 
 # Render the layout pictures for the documentation
 pictures: layout

@@ -12,12 +12,4 @@ Xtemperature VDDA VSSA itemp iped TEMP_TAP vtemp temperature
 Xfront_end VDDA VSSA PD TAP_HI TAP_LO imir K2 K1 K0 G2 G1 G0 RST_REF RST_MEAS EN_REF EN_MEAS SEL_MEAS
 + EN_TEMP vtemp vmux front_end
 Xbuffer VDDA VSSA PD vmux VOUT VOUT ibuf buffer
-
-* Estimated wire loads between blocks
-Cwire_imir imir VSSA 10f
-Cwire_ibuf ibuf VSSA 10f
-Cwire_vmux vmux VSSA 5f
-Cwire_itemp itemp VSSA 10f
-Cwire_iped iped VSSA 10f
-Cwire_vtemp vtemp VSSA 10f
 .ends measrail

@@ -10,6 +10,8 @@ source [file join [file dirname [info script]] tg_mux.tcl]
 source [file join [file dirname [info script]] temperature_switch.tcl]
 source [file join [file dirname [info script]] front_end.tcl]
 source [file join [file dirname [info script]] bias.tcl]
+source [file join [file dirname [info script]] temperature.tcl]
+source [file join [file dirname [info script]] measrail.tcl]
 
 # Seed the generators' cell names so that every build names its device cells alike
 random seed 1
@@ -216,7 +218,7 @@ proc draw {cell} {
 }
 
 # Draw every cell, and stop with an error if one fails
-foreach cell {buffer front_end bias} {
+foreach cell {buffer front_end bias measrail} {
     if {[catch {draw $cell} message]} {
         puts stderr "draw: $cell failed: $message"
         exit 1
