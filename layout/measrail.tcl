@@ -1,9 +1,10 @@
 # Macro top layout
 
 namespace eval measrail {
-    # Width of the supply lines and of the tap lines
+    # Width of the supply lines, of the tap lines in the column and of the tap pads at the edge
     variable supply_width 1.0
-    variable tap_width 2.0
+    variable tap_width 4.0
+    variable tap_pad 3.0
 
     # Space between the edges of two top-level lines, and between a block and the lines around it
     variable space 0.5
@@ -58,6 +59,7 @@ proc measrail::joint {type x y} {
 proc measrail {} {
     variable measrail::supply_width
     variable measrail::tap_width
+    variable measrail::tap_pad
     variable measrail::space
     variable measrail::margin
     variable measrail::vmux_rise
@@ -107,12 +109,19 @@ proc measrail {} {
     select clear
     front_end::place front_end front $front_x $front_y
 
-    # Place the temperature path above the front end's upper pins
-    set top 0
-    foreach port {TAP_LO TAP_HI RST_MEAS EN_MEAS EN_TEMP SEL_MEAS VTEMP RST_REF EN_REF} {
-        set top [expr {max($top, [lindex [measrail::at front $port] 1])}]
+    # Set the tap lines of the column, which widen away from each other
+    set middle [expr {([lindex [measrail::at front TAP_LO] 1] + [lindex [measrail::at front TAP_HI] 1]) / 2.0}]
+    foreach net {TAP_LO TAP_HI} sign {-1 1} {
+        set inner [expr {$middle + $sign * $space / 2.0}]
+        dict set taps $net [layout::grid [expr {$inner + $sign * $tap_width / 2.0}]]
     }
-    set temperature_y [layout::grid [expr {$top + $tap_width / 2.0 + $margin}]]
+
+    # Place the temperature path above the front end's upper pins and the TAP_HI line
+    set top [expr {[dict get $taps TAP_HI] + $tap_width / 2.0}]
+    foreach port {RST_MEAS EN_MEAS EN_TEMP SEL_MEAS VTEMP RST_REF EN_REF} {
+        set top [expr {max($top, [lindex [measrail::at front $port] 1] + 0.15)}]
+    }
+    set temperature_y [layout::grid [expr {$top + $margin}]]
     front_end::place temperature temperature $temperature_x $temperature_y
 
     # Place the buffer right of the front end with VIN level with the VMUX line
@@ -269,13 +278,14 @@ proc measrail {} {
     pin TEMP_TAP metal3 0.3 $y
 
     # Take the taps to the macro's left edge on wide metal5 and turn down to metal4 pads
-    # The vias stand clear of the pad's edge end, where the label lies.
-    set half [expr {$tap_width / 2.0}]
+    # Each line meets the front end's own tap line over its last 0.5 um. The vias stand clear of
+    # the pad's end at the edge, where the label lies.
     foreach net {TAP_LO TAP_HI} {
-        lassign [measrail::at front $net] pin_x y
-        track metal5 $half $y $pin_x $y $tap_width
-        layout::rect metal4 [expr {$half + 0.5}] $y [expr {$tap_width + 1.0}] $tap_width
-        layout::rect via4 [expr {$half + 1.0}] $y [expr {$tap_width - 0.4}] [expr {$tap_width - 0.4}]
+        set pin_x [lindex [measrail::at front $net] 0]
+        set y [dict get $taps $net]
+        layout::rect metal5 [expr {$pin_x / 2.0}] $y $pin_x $tap_width
+        layout::rect metal4 [expr {$tap_pad / 2.0}] $y $tap_pad $tap_width
+        layout::rect via4 [expr {$tap_pad / 2.0 + 0.5}] $y [expr {$tap_pad - 1.4}] [expr {$tap_width - 0.4}]
         pin $net metal4 0.3 $y
     }
 }
