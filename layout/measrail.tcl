@@ -11,7 +11,7 @@ namespace eval measrail {
     variable margin 1.0
 
     # Rise of VMUX over its own metal4 before it turns towards the buffer
-    # The front end's VMUX pin sits right under the temperature switch's EN_TEMP track. At the
+    # The front end's VMUX pin lies level with the temperature switch's EN_TEMP track. At the
     # height of the mux output track VMUX crosses the digital lines instead of running along one.
     variable vmux_rise 5.6
 
