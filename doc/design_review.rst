@@ -68,8 +68,8 @@ Findings
    * - A
      - Only the leaf blocks of the core would carry layouts. A swap or short between blocks in the assembled core, and the coupling of EN and SEL wires onto the hold nodes, would escape every row.
      - serious
-     - Only front_end (sense mirror, both holds and the mux) and buffer are drawn, each with its own DRC, LVS and extraction. The bias is a schematic, and the top level joins bias, front_end and buffer by schematic with estimated wire loads, so a swap or short between those three blocks still escapes every row. The drawn macro top is planned (finding 24) and not built yet.
-     - LVS and extraction of front_end in ``signoff/front_end.toml`` and of buffer in ``signoff/buffer.toml``. The chain, trim, trim_dc, trim_sweep, step and model benches simulate the extracted front_end and buffer.
+     - front_end (sense mirror, both holds, the mux and the temperature switch), buffer and bias are drawn as leaves, each with its own DRC, LVS and extraction. The macro top places them with the temperature path and wires them, with DRC, LVS and extraction of its own, so the wires between the blocks are checked and extracted too (finding 24). The top's schematic carries no estimated wire loads.
+     - LVS and extraction of front_end in ``signoff/front_end.toml``, of buffer in ``signoff/buffer.toml``, of bias in ``signoff/bias.toml`` and of the macro top in ``signoff/macro.toml``. The chain, trim, trim_dc, trim_sweep, step and model benches simulate the extracted leaves, and the row macro_span runs the chain on the extracted whole macro.
    * - B
      - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical).
      - serious
@@ -149,7 +149,7 @@ The second review read the changed plan and the netlists as built, after the fir
 Third review and review of the revised plan
 -------------------------------------------
 
-The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 28 and 29 are built with the temperature mode. Findings 24 and 25 belong to parts that are planned and not built yet, and ``signoff/pending`` lists those parts.
+The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 28 and 29 are built with the temperature mode. Finding 24 is built with the drawn bias and macro top. Finding 25 belongs to a part that is planned and not built yet, and ``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,8 @@ The third review ran the signed-off design between and beyond its corners. The r
    * - 24
      - The assembled macro is not drawn, so a swap or short between bias, front end and buffer, and the coupling of the top's wires onto VMUX, escape every row. Entry A said otherwise.
      - serious
-     - Entry A now states what is drawn. Planned: the bias drawn as a leaf and the macro top drawn from the drawn cells, with its own DRC, LVS and extraction. Not built yet.
-     - Listed in ``signoff/pending``.
+     - The bias is drawn as a leaf, and the macro top is drawn from the drawn bias, front end and buffer and the temperature path, with its own configuration that runs DRC, LVS and extraction of the whole. Entry A states what is drawn.
+     - ``signoff/macro.toml``: LVS of the top, which refuses the planted swap of the bias's IMIR and IBUF ports (``signoff/faults/layout_top_swap.patch``), and the row macro_span (``chain.span_mv`` on the extracted whole macro at typical).
    * - 25
      - A power-down inside a frame would give a wrong reading flagged valid.
      - serious

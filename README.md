@@ -265,7 +265,7 @@ The plan's trim budgets hold at every corner and mismatch sample of trim_dc and 
 
 Outside CI, `make crossings` runs the shortest bench of each block at the three remaining crossing corners, `make rail` runs the whole chain with the monitored rail at 0 V and ramping, the trim sweep was run at the five corners without mismatch, and the cascode headroom was printed at slow_cold. All are recorded in `runs/crossings.md` and come from the design before the temperature mode. `make temperature-frame` runs a pair of temperature frames in transient at typical and hot_high_shunt, and `make temperature-coefficients` fits the correction, both recorded in `runs/temperature.md`. `make record` ran the model over a synthetic record of 100,000 readings with the die ramped from -40 to 125 C, recorded in `runs/record.md`.
 
-`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, the stretch row of the drift, which gates nothing, and the planned power-down and drawn macro top, which are not built yet.
+`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, the stretch row of the drift, which gates nothing, and the planned power-down, which is not built yet.
 
 ## Getting started
 
@@ -283,7 +283,7 @@ To run the tests of the trim, the model and the bench readers:
 bash scripts/setup && make test
 ```
 
-`make chain CORNER=slow_cold` runs another corner. `make layout` draws the front end and the buffer into `build/layout/`, and `make pictures` renders their pictures. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off of the macro. `signoff run signoff/front_end.toml` and `signoff run signoff/buffer.toml` run DRC, LVS, extraction and the row of each drawn cell.
+`make chain CORNER=slow_cold` runs another corner. `make layout` draws the front end, the buffer, the bias and the macro top into `build/layout/`, `make lef` writes the macro's LEF abstract to `build/lef/measrail.lef`, and `make pictures` renders the layout pictures. `signoff sim signoff/measrail.toml BENCH --corner CORNER` runs any one bench, and `make signoff` runs the whole sign-off of the macro. `signoff run signoff/front_end.toml`, `signoff run signoff/buffer.toml` and `signoff run signoff/bias.toml` run DRC, LVS, extraction and the row of each drawn cell, and `signoff run signoff/macro.toml` does the same for the drawn macro top, with the chain's span on the extracted whole macro.
 
 Outside CI, `make record` runs the model over the long synthetic record, `make linear-limit` sweeps the load to 40 mA at slow_cold and fast_hot, `make flow` takes the sequencer through the OpenROAD flow into `build/flow/`, `make bench-parameters` remakes the typical corner's model parameters in `rtl/bench/typical/`, and `make datasheet` redraws the datasheet's plots and tables from the last whole sign-off run and record. The datasheet is `doc/datasheet.md`.
 
@@ -292,7 +292,7 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, the top level `measrail.spice` and the shunt model |
-| `layout/` | the Magic script that draws the front end and the buffer, one file per drawn cell, and the picture script |
+| `layout/` | the Magic script that draws the front end, the buffer, the bias and the macro top, one file per drawn cell, the LEF script and the picture script |
 | `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | ngspice decks (the cascode headroom deck among them, which runs outside CI), the bench environment (rail network, sequencer in d_cosim, fixture) |
@@ -304,4 +304,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer and both layouts, runs `make test`, runs `signoff run` on every configuration in `signoff/` (the two drawn cells' configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run of this design on a clean clone with an empty HOME took 1950 s on 8 cores, within the budget of about 35 minutes. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run of this design on a clean clone with an empty HOME took 1950 s on 8 cores, within the budget of about 35 minutes. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).

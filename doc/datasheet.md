@@ -279,6 +279,10 @@ The temperature error with mismatch misses its row. With 8 mismatch samples at t
 
 The front end (sense mirror, both holds, the mux and the temperature switch) is 83.8 um by 262.6 um, the buffer 47.9 um by 23.15 um with its power-down switch, and the bias 178.06 um by 40.64 um, as wide as its 176 um R_2. All three are drawn by `make layout` and pass DRC and LVS in their own sign-off configurations. The figures above come from the CI run of commit 4fb7660, which simulated the bias from its schematic.
 
+The macro top places the three with the temperature path and measures 196.8 um by 312.2 um (61434 um2). Every pin lies on its left edge except VOUT on its right edge, the supplies and control inputs on metal3 and the taps and VOUT on metal4. `make lef` writes its LEF abstract. On the extracted whole macro at typical, the chain's span at position code 4 and gain code 3 is 147.3 mV, from `signoff run signoff/macro.toml` at commit 43a55af.
+
+![measrail macro top layout](layout/measrail.png)
+
 ![front_end layout](layout/front_end.png)
 
 ![buffer layout](layout/buffer.png)
