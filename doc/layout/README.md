@@ -236,6 +236,8 @@ The chain at position code 4 and gain code 3, extracted whole macro, typical:
 | Middle reading's error from the line (% of span) | 1.03 |
 | Supply current over frame 2, taps included (uA) | 237.1 |
 
+The same bench on the extracted leaves joined by the schematic top, from `signoff sim signoff/measrail.toml chain --corner typical --samples 0` at commit 43a55af, gave a span of 147.54 mV, so the top's wires move the span by 0.24 mV at typical.
+
 The wiring capacitance of the top's nets in the extracted netlist of that run, blocks' own wiring included:
 
 | Net | Wiring capacitance (fF) | Largest share |
