@@ -25,11 +25,12 @@ test: $(LEF)
 	$(PYTHON) -m pytest -v tests
 
 # Run the whole chain at one corner and print its held readings
-chain: rtl
+# The benches simulate the drawn cells' extractions, so a fresh clone draws the layouts first.
+chain: rtl build/layout/measrail.gds
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
 # Run the whole sign-off
-signoff: rtl
+signoff: rtl build/layout/measrail.gds
 	signoff run $(CONFIG)
 
 # Run each block's shortest bench at the crossing corners, outside CI
