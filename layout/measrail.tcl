@@ -28,10 +28,10 @@ proc measrail::at {instance port} {
 }
 
 # Clear every cell but the top from memory
-# Magic writes an rppd cell without its pSD layer once the cell has gone into an earlier GDS
-# file, and the kit's decks then see no resistor. The top therefore draws its blocks anew after
-# their own files are written.
-# Magic deletes only a cell that no other cell uses, so the clearing runs from the top cells down.
+# Magic drops the pSD layer of an rppd with no guard ring once its cell has gone into an earlier
+# GDS file, and the kit's decks then see no resistor. The top therefore draws its blocks anew
+# after their own files are written. Magic deletes only a cell that no other cell uses, so the
+# clearing runs from the top cells down.
 proc measrail::clear {top} {
     while {1} {
         set cells [lsearch -all -inline -not -exact [cellname list topcells] $top]
@@ -50,12 +50,12 @@ proc measrail::joint {type x y} {
 
 # Draw the macro top
 # The bias lies along the bottom with its ports on its top edge under the front end, and a
-# channel of metal3 lines above it carries the bias currents, PD and both supplies. The front end stands above the
-# channel with its left edge pins facing a column of wires, and the temperature path sits in
-# that column above the front end's control channel, so that VTEMP drops a few um into its pin.
-# The buffer stands right of the front end with its VIN at the height of the mux output, so that
-# VMUX runs straight across on metal5. Every port of the macro is labelled at its left edge,
-# except VOUT at the right edge.
+# channel of metal3 lines above it carries the bias currents, PD and both supplies. The front
+# end stands above the channel with its left edge pins facing a column of wires, and the
+# temperature path sits in that column above the front end's control pins, so that VTEMP drops a
+# few um onto its line. The buffer stands right of the front end with its VIN at the height of
+# the mux output, so that VMUX runs straight across on metal5. Every port of the macro is
+# labelled at its left edge, except VOUT at the right edge.
 proc measrail {} {
     variable measrail::supply_width
     variable measrail::tap_width
@@ -193,7 +193,7 @@ proc measrail {} {
         pin $net metal3 0.3 $y
     }
 
-    # Drop PD from its pin line into the channel, to the bias and on to the buffer
+    # Drop PD from its pin's line into the channel, to the bias and on to the buffer
     set x [dict get $column PD]
     set y [lindex [measrail::at front PD] 1]
     track metal4 $x [dict get $lines PD] $x $y
@@ -213,7 +213,7 @@ proc measrail {} {
         dict lappend reach $net $x
     }
 
-    # Raise IBUF left of the front end's right edge and over the buffer's top into IBIAS
+    # Raise IBUF beside the front end's right edge and over the buffer's top into IBIAS
     # The IBIAS pin lies inside the buffer, boxed in on metal3 by VDDA, so the line runs on along
     # the pin's own metal3 for 6 um and rises to the top there, clear of the buffer's own metal4.
     set x [dict get $right IBUF]
