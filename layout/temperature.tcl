@@ -31,7 +31,7 @@ proc temperature {} {
     select cell XRP
     move to [layout::grid [expr {$right_edge - $length}]] [lindex [box values] 1]
     select clear
-    lassign [temperature::ends XRP] r_p_left r_p_right
+    set r_p_left [lindex [temperature::ends XRP] 0]
     set width [layout::grid [expr {$right_edge + $resistor_x}]]
 
     # Set the tracks above the resistors and the row above them
