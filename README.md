@@ -28,6 +28,8 @@ The span still follows the shunt's sheet resistance, line width and temperature,
 
 The temperature path is a cell of its own, temperature. The bias gives it ITEMP, a cascoded copy of five PTAT units of its core (about 4.7 uA at 27 C), and IPED, six CTAT units (about 9 uA). ITEMP crosses R_A from the upper tap to the lower tap, and both currents cross R_P to VSSA. The difference of the taps is R_A / R_B times U_T ln 8, a resistor ratio times absolute temperature, near 120 mV at 27 C and 0.42 mV/K, and the pedestal holds the lower tap near 0.12 V, so both taps stay inside the buffer's 0.1 to 0.3 V. TEMP_TAP selects a tap onto the line VTEMP, and in a temperature frame EN_TEMP closes a T-switch in front_end that puts VTEMP onto the measurement hold in place of V_S. The bias core's MP1 is cascoded, so that the core current no longer follows VDDA.
 
+PD turns every branch off. The bias holds its PMOS gate lines at VDDA and its NMOS gate lines at VSSA, holds its start-up node low and opens R_B and R_2 at their ground ends, so that no branch sees the whole supply across a single off device. IMIR goes to VSSA, which turns the mirror's sinks off, and IBUF to VDDA, which turns the buffer's sources off, and a switch takes VOUT to VSSA. In the mirror, VCN goes to VSSA and the mirror gate G to TAP_LO through a switch driven by a power-down level shifter on TAP_HI, so MP1, MP2, MP3 and MPX are off and no node of the tap domain floats. With VDDA off that shifter's inputs are both low, and a weak pull-up gated by VDDA sets it to the power-down state, so the rail still feeds only leakage. The sequencer holds both hold resets high while PD is high.
+
 The sequencer runs from the 16 MHz bench clock in frames of 32 ticks (2 us). The buffer passes the reference in ticks 0 to 15 and the measurement in ticks 16 to 31, and SC asks the ADC to convert 125 ns after each select change.
 
 | Ticks | SEL_MEAS | Mirror and hold | SC |
@@ -63,6 +65,7 @@ A request sets a pending flag, and a pending request starts a pair of temperatur
 | SEL_MEAS | digital in | mux select (0 passes the reference hold) |
 | EN_TEMP | digital in | close the temperature switch onto the measurement hold, in place of EN_MEAS in a temperature frame |
 | TEMP_TAP | digital in | tap of the temperature string on VTEMP, 1 for the upper tap |
+| PD | digital in | power-down: every branch off, both holds reset, VOUT at VSSA |
 | VOUT | analog out | buffer output to the ADC input |
 
 TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. Every bench puts 5 ohm in series with each tap.

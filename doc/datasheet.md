@@ -47,6 +47,7 @@ The three-bit gain code G scales R_L, the matching fingers of the fold replica a
 | SEL_MEAS | digital in | mux select, 0 passes the reference hold |
 | EN_TEMP | digital in | close the temperature switch, which puts the selected tap onto the measurement hold, in place of EN_MEAS |
 | TEMP_TAP | digital in | tap select of the temperature string, 1 passes the upper tap, static over a temperature frame |
+| PD | digital in | power-down: every branch off, both holds reset, VOUT at VSSA. Drive it from the same line as the sequencer's PD |
 | VOUT | analog out | buffer output to the ADC input |
 
 Each tap connection must have at most 5 ohm. TAP_LO carries about 90 uA and TAP_HI about 30 uA, so the tap wires must be short and wide. The sequencer's SC, TEMP_FRAME and WAKE_FRAME outputs go to the ADC and its reader and not into the macro.
