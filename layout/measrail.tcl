@@ -288,4 +288,14 @@ proc measrail {} {
         layout::rect via4 [expr {$tap_pad / 2.0 + 0.5}] $y [expr {$tap_pad - 1.4}] [expr {$tap_width - 0.4}]
         pin $net metal4 0.3 $y
     }
+
+    # Report where the blocks stand and the macro's size
+    foreach instance {bias front buffer temperature} {
+        select cell $instance
+        puts [format "measrail: %-11s from %8.3f %8.3f to %8.3f %8.3f" $instance {*}[box values]]
+    }
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    puts [format "measrail: cell %.3f by %.3f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    select clear
 }
