@@ -149,7 +149,7 @@ The second review read the changed plan and the netlists as built, after the fir
 Third review and review of the revised plan
 -------------------------------------------
 
-The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 28 and 29 are built with the temperature mode. Finding 24 is built with the drawn bias and macro top. Finding 25 belongs to a part that is planned and not built yet, and ``signoff/pending`` lists it.
+The third review ran the signed-off design between and beyond its corners. The review of the revised plan read the plan with three gain bits, the averaged trim, the temperature mode and power-down, and worked its cases by hand. Findings 23, 28 and 29 are built with the temperature mode. Finding 24 is built with the drawn bias and macro top, and finding 25 with power-down.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +188,8 @@ The third review ran the signed-off design between and beyond its corners. The r
    * - 25
      - A power-down inside a frame would give a wrong reading flagged valid.
      - serious
-     - Planned: PD acts on the sequencer like reset, and the first frame after wake is marked. The range flag of finding 22 already flags a reading more than 5 percent of span below the trimmed range. Power-down is not built yet.
-     - Trim tests of the low flag. The power_down bench is planned and listed in ``signoff/pending``.
+     - PD acts on the sequencer like reset. It clears the phase registers at once, holds both hold resets high, and is released through the reset synchroniser, so no SC comes until both holds have been sampled again after wake. WAKE_FRAME marks the first frame that converts after a release, and the reader flags that frame invalid, so it never pairs a V_REF from before power-down with a V_MEAS from after. In the macro, PD turns every branch off and holds the start-up node low, and the mirror gate goes to TAP_LO through a shifter in the tap domain (failure notes power-down-inside-frame and power-down-wide-sink-leakage). The range flag of finding 22 flags a reading more than 5 percent of span below the trimmed range.
+     - Bench ``power_down`` at the five corners, whole macro in transient with PD entered at ticks 0, 3, 10, 16 and 17 (rows power_down_vdda, power_down_tap, power_down_tap_vdda_off, wake_frames and wake_error), and its planted fault ``signoff/faults/bias_power_down_open.patch``. ``logic.failures``, with PD entered at every tick of a frame in the sequencer bench and the reset test. Trim tests of the wake mark and of the low flag.
    * - 26
      - Sixteen readings per trim point in transient would multiply the trim bench by 17.
      - serious for CI
