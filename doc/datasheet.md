@@ -87,7 +87,7 @@ The sequencer also takes the power-down input, and it marks the first frame that
 
 You power the macro down by raising PD, on the macro and the sequencer together. Every branch of the macro then turns off, both holds are reset and VOUT sits at VSSA. The rail feeds only leakage, also with VDDA off, because a weak pull-up gated by VDDA then sets the tap domain's power-down shifter. The characteristics table gives the currents with PD high and with VDDA off at the five corners.
 
-PD acts on the sequencer like reset. It stops the phases at once, wherever in a frame it rises, and when it falls the sequencer starts a new frame two clock edges later and gives no SC until both holds have been sampled again. WAKE_FRAME then marks the first frame that converts. The reader flags that frame invalid and drops any V_MEAS that still waits for its V_REF, so the first valid reading is the frame after the mark. In the power_down bench that reading comes 4 frames (8 us) after PD falls, for PD entered at ticks 0, 3, 10, 16 and 17 of a frame at every corner. Its error from the settled reading is in the characteristics table.
+PD acts on the sequencer like reset. It stops the phases at once, wherever in a frame it rises, and when it falls the sequencer starts a new frame at the third clock edge and gives no SC until both holds have been sampled again. WAKE_FRAME then marks the first frame that converts. The reader flags that frame invalid and drops any V_MEAS that still waits for its V_REF, so the first valid reading is the frame after the mark. In the power_down bench that reading comes 4 frames (8 us) after PD falls, for PD entered at ticks 0, 3, 10, 16 and 17 of a frame at every corner. Its error from the settled reading is in the characteristics table.
 
 ### Temperature frames
 
