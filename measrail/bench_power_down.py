@@ -17,10 +17,10 @@ TICK_US = 0.0625
 # readings that the case before it waits for.
 ENTRY_TICKS = (3, 10, 16, 17, 0)
 
-# PD is held 4 us in the first case, where the power-down currents are read over
-# the last microsecond, and 1 us in the others
-FIRST_HOLD_US = 4.0
-HOLD_US = 1.0
+# PD is held 3 us in the first case, where the power-down currents are read over
+# the last microsecond, and 0.5 us in the others
+FIRST_HOLD_US = 3.0
+HOLD_US = 0.5
 CURRENT_WINDOW_US = 1.0
 
 # PD falls 42.5 ns after a clock edge, as the fixture's RSTN does, so that its
