@@ -299,7 +299,7 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 | `rtl/` | the sequencer and the real-number model in SystemVerilog, and under `rtl/bench/` their testbenches with the typical corner's model parameters |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings and constraints |
 | `benches/` | ngspice decks (the cascode headroom deck among them, which runs outside CI), the bench environment (rail network, sequencer in d_cosim, fixture) |
-| `measrail/` | the trim, the temperature conversion, the command benches `trim`, `trim_dc`, `trim_sweep`, `model`, `logic`, `flow`, `power_down`, `rail`, `linear_limit` and `overrange`, the record and the datasheet script |
+| `measrail/` | the trim, the temperature conversion, the command benches `trim`, `trim_dc`, `trim_sweep`, `model`, `logic`, `flow`, `drift`, `power_down`, `rail`, `linear_limit`, `overrange`, `temperature_frame` and `characterise`, the record and the datasheet script |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits, the planted faults and the pending list |
 | `doc/` | the datasheet with its generated plots, the design review table, the layout guide with its pictures, and notes on design failures |
