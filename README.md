@@ -268,7 +268,7 @@ The plan's trim budgets hold at every corner and mismatch sample of trim_dc and 
 
 Outside CI, `make crossings` runs the shortest bench of each block at the three remaining crossing corners, `make rail` runs the whole chain with the monitored rail at 0 V and ramping, the trim sweep was run at the five corners without mismatch, and the cascode headroom was printed at slow_cold. All are recorded in `runs/crossings.md` and come from the design before the temperature mode. `make temperature-frame` runs a pair of temperature frames in transient at typical and hot_high_shunt, and `make temperature-coefficients` fits the correction, both recorded in `runs/temperature.md`. `make record` ran the model over a synthetic record of 100,000 readings with the die ramped from -40 to 125 C, recorded in `runs/record.md`.
 
-`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, the stretch row of the drift, which gates nothing, and the planned power-down, which is not built yet.
+`signoff/pending`, which CI prints, lists the temperature error with mismatch, unmet after three attempts, and the stretch row of the drift, which gates nothing.
 
 ## Getting started
 
