@@ -21,6 +21,8 @@
 # its y and wires it.
 
 namespace eval bias {
+    namespace path ::channels
+
     variable track_width 0.3
     variable wide_width 1.0
     variable track_space 0.3
@@ -167,7 +169,7 @@ proc bias {} {
     }
     bias::channel_place $index [expr {$y - [bias::channel_height $index]}]
     foreach device [dict get $rows pmos] {lappend members [lindex $device 0]}
-    bias::well $members
+    channels::well $bias::placed $members
     set index 0
     dict for {name devices} $rows {
         foreach device $devices {
@@ -189,17 +191,6 @@ proc bias {} {
     lassign [box values] x1 y1 x2 y2
     puts [format "bias: %d trunks, %.3f um x %.3f um, from %.3f, %.3f to %.3f, %.3f" \
         [llength $bias::trunks] [expr {$x2 - $x1}] [expr {$y2 - $y1}] $x1 $y1 $x2 $y2]
-}
-
-# Give a device's half height in its row
-proc bias::half_height {kind w l} {
-    switch $kind {
-        pmos - nmos {return [expr {$w / 2.0 + 0.52}]}
-        rppd {return [expr {$w / 2.0 + 0.3}]}
-        ntap - ptap {return [expr {$l / 2.0 + 0.3}]}
-        cap {return [expr {$l / 2.0 + 0.6}]}
-        default {return 0.0}
-    }
 }
 
 # Place one row along x, centred on y = 0 for now, and return its right end
@@ -381,32 +372,6 @@ proc bias::trunks {fixed} {
     check_trunks
 }
 
-# Give the first x from start where a trunk of this width keeps its spacing to the others
-proc bias::free_x {start width} {
-    variable trunks
-    set x [layout::grid $start]
-    foreach trunk [lsort -real -index 1 $trunks] {
-        lassign $trunk net tx twidth
-        if {abs($x - $tx) < ($width + $twidth) / 2.0 + 0.25} {
-            set x [layout::grid [expr {max($x, $tx + ($width + $twidth) / 2.0 + 0.25)}]]
-        }
-    }
-    return $x
-}
-
-# Stop if two trunks come closer than the metal4 spacing
-proc bias::check_trunks {} {
-    variable trunks
-    set list [lsort -real -index 1 $trunks]
-    for {set index 1} {$index < [llength $list]} {incr index} {
-        lassign [lindex $list [expr {$index - 1}]] a xa wa
-        lassign [lindex $list $index] b xb wb
-        if {$xb - $xa - ($wa + $wb) / 2.0 < 0.21} {
-            error "bias: trunks $a and $b stand too close"
-        }
-    }
-}
-
 # Give the x of a net's trunk, or nothing
 proc bias::trunk_x {net} {
     variable trunks
@@ -573,22 +538,6 @@ proc bias::move_row {devices y} {
     return [expr {$yc - $half}]
 }
 
-# Draw a vertical well or substrate tap
-# The diffusion runs on past the contact strip, which keeps the contacts' enclosure at its ends.
-proc bias::tap_column {kind x yc length} {
-    lassign [tap_layers $kind] diffusion contact
-    set y1 [expr {$yc - $length / 2.0}]
-    set y2 [expr {$yc + $length / 2.0}]
-    layout::track $diffusion $x [expr {$y1 - 0.1}] $x [expr {$y2 + 0.1}] 0.44
-    layout::track $contact $x $y1 $x $y2
-    layout::via via1 $x $y1
-}
-
-# Give a tap's diffusion and contact layers
-proc bias::tap_layers {kind} {
-    return [expr {$kind eq "ntap" ? {nsd nsc} : {psd psc}}]
-}
-
 # Run a row's tap along its bottom edge under every device, and return the strip's bottom
 # A tap at the row's end alone leaves most of a long row more than 20 um from a tie (LU.a and
 # LU.b). The strip meets the end tap's drop, and a via joins the two.
@@ -620,34 +569,6 @@ proc bias::tap_strip {devices y} {
     lassign [dict get $geometry box] x1 y1 x2 y2
     dict set placed $name box [list $x1 [expr {$ys - 0.22}] [expr {max($x2, $right)}] $y2]
     return [expr {$ys - 0.4}]
-}
-
-# Paint one n-well over a group of placed devices
-proc bias::well {members} {
-    variable placed
-    set box {}
-    foreach name $members {
-        if {![dict exists $placed $name]} {continue}
-        lassign [dict get $placed $name box] x1 y1 x2 y2
-        if {$box eq ""} {
-            set box [list $x1 $y1 $x2 $y2]
-        } else {
-            lassign $box a b c d
-            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
-                [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-        }
-    }
-    lassign $box x1 y1 x2 y2
-    box values [layout::grid [expr {$x1 - 0.6}]] [layout::grid [expr {$y1 - 0.6}]] \
-        [layout::grid [expr {$x2 + 0.6}]] [layout::grid [expr {$y2 + 0.6}]]
-    paint nwell
-}
-
-# Paint a rectangle from its corners
-proc bias::area {layer x1 y1 x2 y2} {
-    box values [layout::grid [expr {min($x1, $x2)}]] [layout::grid [expr {min($y1, $y2)}]] \
-        [layout::grid [expr {max($x1, $x2)}]] [layout::grid [expr {max($y1, $y2)}]]
-    paint $layer
 }
 
 # Wire one device's strips down to the channel below and its gates up to the channel above
@@ -691,17 +612,6 @@ proc bias::draw_tracks {} {
                 set x [trunk_x $net]
                 if {$x ne ""} {crossing $x $y $width}
             }
-        }
-    }
-}
-
-# Join a track to a trunk with as many vias as their crossing holds
-proc bias::crossing {x y size} {
-    set count [expr {max(1, int(($size - 0.1) / 0.42))}]
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j 0} {$j < $count} {incr j} {
-            layout::via via3 [expr {$x + ($i - ($count - 1) / 2.0) * 0.42}] \
-                [expr {$y + ($j - ($count - 1) / 2.0) * 0.42}]
         }
     }
 }

@@ -182,3 +182,100 @@ proc rows::exits {tracks nets xs edge_y label_y} {
         layout::pin $net metal4 $x $label_y
     }
 }
+
+# Helpers of the row and channel cells
+# The sense mirror core and the bias draw their devices in rows with channels of tracks
+# between them and trunks across them. Each keeps its own placed devices and trunks, and
+# these helpers reach the trunks of the cell's namespace that calls them.
+namespace eval channels {}
+
+# Give a device's half height in its row
+proc channels::half_height {kind w l} {
+    switch $kind {
+        pmos - nmos {return [expr {$w / 2.0 + 0.52}]}
+        rppd {return [expr {$w / 2.0 + 0.3}]}
+        ntap - ptap {return [expr {$l / 2.0 + 0.3}]}
+        cap {return [expr {$l / 2.0 + 0.6}]}
+        default {return 0.0}
+    }
+}
+
+# Give the diffusion and contact layers of a tap
+proc channels::tap_layers {kind} {
+    return [expr {$kind eq "ntap" ? {nsd nsc} : {psd psc}}]
+}
+
+# Draw a vertical well or substrate tap
+proc channels::tap_column {kind x yc length} {
+    lassign [tap_layers $kind] diffusion contact
+    set y1 [expr {$yc - $length / 2.0}]
+    set y2 [expr {$yc + $length / 2.0}]
+    layout::track $diffusion $x [expr {$y1 - 0.1}] $x [expr {$y2 + 0.1}] 0.44
+    layout::track $contact $x $y1 $x $y2
+    layout::via via1 $x $y1
+}
+
+# Paint a rectangle from two corners
+proc channels::area {layer x1 y1 x2 y2} {
+    box values [layout::grid [expr {min($x1, $x2)}]] [layout::grid [expr {min($y1, $y2)}]] \
+        [layout::grid [expr {max($x1, $x2)}]] [layout::grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Join a track to a trunk with as many vias as their crossing holds
+proc channels::crossing {x y size} {
+    set count [expr {max(1, int(($size - 0.1) / 0.42))}]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j 0} {$j < $count} {incr j} {
+            layout::via via3 [expr {$x + ($i - ($count - 1) / 2.0) * 0.42}] \
+                [expr {$y + ($j - ($count - 1) / 2.0) * 0.42}]
+        }
+    }
+}
+
+# Give the first x from start where a trunk of this width keeps clear of the caller's trunks
+proc channels::free_x {start width} {
+    namespace upvar [uplevel 1 {namespace current}] trunks trunks
+    set x [layout::grid $start]
+    foreach trunk [lsort -real -index 1 $trunks] {
+        lassign $trunk net tx twidth
+        if {abs($x - $tx) < ($width + $twidth) / 2.0 + 0.25} {
+            set x [layout::grid [expr {max($x, $tx + ($width + $twidth) / 2.0 + 0.25)}]]
+        }
+    }
+    return $x
+}
+
+# Stop if two of the caller's trunks stand closer than the metal4 spacing
+proc channels::check_trunks {} {
+    set cell [uplevel 1 {namespace current}]
+    namespace upvar $cell trunks trunks
+    set list [lsort -real -index 1 $trunks]
+    for {set index 1} {$index < [llength $list]} {incr index} {
+        lassign [lindex $list [expr {$index - 1}]] a xa wa
+        lassign [lindex $list $index] b xb wb
+        if {$xb - $xa - ($wa + $wb) / 2.0 < 0.21} {
+            error "[namespace tail $cell]: trunks $a and $b stand too close"
+        }
+    }
+}
+
+# Paint one n-well over the placed devices of a group
+proc channels::well {placed members} {
+    set box {}
+    foreach name $members {
+        if {![dict exists $placed $name]} {continue}
+        lassign [dict get $placed $name box] x1 y1 x2 y2
+        if {$box eq ""} {
+            set box [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign $box a b c d
+            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    box values [layout::grid [expr {$x1 - 0.6}]] [layout::grid [expr {$y1 - 0.6}]] \
+        [layout::grid [expr {$x2 + 0.6}]] [layout::grid [expr {$y2 + 0.6}]]
+    paint nwell
+}

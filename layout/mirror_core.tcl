@@ -7,6 +7,8 @@
 # passes in, so that the two cells join by straight lines.
 
 namespace eval mirror_core {
+    namespace path ::channels
+
     variable track_width 0.3
     variable wide_width 1.0
     variable track_space 0.3
@@ -260,7 +262,7 @@ proc mirror_core {{fixed ""}} {
                 lappend members $item
             }
         }
-        mirror_core::well $members
+        channels::well $mirror_core::placed $members
     }
 
     # Wire each row to the channels above and below it, then the channels to the trunks
@@ -333,16 +335,6 @@ proc mirror_core::channel {upper lower y} {
     }
     lappend tracks $list
     return [expr {$y - $track_space}]
-}
-
-# Give a device's half height in its row
-proc mirror_core::half_height {kind w l} {
-    switch $kind {
-        pmos - nmos {return [expr {$w / 2.0 + 0.52}]}
-        rppd {return [expr {$w / 2.0 + 0.3}]}
-        ntap - ptap {return [expr {$l / 2.0 + 0.3}]}
-        default {return 0.0}
-    }
 }
 
 # Place one row with its top at y, and return its bottom
@@ -447,22 +439,6 @@ proc mirror_core::generate {name type x yc args} {
     return [list $xc [list $left $lower [expr {$left + $width}] [expr {$lower + $height}]]]
 }
 
-# Draw a vertical well or substrate tap
-# The diffusion runs on past the contact strip, which keeps the contacts' enclosure at its ends.
-proc mirror_core::tap_column {kind x yc length} {
-    lassign [tap_layers $kind] diffusion contact
-    set y1 [expr {$yc - $length / 2.0}]
-    set y2 [expr {$yc + $length / 2.0}]
-    layout::track $diffusion $x [expr {$y1 - 0.1}] $x [expr {$y2 + 0.1}] 0.44
-    layout::track $contact $x $y1 $x $y2
-    layout::via via1 $x $y1
-}
-
-# Give a tap's diffusion and contact layers
-proc mirror_core::tap_layers {kind} {
-    return [expr {$kind eq "ntap" ? {nsd nsc} : {psd psc}}]
-}
-
 # Run a row's tap along its bottom edge, and return the strip's bottom
 # A tap at the row's end alone leaves the middle of a long row more than 20 um from a tie (LU.a
 # and LU.b). The strip meets the end tap's drop, and a via joins the two. It stops where a space
@@ -495,33 +471,6 @@ proc mirror_core::tap_strip {devices y} {
     lassign [dict get $geometry box] x1 y1 x2 y2
     dict set placed $name box [list $x1 [expr {$ys - 0.22}] [expr {max($x2, $right)}] $y2]
     return [expr {$ys - 0.4}]
-}
-
-# Paint one n-well over a group of placed devices
-proc mirror_core::well {members} {
-    variable placed
-    set box {}
-    foreach name $members {
-        lassign [dict get $placed $name box] x1 y1 x2 y2
-        if {$box eq ""} {
-            set box [list $x1 $y1 $x2 $y2]
-        } else {
-            lassign $box a b c d
-            set box [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
-                [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-        }
-    }
-    lassign $box x1 y1 x2 y2
-    box values [layout::grid [expr {$x1 - 0.6}]] [layout::grid [expr {$y1 - 0.6}]] \
-        [layout::grid [expr {$x2 + 0.6}]] [layout::grid [expr {$y2 + 0.6}]]
-    paint nwell
-}
-
-# Paint a rectangle from its corners
-proc mirror_core::area {layer x1 y1 x2 y2} {
-    box values [layout::grid [expr {min($x1, $x2)}]] [layout::grid [expr {min($y1, $y2)}]] \
-        [layout::grid [expr {max($x1, $x2)}]] [layout::grid [expr {max($y1, $y2)}]]
-    paint $layer
 }
 
 # Find a net's track in one part of a channel, and note the x that meets it
@@ -657,43 +606,6 @@ proc mirror_core::trunks {fixed middle} {
         area metal4 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
         if {$label && $edge eq "bottom"} {layout::pin $net metal4 $x [expr {$bottom + 0.15}]}
         if {$label && $edge eq "top"} {layout::pin $net metal4 $x -0.15}
-    }
-}
-
-# Give the first x from start where a trunk of this width keeps its spacing to the others
-proc mirror_core::free_x {start width} {
-    variable trunks
-    set x [layout::grid $start]
-    foreach trunk [lsort -real -index 1 $trunks] {
-        lassign $trunk net tx twidth
-        if {abs($x - $tx) < ($width + $twidth) / 2.0 + 0.25} {
-            set x [layout::grid [expr {max($x, $tx + ($width + $twidth) / 2.0 + 0.25)}]]
-        }
-    }
-    return $x
-}
-
-# Stop if two trunks come closer than the metal4 spacing
-proc mirror_core::check_trunks {} {
-    variable trunks
-    set list [lsort -real -index 1 $trunks]
-    for {set index 1} {$index < [llength $list]} {incr index} {
-        lassign [lindex $list [expr {$index - 1}]] a xa wa
-        lassign [lindex $list $index] b xb wb
-        if {$xb - $xa - ($wa + $wb) / 2.0 < 0.21} {
-            error "mirror_core: trunks $a and $b stand too close"
-        }
-    }
-}
-
-# Join a track to a trunk with as many vias as their crossing holds
-proc mirror_core::crossing {x y size} {
-    set count [expr {max(1, int(($size - 0.1) / 0.42))}]
-    for {set i 0} {$i < $count} {incr i} {
-        for {set j 0} {$j < $count} {incr j} {
-            layout::via via3 [expr {$x + ($i - ($count - 1) / 2.0) * 0.42}] \
-                [expr {$y + ($j - ($count - 1) / 2.0) * 0.42}]
-        }
     }
 }
 
