@@ -167,6 +167,17 @@ proc rows::tracks {tracks reach} {
     }
 }
 
+# Tie a row's PMOS well to the VDDA track above it
+proc rows::well_tie {well_x1 well_x2 row_y tap_y supply_y} {
+    box values $well_x1 $row_y $well_x2 [expr {$tap_y + 0.5}]
+    paint nwell
+    set x [expr {$well_x1 + 0.6}]
+    layout::tap nsc nsd $x [expr {$well_x2 - 0.6}] $tap_y
+    layout::stack $x $tap_y 1 2
+    layout::track metal2 $x [expr {$tap_y - 0.1}] $x [expr {$supply_y + 0.1}] 0.2
+    layout::via via2 $x $supply_y
+}
+
 # Run both supplies across a row cell on metal3, VSSA on the tap row and VDDA above it
 proc rows::supplies {width tap_y supply_y} {
     foreach y [list $tap_y $supply_y] {

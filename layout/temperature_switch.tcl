@@ -40,13 +40,7 @@ proc temperature_switch {} {
     rows::tracks $tracks $reach
 
     # Tie the PMOS well to VDDA
-    box values $well_x1 $row_y $well_x2 [expr {$tap_y + 0.5}]
-    paint nwell
-    set x [expr {$well_x1 + 0.6}]
-    tap nsc nsd $x [expr {$well_x2 - 0.6}] $tap_y
-    stack $x $tap_y 1 2
-    track metal2 $x [expr {$tap_y - 0.1}] $x [expr {$supply_y + 0.1}] 0.2
-    via via2 $x $supply_y
+    rows::well_tie $well_x1 $well_x2 $row_y $tap_y $supply_y
 
     # Tie the substrate under the NMOS to VSSA
     set x1 0.6
