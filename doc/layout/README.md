@@ -35,7 +35,7 @@ Each cell is one Tcl procedure of its own name, either in `layout/draw.tcl` or i
 | `rect LAYER X Y WIDTH HEIGHT` | rectangle from its centre and size |
 | `rows::build DEVICES Y TRACKS TAPS`, `rows::tracks TRACKS REACH` | a row of single-finger devices with one metal3 track per net below it, as the hold and the mux use it |
 | `rows::well_tie X1 X2 ROW_Y TAP_Y SUPPLY_Y` | n-well over a row's PMOS with its tap joined to the VDDA track |
-| `channels::` helpers | tap columns and strips, wells, trunk spacing and via arrays of the cells drawn in rows with channels between them, the sense mirror core and the bias |
+| `channels::` helpers | tap columns, wells, trunk spacing, filled areas and via arrays of the cells drawn in rows with channels between them, the sense mirror core and the bias |
 
 The generator's traps are worth knowing before you draw. At 0.5 um gate length its metal2 gate strap sits too close to the drain and source strips, so such devices take `viagate 0` and join their gates on metal1. Resistors need `bar 0`. The generator's guard rings take their own vias (`viagl`, `viagr`, `viagb`, `viagt`), because a via dropped on a 0.16 um ring misses the metal1 enclosure.
 
