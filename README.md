@@ -249,18 +249,41 @@ The trim sweep runs at typical only, with 8 mismatch samples, over 87 to 91 shun
 
 The trim sweep, the averaged trim, the yield and the temperature rows are the project's own, in `signoff/measrail.toml`, and the rest are the specification's. The CI run takes the mirror offset at typical only, and it was not run at the other corners for this design. The model's figures come from the real-number model with parameters from block simulations at each corner, and its transistor span from operating points of the whole macro. The logic rows come from Icarus and the flow rows from the kit's stock OpenROAD flow, at no corner of their own.
 
+### Power-down, drawn bias and macro top
+
+The rows below were printed by the CI run of commit 2799859 on a clean clone with an empty HOME, in which the bias, the front end and the buffer were simulated from their extracted layouts and the temperature string and the top level from their schematics. The table above keeps the figures of the run of commit 4fb7660. Its rows ran again in the later run and all met their limits, except the temperature error with mismatch, which stands on the pending list (see below).
+
+| Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
+|---|---|---|---|---|---|---|---|
+| Current from VDDA with PD high | at most 1 uA | 0.008 | 0.003 | 0.492 | 0.005 | 0.054 | power_down, extracted |
+| Current from TAP_HI with PD high | at most 0.5 uA | 0.000 | 0.001 | 0.142 | 0.000 | 0.020 | power_down, extracted |
+| Current from TAP_LO with PD high | at most 0.5 uA | 0.006 | 0.002 | 0.364 | 0.003 | 0.050 | power_down, extracted |
+| Current from each tap with VDDA off | at most 0.5 uA | 0.009 | 0.001 | 0.370 | 0.003 | 0.062 | power_down, extracted |
+| Frames from PD falling to the first valid reading | at most 10 | 4 | 4 | 4 | 4 | 4 | power_down, extracted |
+| Error of valid readings after wake from settled | at most 2 % of span | 0.0001 | 0.0002 | 0.0001 | 0.0014 | 0.0000 | power_down, extracted |
+| Codes of the run (G, K) |  | 3, 4 | 2, 4 | 5, 4 | 7, 3 | 0, 3 | power_down, operating-point trim |
+| Bias current after a 1 or 100 us ramp | at least 2 uA | 9.84 | 9.59 | 10.12 | 8.05 | 12.02 | startup, extracted bias |
+| Bias loop phase margin | at least 55 deg | 90.8 | 90.7 | 91.7 | 90.5 | 91.3 | bias_loop, extracted bias |
+| Chain span at G 3, K 4 | 120 to 190 mV at typical | 147.3 |  |  |  |  | chain, extracted whole macro (`signoff/macro.toml`) |
+
+The power-down rows are the project's own, in `signoff/measrail.toml`. PD entered at ticks 0, 3, 10, 16 and 17 of a frame at every corner, and in each case the first valid reading came in the second frame after the one that WAKE_FRAME marks, 4 frames after PD fell. `signoff/bias.toml` holds the start-up row on the extracted bias alone, and `signoff/macro.toml` DRC, LVS, extraction and the LEF abstract of the macro top with the chain's span on the extracted whole. All four analog configurations ended in `SIGNOFF PASS` in that run, and `signoff/measrail.toml` in `SIGNOFF OPEN`.
+
 V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.117 and 0.227 V over the five corners and their mismatch samples, and it falls with G at cold_low_shunt, where the trim picks the top code. Both held values still stay inside the window with at least 12 mV to spare.
 
-`signoff/front_end.toml` and `signoff/buffer.toml` both end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The six planted faults are all caught, as the CI run printed:
+The drawn cells' configurations and the macro top's end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The planted faults are caught, as the CI run of commit 2799859 printed, except the power-down fault, which runs only with `--release`:
 
 | Fault | Caught by |
 |---|---|
 | Buffer with its VIN and VFB labels swapped in the layout | LVS of `signoff/buffer.toml` |
-| Bias loop's compensation capacitor on the wrong node | row bias_stability, 43.2 deg at cold_low_shunt |
-| Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling, 164.4 ns at slow_cold, four corners outside |
-| EN_MEAS window one tick too long | row logic_failures, 4992 failed checks |
+| The bias's IMIR and IBUF ports swapped onto each other's lines in the macro top | LVS of `signoff/macro.toml` |
+| Bias loop's compensation capacitor drawn on the wrong node | row bias_stability, 54.1 deg at cold_low_shunt, one corner outside |
+| Buffer bias drawn as one unit instead of four, which also moves the model bench's buffer settling | row settling, 167.4 ns at slow_cold, four corners outside |
+| EN_MEAS window one tick too long | row logic_failures, 5386 failed checks |
 | Out-of-range flag dropped from the conversion | `tests/test_trim.py`, which prints that a 30 mA reading is flagged valid |
-| Temperature copy mirrored from the CTAT gate line | row temperature_slope, -0.334 mV/K at cold_low_shunt, five corners outside |
+| Temperature copy drawn from the CTAT gate line | row temperature_slope, -0.337 mV/K at cold_low_shunt, five corners outside |
+| The bias's PD input left on VSSA at the top level | row power_down_vdda, 112 to 185 uA at the five corners, in the faults check of a whole `signoff run signoff/measrail.toml` on this design before the fault was marked for releases only |
+
+The three faults of the bias are layout patches, because every bench that holds the bias simulates its extraction. The compensation fault misses its row by less than one degree at one corner, because the drawn drive node carries about 23 fF of wiring, which the schematic lacked and which compensates the loop in part. The power-down fault reruns the power_down bench at the five corners one after another, about ten minutes a corner, so it runs only with `--release`.
 
 A trial fault with the G bits crossed between the top level and the front end was caught by the row model_span in the two-bit design (31.1 percent at fast_hot). It was run once as a [[fault]] and left out of CI, because it reruns the model bench at every corner.
 
@@ -307,4 +330,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run of this design on a clean clone with an empty HOME took 1950 s on 8 cores, within the budget of about 35 minutes. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run on a clean clone with an empty HOME, at commit 2799859, passed and took 3956 s on 8 cores, far over the budget of about 35 minutes. Its `signoff/measrail.toml` spent 3557 s on its rows and 349 s on its faults. The power_down bench adds about ten minutes of whole-macro transient at each corner, and a chain run on this design took 121 s of CPU against 102 s before the bias was drawn and power-down added (one run each at typical, outside CI). The CI time is not yet brought back within the budget. The run before this design, at commit 4fb7660, took 1950 s. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
