@@ -552,23 +552,7 @@ proc bias::tap_strip {devices y} {
             set right [expr {max($right, [lindex [dict get $placed [lindex $device 0] box] 2])}]
         }
     }
-    set geometry [dict get $placed $name]
-    set x [lindex [dict get $geometry strips] 0 0]
-    set ys [layout::grid [expr {$y - 0.4}]]
-
-    # Stop if the end tap's diffusion comes nearer the strip's than the Activ spacing (Act.b)
-    set gap [expr {[dict get $geometry strip_y] - 0.32 - ($ys + 0.22)}]
-    if {$gap < 0.21 - 1e-6} {
-        error [format "bias: tap %s ends %.2f um from its strip, shorten it" $name $gap]
-    }
-
-    lassign [tap_layers $kind] diffusion contact
-    layout::track $diffusion [expr {$x - 0.1}] $ys [expr {$right - 0.1}] $ys 0.44
-    layout::track $contact $x $ys [expr {$right - 0.27}] $ys
-    layout::via via1 $x $ys
-    lassign [dict get $geometry box] x1 y1 x2 y2
-    dict set placed $name box [list $x1 [expr {$ys - 0.22}] [expr {max($x2, $right)}] $y2]
-    return [expr {$ys - 0.4}]
+    return [channels::tap_strip $name $kind $right $y]
 }
 
 # Wire one device's strips down to the channel below and its gates up to the channel above

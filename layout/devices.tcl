@@ -271,6 +271,31 @@ proc channels::check_trunks {} {
     }
 }
 
+# Draw a row's tap strip from its end tap to right, and return the strip's bottom
+# The caller gives the strip's right end. Stop if the end tap's diffusion comes nearer the
+# strip's than the Activ spacing (Act.b).
+proc channels::tap_strip {name kind right y} {
+    set cell [uplevel 1 {namespace current}]
+    namespace upvar $cell placed placed
+    set geometry [dict get $placed $name]
+    set x [lindex [dict get $geometry strips] 0 0]
+    set ys [layout::grid [expr {$y - 0.4}]]
+
+    set gap [expr {[dict get $geometry strip_y] - 0.32 - ($ys + 0.22)}]
+    if {$gap < 0.21 - 1e-6} {
+        error [format "%s: tap %s ends %.2f um from its strip, shorten it" \
+            [namespace tail $cell] $name $gap]
+    }
+
+    lassign [tap_layers $kind] diffusion contact
+    layout::track $diffusion [expr {$x - 0.1}] $ys [expr {$right - 0.1}] $ys 0.44
+    layout::track $contact $x $ys [expr {$right - 0.27}] $ys
+    layout::via via1 $x $ys
+    lassign [dict get $geometry box] x1 y1 x2 y2
+    dict set placed $name box [list $x1 [expr {$ys - 0.22}] [expr {max($x2, $right)}] $y2]
+    return [expr {$ys - 0.4}]
+}
+
 # Paint one n-well over the placed devices of a group
 proc channels::well {placed members} {
     set box {}
