@@ -176,7 +176,7 @@ V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dl
 
 ## Results
 
-Every figure below was printed by the CI run of this design on a clean clone at commit 4fb7660 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF OPEN`, because its one missed row, the temperature error with mismatch, stands on the pending list (see below), so the run passed. It took 1950 s on 8 cores. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
+Every figure below, except the temperature error after the 27 C point, whose row names the run of commit 2799859, was printed by the CI run of this design on a clean clone at commit 4fb7660 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF OPEN`, because its one missed row, the temperature error with mismatch, stands on the pending list (see below), so the run passed. It took 1950 s on 8 cores. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ The temperature mode's rows are the project's own, in `signoff/measrail.toml`. T
 | Drift of the corrected reading | at most 3 % of span | 0.94 | 1.32 | 2.75 | 2.60 | 0.95 | drift, extracted |
 | Drift, 8 mismatch samples | at most 3 % of span | 0.95 to 2.84 | | | | | drift, extracted |
 | Drift within the stretch budget | at most 2 %, stretch | 0.94 | 1.32 | 2.75, missed | 2.60, missed | 0.95 | drift, extracted |
-| Temperature error after the 27 C point | at most 3 C | 1.16 | 2.22 | 1.06 | 0.93 | 2.05 | drift, extracted |
+| Temperature error after the 27 C point | at most 3 C | 1.391 | 2.229 | 2.238 | 1.788 | 2.014 | drift, extracted, CI run of commit 2799859 |
 | Temperature error, 8 mismatch samples | at most 3 C | 0.35 to 7.46, unmet, pending | | | | | drift, extracted |
 | Total error, drift and 27 C residual | | 1.03 | 2.02 | 2.82 | 2.62 | 1.22 | drift, extracted |
 | Drift of the 27 C line alone | | 17.1 | 17.0 | 14.9 | 14.5 | 16.9 | drift, extracted |
