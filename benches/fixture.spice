@@ -21,7 +21,11 @@ Vtap_hi rail_hi tap_hi 0
 Vtap_lo rail_lo tap_lo 0
 
 * Clock at 16 MHz and reset
-Vclock clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+* Each edge has a breakpoint at half supply, where the sequencer's input bridge
+* switches. With a plain pulse, a falling load step 16 ns before an EN_REF edge
+* at hot_high_shunt made ngspice step back behind the time to which d_cosim had
+* already advanced Icarus.
+Vclock clk 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 31.25n {vdd} 31.75n {0.5*vdd} 32.25n 0 62.5n 0) r=0
 Vreset rstn 0 pwl(0 0 1.354u 0 1.355u {vdd})
 Xsequencer clk rstn TEMP_REQ PD vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC en_temp TEMP_TAP
 + TEMP_FRAME WAKE_FRAME sequencer

@@ -11,3 +11,7 @@ The trim bench changes its levels 15 ns into tick 0, between clock edges. The ch
 ## Run
 
 trim at typical, before and after the change.
+
+## Second case
+
+With steps 12 and 16 ns before EN_REF falls, the step bench stopped with the same message at hot_high_shunt, on the schematic and on the extracted layout, at the clock edge after each falling step of 16 ns. Moving that step by 0.3 ns, swapping it with the 12 ns step or halving the largest time step did not help. The clock source is now a repeating PWL with a breakpoint at half supply on each edge, where the sequencer's input bridge switches, and the step bench runs at all five corners. The clock's waveform is unchanged, and the step bench's figures at typical moved by 16 uV.
