@@ -112,6 +112,10 @@ XMS2 F EN_MEAS y2 TAP_HI sg13_lv_pmos w=10u l=0.13u ng=2
 XMS4 VPARK ENB y2 TAP_HI sg13_lv_pmos w=10u l=0.13u ng=2
 XMS1 F ENB y3 TAP_HI sg13_lv_pmos w=10u l=0.13u ng=2
 XMS3 VPARK EN_MEAS y3 TAP_HI sg13_lv_pmos w=10u l=0.13u ng=2
+* Reference path lag
+* 2 pF on MP2's side of the steering switches delays MP2's current into the fold by about as
+* much as the MNX mirror delays MN2's copy of MPX, so a tap step leaves the two matched in time.
+XCY2 y2 VSSA cap_cmim w=36.5u l=36.5u
 
 * Dump node at the park level
 * 7 kohm takes about 28 uA at 0.19 V

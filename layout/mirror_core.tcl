@@ -42,6 +42,9 @@ namespace eval mirror_core {
         XMPXg1 1.04 XMPXg2 0.88 XMPXg3 0.8 XMPXg4 0.7 XMPXg5 0.63 XMPXg6 0.54 XMPXg7 0.48
     }
 
+    # Size of the reference path's lag capacitor XCY2, as the schematic gives it
+    variable lag_capacitor {w 36.5 l 36.5}
+
     # Trunk x of the nets shared with mirror_logic, as its header lists them less the 6.2 um by
     # which sense_mirror moves the logic left, for drawing the cell alone
     variable logic_x {
@@ -276,6 +279,7 @@ proc mirror_core {{fixed ""}} {
         incr index
     }
     mirror_core::trunks $fixed [dict get $mirror_core::placed XMP3b strips]
+    mirror_core::lag_capacitor
     puts [format "mirror_core: %d tracks and %d trunks, bottom edge at y %.3f" \
         [dict size $mirror_core::hits] [llength $mirror_core::trunks] $mirror_core::bottom]
 }
@@ -608,4 +612,51 @@ proc mirror_core::track_width {channel part net} {
         lassign $track side name y width
         if {$side eq $part && $name eq $net} {return $width}
     }
+}
+
+# Place the lag capacitor XCY2 below y2's track and join its plates
+# The capacitor lies over the NMOS cascodes and the upper sinks, which use no metal above
+# metal4, so the core keeps its size. Its bottom plate on VSSA screens y2's top plate from the
+# wires below, and y2 reaches its plate by one via stack on its own track beside the plate's
+# upper edge, away from the VS, F and nx trunks on the right.
+proc mirror_core::lag_capacitor {} {
+    variable hits
+    variable lag_capacitor
+
+    # Find y2's track below the cascode row and a free x along it
+    set key [lsearch -inline -index 2 [dict keys $hits] y2]
+    set xs [dict get $hits $key]
+    set y [track_y {*}$key]
+    set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set x [free_x $centre 0.4]
+    if {$x > [tcl::mathfunc::max {*}$xs]} {error "mirror_core: no free x on y2's track"}
+
+    # Place the capacitor centred on the track with its Metal5 edge 0.8 um below it
+    # The stack's Metal5 pad then keeps about 0.5 um from the bottom plate, as in the hold.
+    layout::device XCY2 cap_cmim $centre 0 {*}$lag_capacitor wmax 40 lmax 40
+    select cell XCY2
+    lassign [box values] left lower right upper
+    set top [layout::grid [expr {$y - 0.8}]]
+    set bottom [expr {$top - ($upper - $lower)}]
+    move to $left $bottom
+    select clear
+
+    # Join the top plate to y2's track
+    layout::stack $x $y 3 6
+    layout::track metal6 $x $y $x [expr {$top - 1.6}] 1.64
+
+    # Join the bottom plate to the first VSSA track under it
+    foreach key [lsort -index 0 -integer [dict keys $hits]] {
+        lassign $key channel part net
+        if {$net ne "VSSA"} {continue}
+        set y [track_y {*}$key]
+        if {$y > $top - 1.0 || $y < $bottom + 1.0} {continue}
+        set xs [dict get $hits $key]
+        if {$x < [tcl::mathfunc::min {*}$xs] || $x > [tcl::mathfunc::max {*}$xs]} {continue}
+        layout::stack $x $y 3 5
+        puts [format "mirror_core: XCY2 from y %.3f to %.3f, y2 at %.3f and VSSA at %.3f, x %.3f" \
+            $bottom $top [expr {$top + 0.8}] $y $x]
+        return
+    }
+    error "mirror_core: no VSSA track under XCY2"
 }

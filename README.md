@@ -22,7 +22,7 @@ measrail is an IDDT monitor macro for IHP SG13G2. It measures the 0.5 to 9.5 mA 
 
 MP1 is a diode on TAP_LO fed by the cascoded sink MN1 (I1 = 30 uA). MP2 equals MP1 and also sits on TAP_LO, so its current is I1 whatever the load draws. MP3 sits on TAP_HI and is smaller than MP1 by K, so its current grows with the shunt drop. All three share an n-well tied to TAP_HI. Between sampling windows and while EN_REF is high, MP2 feeds the fold node and V_S rests at V_REF. While EN_MEAS is high, MP3 feeds it instead. The copy that is not in use goes to a dump node near 0.2 V, which is also the park level of the hold switches, so the tap currents never change.
 
-The fold sink MN2 copies MPX, a replica of MP2 with about 0.8 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L, so V_REF is R_L times that share of I1, near 0.2 V. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17 at G code 3.
+The fold sink MN2 copies MPX, a replica of MP2 with about 0.8 of its width. Only the difference, 2 to 7 uA, passes through a PMOS common-gate device into R_L, so V_REF is R_L times that share of I1, near 0.2 V. A load step moves TAP_LO, and with it the currents of MP2 and MPX alike, but MN2's copy of MPX arrives through the gate node of the MNX mirror and so comes late. A 2 pF capacitor on MP2's side of the steering switches delays MP2's current into the fold by about as much, so the two disturbances meet at the fold together and the reference hold keeps little of them wherever in the EN_REF window the step lands. The bias current of the mirror is flat over temperature and scales with 1/R of rppd, so the levels are resistor and unit ratios, and gm/I of MP3 falls with temperature while the shunt metal's resistance rises. The gain from shunt drop to V_S is near 17 at G code 3.
 
 The span still follows the shunt's sheet resistance, line width and temperature, so the three-bit gain trim G scales it. G is decoded into seven thermometer lines, and each line switches an R_L segment, an MPX finger and an MP3 finger together. R_L runs from about 27 kohm at G code 0 to 60 kohm at code 7 in eight straight segments, MPX grows so that R_L times the current share and with it V_REF stay near 0.2 V, and the MP3 finger keeps the K code that centres V_MEAS near the middle of its range. The MP3 fingers narrow from 0.5 um at the first step to 0.3 um at the last, because the centring slope falls as R_L grows. The fourth is wider, 0.63 um, because it also takes over the share of code 3.5 that the K fingers' low-gain parts give up from that step on. Each step scales the span by 1.13 to 1.14 times, 2.43 times over the eight codes (trim_dc at typical on the schematic printed spans of 100.6 to 244.1 mV at K code 4). Each K finger is split in two, and its low-gain part conducts only below G code 4, so that the K step stays near 10 mV while R_L more than doubles. K moves V_MEAS by 8.3 to 12.0 mV a step below G code 4 and by 10.2 to 14.8 mV from code 4 on (operating points of every G and K at typical on the schematic, recorded in runs/sweep-room.md). The low-gain parts' switches take ST4, the other side of the T4 shifter, as their gate. K0 and K1 are stacks of 1 um long devices, because a narrow finger's share of the unit current changes with temperature, and each K code would then drift its own way. Every finger switch on TAP_HI or TAP_LO takes its gate from a cross-coupled level shifter supplied by TAP_HI, so an off finger stays off with VDDA at 1.08 V under a rail at 1.32 V.
 

@@ -109,7 +109,7 @@ On the schematic the margin is 90.98 to 92.42 degrees and the crossover 13.2 to 
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 83.8 um x 262.6 um (21995 um2), as the LVS of `signoff run signoff/front_end.toml` reports it for the drawing of commit be5cca3. It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 193.1 um, with its logic under its core, and its logic reaches 4.3 um past the holds on the right. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
+The front end measures 83.8 um x 262.6 um (21995 um2), as the LVS of `signoff run signoff/front_end.toml` reports it. The lag capacitor XCY2 lies over the sense mirror and left that size unchanged. It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 193.1 um, with its logic under its core, and its logic reaches 4.3 um past the holds on the right. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
 
 The temperature switch stands under the measurement hold, right of the mux and of VS, and `layout/temperature_switch.tcl` holds its procedure. It follows the hold's row scheme, with the sample T-switch of the hold's own sizes at its left and its EN inverter at its right. Its VHOLD leaves at its top left corner, and the metal3 jog from the measurement hold's exit to the mux runs on 3.7 um past the exit to reach it, so that vmeas gains one crossing of VS and no wire near the reference hold. Its VPARK rises on metal4 to the measurement hold's VPARK track, and its supply tracks meet the mux's at the same heights. The two new channel tracks made the cell 1.6 um taller. VTEMP runs between SEL_MEAS and RST_REF, which stay still when EN_TEMP falls at the end of its window, so that the edge which ends the sample does not couple into the value sampled.
 
@@ -122,6 +122,14 @@ The core's rows run from the top down. The unit row holds MP1, MP2, MP3 and MPX 
 The trim fingers take their widths from `trim_widths` in `layout/mirror_core.tcl`, so a retuned finger is one number there. Check it against the schematic after every change, because the match passes a width that is off by less than 1 percent.
 
 The logic under the core is 80.8 um wide, about 17 um wider than the core's rows. It stands 6.2 um left of the core, as far as the front end's column of metal4 lines at the left edge allows, and reaches past the holds on the right. From the left, it holds the local inverters, the decode of G into the seven thermometer lines T1B to T7B and their complements, the PD inverter, and the eleven level shifters that make SBK0 to SBK2, SBT1 to SBT7 and SBPD. The shifter of T4 also hands its other side, ST4, to the core, where it gates the low-gain parts of the K fingers. The inverters and the decode share an n-well on VDDA, and the shifters' loads sit in an n-well on TAP_HI 1.9 um away.
+
+### Lag capacitor
+
+The lag capacitor XCY2 (cap_cmim, 36.5 um square, 2 pF like each hold capacitor) sits between y2 and VSSA. It lies over the left part of the core's NMOS cascode row and of its upper two sink rows, from x = 2.8 to 40.5 um and y = 65.9 to 103.6 um in the front end. Those rows use no metal above metal4, so the capacitor costs no area, and the top's own Metal5 and TopMetal1 lines run clear of it.
+
+The Metal5 bottom plate on VSSA lies between the TopMetal1 plate on y2 and the mirror's wires, and one via stack joins it to the 1 um VSSA track below the NMOS cascodes. y2 reaches its plate through one via stack on its own track under the cascode row, 0.8 um above the plate's edge and 0.6 um right of the VPARK trunk. The plate ends 2.4 um short of the nx trunk and 2.9 um short of the F trunk, and the VS trunk stands 11 um further right, so y2's swing at each EN_MEAS edge reaches none of the high-impedance nets beyond what the cascode row's own tracks carried already.
+
+`mirror_core::lag_capacitor` in `layout/mirror_core.tcl` places the capacitor centred on y2's track and puts both via stacks at the first x along it that no trunk uses, so a change to the rows above moves the capacitor with the track. In the extraction of `signoff run signoff/front_end.toml` with XCY2, y2 carries 35.7 fF of wiring, 8.1 fF of it to VSSA, 7.1 fF to vpark and 7.0 fF to F. The bottom plate raises the wiring of vpark from 61.2 to 65.4 fF, of G from 135.7 to 138.1 fF and of VCN from 60.0 to 62.0 fF, most of it towards VSSA. VS, vref, vmeas, VMUX and VTEMP keep the values in the table under Extracted results.
 
 ### Power-down parts
 
