@@ -73,7 +73,7 @@ TEMPERATURE_FIGURES = [
 
 # Step deck's load current in each frame, as listed at the top of benches/step.sp
 STEP_CURRENT_MA = {1: 0.5, 2: 0.5, 3: 9.5, 4: 9.5, 5: 9.5, 6: 0.5, 7: 0.5, 8: 9.5, 9: 9.5,
-                   10: 9.5, 11: 0.5, 12: 0.5}
+                   10: 9.5, 11: 0.5, 12: 0.5, 13: 9.5, 14: 0.5, 15: 9.5}
 
 
 class DatasheetError(RuntimeError):

@@ -176,15 +176,15 @@ V_MEAS - V_REF at temperature T is (1 + dgain(T)) times its value at T_c plus dl
 
 ## Results
 
-Every figure below, except the temperature error after the 27 C point, whose row names the run of commit 2799859, was printed by the CI run of this design on a clean clone at commit 4fb7660 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF OPEN`, because its one missed row, the temperature error with mismatch, stands on the pending list (see below), so the run passed. It took 1950 s on 8 cores. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
+Every figure below, except the rows that name a later run, was printed by the CI run of this design on a clean clone at commit 4fb7660 (`.ci/run`, which runs `signoff run` on `signoff/measrail.toml`, `signoff/front_end.toml` and `signoff/buffer.toml`). `signoff/front_end.toml` and `signoff/buffer.toml` ended in `SIGNOFF PASS`. `signoff/measrail.toml` ended in `SIGNOFF OPEN`, because its one missed row, the temperature error with mismatch, stands on the pending list (see below), so the run passed. It took 1950 s on 8 cores. The front end and the buffer are simulated from their extracted layouts (capacitance only), and the bias block and the temperature string from their schematics, wherever a bench holds them. The hold bench uses the schematics of sample_hold and tg_mux, and the mirror offset bench the schematic of sense_mirror, because those benches instantiate the blocks directly. The netlist column names what each row's bench simulates. `signoff run --release` has not been run on this design; `runs/release.md` records the release runs of the two-bit design.
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
 | Span at G 3, K 4 | 120 to 190 mV at typical | 147.2 |  |  |  |  | chain, extracted |
 | 5 mA reading against the end-point line | at most 5 % | 1.03 | 1.01 | 1.26 | 0.74 | 1.13 | chain, extracted |
 | Supply current, taps included | at most 400 uA at typical | 237.7 |  |  |  |  | chain, extracted |
-| Held V_REF move over a load step | at most 2 mV | 0.82 | 0.79 | 1.09 | 0.50 | 1.66 | step, extracted |
-| First full sample after a step | at most 2 % of span | 0.0041 | 0.0029 | 0.0096 | 0.0032 | 0.0054 | step, extracted |
+| Held V_REF move over a load step | at most 2 mV | 0.53 | 0.39 | 1.00 | 0.26 | 1.08 | step, extracted, CI run of commit 15f86c9 |
+| First full sample after a step | at most 2 % of span | 0.0014 | 0.0012 | 0.0032 | 0.0011 | 0.0014 | step, extracted, CI run of commit 15f86c9 |
 | Trimmed span (chosen G, K) | 120 to 190 mV | 147.2 (3, 4) | 150.9 (2, 4) | 159.3 (5, 4) | 153.6 (7, 3) | 148.6 (0, 3) | trim, extracted |
 | Lowest held value | at least 0.1 V | 0.126 | 0.127 | 0.122 | 0.117 | 0.123 | trim, extracted |
 | Highest held value | at most 0.3 V | 0.273 | 0.278 | 0.281 | 0.270 | 0.272 | trim, extracted |
