@@ -24,6 +24,9 @@ step bench
 .include "$ROOT/benches/sequencer.spice"
 .include "$ROOT/benches/fixture.spice"
 
+* Clock edges with breakpoints
+.param clock_breakpoints=1
+
 * Load current
 * EN_REF of frame f falls at the macro pin about 1 ns after the clock edge at
 * 3.4375 us + f x 2 us, and each step of frames 12 to 15 is centred its stated
