@@ -330,4 +330,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run on a clean clone with an empty HOME, at commit 2799859, passed and took 3956 s on 8 cores, far over the budget of about 35 minutes. Its `signoff/measrail.toml` spent 3557 s on its rows and 349 s on its faults. The power_down bench adds about ten minutes of whole-macro transient at each corner, and a chain run on this design took 121 s of CPU against 102 s before the bias was drawn and power-down added (one run each at typical, outside CI). The CI time is not yet brought back within the budget. The run before this design, at commit 4fb7660, took 1950 s. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run on a clean clone with an empty HOME, at commit 2799859, passed and took 3956 s on 8 cores, far over the budget of about 35 minutes. Its `signoff/measrail.toml` spent 3557 s on its rows and 349 s on its faults. The power_down bench adds about ten minutes of whole-macro transient at each corner, and a chain run on this design took 121 s of CPU against 102 s before the bias was drawn and power-down added (one run each at typical, outside CI). The CI time is not yet brought back within the budget. A later CI run on a clean clone, at commit 15f86c9 with the step bench's steps at 12 and 16 ns and the y2 capacitor, took 4840 s and ended in `SIGNOFF FAIL` for `signoff/measrail.toml`, because the power_down bench failed its wake-timing check with the breakpoint clock, which the fixture now gives to the step deck alone. Its other rows met their limits, except the temperature error with mismatch (10.0 C at typical, sample 4), which stands on the pending list. CI has not been run again since that change. The run before this design, at commit 4fb7660, took 1950 s. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
