@@ -6,9 +6,6 @@
 * ADC samples VOUT at each rising edge of SC: edge 2f carries the V_MEAS of
 * frame f and edge 2f+1 its V_REF. PD drives the macro and the sequencer
 * together, and WAKE_FRAME marks the first frame that converts after a release.
-* Clock source of the fixture, the plain pulse unless a deck sets 1 after this file
-.param clock_breakpoints=0
-
 .subckt fixture LOAD VOUT SC K2 K1 K0 G2 G1 G0 TEMP_REQ TEMP_FRAME TEMP_TAP PD WAKE_FRAME
 
 * Supplies
@@ -24,16 +21,19 @@ Vtap_hi rail_hi tap_hi 0
 Vtap_lo rail_lo tap_lo 0
 
 * Clock at 16 MHz and reset
-* With clock_breakpoints at 1, each edge has a breakpoint at half supply, where
-* the sequencer's input bridge switches. The step deck sets it, because with a
-* plain pulse a falling load step 16 ns before an EN_REF edge at hot_high_shunt
-* made ngspice step back behind the time to which d_cosim had already advanced
-* Icarus. The power_down bench keeps the pulse, whose wake timing it checks.
-.if (clock_breakpoints == 1)
-Vclock clk 0 pwl(0 0 0.5n {0.5*vdd} 1n {vdd} 31.25n {vdd} 31.75n {0.5*vdd} 32.25n 0 62.5n 0) r=0
-.else
-Vclock clk 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
-.endif
+* CLK is a digital node for the sequencer's d_cosim. A NAND gate inverts its
+* own output every 31.25 ns once START rises, so CLK rises at 0.5 ns + k x 62.5 ns
+* and falls 31.25 ns later.
+Vstart start 0 pwl(0 0 0.4n 0 0.6n {vdd})
+Astart [start] [start_digital] clock_start
+.model clock_start adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+Aclock [start_digital clk] clk clock_gate
+.model clock_gate d_nand(rise_delay=31.25n fall_delay=31.25n)
+
+* Put a time-step breakpoint on each clock edge
+* ngspice then takes a short step across the edge. A long step that it
+* rejected after d_cosim had run Icarus past the edge gave a time reversal.
+Vedges edges 0 pwl(0 0 0.5n 0 31.75n 0 62.5n 0) r=0
 Vreset rstn 0 pwl(0 0 1.354u 0 1.355u {vdd})
 Xsequencer clk rstn TEMP_REQ PD vdig 0 rst_ref en_ref rst_meas en_meas sel_meas SC en_temp TEMP_TAP
 + TEMP_FRAME WAKE_FRAME sequencer

@@ -2,11 +2,17 @@
 .subckt sequencer CLK RSTN TEMP_REQ PD VDD VSS RST_REF EN_REF RST_MEAS EN_MEAS SEL_MEAS SC
 + EN_TEMP TEMP_TAP TEMP_FRAME WAKE_FRAME
 
-* Read the clock, reset, temperature request and power-down
+* Take the clock
+* CLK is a digital node. d_cosim cannot take back an edge that Icarus has
+* seen, and an analog clock read through a bridge let a rejected time step
+* stop the run or add a tick after a late load step.
+Aclock_in CLK clock_digital sequencer_clock
+.model sequencer_clock d_buffer(rise_delay=10p fall_delay=10p)
+
+* Read the reset, temperature request and power-down
 * Both thresholds sit at half supply. A band between them would pass each
 * edge as 0, X, 1, which Icarus counts as two rising edges.
-Ainputs [CLK RSTN TEMP_REQ PD] [clock_digital reset_digital temp_req_digital pd_digital]
-+ sequencer_input
+Ainputs [RSTN TEMP_REQ PD] [reset_digital temp_req_digital pd_digital] sequencer_input
 .model sequencer_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p)
 

@@ -24,9 +24,6 @@ step bench
 .include "$ROOT/benches/sequencer.spice"
 .include "$ROOT/benches/fixture.spice"
 
-* Clock edges with breakpoints
-.param clock_breakpoints=1
-
 * Load current
 * EN_REF of frame f falls at the macro pin about 1 ns after the clock edge at
 * 3.4375 us + f x 2 us, and each step of frames 12 to 15 is centred its stated
@@ -52,7 +49,7 @@ Xfixture load vout sc k2 k1 k0 g2 g1 g0 temp_req temp_frame temp_tap pd wake_fra
 
 .control
 set num_threads=1
-save v(vout) v(sc)
+save v(vout) v(sc) v(xfixture.en_ref)
 tran 0.5n 33.7u 0 2n
 
 * Read V_MEAS of frame f at edge 2f and V_REF at edge 2f+1
@@ -84,6 +81,22 @@ meas tran vref_14 find v(vout) when v(sc)=0.5 rise=29
 meas tran vmeas_15 find v(vout) when v(sc)=0.5 rise=30
 meas tran vref_15 find v(vout) when v(sc)=0.5 rise=31
 
+* Find where EN_REF falls after each late step
+meas tran en_ref_2 when v(xfixture.en_ref)=0.5 fall=1 td=7.418u
+meas tran en_ref_5 when v(xfixture.en_ref)=0.5 fall=1 td=13.378u
+meas tran en_ref_7 when v(xfixture.en_ref)=0.5 fall=1 td=17.338u
+meas tran en_ref_12 when v(xfixture.en_ref)=0.5 fall=1 td=27.4265u
+meas tran en_ref_13 when v(xfixture.en_ref)=0.5 fall=1 td=29.4265u
+meas tran en_ref_14 when v(xfixture.en_ref)=0.5 fall=1 td=31.4225u
+meas tran en_ref_15 when v(xfixture.en_ref)=0.5 fall=1 td=33.4225u
+
+* Take the worst miss of a step's stated lead on EN_REF
+compose falls values $&en_ref_2 $&en_ref_5 $&en_ref_7 $&en_ref_12 $&en_ref_13 $&en_ref_14 $&en_ref_15
+compose centre values 7.418u 13.378u 17.338u 27.4265u 29.4265u 31.4225u 33.4225u
+compose stated values 20n 60n 100n 12n 12n 16n 16n
+let lead_miss_ns = 1e9 * vecmax(abs(falls - centre - stated))
+echo "lead_miss_ns = $&lead_miss_ns"
+
 * Take the largest move of held V_REF from its settled value at 0.5 mA
 compose held values $&vref_2 $&vref_3 $&vref_4 $&vref_5 $&vref_6 $&vref_7 $&vref_8 $&vref_9 $&vref_10 $&vref_11
 + $&vref_12 $&vref_13 $&vref_14 $&vref_15
@@ -113,7 +126,15 @@ echo "held 12 $&vref_12 $&vmeas_12"
 echo "held 13 $&vref_13 $&vmeas_13"
 echo "held 14 $&vref_14 $&vmeas_14"
 echo "held 15 $&vref_15 $&vmeas_15"
-echo "ref_shift_mv = $&ref_shift_mv"
-echo "first_error_pct = $&first_error_pct"
+
+* Print the figures only if every late step landed where stated
+* A sequencer that gains or loses a tick in d_cosim moves EN_REF by 62.5 ns,
+* and the step would then test another moment of the frame.
+if lead_miss_ns > 1
+  echo "a late step missed its stated lead on EN_REF by $&lead_miss_ns ns"
+else
+  echo "ref_shift_mv = $&ref_shift_mv"
+  echo "first_error_pct = $&first_error_pct"
+end
 .endc
 .end
