@@ -73,8 +73,8 @@ Findings
    * - B
      - A load step late in the EN_REF window makes MP1 supply the mirror gate's charge, MP2 copies the shortfall, and the reference hold keeps it. The first mirror held V_REF 2.3 mV low for a step 20 ns before EN_REF fell (typical). With the replica alone, whose copy comes late through the MNX mirror, a step 12 ns before it gave 3.6 mV (hot_high_shunt).
      - serious
-     - The fold sink MN2 copies MPX, a 0.83 replica of MP2 on TAP_LO, so the shortfall is subtracted at the fold, and 2 pF on y2 delays MP2's current by about as much as the MNX mirror delays that copy. Steps 12 to 100 ns before EN_REF falls now move V_REF by at most 1.08 mV (hot_high_shunt, extracted, CI run of commit 15f86c9).
-     - ``step.ref_shift_mv`` and ``step.first_error_pct``, with steps 12, 16, 20, 60 and 100 ns before EN_REF falls, both directions at 12 and 16 ns, and one inside an EN_MEAS window.
+     - The fold sink MN2 copies MPX, a 0.83 replica of MP2 on TAP_LO, so the shortfall is subtracted at the fold, and 2 pF on y2 delays MP2's current by about as much as the MNX mirror delays that copy. Steps 12 to 100 ns before EN_REF falls now move V_REF by at most 1.11 mV (fast_hot, extracted, CI run of commit 4c6a822).
+     - ``step.ref_shift_mv`` and ``step.first_error_pct``, with steps 12, 16, 20, 60 and 100 ns before EN_REF falls, both directions at 12 and 16 ns, and one inside an EN_MEAS window. The deck prints them only if every late step lands within 1 ns of its stated lead on EN_REF.
    * - C
      - With the gain's own tolerance, the span reaches about 199 mV with high sheet resistance at 125 C and 114 mV with low sheet resistance at -40 C.
      - serious

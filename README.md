@@ -183,8 +183,8 @@ Every figure below, except the rows that name a later run, was printed by the CI
 | Span at G 3, K 4 | 120 to 190 mV at typical | 147.2 |  |  |  |  | chain, extracted |
 | 5 mA reading against the end-point line | at most 5 % | 1.03 | 1.01 | 1.26 | 0.74 | 1.13 | chain, extracted |
 | Supply current, taps included | at most 400 uA at typical | 237.7 |  |  |  |  | chain, extracted |
-| Held V_REF move over a load step | at most 2 mV | 0.53 | 0.39 | 1.00 | 0.26 | 1.08 | step, extracted, CI run of commit 15f86c9 |
-| First full sample after a step | at most 2 % of span | 0.0014 | 0.0012 | 0.0032 | 0.0011 | 0.0014 | step, extracted, CI run of commit 15f86c9 |
+| Held V_REF move over a load step | at most 2 mV | 0.54 | 0.39 | 1.11 | 0.26 | 1.08 | step, extracted, CI run of commit 4c6a822 |
+| First full sample after a step | at most 2 % of span | 0.0014 | 0.0012 | 0.0032 | 0.0011 | 0.0014 | step, extracted, CI run of commit 4c6a822 |
 | Trimmed span (chosen G, K) | 120 to 190 mV | 147.2 (3, 4) | 150.9 (2, 4) | 159.3 (5, 4) | 153.6 (7, 3) | 148.6 (0, 3) | trim, extracted |
 | Lowest held value | at least 0.1 V | 0.126 | 0.127 | 0.122 | 0.117 | 0.123 | trim, extracted |
 | Highest held value | at most 0.3 V | 0.273 | 0.278 | 0.281 | 0.270 | 0.272 | trim, extracted |
@@ -251,7 +251,7 @@ The trim sweep, the averaged trim, the yield and the temperature rows are the pr
 
 ### Power-down, drawn bias and macro top
 
-The rows below were printed by the CI run of commit 18b2045 on a clean clone with an empty HOME, in which the bias, the front end and the buffer were simulated from their extracted layouts and the temperature string and the top level from their schematics. The table above keeps the figures of the run of commit 4fb7660 except where a row names a later run. Its rows ran again in the later runs and all met their limits, except the temperature error with mismatch, which stands on the pending list (see below).
+The rows below were printed by the CI run of commit 4c6a822 on a clean clone with an empty HOME, in which the bias, the front end and the buffer were simulated from their extracted layouts and the temperature string and the top level from their schematics. The table above keeps the figures of the run of commit 4fb7660 except where a row names a later run. Its rows ran again in the later runs and all met their limits, except the temperature error with mismatch, which stands on the pending list (see below).
 
 | Row | Limit | typical | slow_cold | fast_hot | cold_low_shunt | hot_high_shunt | Bench and netlist |
 |---|---|---|---|---|---|---|---|
@@ -260,7 +260,7 @@ The rows below were printed by the CI run of commit 18b2045 on a clean clone wit
 | Current from TAP_LO with PD high | at most 0.5 uA | 0.006 | 0.002 | 0.364 | 0.003 | 0.050 | power_down, extracted |
 | Current from each tap with VDDA off | at most 0.5 uA | 0.009 | 0.000 | 0.370 | 0.003 | 0.061 | power_down, extracted |
 | Frames from PD falling to the first valid reading | at most 10 | 4 | 4 | 4 | 4 | 4 | power_down, extracted |
-| Error of valid readings after wake from settled | at most 2 % of span | 0.0001 | 0.0002 | 0.0001 | 0.0014 | 0.0000 | power_down, extracted |
+| Error of valid readings after wake from settled | at most 2 % of span | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | power_down, extracted |
 | Codes of the run (G, K) |  | 3, 4 | 2, 4 | 5, 4 | 7, 3 | 0, 3 | power_down, operating-point trim |
 | Bias current after a 1 or 100 us ramp | at least 2 uA | 9.84 | 9.59 | 10.12 | 8.05 | 12.02 | startup, extracted bias |
 | Bias loop phase margin | at least 55 deg | 90.8 | 90.7 | 91.7 | 90.5 | 91.3 | bias_loop, extracted bias |
@@ -270,7 +270,7 @@ The power-down rows are the project's own, in `signoff/measrail.toml`. PD entere
 
 V_REF is not near 0.2 V everywhere. At the trimmed codes it lies between 0.117 and 0.227 V over the five corners and their mismatch samples, and it falls with G at cold_low_shunt, where the trim picks the top code. Both held values still stay inside the window with at least 12 mV to spare.
 
-The drawn cells' configurations and the macro top's end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The planted faults are caught, as the CI run of commit 18b2045 printed, except the power-down fault, which runs only with `--release`:
+The drawn cells' configurations and the macro top's end in `SIGNOFF PASS`, with zero DRC errors and an LVS match. The planted faults are caught, as the CI run of commit 4c6a822 printed, except the power-down fault, which runs only with `--release`:
 
 | Fault | Caught by |
 |---|---|
@@ -330,4 +330,4 @@ Outside CI, `make record` runs the model over the long synthetic record, `make l
 
 ## Continuous integration
 
-`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run on a clean clone with an empty HOME, at commit 18b2045, passed and took 4113 s on 8 cores, far over the budget of about 35 minutes. Its `signoff/measrail.toml` ended in `SIGNOFF OPEN` and spent 3691 s on its rows and 374 s on its faults. The power_down bench adds about ten minutes of whole-macro transient at each corner, and a chain run on this design took 121 s of CPU against 102 s before the bias was drawn and power-down added (one run each at typical, outside CI). The CI time is not yet brought back within the budget. The CI run before it, at commit 15f86c9, took 4840 s and ended in `SIGNOFF FAIL`, because the power_down bench failed its wake-timing check with the breakpoint clock, which the fixture now gives to the step deck alone. The run at commit 2799859, before the step bench's steps at 12 and 16 ns and the y2 capacitor, took 3956 s. The run before this design, at commit 4fb7660, took 1950 s. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
+`.ci/run` checks the tools it needs and installs pytest and matplotlib, builds the sequencer, the layouts and the macro's LEF (`make all`), runs `make test`, runs `signoff run` on every configuration in `signoff/` (the drawn cells' and the macro top's configurations beside the macro's), and prints `signoff/pending`. It passes on `SIGNOFF PASS` or `SIGNOFF OPEN` and fails on anything else. The last whole CI run on a clean clone with an empty HOME, at commit 4c6a822, passed and took 4018 s on 8 cores, far over the budget of about 35 minutes. Its `signoff/measrail.toml` ended in `SIGNOFF OPEN` and spent 3604 s on its rows and 370 s on its faults. The power_down bench adds about ten minutes of whole-macro transient at each corner, and a chain run on this design took 121 s of CPU against 102 s before the bias was drawn and power-down added (one run each at typical, outside CI). The CI time is not yet brought back within the budget. That run is the first with the digital bench clock. The runs at commits 15f86c9 (4840 s, `SIGNOFF FAIL` in power_down) and 18b2045 (4113 s, passed) used an analog clock with breakpoints in the step deck, under which the sequencer gained a tick after frame 13, so their step figures for the steps 16 ns before EN_REF falls do not stand (see the failure note "Icarus refuses a step back in time"). The run at commit 2799859, before the step bench's steps at 12 and 16 ns and the y2 capacitor, took 3956 s. The run before this design, at commit 4fb7660, took 1950 s. Its benches ran for 13988 s summed over their runs (233 CPU-minutes), of which the transient trim took 3602 s, the step bench 1916 s and the chain 869 s at five corners on the extracted front end, trim_dc 2338 s, the model bench 2013 s, drift 1197 s (13 runs) and temperature 445 s (13 runs). The run before it, with a largest transient step of 0.5 ns, took 2466 s, and the whole-macro transients now take steps of up to 2 ns, which halves their time and moves their figures by a few microvolts (`runs/transient-step.md`).
