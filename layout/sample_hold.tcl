@@ -61,8 +61,10 @@ proc sample_hold {} {
 
     # Place the capacitor
     # The generator clamps a side to 30 um unless its limits are raised. The kit allows a MIM of
-    # up to 5625 um2 (MIM.g).
-    rows::place XCHOLD cap_cmim [expr {$width / 2.0}] $cap_y {*}$capacitor wmax 40 lmax 40
+    # up to 5625 um2 (MIM.g). The capacitor sits 0.15 um left of the cell's centre, so that the
+    # bottom plates of two holds abutted on their right edges stand 0.6 um apart, the space
+    # beside a metal5 line wider than 10 um (M5.f).
+    rows::place XCHOLD cap_cmim [expr {$width / 2.0 - 0.15}] $cap_y {*}$capacitor wmax 40 lmax 40
 
     # Join the bottom plate to VSSA
     stack $bottom_x $tap_y 3 5

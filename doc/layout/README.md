@@ -109,7 +109,7 @@ On the schematic the margin is 90.98 to 92.42 degrees and the crossover 13.2 to 
 
 The picture is generated from the built GDS by `make pictures`.
 
-The front end measures 83.8 um x 262.6 um (21995 um2), as the LVS of `signoff run signoff/front_end.toml` reports it. The lag capacitor XCY2 lies over the sense mirror and left that size unchanged. It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 193.1 um, with its logic under its core, and its logic reaches 4.3 um past the holds on the right. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
+The front end measures 83.8 um x 262.6 um (21995 um2), as the LVS of `signoff run signoff/front_end.toml` reports it. The lag capacitor XCY2 lies over the sense mirror and left that size unchanged. It places one `sense_mirror`, two `sample_hold`, one `tg_mux` and one `temperature_switch` and wires them, and `layout/front_end.tcl` holds its procedure. The sense mirror fills the bottom 193.1 um, with its logic under its core, and its logic reaches 4.3 um past the holds on the right. The two holds stand side by side at the top, the reference hold on the left and the measurement hold mirrored on the right, so the two 2 pF capacitors and the two switch rows meet at the middle. Each capacitor sits 0.15 um left of its hold's centre, so that the two Metal5 bottom plates, each 37.7 um square, stand 0.6 um apart at the middle, the space that the process specification asks beside a metal line wider than 10 um (M5.f). The mux sits between the holds' VHOLD exits, and a channel of seven metal3 tracks below it takes the controls and VTEMP to the left edge.
 
 The temperature switch stands under the measurement hold, right of the mux and of VS, and `layout/temperature_switch.tcl` holds its procedure. It follows the hold's row scheme, with the sample T-switch of the hold's own sizes at its left and its EN inverter at its right. Its VHOLD leaves at its top left corner, and the metal3 jog from the measurement hold's exit to the mux runs on 3.7 um past the exit to reach it, so that vmeas gains one crossing of VS and no wire near the reference hold. Its VPARK rises on metal4 to the measurement hold's VPARK track, and its supply tracks meet the mux's at the same heights. The two new channel tracks made the cell 1.6 um taller. VTEMP runs between SEL_MEAS and RST_REF, which stay still when EN_TEMP falls at the end of its window, so that the edge which ends the sample does not couple into the value sampled.
 
